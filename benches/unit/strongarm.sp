@@ -1,0 +1,234 @@
+StrongARM latch unit bench
+* ============================================================================
+* strongarm.sp -- StrongARM threshold, trim, speed and supply current
+* ============================================================================
+.include /work/main/build/kit_header_tt.spice
+.include ../../analog/strongarm.spice
+
+* Supplies
+* The latch alone draws from vdd; resets and sources use vdd_bench.
+vsupply vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* Clock
+* Period 4 ns: lclk high 2 ns (gap and ph1), low 2 ns (gap and ph2).
+vlclk lclk 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
+
+* Input reset
+* Plates reset to vdd in ph1 and released 0.1 ns before ph1 ends (ph1e).
+vreset reset_bar 0 pulse(0 {vdd} 1.9n 50p 50p 2.35n 4n)
+xreset_p inp reset_bar vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset_n inn reset_bar vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Input controls
+* Cycle one decides on prior; later cycles on difference plus overdrive times sign.
+vprior prior 0 dc -0.15
+vdifference difference 0 dc 0
+voverdrive overdrive 0 dc 0
+vselect select 0 pwl(0 0 5n 0 5.01n 1)
+venvelope envelope 0 pulse(0 1 2.3n 100p 100p 1.9n 4n)
+vsign sign 0 pulse(-1 1 5n 10p 10p 3.99n 8n)
+blevel level 0 v = (1 - v(select))*v(prior) + v(select)*(v(difference) + v(overdrive)*v(sign))
+
+* Coupling capacitors
+* The model adds 0.15 um to each side, so 3.01 x 3.01 um gives 20 fF.
+bplate_p plate_p 0 v = 0.9 + 0.5*v(envelope)*v(level)
+bplate_n plate_n 0 v = 0.9 - 0.5*v(envelope)*v(level)
+xcouple_p inp plate_p sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcouple_n inn plate_n sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+
+* Trim bits
+vcode_p0 code_p0 0 dc 0
+vcode_p1 code_p1 0 dc 0
+vcode_p2 code_p2 0 dc 0
+vcode_p3 code_p3 0 dc 0
+vcode_n0 code_n0 0 dc 0
+vcode_n1 code_n1 0 dc 0
+vcode_n2 code_n2 0 dc 0
+vcode_n3 code_n3 0 dc 0
+btp0 tp0 0 v = {vdd}*v(code_p0)
+btp1 tp1 0 v = {vdd}*v(code_p1)
+btp2 tp2 0 v = {vdd}*v(code_p2)
+btp3 tp3 0 v = {vdd}*v(code_p3)
+btn0 tn0 0 v = {vdd}*v(code_n0)
+btn1 tn1 0 v = {vdd}*v(code_n1)
+btn2 tn2 0 v = {vdd}*v(code_n2)
+btn3 tn3 0 v = {vdd}*v(code_n3)
+
+* Device under test
+xlatch inp inn lclk tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 out vdd 0 strongarm
+cout out 0 5f
+
+.control
+set num_threads=1
+option noinit
+save v(out) v(inp) v(inn) v(vdd) v(lclk) i(vsupply)
+
+* State
+* Vectors made before the first run live in the constant plot and survive destroy.
+let failures = 0
+let half = 0
+let low = 0
+let high = 0
+let middle = 0
+let step = 0
+let coupling_ratio = 0
+let zero_input = 0
+let common_mode = 0
+let kick_mv = 0
+let threshold = vector(6)
+
+* Coupling ratio
+* Small-signal ratio of latch input to source difference, in cycle two.
+let run = 0
+while run < 2
+  alter vdifference dc = 0.01*run
+  tran 10p 9n
+  let input_p = -9
+  let input_n = -9
+  meas tran input_p find v(inp) at=7.95n
+  meas tran input_n find v(inn) at=7.95n
+  if input_p = -9 or input_n = -9
+    let failures = failures + 1
+    echo "error: coupling measure failed"
+  end
+  if run = 0
+    let zero_input = input_p - input_n
+    let common_mode = (input_p + input_n)/2
+    let half = v(vdd)[0]/2
+    let kick_mv = 1000*(common_mode - v(vdd)[0])
+  else
+    let coupling_ratio = (input_p - input_n - zero_input)/0.01
+  end
+  destroy all
+  let run = run + 1
+end
+
+* Bisection cases
+* 0 code 0, 1 code 0 after a one, 2 tp unit, 3 tn unit, 4 tp all, 5 tn all.
+let case = 0
+while case < 6
+  alter vcode_p0 dc = 0
+  alter vcode_p1 dc = 0
+  alter vcode_p2 dc = 0
+  alter vcode_p3 dc = 0
+  alter vcode_n0 dc = 0
+  alter vcode_n1 dc = 0
+  alter vcode_n2 dc = 0
+  alter vcode_n3 dc = 0
+  alter vprior dc = -0.15
+  if case = 1
+    alter vprior dc = 0.15
+  end
+  if case = 2
+    alter vcode_p0 dc = 1
+  end
+  if case = 3
+    alter vcode_n0 dc = 1
+  end
+  if case = 4
+    alter vcode_p0 dc = 1
+    alter vcode_p1 dc = 1
+    alter vcode_p2 dc = 1
+    alter vcode_p3 dc = 1
+  end
+  if case = 5
+    alter vcode_n0 dc = 1
+    alter vcode_n1 dc = 1
+    alter vcode_n2 dc = 1
+    alter vcode_n3 dc = 1
+  end
+  let low = -0.2
+  let high = 0.2
+  let step = 0
+  while step < 13
+    let middle = (low + high)/2
+    alter vdifference dc = middle
+    tran 10p 9n
+    let decided = -9
+    meas tran decided find v(out) at=8.9n
+    if decided < -0.5
+      let failures = failures + 1
+      echo "error: decision measure failed in case $&case"
+    end
+    if decided > half
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy all
+    let step = step + 1
+  end
+* Bracket check
+  if high < -0.199 or low > 0.199
+    let failures = failures + 1
+    echo "error: threshold outside the bisection bracket in case $&case"
+  end
+  let threshold[case] = coupling_ratio*(low + high)/2
+  let case = case + 1
+end
+
+* Decision time and supply current
+* Alternate signs at 1 mV overdrive from cycle two, so out toggles every cycle.
+alter vcode_p0 dc = 0
+alter vcode_p1 dc = 0
+alter vcode_p2 dc = 0
+alter vcode_p3 dc = 0
+alter vcode_n0 dc = 0
+alter vcode_n1 dc = 0
+alter vcode_n2 dc = 0
+alter vcode_n3 dc = 0
+alter vprior dc = -0.15
+alter vdifference dc = (threshold[0] + threshold[1])/(2*coupling_ratio)
+alter voverdrive dc = 0.001/coupling_ratio
+tran 5p 24n
+let rise_ps = -9
+let fall_ps = -9
+let supply = 9
+meas tran rise_ps trig v(lclk) val=half td=7.5n rise=1 targ v(out) val=half td=7.5n rise=1
+meas tran fall_ps trig v(lclk) val=half td=11.5n rise=1 targ v(out) val=half td=11.5n fall=1
+meas tran supply avg i(vsupply) from=8n to=24n
+if rise_ps = -9
+  let failures = failures + 1
+  echo "error: rising decision measure failed"
+end
+if fall_ps = -9
+  let failures = failures + 1
+  echo "error: falling decision measure failed"
+end
+if supply = 9
+  let failures = failures + 1
+  echo "error: supply measure failed"
+end
+
+* Figures
+* Thresholds are source differences times the coupling ratio, so kickback stays in.
+let threshold_mv = 1000*(threshold[0] + threshold[1])/2
+let hysteresis_mv = 1000*(threshold[1] - threshold[0])
+let step_p_mv = 1000*(threshold[2] - threshold[0])
+let step_n_mv = 1000*(threshold[0] - threshold[3])
+let trim_step_mv = 1000*(threshold[2] - threshold[3])/2
+let range_p_mv = 1000*(threshold[4] - threshold[0])
+let range_n_mv = 1000*(threshold[0] - threshold[5])
+let trim_range_mv = 1000*(threshold[4] - threshold[5])/2
+let decision_ps = 1e12*max(rise_ps, fall_ps)
+let supply_ua = -1e6*supply
+echo "threshold_mv = $&threshold_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+echo "trim_step_mv = $&trim_step_mv"
+echo "trim_step_p_mv = $&step_p_mv"
+echo "trim_step_n_mv = $&step_n_mv"
+echo "trim_range_mv = $&trim_range_mv"
+echo "trim_range_p_mv = $&range_p_mv"
+echo "trim_range_n_mv = $&range_n_mv"
+echo "decision_ps = $&decision_ps"
+echo "supply_ua = $&supply_ua"
+echo "coupling_ratio = $&coupling_ratio"
+echo "kickback_common_mode_mv = $&kick_mv"
+echo "failures = $&failures"
+if failures > 0
+  quit 1
+end
+quit 0
+.endc
+.end

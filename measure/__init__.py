@@ -1,0 +1,33 @@
+# ============================================================================
+# __init__.py -- laiflash measurements from ngspice records
+# ============================================================================
+
+from measure.calibration import calibration_cycles, rising_crossings
+from measure.codes import CodeReport, check_codes, count_missing_codes
+from measure.comparator import WorstOffset, comparator_offset, comparator_threshold, worst_offset
+from measure.linearity import LinearityReport, linearity
+from measure.power import mean_power
+from measure.records import read_record
+from measure.spectrum import sndr_db
+from measure.transitions import TransitionReport, find_transitions, ideal_transitions, quantize
+
+__all__ = [
+    "CodeReport",
+    "LinearityReport",
+    "TransitionReport",
+    "WorstOffset",
+    "calibration_cycles",
+    "check_codes",
+    "comparator_offset",
+    "comparator_threshold",
+    "count_missing_codes",
+    "find_transitions",
+    "ideal_transitions",
+    "linearity",
+    "mean_power",
+    "quantize",
+    "read_record",
+    "rising_crossings",
+    "sndr_db",
+    "worst_offset",
+]
