@@ -3,10 +3,13 @@
 * ============================================================================
 * From the 250 MHz bench clock: ph1 while clk is high, ph2 while it is low,
 * with non-overlap gaps set by the feedback chains below. ph1e is ph1 less
-* about 120 ps at its fall. lclk fires the latches at ph2's fall, and clk_dig
+* about 120 ps at its fall. The input switches take ph1sb alone. lclk fires
+* the latches at ph2's fall and falls when ph1e rises; the reference gates
+* (ph2r) stay closed about 200 ps longer, until the latches have decided,
+* and clk_dig
 * rises with clk's fall. cal is retimed by a latch open during ph2, so that
-* ph1s = ph1 and not cal, and ph2r = ph2 or (cal and ph1), change only
-* inside ph2 with break before make.
+* ph1s = ph1 and not cal, ph2r = ph2 and not cal, and calr change only
+* inside ph2 (ph1s is internal).
 
 * ---------------------------------------------------------------- gates
 .subckt clkgen_inverter a y vdd vss wn=0.42 wp=0.84
@@ -21,12 +24,27 @@ xmpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29
 xmpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clkgen_nand2
 
+.subckt clkgen_nor3 a b c y vdd vss wn=0.42 wp=2.52
+xmna y  a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb y  b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnc y  c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb m2 b m1  vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpc y  c m2  vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clkgen_nor3
+
 .subckt clkgen_nor2 a b y vdd vss wn=0.42 wp=1.68
 xmna y  a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmnb y  b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmpb y   b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clkgen_nor2
+
+* Always-on pass gate: a non-inverting stage with an inverter's delay.
+.subckt clkgen_passgate a y vdd vss
+xmn a vdd y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmp a vss y vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends clkgen_passgate
 
 * Transparent while en is high; holds through feedback otherwise.
 .subckt clkgen_latch d en enb q qb vdd vss
@@ -39,62 +57,80 @@ xmpf q  en  x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 .ends clkgen_latch
 
 * ---------------------------------------------------------------- generator
-.subckt clkgen clk cal ph1s ph1sb ph1e ph1eb ph2r ph2rb lclk clk_dig vdd vss
+.subckt clkgen clk cal ph1sb ph1e ph1eb ph2r ph2rb calr calrb lclk clk_dig vdd vss
 
 * input buffer
 xib1 clk   clkb  vdd vss clkgen_inverter wn=1 wp=2
 xib2 clkb  clki  vdd vss clkgen_inverter wn=1 wp=2
 
 * non-overlap core
-xno1 clkb ph2fb ph1x vdd vss clkgen_nor2
-xno2 clki ph1i ph2x vdd vss clkgen_nor2
+xno1 clkb ph2fb ph1x vdd vss clkgen_nor2 wn=0.84 wp=3.36
+xno2 clki ph1fb ph2x vdd vss clkgen_nor2 wn=0.84 wp=3.36
 
 * ph1e and ph1
 xe1 ph1x  ph1xb  vdd vss clkgen_inverter wn=0.84 wp=1.68
 xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=1.68 wp=3.36
-xd1 ph1ei ph1d1  vdd vss clkgen_inverter wn=0.84 wp=1.68
-xd2 ph1d1 ph1i   vdd vss clkgen_inverter wn=2 wp=4
+xd1 ph1ei ph1d1  vdd vss clkgen_inverter wn=1.68 wp=3.36
+xd2 ph1d1 ph1i   vdd vss clkgen_inverter wn=3.36 wp=6.72
 
+
+* ph1 feedback: sets the gap ph1 to ph2
+xf1 ph1i  ph1f1  vdd vss clkgen_inverter
+xf2 ph1f1 ph1fb  vdd vss clkgen_inverter
 
 * ph2
-xg1 ph2x  ph2xb  vdd vss clkgen_inverter wn=0.84 wp=1.68
-xg2 ph2xb ph2i   vdd vss clkgen_inverter wn=1.68 wp=3.36
+xg1 ph2x  ph2xb  vdd vss clkgen_inverter wn=1 wp=2
+xg2 ph2xb ph2i   vdd vss clkgen_inverter wn=3 wp=6
 xg3 ph2i  ph2ib  vdd vss clkgen_inverter wn=0.84 wp=1.68
 
-* ph2 feedback: sets the gap ph2 to ph1, the latches' decision window
-xh1 ph2i  ph2f1  vdd vss clkgen_inverter
+* ph2 extended: falls after the latches' decision window
+xw1 ph2x  ph2w1  vdd vss clkgen_inverter
+xw2 ph2w1 ph2w2  vdd vss clkgen_inverter
+xw3 ph2w2 ph2w3  vdd vss clkgen_inverter
+xw4 ph2w3 ph2w4  vdd vss clkgen_inverter
+xw5 ph2w4 ph2w5  vdd vss clkgen_inverter
+xw6 ph2w5 ph2w6  vdd vss clkgen_inverter
+xw9 ph2w6 ph2w7  vdd vss clkgen_inverter
+xw10 ph2w7 ph2w8 vdd vss clkgen_inverter
+xw11 ph2w8 ph2w9 vdd vss clkgen_inverter
+xw12 ph2w9 ph2del vdd vss clkgen_inverter
+xw7 ph2x ph2del ph2en vdd vss clkgen_nor2 wn=1.68 wp=6.72
+xw8 ph2en ph2e   vdd vss clkgen_inverter wn=1.68 wp=3.36
+
+* ph2 feedback: sets the gap from ph2r's fall to ph1
+xh1 ph2e  ph2f1  vdd vss clkgen_inverter
 xh2 ph2f1 ph2f2  vdd vss clkgen_inverter
 xh3 ph2f2 ph2f3  vdd vss clkgen_inverter
-xh4 ph2f3 ph2f4  vdd vss clkgen_inverter
-xh5 ph2f4 ph2f5  vdd vss clkgen_inverter
-xh6 ph2f5 ph2f6  vdd vss clkgen_inverter
-xh7 ph2f6 ph2f7  vdd vss clkgen_inverter
-xh8 ph2f7 ph2fb  vdd vss clkgen_inverter
+xh4 ph2f3 ph2fb  vdd vss clkgen_inverter
 
 * cal retiming
-xcal cal ph2i ph2ib calr calrb vdd vss clkgen_latch
+xcal cal ph2i ph2ib calq calqb vdd vss clkgen_latch
+xcd1 calq  calrb vdd vss clkgen_inverter wn=1.68 wp=3.36
+xcd2 calqb calr  vdd vss clkgen_inverter wn=1.68 wp=3.36
 
 * ph1s = ph1 and not cal
-xs1 ph1i calrb ph1sn vdd vss clkgen_nand2 wn=2 wp=2
-xs2 ph1sn ph1s   vdd vss clkgen_inverter wn=4 wp=8
-xs3 ph1sn ph1sp  vdd vss clkgen_inverter wn=0.84 wp=1.68
-xs4 ph1sp ph1sb  vdd vss clkgen_inverter wn=3 wp=6
+xs1 ph1i calqb ph1sn vdd vss clkgen_nand2 wn=3 wp=3
+xs2 ph1sn ph1s   vdd vss clkgen_inverter wn=1.68 wp=3.36
+xs3 ph1s  ph1sb  vdd vss clkgen_inverter wn=4 wp=8
 
-* ph2r = ph2 or (cal and ph1)
-xr1 calr  ph1i  calph1n vdd vss clkgen_nand2
-xr2 ph2ib calph1n ph2rx vdd vss clkgen_nand2 wn=1.68 wp=1.68
-xr3 ph2rx ph2rxb vdd vss clkgen_inverter wn=1.68 wp=3.36
-xr4 ph2rxb ph2r  vdd vss clkgen_inverter wn=5 wp=10
-xr5 ph2rx ph2rb  vdd vss clkgen_inverter wn=5 wp=10
+* ph2r = ph2 extended and not cal
+* ph2r and ph2rb come from complementary gates at equal depth (the pass
+* gate stands in for xw8), so that both halves of each reference gate
+* turn off together.
+xr4 ph2en ph2enp vdd vss clkgen_passgate
+xr3 ph2enp calq ph2rbx vdd vss clkgen_nor2 wn=1.68 wp=6.72
+xr5 ph2e calqb ph2rx vdd vss clkgen_nand2 wn=3.36 wp=3.36
+xr6 ph2rbx ph2rb vdd vss clkgen_inverter wn=5 wp=10
+xr7 ph2rx  ph2r  vdd vss clkgen_inverter wn=5 wp=10
 
 * ph1e drivers
 xe3 ph1ei ph1eb  vdd vss clkgen_inverter wn=4 wp=8
 xe4 ph1eb ph1e   vdd vss clkgen_inverter wn=2 wp=4
 
-* lclk, rising at ph2's fall
-xl1 ph2i  lclk1  vdd vss clkgen_inverter
-xl2 lclk1 lclk2  vdd vss clkgen_inverter
-xl3 lclk2 lclkp  vdd vss clkgen_inverter wn=1.68 wp=3.36
+* lclk: high from ph2's fall until ph1e rises
+* The latches precharge while the latch-side resets are still closed, so
+* the precharge edge kicked onto their inputs is not stored.
+xl3 ph2i ph1ei clkb lclkp vdd vss clkgen_nor3 wn=0.84 wp=6
 xl4 lclkp lclkb  vdd vss clkgen_inverter wn=3 wp=6
 xl5 lclkb lclk   vdd vss clkgen_inverter wn=8 wp=16
 

@@ -1,10 +1,10 @@
 * ============================================================================
 * ladder.spice -- reference ladder of sixteen res_high_po units
 * ============================================================================
-* Tap k lies at vrefn + k x (vrefp - vrefn) / 16. Only the odd taps leave the
-* block; the even ones stay internal as tap2 .. tap14.
+* Tap k lies at vrefn + k x (vrefp - vrefn) / 16. The odd taps and the
+* midpoint tap8 leave the block; the other even taps stay internal.
 
-.subckt ladder vrefp vrefn tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 vss
+.subckt ladder vrefp vrefn tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap8 vss
 
 * unit resistors, about 250 ohm each
 * w=5.73 l=3.1 gives 59 ohm head plus 190 ohm body; 4 kohm in all keeps
@@ -27,16 +27,17 @@ xr15 tap14 tap15 vss sky130_fd_pr__res_high_po w=5.73 l=3.1  $ same unit
 xr16 tap15 vrefp vss sky130_fd_pr__res_high_po w=5.73 l=3.1  $ same unit
 
 * tap decoupling
-* Each odd tap takes the charge of two 50 fF sampling capacitors when the
-* reference switches close; 200 fF holds the kick to a few mV and the tap
-* recovers in about 0.2 ns through 1 kohm.
-xcd1  tap1  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
-xcd3  tap3  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
-xcd5  tap5  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
-xcd7  tap7  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
-xcd9  tap9  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
-xcd11 tap11 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
-xcd13 tap13 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
-xcd15 tap15 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
+* Each odd tap takes up to 7 fC from the two left plates it serves when the
+* reference switches close; 200 fF holds the kick under 20 mV, and the tap
+* is back within 0.01 mV well before ph2 ends.
+xcd1  tap1  vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
+xcd3  tap3  vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
+xcd5  tap5  vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
+xcd7  tap7  vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
+xcd9  tap9  vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
+xcd11 tap11 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
+xcd13 tap13 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
+xcd15 tap15 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
+xcd8  tap8  vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF: sixteen calibration gates
 
 .ends ladder

@@ -7,29 +7,29 @@
 * Latch-side plates reset to vdd until ph1e falls and so store the
 * preamplifier's own offset.
 
-.subckt slice vinp vinn refp refn outp outn outp_next outn_next
-+ ph1s ph1sb ph1eb ph2r ph2rb lclk vbn
+.subckt slice vinp vinn refp refn vcm outp outn outp_next outn_next
++ ph1sb ph1eb ph2r ph2rb calr calrb lclk vbn
 + dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3
 + itp0 itp1 itp2 itp3 itn0 itn1 itn2 itn3
 + d i vdd vss
 
 * front end and preamplifier
-xfront vinp vinn refp refn gp gn ph1s ph1sb ph1eb ph2r ph2rb vdd vss frontend
+xfront vinp vinn refp refn vcm gp gn ph1sb ph1eb ph2r ph2rb calr calrb vdd vss frontend
 xpre gp gn outp outn vbn vdd vss preamp
 
 * direct coupling, C
-xcdp dp outp sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16  $ 20 fF: four times the latch input, against kickback
-xcdn dn outn sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16  $ same
-xmdp dp ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest reset: least injection
-xmdn dn ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
+xcdp dp outp sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20 fF: four times the latch input, against kickback
+xcdn dn outn sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ same
+xmdp dp ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ clears kick and last decision in ph1 at ss_cold
+xmdn dn ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
 
 * interpolated coupling, C/2 from each neighbour
-xcip1 ip outp      sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24  $ 10 fF
-xcip2 ip outp_next sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24  $ 10 fF
-xcin1 in outn      sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24  $ 10 fF
-xcin2 in outn_next sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24  $ 10 fF
-xmip ip ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as direct
-xmin in ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
+xcip1 ip outp      sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
+xcip2 ip outp_next sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
+xcin1 in outn      sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
+xcin2 in outn_next sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
+xmip ip ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as direct
+xmin in ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
 
 * latches
 xdirect dp dn lclk dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3 d vdd vss strongarm

@@ -7,15 +7,16 @@
 // n+2, n+3 and n+4, uses them at edges n+3, n+4 and n+5, and writes the next
 // trim at edge n+5.
 //
-// Cycle plan (edge 0 is the first clk edge after rst_n is released):
-//   edge 0        cal rises
-//   edges 1-5     start-up: cal retimed by the clock generator, zero trim
-//   edges 6-8     sign decisions registered
-//   edge 9        sign decided, magnitude bit 3 set
-//   edges 14-24   magnitude bits 3 to 1 decided, next bit set
-//   edge 29       magnitude bit 0 decided
-//   edge 30       cal falls
-//   edge 33       cal_done rises
+// Cycle plan (edge 1 is the first clk edge after rst_n is released; the
+// cycle register holds the number of edges before the current one):
+//   edge 1        cal rises
+//   edges 2-6     start-up: cal retimed by the clock generator, zero trim
+//   edges 7-9     sign decisions registered
+//   edge 10       sign decided, magnitude bit 3 set
+//   edges 15-25   magnitude bits 3 to 1 decided, next bit set
+//   edge 30       magnitude bit 0 decided
+//   edge 31       cal falls
+//   edge 34       cal_done rises
 
 module calibration #(
   parameter int Comparators = 15

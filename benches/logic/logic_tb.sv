@@ -82,6 +82,7 @@ module logic_tb;
   logic [14:0] idle_decisions;
   logic [14:0] model_decisions;
   int          model_cycle;
+  int          noise_seed = 1;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -94,7 +95,7 @@ module logic_tb;
       cal_history    <= {cal_history[6:0], cal};
       trim_p_seen    <= trim_p;
       trim_n_seen    <= trim_n;
-      idle_decisions <= 15'($urandom);
+      idle_decisions <= 15'($random(noise_seed));
       model_cycle    <= model_cycle + 1;
     end
   end
@@ -252,8 +253,6 @@ module logic_tb;
     int          expected [Patterns];
     bit          exact    [Patterns];
     int          count;
-    int          exact_failures;
-    int          bubble_failures;
     int          bubble_worst;
 
     // Clean codes then every single bubble
@@ -274,10 +273,8 @@ module logic_tb;
     end
 
     // Stream one pattern a cycle, compare two edges later
-    drive_direct    = 1;
-    exact_failures  = 0;
-    bubble_failures = 0;
-    bubble_worst    = 0;
+    drive_direct = 1;
+    bubble_worst = 0;
     for (int index = 0; index < Patterns + 2; index++) begin
       @(negedge clk);
       if (index >= 2) begin

@@ -11,12 +11,11 @@ vcal calsrc 0 pwl(0 0 20.6n 0 20.65n {vdd} 36.6n {vdd} 36.65n 0)
 rcal calsrc cal 1k
 ccal cal 0 2f
 
-xdut clk cal ph1s ph1sb ph1e ph1eb ph2r ph2rb lclk clk_dig vdd 0 clkgen
+xdut clk cal ph1sb ph1e ph1eb ph2r ph2rb calr calrb lclk clk_dig vdd 0 clkgen
 
 * array loads
 * Gate counts of eight slices plus 40 to 60 fF of trunk wiring.
-cl1 ph1s  0 60f
-cl2 ph1sb 0 80f
+cl2 ph1sb 0 110f
 cl3 ph1e  0 10f
 cl4 ph1eb 0 110f
 cl5 ph2r  0 65f
@@ -27,38 +26,51 @@ cl8 clk_dig 0 10f
 .control
 set num_threads=1
 tran 2p 48n
-let hv = vdd/2
+meas tran supply find v(vdd) at=1n
+let hv = supply/2
 * normal conversion, cycle starting at 8.5 ns
-meas tran t_ph1s_fall   when v(ph1s)=hv fall=1 td=10.4n
+meas tran t_ph1s_fall   when v(ph1sb)=hv rise=1 td=10.4n
 meas tran t_ph2r_rise   when v(ph2r)=hv rise=1 td=10.4n
 meas tran t_ph2r_fall   when v(ph2r)=hv fall=1 td=12.4n
 meas tran t_lclk_rise   when v(lclk)=hv rise=1 td=12.4n
 meas tran t_ph1e_rise   when v(ph1eb)=hv fall=1 td=12.4n
-meas tran t_ph1s_rise   when v(ph1s)=hv rise=1 td=12.4n
+meas tran t_ph1s_rise   when v(ph1sb)=hv fall=1 td=12.4n
 meas tran t_ph1e_fall   when v(ph1eb)=hv rise=1 td=10.4n
 meas tran t_clkdig_rise when v(clk_dig)=hv rise=1 td=10.4n
 meas tran t_clk_fall    when v(clk)=hv fall=1 td=10.4n
 let gap_ph1_ph2_ps = (t_ph2r_rise - t_ph1s_fall)*1e12
 let gap_ph2_ph1_ps = (t_ph1e_rise - t_ph2r_fall)*1e12
-let decision_window_ps = (t_ph1e_rise - t_lclk_rise)*1e12
+let decision_window_ps = (t_ph2r_fall - t_lclk_rise)*1e12
 let ph1e_lead_ps = (t_ph1s_fall - t_ph1e_fall)*1e12
 let clkdig_delay_ps = (t_clkdig_rise - t_clk_fall)*1e12
-let lclk_after_ph2r_ps = (t_lclk_rise - t_ph2r_fall)*1e12
-echo "lclk_after_ph2r_ps = $&lclk_after_ph2r_ps"
+meas tran t_ph2rb_rise  when v(ph2rb)=hv rise=1 td=12.4n
+let reference_skew_ps = (t_ph2rb_rise - t_ph2r_fall)*1e12
+echo "reference_skew_ps = $&reference_skew_ps"
 echo "gap_ph1_ph2_ps = $&gap_ph1_ph2_ps"
+meas tran t_ph1s_next_fall when v(ph1sb)=hv rise=1 td=14.4n
+meas tran t_ph2r_next_rise when v(ph2r)=hv rise=1 td=14.4n
+let ph1_width_ps = (t_ph1s_next_fall - t_ph1s_rise)*1e12
+let ph2_width_ps = (t_ph2r_fall - t_ph2r_rise)*1e12
+echo "ph1_width_ps = $&ph1_width_ps"
+echo "ph2_width_ps = $&ph2_width_ps"
 echo "gap_ph2_ph1_ps = $&gap_ph2_ph1_ps"
 echo "decision_window_ps = $&decision_window_ps"
 echo "ph1e_lead_ps = $&ph1e_lead_ps"
 echo "clkdig_delay_ps = $&clkdig_delay_ps"
-* calibration: ph1s held low and ph2r high through ph1 while cal is high
-meas tran ph1s_max_cal  max v(ph1s)  from=24n to=36n
+* calibration: ph1sb held high and ph2r high through ph1 while cal is high
+meas tran ph1s_max_cal  min v(ph1sb)  from=24n to=36n
 meas tran ph2r_min_cal  min v(ph2r)  from=24n to=36n
 meas tran ph2r_fall_cal when v(ph2r)=hv fall=1 td=25n
 meas tran ph2r_rise_cal when v(ph2r)=hv rise=1 td=25n
 * supply current
 meas tran idd avg i(vdd) from=8n to=20n
-let power_uw = -idd*vdd*1e6
+let power_uw = -idd*supply*1e6
 echo "power_uw = $&power_uw"
-echo "ph1s_max_cal_v = $&ph1s_max_cal"
+echo "ph1sb_min_cal_v = $&ph1s_max_cal"
+meas tran t_lclk_fall when v(lclk)=hv fall=1 td=12.4n
+let lclk_high_ps = (t_lclk_fall - t_lclk_rise)*1e12
+let precharge_before_sampling_ps = (t_ph1s_next_fall - t_lclk_fall)*1e12
+echo "lclk_high_ps = $&lclk_high_ps"
+echo "precharge_lead_ps = $&precharge_before_sampling_ps"
 .endc
 .end

@@ -17,15 +17,15 @@ xdut inp inn outp outn vbn vdd 0 preamp
 * next stage
 * The direct latch's C, its own interpolated C/2 and the previous slice's
 * C/2, each into about 5 fF of latch input.
-xcd  ldp outp sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-xci1 lip outp sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xci2 lqp outp sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcd  ldp outp sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xci1 lip outp sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xci2 lqp outp sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 cld ldp 0 5f
 cli lip 0 5f
 clq lqp 0 5f
-xcdn ldn outn sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-xcin1 lin outn sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xcin2 lqn outn sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcdn ldn outn sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcin1 lin outn sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xcin2 lqn outn sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 cldn ldn 0 5f
 clin lin 0 5f
 clqn lqn 0 5f
@@ -40,7 +40,7 @@ rlqn lqn vdd 1g
 set num_threads=1
 op
 let tail_v = v(xdut.tail)
-let out_cm_drop = vdd - v(outp)
+let out_cm_drop = v(vdd) - v(outp)
 echo "tail_v = $&tail_v"
 echo "load_drop_v = $&out_cm_drop"
 ac dec 40 1e6 1e11

@@ -62,7 +62,7 @@ cout out 0 5f
 .control
 set num_threads=1
 option noinit
-save v(out) v(inp) v(inn) v(vdd) v(lclk) i(vsupply)
+save v(out) v(inp) v(inn) v(vdd) v(lclk) i(vsupply) v(xlatch.sense_p) v(xlatch.sense_n)
 
 * State
 * Vectors made before the first run live in the constant plot and survive destroy.
@@ -76,7 +76,7 @@ let coupling_ratio = 0
 let zero_input = 0
 let common_mode = 0
 let kick_mv = 0
-let threshold = vector(6)
+let threshold = 0*vector(6)
 
 * Coupling ratio
 * Small-signal ratio of latch input to source difference, in cycle two.
@@ -159,6 +159,7 @@ while case < 6
     destroy all
     let step = step + 1
   end
+
 * Bracket check
   if high < -0.199 or low > 0.199
     let failures = failures + 1
@@ -169,7 +170,8 @@ while case < 6
 end
 
 * Decision time and supply current
-* Alternate signs at 1 mV overdrive from cycle two, so out toggles every cycle.
+* Alternate signs at 1 mV overdrive from cycle two, so out toggles every cycle;
+* the supply figure is therefore the worst case for output activity.
 alter vcode_p0 dc = 0
 alter vcode_p1 dc = 0
 alter vcode_p2 dc = 0
@@ -188,6 +190,15 @@ let supply = 9
 meas tran rise_ps trig v(lclk) val=half td=7.5n rise=1 targ v(out) val=half td=7.5n rise=1
 meas tran fall_ps trig v(lclk) val=half td=11.5n rise=1 targ v(out) val=half td=11.5n fall=1
 meas tran supply avg i(vsupply) from=8n to=24n
+let split = abs(v(xlatch.sense_p) - v(xlatch.sense_n))
+let resolve_rise = -9
+let resolve_fall = -9
+meas tran resolve_rise trig v(lclk) val=half td=7.5n rise=1 targ split val=half td=7.5n rise=1
+meas tran resolve_fall trig v(lclk) val=half td=11.5n rise=1 targ split val=half td=11.5n rise=1
+if resolve_rise = -9 or resolve_fall = -9
+  let failures = failures + 1
+  echo "error: resolve measure failed"
+end
 if rise_ps = -9
   let failures = failures + 1
   echo "error: rising decision measure failed"
@@ -212,7 +223,16 @@ let range_p_mv = 1000*(threshold[4] - threshold[0])
 let range_n_mv = 1000*(threshold[0] - threshold[5])
 let trim_range_mv = 1000*(threshold[4] - threshold[5])/2
 let decision_ps = 1e12*max(rise_ps, fall_ps)
+let resolve_ps = 1e12*max(resolve_rise, resolve_fall)
 let supply_ua = -1e6*supply
+let trim_linearity = trim_range_mv/(15*trim_step_mv)
+
+* Polarity check
+* A tp unit must raise the threshold and a tn unit lower it, on both bits tested.
+if step_p_mv <= 0 or step_n_mv <= 0 or range_p_mv <= step_p_mv or range_n_mv <= step_n_mv
+  let failures = failures + 1
+  echo "error: trim polarity or monotonicity wrong"
+end
 echo "threshold_mv = $&threshold_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "trim_step_mv = $&trim_step_mv"
@@ -221,7 +241,9 @@ echo "trim_step_n_mv = $&step_n_mv"
 echo "trim_range_mv = $&trim_range_mv"
 echo "trim_range_p_mv = $&range_p_mv"
 echo "trim_range_n_mv = $&range_n_mv"
+echo "trim_linearity = $&trim_linearity"
 echo "decision_ps = $&decision_ps"
+echo "resolve_ps = $&resolve_ps"
 echo "supply_ua = $&supply_ua"
 echo "coupling_ratio = $&coupling_ratio"
 echo "kickback_common_mode_mv = $&kick_mv"

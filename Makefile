@@ -1,0 +1,55 @@
+# ============================================================================
+# Makefile -- build, simulate and sign off the laiflash macro
+# ============================================================================
+
+CONFIG   := signoff/laiflash.toml
+SIGNOFF  ?= signoff
+PYTHON   ?= python3
+CORNERS  := tt ss_hot ss_cold ff_cold
+CORNER   ?= tt
+SAMPLES  ?= 20
+UNITS    := clkgen preamp strongarm ladder bias frontend tracking
+
+include rtl/Makefile.fragment
+
+.PHONY: all typ corners mc units unit test check pending core yield datasheet
+
+all: logic test
+
+# ---------------------------------------------------------------- converter
+typ:
+	$(SIGNOFF) sim $(CONFIG) converter --corner tt
+
+corners:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) converter --corner $$corner || exit 1; done
+
+# ---------------------------------------------------------------- mismatch
+mc:
+	$(SIGNOFF) sim $(CONFIG) slice --corner ss_hot --samples $(SAMPLES)
+
+# ---------------------------------------------------------------- unit decks
+units:
+	for unit in $(UNITS); do $(SIGNOFF) sim $(CONFIG) $$unit --corner $(CORNER) || exit 1; done
+
+unit:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------- checks
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: logic logic-test logic-synth test
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+pending:
+	cat signoff/pending
+
+# ---------------------------------------------------------------- not built yet
+core yield datasheet:
+	@echo "make $@: not built yet; see signoff/pending"; exit 1

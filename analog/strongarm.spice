@@ -1,0 +1,83 @@
+* ============================================================================
+* strongarm.spice -- StrongARM latch with five-bit offset trim
+* ============================================================================
+* A tp unit raises the threshold (out = 1 needs more inp - inn), a tn unit
+* lowers it. Code 0 (all bits low) turns every trim capacitor off.
+.subckt strongarm inp inn lclk tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 out vdd vss
+
+* Input pair and tail
+xtail tail lclk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong tail for fast integration at ss
+xinput_p integrate_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 um2 for 7 mV sigma; input capacitance about 4 fF
+xinput_n integrate_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinput_p
+
+* Integration node load
+* Always-on MOS capacitors scale the trim unit down to about 4 mV at ss and
+* cut the cross-coupled pull-downs' share of the offset by a quarter.
+xload_p vss integrate_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 8 fF; sets the trim step
+xload_n vss integrate_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xload_p
+
+* Cross-coupled latch
+* Low-threshold devices: standard pfet_01v8 barely conducts at ss, -20 C, 1.62 V,
+* and a standard-threshold pull-down refers its own offset to the input times five.
+xcross_pulldown_p sense_p sense_n integrate_p vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ speed against latch offset, 8 mV sigma each
+xcross_pulldown_n sense_n sense_p integrate_n vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xcross_pulldown_p
+xcross_pullup_p sense_p sense_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length; small offset share
+xcross_pullup_n sense_n sense_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xcross_pullup_p
+
+* Precharge
+xprecharge_sense_p sense_p lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; settles in 1.7 ns at ss
+xprecharge_sense_n sense_n lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; settles in 1.7 ns at ss
+xprecharge_integrate_p integrate_p lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; within 5 mV of vdd after 1.7 ns at ss
+xprecharge_integrate_n integrate_n lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; within 5 mV of vdd after 1.7 ns at ss
+
+* Trim, p side
+* Gate on the integration node; a bit at 1 pulls the channel to 0 V and turns the unit on.
+xtrim_driver_pulldown_p0 trim_p0 tp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 1 unit at 0 V
+xtrim_driver_pullup_p0 trim_p0 tp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
+xtrim_p0 trim_p0 integrate_p trim_p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, minimum device
+xtrim_driver_pulldown_p1 trim_p1 tp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 2 units at 0 V
+xtrim_driver_pullup_p1 trim_p1 tp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
+xtrim_p1 trim_p1 integrate_p trim_p1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1827 as=0.1827 pd=2.13 ps=2.13 $ 2 minimum units as fingers
+xtrim_driver_pulldown_p2 trim_p2 tp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 4 units at 0 V
+xtrim_driver_pullup_p2 trim_p2 tp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
+xtrim_p2 trim_p2 integrate_p trim_p2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.3045 as=0.3045 pd=3.55 ps=3.55 $ 4 minimum units as fingers
+xtrim_driver_pulldown_p3 trim_p3 tp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 8 units at 0 V
+xtrim_driver_pullup_p3 trim_p3 tp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
+xtrim_p3 trim_p3 integrate_p trim_p3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.5481 as=0.5481 pd=6.39 ps=6.39 $ 8 minimum units as fingers
+* Trim, n side
+xtrim_driver_pulldown_n0 trim_n0 tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 1 unit at 0 V
+xtrim_driver_pullup_n0 trim_n0 tn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
+xtrim_n0 trim_n0 integrate_n trim_n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, minimum device
+xtrim_driver_pulldown_n1 trim_n1 tn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 2 units at 0 V
+xtrim_driver_pullup_n1 trim_n1 tn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
+xtrim_n1 trim_n1 integrate_n trim_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1827 as=0.1827 pd=2.13 ps=2.13 $ 2 minimum units as fingers
+xtrim_driver_pulldown_n2 trim_n2 tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 4 units at 0 V
+xtrim_driver_pullup_n2 trim_n2 tn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
+xtrim_n2 trim_n2 integrate_n trim_n2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.3045 as=0.3045 pd=3.55 ps=3.55 $ 4 minimum units as fingers
+xtrim_driver_pulldown_n3 trim_n3 tn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 8 units at 0 V
+xtrim_driver_pullup_n3 trim_n3 tn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
+xtrim_n3 trim_n3 integrate_n trim_n3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.5481 as=0.5481 pd=6.39 ps=6.39 $ 8 minimum units as fingers
+
+* Output buffers
+* The SR latch's gate load depends on the held state and gave up to 30 mV of
+* hysteresis on the sense nodes; equal inverters isolate it.
+xbuffer_pullup_p pulse_p sense_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ low threshold trips early at ss; small load
+xbuffer_pulldown_p pulse_p sense_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xbuffer_pullup_n pulse_n sense_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xbuffer_pullup_p
+xbuffer_pulldown_n pulse_n sense_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdrive_pullup_p set_bar pulse_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores set_bar within precharge
+xdrive_pulldown_p set_bar pulse_p vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives two NAND gates
+xdrive_pullup_n reset_bar pulse_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xdrive_pullup_p
+xdrive_pulldown_n reset_bar pulse_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xdrive_pulldown_p
+
+* SR latch
+* out = nand(set_bar, out_bar), out_bar = nand(reset_bar, out).
+xset_pullup_input out set_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the 5 fF output load
+xset_pullup_feedback out out_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds out high through precharge
+xset_pulldown_input set_stack set_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, twice minimum
+xset_pulldown_feedback out out_bar set_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, twice minimum
+xreset_pullup_input out_bar reset_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xset_pullup_input
+xreset_pullup_feedback out_bar out vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xset_pullup_feedback
+xreset_pulldown_input reset_stack reset_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, twice minimum
+xreset_pulldown_feedback out_bar out reset_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, twice minimum
+.ends strongarm

@@ -1,0 +1,170 @@
+# ============================================================================
+# converter.py -- whole macro with its logic: calibration, then a ramp
+# ============================================================================
+"""Command bench of the whole laiflash macro.
+
+The transistor netlist runs in ngspice with the logic cosimulated in Icarus
+through d_cosim. Reset is released, the trim search runs, and then a
+staircase ramp crosses full scale with fine steps around every transition.
+Figures are printed as "name = value" lines.
+"""
+
+import argparse
+import pathlib
+import sys
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches.bench import (  # noqa: E402
+    COMPARATORS, LSB, ROOT, SOLVER, Corner, Timing, build_logic,
+    differential_sources, input_lines, load_lines, logic_lines, run_ngspice,
+    supply_lines, trim_nets)
+from measure.calibration import calibration_cycles  # noqa: E402
+from measure.codes import check_codes  # noqa: E402
+from measure.linearity import linearity  # noqa: E402
+from measure.power import mean_power  # noqa: E402
+from measure.records import read_record  # noqa: E402
+from measure.transitions import find_transitions, ideal_transitions  # noqa: E402
+
+# ---------------------------------------------------------------- ramp
+RESET_CYCLES = 3
+RAMP_START_CYCLE = 42
+FINE_STEP = 0.025 * LSB
+FINE_HALF_WIDTH = 0.125 * LSB
+COARSE_STEP = 0.4 * LSB
+RAMP_LOW = -0.425
+RAMP_HIGH = 0.425
+
+# The 20 ohm reference sources and the 4 kohm ladder shrink full scale by
+# 1%, so the fine windows centre on the taps that the bench really makes.
+LADDER_SCALE = 4000 / (4000 + 2 * 20)
+
+# Input sampled in cycle n is decided at the end of ph2, registered at the
+# next clk_dig and encoded at the one after.
+LATENCY_CYCLES = 2
+
+RECORD_NAMES = ["time", "clk", "rst_n", "cal_done", "code0", "code1", "code2", "code3",
+                "vdd", "idd", "vrefp", "irefp", "vrefn", "irefn", "bias_supply", "ibias"]
+
+
+def ramp_levels():
+    """Differential input levels: fine windows at each transition, coarse between."""
+    levels = []
+    level = RAMP_LOW
+    for centre in ideal_transitions(LSB, 16) * LADDER_SCALE:
+        window_low = centre - FINE_HALF_WIDTH
+        while level < window_low - 1e-12:
+            levels.append(level)
+            level = min(level + COARSE_STEP, window_low)
+        while level <= centre + FINE_HALF_WIDTH + 1e-12:
+            levels.append(level)
+            level += FINE_STEP
+    while level < RAMP_HIGH + 1e-12:
+        levels.append(level)
+        level += COARSE_STEP
+    levels.append(RAMP_HIGH)
+    return numpy.array(levels)
+
+
+def write_deck(corner, rate, vvp, levels, timing):
+    cycles = RAMP_START_CYCLE + len(levels) + LATENCY_CYCLES + 2
+    stop = timing.rise(cycles)
+    positive, negative = differential_sources(timing, RAMP_START_CYCLE, levels, levels[0])
+    release = timing.rise(RESET_CYCLES) + timing.period / 4
+    trims_p, trims_n = trim_nets()
+    thermometer = " ".join(f"t{k}" for k in range(1, COMPARATORS + 1))
+    ports = (f"vinp vinn vrefp vrefn ibias clk cal clk_dig {thermometer} "
+             + " ".join(trims_p) + " " + " ".join(trims_n) + " supply 0")
+    deck = f"""converter bench at {rate / 1e6:g} MS/s
+.include {corner.header}
+.include {corner.netlist}
+.include {ROOT / 'analog' / 'laiflash.spice'}
+{supply_lines(timing, corner.vdd, release)}
+{input_lines(positive, negative)}
+* macro
+xdut {ports} laiflash
+{SOLVER}
+{load_lines()}
+{logic_lines(vvp, corner.vdd)}
+.control
+set wr_singlescale
+set wr_vecnames
+save supply bias_supply clk rst_n cal_done code0 code1 code2 code3 vrefp vrefn i(vdd) i(vrefp) i(vrefn) i(vbias_supply)
+tran 5p {stop:.6e} 0 20p
+wrdata record.txt clk rst_n cal_done code0 code1 code2 code3 v(supply) i(vdd) vrefp i(vrefp) vrefn i(vrefn) v(bias_supply) i(vbias_supply)
+.endc
+.end
+"""
+    path = corner.directory / "converter.sp"
+    path.write_text(deck)
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rate", type=float, default=250e6)
+    arguments = parser.parse_args()
+
+    corner = Corner()
+    timing = Timing(arguments.rate)
+    levels = ramp_levels()
+    vvp = build_logic(corner.directory)
+    deck = write_deck(corner, arguments.rate, vvp, levels, timing)
+    run_ngspice(corner.directory, deck)
+
+    record = read_record(corner.directory / "record.txt", RECORD_NAMES,
+                         single_scale=True, vector_names=True)
+    time = record["time"]
+    threshold = corner.vdd / 2
+
+    # calibration
+    cycles = calibration_cycles(time, record["rst_n"], record["cal_done"], record["clk"], threshold)
+    done_time = time[numpy.argmax(record["cal_done"] > threshold)]
+
+    # codes, one a sample, recorded from cal_done on
+    sample_cycles = RAMP_START_CYCLE + numpy.arange(len(levels))
+    read_times = numpy.array([timing.before_load(cycle + LATENCY_CYCLES) for cycle in sample_cycles])
+    bits = [numpy.interp(read_times, time, record[f"code{b}"]) > threshold for b in range(4)]
+    codes = sum(bit.astype(int) << b for b, bit in enumerate(bits))
+    recorded = read_times > done_time
+    if recorded.sum() < 0.9 * len(levels):
+        raise SystemExit("cal_done came too late to record the ramp")
+    report = check_codes(levels[recorded], codes[recorded])
+
+    # The first codes after cal_done must come from the input (far below
+    # the first threshold), not from calibration's zero-input samples.
+    early_errors = int(numpy.count_nonzero(codes[recorded][:5] != 0))
+
+    transitions = find_transitions(levels[recorded], codes[recorded])
+    measured = transitions.levels
+    ideal = ideal_transitions(LSB, 16)
+    found = ~numpy.isnan(measured)
+
+    # power while converting
+    power = mean_power(
+        time,
+        [record["vdd"], record["vrefp"], record["vrefn"], record["bias_supply"]],
+        [record["idd"], record["irefp"], record["irefn"], record["ibias"]],
+        timing.rise(RAMP_START_CYCLE), timing.rise(RAMP_START_CYCLE + len(levels)))
+
+    print(f"missing_codes = {report.missing}")
+    print(f"cal_cycles = {cycles}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"samples = {int(recorded.sum())}")
+    print(f"early_code_errors = {early_errors}")
+    if found.any():
+        error = numpy.max(numpy.abs(measured[found] - ideal[found])) / LSB
+        print(f"transition_error_max_lsb = {error:.4f}")
+    if found.all():
+        result = linearity(measured, LSB, reference="ideal")
+        print(f"dnl_max_lsb = {result.worst_dnl:.4f}")
+        print(f"inl_max_lsb = {result.worst_inl:.4f}")
+    with open(corner.directory / "transitions.txt", "w") as table:
+        for k, (value, nominal) in enumerate(zip(measured, ideal), start=1):
+            table.write(f"{k} {value:.6f} {nominal:.6f}\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,203 @@
+# ============================================================================
+# slice.py -- end pair of slices: offsets before and after trim
+# ============================================================================
+"""Command bench of slices 1 and 2 with the ladder, bias, clocks and logic.
+
+The thresholds of comparators T1 (direct 1), T2 (interpolated 1) and T3
+(direct 2) are bisected by the bench's search logic, which drives the input
+through a DAC and reads the latches' own outputs: first with the macro's
+logic held in reset, so every trim is zero, then after its trim search.
+One run is one mismatch sample.
+"""
+
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches.bench import (  # noqa: E402
+    COMMON_MODE, COMPARATORS, LSB, ROOT, SOLVER, SOURCE_OHMS, Corner, Timing, load_lines,
+    run_ngspice, supply_lines)
+from measure.comparator import worst_offset  # noqa: E402
+from measure.records import read_record  # noqa: E402
+
+# ---------------------------------------------------------------- search
+MEASURED = (1, 2, 3)
+DAC_STEP = 0.125e-3
+DAC_BITS = 13
+CYCLE_LIMIT = 160
+MINIMUM_TRIM_FOR_STEP = 3
+
+# Gate load of slices 3 to 8, which this bench leaves out, estimated from
+# their switch and latch gate areas (farads).
+ABSENT_SLICE_LOAD = {"ph1sb": 45e-15, "ph1eb": 110e-15, "ph2r": 40e-15,
+                     "ph2rb": 40e-15, "calr": 12e-15, "calrb": 18e-15, "lclk": 96e-15}
+
+
+def nominal(k):
+    return (k - 8) * LSB
+
+
+def trim_bits(k):
+    return [f"tp{k}_{b}" for b in range(4)], [f"tn{k}_{b}" for b in range(4)]
+
+
+def slice_pair_lines():
+    """Slices 1 and 2 as the top level wires them, with the shared blocks."""
+    def trims(k):
+        positive, negative = trim_bits(k)
+        return " ".join(positive + negative)
+
+    loads = "\n".join(f"cabsent_{net} {net} 0 {value:.3e}" for net, value in ABSENT_SLICE_LOAD.items())
+    return f"""
+* shared blocks
+xladder vrefp vrefn tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 vcm 0 ladder
+xbias ibias vbn supply 0 bias
+xclock clk cal ph1sb ph1e ph1eb ph2r ph2rb calr calrb lclk clk_dig supply 0 clkgen
+
+* slices 1 and 2; slice 2's interpolated latch hangs on a dummy neighbour
+xslice1 vinp vinn tap1 tap15 vcm outp1 outn1 outp2 outn2
++ ph1sb ph1eb ph2r ph2rb calr calrb lclk vbn {trims(1)} {trims(2)} t1 t2 supply 0 slice
+xslice2 vinp vinn tap3 tap13 vcm outp2 outn2 0 0
++ ph1sb ph1eb ph2r ph2rb calr calrb lclk vbn {trims(3)} {trims(4)} t3 t4 supply 0 slice
+
+* end dummy on preamplifier 1
+xdummyp dummy_p outp1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xdummyn dummy_n outn1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xmdummyp dummy_p ph1eb supply supply sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdummyn dummy_n ph1eb supply supply sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cdummyp dummy_p 0 5f
+cdummyn dummy_n 0 5f
+
+* absent slices
+{loads}
+
+* thermometer inputs of the absent comparators
+{chr(10).join(f"vtie{k} t{k} 0 0" for k in range(5, COMPARATORS + 1))}
+"""
+
+
+def search_lines(vvp, vdd):
+    """The bench's search logic and the macro's logic, one d_cosim design."""
+    outputs = ["done", "cal_done", "cal"] + [f"level{b}" for b in range(DAC_BITS - 1, -1, -1)]
+    for k in range(4, 0, -1):
+        outputs += [f"tn{k}_{b}" for b in range(3, -1, -1)]
+        outputs += [f"tp{k}_{b}" for b in range(3, -1, -1)]
+    inputs = ["clk_dig", "bench_rst_n", "t4", "t3", "t2", "t1"]
+    digital_in = " ".join(f"d_{name}" for name in inputs)
+    digital_out = " ".join(f"d_{name}" for name in outputs)
+    weights = " + ".join(f"v(level{b})*{2 ** b}" for b in range(DAC_BITS))
+    return f"""
+* search and logic in d_cosim
+aadc [{" ".join(inputs)}] [{digital_in}] logic_adc
+alogic [{digital_in}] [{digital_out}] logic_cosim
+adac [{digital_out}] [{" ".join(outputs)}] logic_dac
+.model logic_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
+.model logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)
+.model logic_cosim d_cosim(simulation="ivlng" delay=10p sim_args=["{vvp}"])
+
+* input DAC, 0.125 mV a step, through the source impedance
+bdifference difference 0 v=({weights})/{vdd}*{DAC_STEP} - {2 ** (DAC_BITS - 1) * DAC_STEP}
+bvinp vinp_source 0 v={COMMON_MODE} + v(difference)/2
+bvinn vinn_source 0 v={COMMON_MODE} - v(difference)/2
+rinp vinp_source vinp {SOURCE_OHMS}
+rinn vinn_source vinn {SOURCE_OHMS}
+"""
+
+
+def build_search(directory):
+    vvp = directory / "slice_cosim.vvp"
+    sources = [ROOT / "benches" / "slice_search.sv"] + [
+        ROOT / "rtl" / name for name in ("calibration.sv", "encoder.sv", "laiflash_logic.sv")]
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "slice_cosim",
+               "-o", str(vvp), *map(str, sources)]
+    subprocess.run(command, check=True, cwd=directory)
+    return vvp
+
+
+def main():
+    corner = Corner()
+    timing = Timing(250e6)
+    vvp = build_search(corner.directory)
+    stop = timing.rise(CYCLE_LIMIT)
+    release = timing.rise(2) + timing.period / 4
+    saved_trims = " ".join(" ".join(sum(trim_bits(k), [])) for k in MEASURED)
+    deck = f"""slice pair bench
+.include {corner.header}
+.include {corner.netlist}
+{supply_lines(timing, corner.vdd, release).replace("rst_n", "bench_rst_n")}
+{search_lines(vvp, corner.vdd)}
+{slice_pair_lines()}
+{load_lines()}
+{SOLVER}
+.control
+set wr_singlescale
+set wr_vecnames
+save done cal_done tap1 tap3 tap13 tap15 {saved_trims}
+tran 5p {stop:.6e} 0 20p
+wrdata record.txt done cal_done tap1 tap3 tap13 tap15 {saved_trims}
+.endc
+.end
+"""
+    path = corner.directory / "slice.sp"
+    path.write_text(deck)
+    log = run_ngspice(corner.directory, path)
+
+    # thresholds that the search reports, in DAC steps from midscale
+    found = {}
+    # ngspice's progress lines can run into the logic's output: search the text
+    for match in re.finditer(r"search (before|after) t(\d+) = (-?\d+)", log):
+        found[(match.group(1), int(match.group(2)))] = int(match.group(3)) * DAC_STEP
+    missing = [(when, k) for when in ("before", "after") for k in MEASURED if (when, k) not in found]
+    if missing:
+        raise SystemExit(f"the search reported no threshold for {missing}")
+
+    names = ["time", "done", "cal_done", "tap1", "tap3", "tap13", "tap15"]
+    for k in MEASURED:
+        positive_bits, negative_bits = trim_bits(k)
+        names += positive_bits + negative_bits
+    record = read_record(corner.directory / "record.txt", names, single_scale=True, vector_names=True)
+    half = corner.vdd / 2
+    if record["done"][-1] < half:
+        raise SystemExit("the search did not finish")
+
+    # Offsets count from the thresholds that the taps really set: the
+    # reference sources' 20 ohm shrink full scale by 1%, a gain error that
+    # no comparator trim can or should take.
+    direct_1 = record["tap1"][-1] - record["tap15"][-1]
+    direct_2 = record["tap3"][-1] - record["tap13"][-1]
+    references = {1: direct_1, 2: (direct_1 + direct_2) / 2, 3: direct_2}
+    before_offsets, after_offsets, codes, steps = [], [], [], []
+    for k in MEASURED:
+        before = found[("before", k)] - references[k]
+        after = found[("after", k)] - references[k]
+        before_offsets.append(before)
+        after_offsets.append(after)
+        positive_bits, negative_bits = trim_bits(k)
+        code = sum(int(record[name][-1] > half) << b for b, name in enumerate(positive_bits))
+        code -= sum(int(record[name][-1] > half) << b for b, name in enumerate(negative_bits))
+        codes.append(code)
+        if abs(code) >= MINIMUM_TRIM_FOR_STEP:
+            steps.append((after - before) / code)
+
+    worst_before = worst_offset(before_offsets)
+    worst_after = worst_offset(after_offsets)
+    print(f"offset_before_mv = {abs(worst_before.offset) * 1e3:.3f}")
+    print(f"residual_offset_mv = {abs(worst_after.offset) * 1e3:.3f}")
+    print(f"residual_interpolated_mv = {abs(after_offsets[1]) * 1e3:.3f}")
+    for k, code, before, after in zip(MEASURED, codes, before_offsets, after_offsets):
+        print(f"t{k}_before_mv = {before * 1e3:.3f}")
+        print(f"t{k}_after_mv = {after * 1e3:.3f}")
+        print(f"t{k}_trim_code = {code}")
+    if steps:
+        step = float(numpy.mean(steps))
+        print(f"trim_step_mv = {step * 1e3:.3f}")
+        print(f"trim_range_mv = {15 * step * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,172 @@
+// ============================================================================
+// slice_search.sv -- threshold search of the slice pair bench
+// ============================================================================
+// Bench logic, not part of the macro. It bisects the thresholds of
+// comparators T1, T2 and T3 by driving the input through a 13-bit DAC of
+// 0.125 mV steps: first with the macro's logic held in reset (every trim
+// zero), then again after the logic's trim search. The three searches take
+// turns, one cycle each, so each decision is read two cycles after its input
+// was set. A new level is set at clk's fall (the start of ph1), and the
+// decision of that cycle is read at the rise two edges later.
+
+`timescale 1ps / 1ps
+
+module slice_search (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [2:0]  decision,
+  input  logic        cal_done,
+  output logic        logic_rst_n,
+  output logic [12:0] level,
+  output logic        done
+);
+
+  localparam int MIDSCALE    = 4096;
+  localparam int CODES_A_LSB = 400;
+  localparam int FIRST_STEP  = 256;
+  localparam int STEPS       = 9;
+
+  typedef enum logic [2:0] {BEFORE, RELEASE, WAIT_CAL, AFTER, FINISHED} phase_t;
+
+  phase_t      phase;
+  int          guess [3];
+  int          step [3];
+  int          count [3];
+  logic [1:0]  slot;
+  logic [1:0]  applied;
+  logic        applied_valid;
+
+  function automatic int nominal(input int index);
+    return MIDSCALE + (index + 1 - 8) * CODES_A_LSB;
+  endfunction
+
+  // level for the comparator whose turn it is
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      level         <= 13'(MIDSCALE + (1 - 8) * CODES_A_LSB);
+      applied       <= 2'd0;
+      applied_valid <= 1'b0;
+      slot          <= 2'd0;
+    end else begin
+      level         <= 13'(guess[slot]);
+      applied       <= slot;
+      applied_valid <= (phase == BEFORE || phase == AFTER) && count[slot] < STEPS;
+      slot          <= (slot == 2'd2) ? 2'd0 : slot + 2'd1;
+    end
+  end
+
+  // decisions, two edges after their level
+  logic [1:0] reading;
+  logic       reading_valid;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reading       <= 2'd0;
+      reading_valid <= 1'b0;
+      phase         <= BEFORE;
+      logic_rst_n   <= 1'b0;
+      done          <= 1'b0;
+      for (int index = 0; index < 3; index++) begin
+        guess[index] <= nominal(index);
+        step[index]  <= FIRST_STEP;
+        count[index] <= 0;
+      end
+    end else begin
+      reading       <= applied;
+      reading_valid <= applied_valid;
+
+      if (reading_valid && count[reading] < STEPS) begin
+        guess[reading] <= decision[reading] ? guess[reading] - step[reading]
+                                            : guess[reading] + step[reading];
+        step[reading]  <= (step[reading] > 1) ? step[reading] / 2 : 1;
+        count[reading] <= count[reading] + 1;
+      end
+
+      case (phase)
+        BEFORE:
+          if (count[0] == STEPS && count[1] == STEPS && count[2] == STEPS) begin
+            for (int index = 0; index < 3; index++)
+              $display("search before t%0d = %0d", index + 1, guess[index] - MIDSCALE);
+            phase       <= RELEASE;
+            logic_rst_n <= 1'b1;
+          end
+        RELEASE:
+          phase <= WAIT_CAL;
+        WAIT_CAL:
+          if (cal_done) begin
+            for (int index = 0; index < 3; index++) begin
+              guess[index] <= nominal(index);
+              step[index]  <= FIRST_STEP;
+              count[index] <= 0;
+            end
+            phase <= AFTER;
+          end
+        AFTER:
+          if (count[0] == STEPS && count[1] == STEPS && count[2] == STEPS) begin
+            for (int index = 0; index < 3; index++)
+              $display("search after t%0d = %0d", index + 1, guess[index] - MIDSCALE);
+            phase <= FINISHED;
+            done  <= 1'b1;
+          end
+        default: ;
+      endcase
+    end
+  end
+
+endmodule
+
+// Bench top for d_cosim: din = {clk, rst_n, T4 .. T1}; dout from the top bit
+// down: done, cal_done, cal, level[12:0], then for T4 .. T1 their tn and tp
+// bits.
+module slice_cosim (
+  input  logic [5:0]  din,
+  output logic [47:32] dout_1,
+  output logic [31:0]  dout_0
+);
+
+  logic        clk;
+  logic        rst_n;
+  logic [14:0] therm;
+  logic        logic_rst_n;
+  logic [12:0] level;
+  logic        done;
+  logic        cal;
+  logic        cal_done;
+  logic [3:0]  code;
+  logic [59:0] trim_p;
+  logic [59:0] trim_n;
+  logic [31:0] trims;
+
+  assign clk   = din[5];
+  assign rst_n = din[4];
+  assign therm = {11'b0, din[3:0]};
+
+  laiflash_logic logic_unit (
+    .clk      (clk),
+    .rst_n    (logic_rst_n),
+    .therm    (therm),
+    .cal      (cal),
+    .cal_done (cal_done),
+    .code     (code),
+    .trim_p   (trim_p),
+    .trim_n   (trim_n)
+  );
+
+  slice_search search (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .decision    (din[2:0]),
+    .cal_done    (cal_done),
+    .logic_rst_n (logic_rst_n),
+    .level       (level),
+    .done        (done)
+  );
+
+  always_comb
+    for (int k = 0; k < 4; k++) begin
+      trims[8*k +: 4]     = trim_p[4*k +: 4];
+      trims[8*k + 4 +: 4] = trim_n[4*k +: 4];
+    end
+
+  assign {dout_1, dout_0} = {done, cal_done, cal, level, trims};
+
+endmodule
