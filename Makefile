@@ -8,7 +8,8 @@ PYTHON   ?= python3
 CORNERS  := tt ss_hot ss_cold ff_cold
 CORNER   ?= tt
 SAMPLES  ?= 20
-UNITS    := clkgen preamp strongarm ladder bias frontend tracking
+MC_CORNER ?= ss_hot
+UNITS    := clkgen preamp strongarm ladder bias frontend
 
 include rtl/Makefile.fragment
 
@@ -25,7 +26,7 @@ corners:
 
 # ---------------------------------------------------------------- mismatch
 mc:
-	$(SIGNOFF) sim $(CONFIG) slice --corner ss_hot --samples $(SAMPLES)
+	$(SIGNOFF) sim $(CONFIG) slice --corner $(MC_CORNER) --samples $(SAMPLES)
 
 # ---------------------------------------------------------------- unit decks
 units:

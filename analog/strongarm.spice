@@ -11,7 +11,7 @@ xinput_p integrate_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=
 xinput_n integrate_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinput_p
 
 * Integration node load
-* Always-on MOS capacitors scale the trim unit down to about 4 mV at ss and
+* Always-on MOS capacitors scale the trim unit to about 6 mV at ss and
 * cut the cross-coupled pull-downs' share of the offset by a quarter.
 xload_p vss integrate_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 8 fF; sets the trim step
 xload_n vss integrate_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xload_p
@@ -34,29 +34,29 @@ xprecharge_integrate_n integrate_n lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l
 * Gate on the integration node; a bit at 1 pulls the channel to 0 V and turns the unit on.
 xtrim_driver_pulldown_p0 trim_p0 tp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 1 unit at 0 V
 xtrim_driver_pullup_p0 trim_p0 tp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_p0 trim_p0 integrate_p trim_p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, minimum device
+xtrim_p0 trim_p0 integrate_p trim_p0 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ one unit, 0.64 um: a 30 mV input-referred range at ss_hot
 xtrim_driver_pulldown_p1 trim_p1 tp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 2 units at 0 V
 xtrim_driver_pullup_p1 trim_p1 tp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_p1 trim_p1 integrate_p trim_p1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1827 as=0.1827 pd=2.13 ps=2.13 $ 2 minimum units as fingers
+xtrim_p1 trim_p1 integrate_p trim_p1 vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 nf=2 ad=0.2784 as=0.2784 pd=2.79 ps=2.79 $ 2 units as fingers
 xtrim_driver_pulldown_p2 trim_p2 tp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 4 units at 0 V
 xtrim_driver_pullup_p2 trim_p2 tp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_p2 trim_p2 integrate_p trim_p2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.3045 as=0.3045 pd=3.55 ps=3.55 $ 4 minimum units as fingers
+xtrim_p2 trim_p2 integrate_p trim_p2 vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 nf=4 ad=0.464 as=0.464 pd=4.65 ps=4.65 $ 4 units as fingers
 xtrim_driver_pulldown_p3 trim_p3 tp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 8 units at 0 V
 xtrim_driver_pullup_p3 trim_p3 tp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_p3 trim_p3 integrate_p trim_p3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.5481 as=0.5481 pd=6.39 ps=6.39 $ 8 minimum units as fingers
+xtrim_p3 trim_p3 integrate_p trim_p3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 nf=8 ad=0.8352 as=0.8352 pd=8.37 ps=8.37 $ 8 units as fingers
 * Trim, n side
 xtrim_driver_pulldown_n0 trim_n0 tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 1 unit at 0 V
 xtrim_driver_pullup_n0 trim_n0 tn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_n0 trim_n0 integrate_n trim_n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, minimum device
+xtrim_n0 trim_n0 integrate_n trim_n0 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ one unit, 0.64 um: a 30 mV input-referred range at ss_hot
 xtrim_driver_pulldown_n1 trim_n1 tn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 2 units at 0 V
 xtrim_driver_pullup_n1 trim_n1 tn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_n1 trim_n1 integrate_n trim_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1827 as=0.1827 pd=2.13 ps=2.13 $ 2 minimum units as fingers
+xtrim_n1 trim_n1 integrate_n trim_n1 vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 nf=2 ad=0.2784 as=0.2784 pd=2.79 ps=2.79 $ 2 units as fingers
 xtrim_driver_pulldown_n2 trim_n2 tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 4 units at 0 V
 xtrim_driver_pullup_n2 trim_n2 tn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_n2 trim_n2 integrate_n trim_n2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.3045 as=0.3045 pd=3.55 ps=3.55 $ 4 minimum units as fingers
+xtrim_n2 trim_n2 integrate_n trim_n2 vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 nf=4 ad=0.464 as=0.464 pd=4.65 ps=4.65 $ 4 units as fingers
 xtrim_driver_pulldown_n3 trim_n3 tn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 8 units at 0 V
 xtrim_driver_pullup_n3 trim_n3 tn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_n3 trim_n3 integrate_n trim_n3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.5481 as=0.5481 pd=6.39 ps=6.39 $ 8 minimum units as fingers
+xtrim_n3 trim_n3 integrate_n trim_n3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 nf=8 ad=0.8352 as=0.8352 pd=8.37 ps=8.37 $ 8 units as fingers
 
 * Output buffers
 * The SR latch's gate load depends on the held state and gave up to 30 mV of

@@ -7,9 +7,12 @@ The thresholds of comparators T1 (direct 1), T2 (interpolated 1) and T3
 (direct 2) are bisected by the bench's search logic, which drives the input
 through a DAC and reads the latches' own outputs: first with the macro's
 logic held in reset, so every trim is zero, then after its trim search.
-One run is one mismatch sample.
+One run is one mismatch sample. With --calibrate-at, the supply is held
+there through the trim search and falls to the corner's own before the
+second search, with the trim held.
 """
 
+import argparse
 import pathlib
 import re
 import subprocess
@@ -83,7 +86,7 @@ cdummyn dummy_n 0 5f
 
 def search_lines(vvp, vdd):
     """The bench's search logic and the macro's logic, one d_cosim design."""
-    outputs = ["done", "cal_done", "cal"] + [f"level{b}" for b in range(DAC_BITS - 1, -1, -1)]
+    outputs = ["sag", "done", "cal_done", "cal"] + [f"level{b}" for b in range(DAC_BITS - 1, -1, -1)]
     for k in range(4, 0, -1):
         outputs += [f"tn{k}_{b}" for b in range(3, -1, -1)]
         outputs += [f"tp{k}_{b}" for b in range(3, -1, -1)]
@@ -119,17 +122,35 @@ def build_search(directory):
     return vvp
 
 
+def supply_sag_lines(vdd, calibrate_at):
+    """The bench supply: at calibrate_at until the search raises sag."""
+    return f"""
+* supply held at {calibrate_at} V through calibration, then sagging to {vdd} V
+.model sag_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20n t_fall=20n)
+asag [d_sag] [sag_level] sag_dac
+bsupply supply 0 v={calibrate_at} - ({calibrate_at} - {vdd})*v(sag_level)
+"""
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--calibrate-at", type=float, default=None,
+                        help="supply in volts during calibration")
+    arguments = parser.parse_args()
     corner = Corner()
     timing = Timing(250e6)
     vvp = build_search(corner.directory)
     stop = timing.rise(CYCLE_LIMIT)
     release = timing.rise(2) + timing.period / 4
     saved_trims = " ".join(" ".join(sum(trim_bits(k), [])) for k in MEASURED)
+    supply_text = supply_lines(timing, corner.vdd, release).replace("rst_n", "bench_rst_n")
+    if arguments.calibrate_at is not None:
+        supply_text = supply_text.replace("vdd supply 0 {}".format(corner.vdd), "")
+        supply_text += supply_sag_lines(corner.vdd, arguments.calibrate_at)
     deck = f"""slice pair bench
 .include {corner.header}
 .include {corner.netlist}
-{supply_lines(timing, corner.vdd, release).replace("rst_n", "bench_rst_n")}
+{supply_text}
 {search_lines(vvp, corner.vdd)}
 {slice_pair_lines()}
 {load_lines()}

@@ -7,7 +7,9 @@
 // zero), then again after the logic's trim search. The three searches take
 // turns, one cycle each, so each decision is read two cycles after its input
 // was set. A new level is set at clk's fall (the start of ph1), and the
-// decision of that cycle is read at the rise two edges later.
+// decision of that cycle is read at the rise two edges later. Between
+// cal_done and the second search, sag stays high for SETTLE_CYCLES so that a
+// bench can move the supply with the trim held.
 
 `timescale 1ps / 1ps
 
@@ -18,6 +20,7 @@ module slice_search (
   input  logic        cal_done,
   output logic        logic_rst_n,
   output logic [12:0] level,
+  output logic        sag,
   output logic        done
 );
 
@@ -25,10 +28,12 @@ module slice_search (
   localparam int CODES_A_LSB = 400;
   localparam int FIRST_STEP  = 256;
   localparam int STEPS       = 9;
+  localparam int SETTLE_CYCLES = 12;
 
-  typedef enum logic [2:0] {BEFORE, RELEASE, WAIT_CAL, AFTER, FINISHED} phase_t;
+  typedef enum logic [2:0] {BEFORE, RELEASE, WAIT_CAL, SETTLE, AFTER, FINISHED} phase_t;
 
   phase_t      phase;
+  int          settle;
   int          guess [3];
   int          step [3];
   int          count [3];
@@ -65,6 +70,8 @@ module slice_search (
       phase         <= BEFORE;
       logic_rst_n   <= 1'b0;
       done          <= 1'b0;
+      sag           <= 1'b0;
+      settle        <= 0;
       for (int index = 0; index < 3; index++) begin
         guess[index] <= nominal(index);
         step[index]  <= FIRST_STEP;
@@ -93,13 +100,19 @@ module slice_search (
           phase <= WAIT_CAL;
         WAIT_CAL:
           if (cal_done) begin
+            sag   <= 1'b1;
+            phase <= SETTLE;
+          end
+        SETTLE:
+          if (settle == SETTLE_CYCLES) begin
             for (int index = 0; index < 3; index++) begin
               guess[index] <= nominal(index);
               step[index]  <= FIRST_STEP;
               count[index] <= 0;
             end
             phase <= AFTER;
-          end
+          end else
+            settle <= settle + 1;
         AFTER:
           if (count[0] == STEPS && count[1] == STEPS && count[2] == STEPS) begin
             for (int index = 0; index < 3; index++)
@@ -115,11 +128,11 @@ module slice_search (
 endmodule
 
 // Bench top for d_cosim: din = {clk, rst_n, T4 .. T1}; dout from the top bit
-// down: done, cal_done, cal, level[12:0], then for T4 .. T1 their tn and tp
-// bits.
+// down: sag, done, cal_done, cal, level[12:0], then for T4 .. T1 their tn and
+// tp bits.
 module slice_cosim (
   input  logic [5:0]  din,
-  output logic [47:32] dout_1,
+  output logic [48:32] dout_1,
   output logic [31:0]  dout_0
 );
 
@@ -129,6 +142,7 @@ module slice_cosim (
   logic        logic_rst_n;
   logic [12:0] level;
   logic        done;
+  logic        sag;
   logic        cal;
   logic        cal_done;
   logic [3:0]  code;
@@ -158,6 +172,7 @@ module slice_cosim (
     .cal_done    (cal_done),
     .logic_rst_n (logic_rst_n),
     .level       (level),
+    .sag         (sag),
     .done        (done)
   );
 
@@ -167,6 +182,6 @@ module slice_cosim (
       trims[8*k + 4 +: 4] = trim_n[4*k +: 4];
     end
 
-  assign {dout_1, dout_0} = {done, cal_done, cal, level, trims};
+  assign {dout_1, dout_0} = {sag, done, cal_done, cal, level, trims};
 
 endmodule

@@ -2,8 +2,7 @@ StrongARM latch unit bench
 * ============================================================================
 * strongarm.sp -- StrongARM threshold, trim, speed and supply current
 * ============================================================================
-.include /work/main/build/kit_header_tt.spice
-.include ../../analog/strongarm.spice
+.include analog/strongarm.spice
 
 * Supplies
 * The latch alone draws from vdd; resets and sources use vdd_bench.
