@@ -23,8 +23,11 @@ IBIAS = 20e-6
 COMPARATORS = 15
 
 # KLU halves the run time of the whole macro against ngspice's default
-# solver; it is kept out of .noise, which it breaks.
-SOLVER = ".options klu"
+# solver; it is kept out of .noise, which it breaks. With KLU, a few mismatch
+# seeds stopped on "timestep too small" at a floating node; 1 Tohm from every
+# node to ground gives the sampled plates a DC path and costs them 0.1 uV a
+# cycle.
+SOLVER = ".options klu rshunt=1e12"
 THERMOMETER_LOAD = 1.98e-15
 CLOCK_LOAD = 2.4e-15
 
@@ -65,10 +68,6 @@ class Timing:
     def before_load(self, cycle):
         """A quarter period before clk_dig's rise that ends the cycle."""
         return self.fall(cycle) + 0.75 * self.period
-
-
-def pwl(points):
-    return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
 
 
 def pwl(points):
@@ -169,19 +168,6 @@ def build_logic(directory):
                "-o", str(vvp), *map(str, sources)]
     subprocess.run(command, check=True, cwd=directory)
     return vvp
-
-
-def run_ngspice(directory, deck):
-    (directory / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    log = directory / "converter.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
-                                stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or "error:" in text.lower():
-        sys.stdout.write(text[-4000:])
-        raise SystemExit(f"ngspice failed, see {log}")
 
 
 def run_ngspice(directory, deck):
