@@ -134,29 +134,37 @@ def trim_nets():
     return positive, negative
 
 
-def logic_lines(vvp, vdd):
-    """d_cosim instance of the logic with its bridges.
-
-    The wrapper's ports are din = {clk, rst_n, T15 .. T1} and dout, which
-    d_cosim lists from its top bit down: code, cal_done, cal, then for each
-    comparator from 15 to 1 its tn bits 3 to 0 and tp bits 3 to 0.
-    """
-    analog_in = ["clk_dig", "rst_n"] + [f"t{k}" for k in range(COMPARATORS, 0, -1)]
-    outputs = ["code3", "code2", "code1", "code0", "cal_done", "cal"]
-    for k in range(COMPARATORS, 0, -1):
+def trim_outputs(count):
+    """Trim bits as the logic's wrappers list them: comparator count down to 1,
+    each with its tn bits 3 to 0, then its tp bits 3 to 0."""
+    outputs = []
+    for k in range(count, 0, -1):
         outputs += [f"tn{k}_{b}" for b in range(3, -1, -1)]
         outputs += [f"tp{k}_{b}" for b in range(3, -1, -1)]
-    digital_in = " ".join(f"d_{name}" for name in analog_in)
+    return outputs
+
+
+def cosim_lines(title, inputs, outputs, vvp, vdd):
+    """One Icarus design in d_cosim, with bridges from and to the named nets."""
+    digital_in = " ".join(f"d_{name}" for name in inputs)
     digital_out = " ".join(f"d_{name}" for name in outputs)
     return f"""
-* logic in d_cosim
-aadc [{" ".join(analog_in)}] [{digital_in}] logic_adc
+* {title} in d_cosim
+aadc [{" ".join(inputs)}] [{digital_in}] logic_adc
 alogic [{digital_in}] [{digital_out}] logic_cosim
 adac [{digital_out}] [{" ".join(outputs)}] logic_dac
 .model logic_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)
 .model logic_cosim d_cosim(simulation="ivlng" delay=10p sim_args=["{vvp}"])
 """
+
+
+def logic_lines(vvp, vdd):
+    """The macro's logic: din = {clk, rst_n, T15 .. T1}; dout from the top
+    bit down is code, cal_done, cal, then the trim bits."""
+    inputs = ["clk_dig", "rst_n"] + [f"t{k}" for k in range(COMPARATORS, 0, -1)]
+    outputs = ["code3", "code2", "code1", "code0", "cal_done", "cal"] + trim_outputs(COMPARATORS)
+    return cosim_lines("logic", inputs, outputs, vvp, vdd)
 
 
 def build_logic(directory):

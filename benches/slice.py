@@ -23,8 +23,8 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches.bench import (  # noqa: E402
-    COMMON_MODE, COMPARATORS, LSB, ROOT, SOLVER, SOURCE_OHMS, Corner, Timing, load_lines,
-    run_ngspice, supply_lines)
+    COMMON_MODE, COMPARATORS, LSB, ROOT, SOLVER, SOURCE_OHMS, Corner, Timing,
+    cosim_lines, load_lines, run_ngspice, supply_lines, trim_outputs)
 from measure.comparator import worst_offset  # noqa: E402
 from measure.records import read_record  # noqa: E402
 
@@ -86,23 +86,11 @@ cdummyn dummy_n 0 5f
 
 def search_lines(vvp, vdd):
     """The bench's search logic and the macro's logic, one d_cosim design."""
-    outputs = ["sag", "done", "cal_done", "cal"] + [f"level{b}" for b in range(DAC_BITS - 1, -1, -1)]
-    for k in range(4, 0, -1):
-        outputs += [f"tn{k}_{b}" for b in range(3, -1, -1)]
-        outputs += [f"tp{k}_{b}" for b in range(3, -1, -1)]
+    outputs = (["sag", "done", "cal_done", "cal"]
+               + [f"level{b}" for b in range(DAC_BITS - 1, -1, -1)] + trim_outputs(4))
     inputs = ["clk_dig", "bench_rst_n", "t4", "t3", "t2", "t1"]
-    digital_in = " ".join(f"d_{name}" for name in inputs)
-    digital_out = " ".join(f"d_{name}" for name in outputs)
     weights = " + ".join(f"v(level{b})*{2 ** b}" for b in range(DAC_BITS))
-    return f"""
-* search and logic in d_cosim
-aadc [{" ".join(inputs)}] [{digital_in}] logic_adc
-alogic [{digital_in}] [{digital_out}] logic_cosim
-adac [{digital_out}] [{" ".join(outputs)}] logic_dac
-.model logic_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
-.model logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)
-.model logic_cosim d_cosim(simulation="ivlng" delay=10p sim_args=["{vvp}"])
-
+    return cosim_lines("search and logic", inputs, outputs, vvp, vdd) + f"""
 * input DAC, 0.125 mV a step, through the source impedance
 bdifference difference 0 v=({weights})/{vdd}*{DAC_STEP} - {2 ** (DAC_BITS - 1) * DAC_STEP}
 bvinp vinp_source 0 v={COMMON_MODE} + v(difference)/2
