@@ -5,10 +5,10 @@ frontend tracking bench
 * Three front ends run side by side at 0.6, 0.8 and 1.0 V a side. In cycle
 * 2 the input ramps at 314 mV/ns, the slope of a full-scale 125 MHz sine,
 * through the sampling instant; the tracking delay is the left plate's lag
-* behind the input there. Cycle 3 samples a level 0.2 V
-* away from the tap, so ph2 must settle the left plate onto the tap through
-* the reference gates, read as the pfet gate starts to rise. Cycle 4's reset must clear the 0.2 V that ph2 left
-* on the right plate (memory of the last sample).
+* behind the input there. Cycle 3 samples a level 0.2 V away from the tap,
+* so ph2 must settle the left plate onto the tap through the reference
+* gates, read as ph2r starts to fall. Cycle 4's reset must clear the 0.2 V
+* that ph2 left on the right plate (memory of the last sample).
 
 vdd vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
@@ -59,8 +59,8 @@ set num_threads=1
 tran 2p 20n
 meas tran supply find v(vdd) at=1n
 let hv = supply/2
-let early = 0.1*supply
-meas tran t_ph2_end when v(ph2rb)=early rise=1 td=15n
+let early = 0.9*supply
+meas tran t_ph2_end when v(ph2r)=early fall=1 td=15n
 let after_time = t_ph2_end + 60e-12
 meas tran after_low  find v(xlow.xfront.lp)  at=$&after_time
 meas tran after_mid  find v(xmid.xfront.lp)  at=$&after_time

@@ -24,23 +24,33 @@ The circuits are hand-written SPICE in analog/, one block a file. The logic is s
 
 ## 2. Results
 
-The following table gives the figures measured so far. Every figure comes from the schematic (transistor level, no layout yet) and names the run that made it. Runs named `signoff sim` were made with `signoff sim signoff/laiflash.toml BENCH --corner CORNER`.
+The following table gives the figures measured so far. Every figure comes from the schematic (transistor level, no layout yet). The converter, slice and slice_sag figures come from the `signoff run signoff/laiflash.toml` that CI makes; the unit-deck figures come from `signoff sim signoff/laiflash.toml BENCH --corner CORNER` (`make units`).
 
-| Figure | Value | Limit | Corner | Run |
+| Figure | Value | Limit | Corner | Bench |
 |---|---|---|---|---|
-| Missing codes | see section 5 | 0 | tt | converter, schematic |
-| Calibration cycles | see section 5 | 64 | tt | converter, schematic |
-| Power | see section 5 | 13 mW | tt | converter, schematic |
-| Residual offset, worst of 20 samples | see section 5 | 6 mV | ss_hot | slice, 20 samples, schematic |
-| Tracking delay spread, 0.6 to 1.0 V a side | 0.16 ps | 15 ps | ss_cold | frontend unit deck, schematic |
-| Tracking delay | 24 ps | 40 ps | ss_cold | frontend unit deck, schematic |
-| Reset memory after a 0.2 V step | 0.7 mV | | ss_cold | frontend unit deck, schematic |
-| Reference settling at ph2's end | 1.3 mV | 2.5 mV | ss_cold | frontend unit deck, schematic |
-| Non-overlap gaps | 147 to 371 ps | 150 to 400 ps | ff_cold, ss_cold | clkgen unit deck, schematic |
-| Preamplifier gain, time constant | 2.8, 53 ps | | tt | preamp unit deck, schematic |
-| Preamplifier input noise (from .noise, an estimate) | 0.57 mV rms | | tt | preamp unit deck, schematic |
-| Latch trim step at the latch input | 3.7 mV | | ss_cold | strongarm unit deck, schematic |
-| Ladder | 3.97 kohm | 4 kohm | tt | ladder unit deck, schematic |
+| Missing codes at 250 MS/s | 0 | 0 | tt, ss_hot, ss_cold, ff_cold | converter |
+| Calibration cycles from reset release | 33 | 64 | every corner | converter |
+| Power while converting | 4.21 mW (3.56 to 4.81 over corners) | 13 mW at tt | tt | converter |
+| Largest transition error against ideal 50 mV steps | 0.062 LSB | | tt | converter |
+| DNL, INL (ideal reference) | 0.040, 0.062 LSB | | tt | converter |
+| Missing codes at 400 MS/s (stretch) | 0 | 0 | tt | converter400 |
+| Residual offset after trim, worst of 20 seeds (1.996 to 4.398 mV) | 4.40 mV | 6 mV | ss_hot | slice |
+| Offset before trim, worst of 20 seeds (reported) | 28.5 mV | | ss_hot | slice |
+| Residual offset at 1.62 V after a trim at 1.98 V, worst of 10 seeds (own row, unmet: 5 of 10 above) | 11.5 mV | 6 mV | ss_hot | slice_sag |
+| Tracking delay, spread over 0.6 to 1.0 V a side | 20 ps, 0.08 ps (25 ps, 0.32 ps at ss_hot) | 40 ps, 15 ps | ss_cold | frontend |
+| Reset memory after a 0.2 V step | 0.84 mV (0.91 mV at ss_hot) | | ss_cold | frontend |
+| Reference settling at the end of ph2 | 1.6 mV | 2.5 mV | ss_cold | frontend |
+| Non-overlap gaps (147 ps misses the plan's 150 ps at ff_cold) | 147 to 371 ps | 150 to 400 ps | ff_cold to ss_cold | clkgen |
+| Clock generator power with estimated array loads | 0.88 mW | | tt | clkgen |
+| Latch decision window (lclk to ph2r falling) | 146 to 346 ps | | ff_cold to ss_cold | clkgen |
+| Preamplifier gain, time constant | 2.79, 53 ps | 250 ps | tt | preamp |
+| Preamplifier input noise, estimated from .noise | 0.57 mV rms | | tt | preamp |
+| Tail current, vbn | 152 uA, 0.76 V | | tt | bias |
+| Latch trim step and range at the latch input | 5.3 mV, 66 mV | | ss_cold | strongarm |
+| Latch core decision time, to out | 250 ps, 445 ps | | ss_cold | strongarm |
+| Ladder resistance, settling after the sampling kick | 3.97 kohm, under 0.01 mV | 4 kohm, 2.5 mV | tt | ladder |
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise at the preamplifier's bias point.
 
 ## 3. Tools
 
