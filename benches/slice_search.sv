@@ -45,6 +45,12 @@ module slice_search (
     return MIDSCALE + (index + 1 - 8) * CODES_A_LSB;
   endfunction
 
+  // thresholds in DAC steps from midscale, read by the bench script
+  task automatic report(input string label);
+    for (int index = 0; index < 3; index++)
+      $display("search %s t%0d = %0d", label, index + 1, guess[index] - MIDSCALE);
+  endtask
+
   // level for the comparator whose turn it is
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -91,8 +97,7 @@ module slice_search (
       case (phase)
         BEFORE:
           if (count[0] == STEPS && count[1] == STEPS && count[2] == STEPS) begin
-            for (int index = 0; index < 3; index++)
-              $display("search before t%0d = %0d", index + 1, guess[index] - MIDSCALE);
+            report("before");
             phase       <= RELEASE;
             logic_rst_n <= 1'b1;
           end
@@ -115,8 +120,7 @@ module slice_search (
             settle <= settle + 1;
         AFTER:
           if (count[0] == STEPS && count[1] == STEPS && count[2] == STEPS) begin
-            for (int index = 0; index < 3; index++)
-              $display("search after t%0d = %0d", index + 1, guess[index] - MIDSCALE);
+            report("after");
             phase <= FINISHED;
             done  <= 1'b1;
           end

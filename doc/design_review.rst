@@ -44,7 +44,7 @@ part that is not built yet; each such part is listed in signoff/pending.
      - In calibration the reference gates never open at ph2's fall, so their charge, 5 to 10 mV at the end slices, is never trimmed.
      - high
      - Changed from the plan: the latches now decide before the reference gates open (see 16), so their charge enters no decision in either mode.
-     - Slice bench at ss_hot over 20 samples; the run at ss_cold is a make target (make mc MC_CORNER=ss_cold), not in CI.
+     - Slice bench at ss_hot over 20 seeds in CI (worst 4.4 mV). At ss_cold it runs outside CI (make mc MC_CORNER=ss_cold): worst 7.3 mV, one of 20 seeds above 6 mV, where the specification holds the row at ss_hot only.
    * - 4
      - Gain mismatch between neighbouring preamplifiers moves the interpolated thresholds, about 1 mV sigma, which calibration cannot see.
      - medium
@@ -93,13 +93,13 @@ part that is not built yet; each such part is listed in signoff/pending.
    * - 13
      - No figure of the model depends on input frequency, so tracking delay that grows with level, or incomplete reset after a large step, escapes the SNDR row.
      - high
-     - The frontend deck measures tracking delay against input level and the reset memory after a 0.2 V step at each corner (delay spread under 0.2 ps, memory 0.7 mV at ss).
+     - The frontend deck measures tracking delay against input level and the reset memory after a 0.2 V step at each corner (delay spread under 0.4 ps, memory under 1 mV at ss).
      - Frontend unit deck. Carrying both figures into the model is pending.
    * - 14
      - Trim found at 1.98 V is never checked after the rail sags to 1.62 V, where the trim step is smaller.
      - high
-     - A slice run that calibrates at 1.98 V, holds the trim and measures at 1.62 V.
-     - Pending (listed in signoff/pending).
+     - A slice run that calibrates at 1.98 V, holds the trim and measures at slow, 1.62 V and 85 C, kept as the project's own row residual_offset_sag. It is unmet (worst 11.5 mV of 10 seeds); no circuit fix yet.
+     - slice_sag bench in CI; listed in signoff/pending. Carrying the drift into the model's yield is pending.
    * - 15
      - In calibration, each left plate sat on its own tap; the high tap's weak gate let the reset's charge divide unlike the low one's, up to 16 mV at the end slices.
      - high
