@@ -62,10 +62,10 @@ On a fresh machine, two commands cover the design:
 
 ```
 make typ        # the whole converter at typical, with the logic, in ngspice
-bash .ci/run    # installs what the checks use, then make check
+make check      # the test command: logic, pytest, signoff run, pending list
 ```
 
-`make check` builds the logic, runs its Icarus testbench and Yosys, runs pytest on the measurements, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. Other targets are `make corners` (the converter at every corner), `make mc` (the slice bench over its 20 fixed seeds at ss_hot, or at `MC_CORNER`), and `make units` (every unit deck at `CORNER`, tt by default). The targets core, yield and datasheet are not built yet and fail.
+`.ci/run` installs what the checks use (make from Debian, numpy and pytest from PyPI), checks that the machine's EDA tools are there, and calls `make check`. `make check` builds the logic, runs its Icarus testbench and Yosys, runs pytest on the measurements, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. Other targets are `make corners` (the converter at every corner), `make mc` (the slice bench over its 20 fixed seeds at ss_hot, or at `MC_CORNER`), and `make units` (every unit deck at `CORNER`, tt by default). The targets core, yield and datasheet are not built yet and fail.
 
 ## 5. Status
 
