@@ -43,8 +43,6 @@ class Corner:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise SystemExit(f"not run by signoff: {missing} is not set")
-        self.name = os.environ.get("SIGNOFF_CORNER", "")
-        self.seed = os.environ.get("SIGNOFF_SEED", "")
 
 
 class Timing:
@@ -88,12 +86,14 @@ def differential_sources(timing, first_cycle, levels, initial):
     return pwl(positive), pwl(negative)
 
 
-def supply_lines(timing, vdd, release):
+def supply_lines(timing, vdd, release, reset="rst_n", supply=True):
+    """References, bias current, clock and reset; with supply, the vdd source."""
+    source = f"vdd supply 0 {vdd}" if supply else ""
     return f"""
 * supplies and references
 * The supply node is not called vdd: ngspice reads a node that shares a
 * parameter's name as that parameter on an instance line of over 100 nodes.
-vdd supply 0 {vdd}
+{source}
 vrefp vrefp_source 0 {VREFP}
 rrefp vrefp_source vrefp {REFERENCE_OHMS}
 vrefn vrefn_source 0 {VREFN}
@@ -104,7 +104,7 @@ ibias bias_supply ibias {IBIAS}
 * clock and reset
 vclock clock_source 0 pulse(0 {vdd} {timing.delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {timing.period / 2 - CLOCK_EDGE:.6e} {timing.period:.6e})
 rclock clock_source clk {SOURCE_OHMS}
-vreset rst_n 0 pwl(0 0 {release:.6e} 0 {release + CLOCK_EDGE:.6e} {vdd})
+vreset {reset} 0 pwl(0 0 {release:.6e} 0 {release + CLOCK_EDGE:.6e} {vdd})
 """
 
 
@@ -167,15 +167,21 @@ def logic_lines(vvp, vdd):
     return cosim_lines("logic", inputs, outputs, vvp, vdd)
 
 
-def build_logic(directory):
-    vvp = directory / "laiflash_cosim.vvp"
-    # The wrapper goes first so that its timescale covers the logic.
-    sources = [ROOT / "rtl" / name for name in
-               ("laiflash_cosim.sv", "calibration.sv", "encoder.sv", "laiflash_logic.sv")]
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "laiflash_cosim",
-               "-o", str(vvp), *map(str, sources)]
+LOGIC_SOURCES = [ROOT / "rtl" / name for name in ("calibration.sv", "encoder.sv", "laiflash_logic.sv")]
+
+
+def compile_design(directory, top, first):
+    """Icarus build of top for d_cosim. The file holding top goes first so
+    that its timescale covers the logic."""
+    vvp = directory / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top,
+               "-o", str(vvp), str(first), *map(str, LOGIC_SOURCES)]
     subprocess.run(command, check=True, cwd=directory)
     return vvp
+
+
+def build_logic(directory):
+    return compile_design(directory, "laiflash_cosim", ROOT / "rtl" / "laiflash_cosim.sv")
 
 
 def run_ngspice(directory, deck):

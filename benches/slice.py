@@ -15,7 +15,6 @@ second search, with the trim held.
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
@@ -23,8 +22,8 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches.bench import (  # noqa: E402
-    COMMON_MODE, COMPARATORS, LSB, ROOT, SOLVER, SOURCE_OHMS, Corner, Timing,
-    cosim_lines, load_lines, run_ngspice, supply_lines, trim_outputs)
+    COMMON_MODE, COMPARATORS, ROOT, SOLVER, SOURCE_OHMS, Corner, Timing,
+    compile_design, cosim_lines, load_lines, run_ngspice, supply_lines, trim_outputs)
 from measure.comparator import worst_offset  # noqa: E402
 from measure.records import read_record  # noqa: E402
 
@@ -39,10 +38,6 @@ MINIMUM_TRIM_FOR_STEP = 3
 # their switch and latch gate areas (farads).
 ABSENT_SLICE_LOAD = {"ph1sb": 45e-15, "ph1eb": 110e-15, "ph2r": 40e-15,
                      "ph2rb": 40e-15, "calr": 12e-15, "calrb": 18e-15, "lclk": 96e-15}
-
-
-def nominal(k):
-    return (k - 8) * LSB
 
 
 def trim_bits(k):
@@ -100,16 +95,6 @@ rinn vinn_source vinn {SOURCE_OHMS}
 """
 
 
-def build_search(directory):
-    vvp = directory / "slice_cosim.vvp"
-    sources = [ROOT / "benches" / "slice_search.sv"] + [
-        ROOT / "rtl" / name for name in ("calibration.sv", "encoder.sv", "laiflash_logic.sv")]
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "slice_cosim",
-               "-o", str(vvp), *map(str, sources)]
-    subprocess.run(command, check=True, cwd=directory)
-    return vvp
-
-
 def supply_sag_lines(vdd, calibrate_at):
     """The bench supply: at calibrate_at until the search raises sag."""
     return f"""
@@ -127,13 +112,13 @@ def main():
     arguments = parser.parse_args()
     corner = Corner()
     timing = Timing(250e6)
-    vvp = build_search(corner.directory)
+    vvp = compile_design(corner.directory, "slice_cosim", ROOT / "benches" / "slice_search.sv")
     stop = timing.rise(CYCLE_LIMIT)
     release = timing.rise(2) + timing.period / 4
     saved_trims = " ".join(" ".join(sum(trim_bits(k), [])) for k in MEASURED)
-    supply_text = supply_lines(timing, corner.vdd, release).replace("rst_n", "bench_rst_n")
-    if arguments.calibrate_at is not None:
-        supply_text = supply_text.replace("vdd supply 0 {}".format(corner.vdd), "")
+    sagging = arguments.calibrate_at is not None
+    supply_text = supply_lines(timing, corner.vdd, release, reset="bench_rst_n", supply=not sagging)
+    if sagging:
         supply_text += supply_sag_lines(corner.vdd, arguments.calibrate_at)
     deck = f"""slice pair bench
 .include {corner.header}
