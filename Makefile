@@ -8,12 +8,15 @@ PYTHON   ?= python3
 CORNERS  := tt ss_hot ss_cold ff_cold
 CORNER   ?= tt
 SAMPLES  ?= 20
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MC_CORNER ?= ss_hot
 UNITS    := clkgen preamp strongarm ladder bias frontend
 
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending core yield datasheet
+.PHONY: all typ corners mc units unit test check pending layout layout-picture core yield datasheet
 
 all: logic test
 
@@ -51,6 +54,16 @@ check: logic logic-test logic-synth test
 pending:
 	cat signoff/pending
 
+# ---------------------------------------------------------------- drawn slice
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl
+
+layout-picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/slice.gds doc/slice_layout.png
+
+core: layout
+	$(SIGNOFF) run signoff/slice.toml
+
 # ---------------------------------------------------------------- not built yet
-core yield datasheet:
+yield datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1

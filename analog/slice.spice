@@ -18,8 +18,11 @@ xfront vinp vinn refp refn vcm gp gn ph1sb ph1eb ph2r ph2rb calr calrb vdd vss f
 xpre gp gn outp outn vbn vdd vss preamp
 
 * direct coupling, C
-xcdp dp outp sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20 fF: four times the latch input, against kickback
-xcdn dn outn sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ same
+* Two 10.2 fF units a side (20.5 fF against 20.4 fF as one 3.01 um square).
+xcdp0 dp outp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ 20 fF: four times the latch input, against kickback
+xcdp1 dp outp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcdn0 dn outn sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcdn1 dn outn sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
 xmdp dp ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ clears kick and last decision in ph1 at ss_cold
 xmdn dn ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
 

@@ -1,0 +1,626 @@
+# ============================================================================
+# slice.tcl -- draws the comparator slice from the kit's device generators
+# ============================================================================
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
+# Writes build/layout/slice.gds.
+#
+# Floorplan. Devices sit in rows. Each row has a band of horizontal metal 3
+# tracks below it, reached from gates and capacitor plates, and one above it,
+# reached from sources, drains and taps; metal 2 stubs (metal 4 from the MIM
+# plates) drop straight onto the track of their net. A net on more than one
+# track, and every port, gets a vertical metal 2 spine in the channel on the
+# left. Phases, inputs, bias and supplies are spines over the full height, so
+# eight slices abut in a column. All units are microns.
+
+# ---------------------------------------------------------------- sizes
+# One value for each drawn device: w l (and the unit capacitor side).
+array set size {
+    bootstrap_switch        {3 0.15}
+    bootstrap_bottom        {1 0.15}
+    bootstrap_clear         {1 0.15}
+    bootstrap_recharge      {1 0.15}
+    bootstrap_on            {2 0.15}
+    bootstrap_cascode       {1 0.15}
+    bootstrap_off           {1 0.15}
+    bootstrap_cap           6.17
+    reference_n             {1.96 0.15}
+    reference_p             {2.52 0.35}
+    calibration_n           {1 0.15}
+    calibration_p           {1 0.35}
+    sample_reset            {3 0.15}
+    sample_unit             2.07
+    preamp_input_finger     {2 0.15}
+    preamp_tail_finger      {2 0.5}
+    preamp_tail_fingers     15
+    preamp_load_length      7.4
+    coupling_reset          {1.5 0.15}
+    direct_unit             2.08
+    interp_unit             2.09
+    latch_tail              {3 0.15}
+    latch_input_finger      {2 0.15}
+    latch_load              {3 0.3}
+    latch_pulldown_finger   {1.5 0.15}
+    latch_pullup            {1 0.35}
+    latch_precharge         {0.42 0.15}
+    trim_unit               {0.64 0.15}
+    trim_driver_n           {0.42 0.15}
+    trim_driver_p           {0.42 0.15}
+    buffer_n                {0.42 0.15}
+    buffer_p                {0.6 0.35}
+    drive_n                 {0.6 0.15}
+    drive_p                 {1 0.15}
+    nand_n                  {0.84 0.15}
+    nand_p                  {1.5 0.15}
+}
+
+# ---------------------------------------------------------------- pitches
+set grid          0.005
+set track_pitch   0.7    ;# metal 3 tracks, 0.34 wide
+set spine_pitch   0.5    ;# metal 2 spines, 0.3 wide
+set power_width   1.0    ;# vdd and vss spines
+set device_gap    0.5
+set row_gap       0.8
+set edge_margin   0.6    ;# nothing but trunks within this of the top and bottom
+
+set trunks {vss vdd vbn vinp vinn vcm ph1sb ph1eb ph2r ph2rb calr calrb lclk}
+set ports {vinp vinn refp refn vcm outp outn outp_next outn_next
+    ph1sb ph1eb ph2r ph2rb calr calrb lclk vbn
+    dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3
+    itp0 itp1 itp2 itp3 itn0 itn1 itn2 itn3 d i vdd vss}
+
+# ---------------------------------------------------------------- drawing helpers
+proc on_grid {v} { return [format %.3f [expr {round($v / $::grid) * $::grid}]] }
+
+proc setbox {x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; paint $layer }
+
+# One generated cell per parameter set; each use places its origin at (x, y).
+proc place {device name params x y} {
+    set key "$device $params"
+    if {![info exists ::generated($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::$device ${name} {*}[dict merge [sky130::${device}_defaults] $params]
+        set ::generated($key) [instance list celldef $name]
+        select cell $name
+        delete
+    }
+    getcell $::generated($key) child 0 0 parent [on_grid $x]um [on_grid $y]um
+    identify $name
+    select clear
+}
+
+# ---------------------------------------------------------------- net names
+# A block's nets: ports map to the caller's nets, the rest get the prefix.
+proc netmap {prefix pairs} {
+    upvar 1 map map
+    set map [dict create]
+    dict set map _prefix $prefix
+    foreach {inner outer} $pairs { dict set map $inner $outer }
+}
+proc net {name} {
+    upvar 1 map map
+    if {[dict exists $map $name]} { return [dict get $map $name] }
+    return "[dict get $map _prefix]_$name"
+}
+
+# ---------------------------------------------------------------- elements
+# Geometry of one element relative to its centre and the row's base (the
+# bottom of the diffusion): width, lowest and highest extent, terminals.
+# A terminal is {net up|down x y kind}: y is the top of its via1 (kind m1)
+# or the end of the metal 4 stub (kind m4).
+proc element_shape {element kind} {
+    set type [lindex $element 0]
+    switch $type {
+        fet {
+            lassign $element - device w l name g s d
+            set gate_gap [expr {[string match *pfet* $device] ? 0.205 : 0.16}]
+            set sd [expr {$l / 2.0 + 0.145}]
+            return [list [expr {$l + 0.58}] [expr {-$gate_gap - 0.35}] [expr {$w + 0.13}] \
+                [list [list $s up -$sd [expr {$w - 0.06}] m1] \
+                      [list $d up $sd [expr {$w - 0.06}] m1] \
+                      [list $g down 0 [expr {-$gate_gap}] m1]]]
+        }
+        tap {
+            lassign $element - net
+            return [list 0.41 0 $::tap_height [list [list $net up 0 [expr {$::tap_height - 0.14}] m1]]]
+        }
+        cap {
+            lassign $element - side name top bottom
+            set centre [expr {$side / 2.0 + 0.2}]
+            return [list [expr {$side + 1.86}] -1.0 [expr {$side + 1.3}] \
+                [list [list $top down -0.73 $centre m4] \
+                      [list $bottom down [expr {$side / 2.0 + 0.67}] $centre m4]]]
+        }
+        res {
+            lassign $element - length name top bottom
+            return [list 0.69 0 [expr {$length + 4.16}] \
+                [list [list $top up 0 [expr {$length + 4.07}] m1] \
+                      [list $bottom down 0 0.38 m1]]]
+        }
+        island { return [list 1.4 0 0 {}] }
+    }
+}
+
+proc element_draw {element x base} {
+    set type [lindex $element 0]
+    switch $type {
+        fet {
+            lassign $element - device w l name
+            place sky130_fd_pr__$device $name [list w $w l $l nf 1 guard 0 topc 0 botc 1] \
+                $x [expr {$base + $w / 2.0 - 0.155}]
+        }
+        tap {
+            set h $::tap_height
+            if {$::row_kind eq "p"} { set diff nsd; set contact nsc } else { set diff psd; set contact psc }
+            rect $diff [expr {$x - 0.205}] $base [expr {$x + 0.205}] [expr {$base + $h}]
+            rect $contact [expr {$x - 0.085}] [expr {$base + 0.12}] [expr {$x + 0.085}] [expr {$base + $h - 0.12}]
+            rect li [expr {$x - 0.085}] [expr {$base + 0.04}] [expr {$x + 0.085}] [expr {$base + $h - 0.04}]
+            rect mcon [expr {$x - 0.085}] [expr {$base + 0.2}] [expr {$x + 0.085}] [expr {$base + $h - 0.2}]
+            rect m1 [expr {$x - 0.13}] [expr {$base + 0.08}] [expr {$x + 0.13}] [expr {$base + $h - 0.08}]
+        }
+        cap {
+            lassign $element - side name
+            place sky130_fd_pr__cap_mim_m3_1 $name [list w $side l $side] \
+                $x [expr {$base + $side / 2.0 + 0.2}]
+        }
+        res {
+            lassign $element - length name
+            place sky130_fd_pr__res_high_po_0p69 $name [list l $length guard 0] \
+                $x [expr {$base + $length / 2.0 + 2.08}]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- stubs
+proc via1_at {x ytop} {
+    rect via1 [expr {$x - 0.13}] [expr {$ytop - 0.26}] [expr {$x + 0.13}] $ytop
+}
+proc via2_at {x y} {
+    setbox [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+proc via3_at {x y} {
+    setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
+proc stub {dir x y kind track} {
+    if {$kind eq "m4"} {
+        rect m4 [expr {$x - 0.2}] [expr {$track - 0.165}] [expr {$x + 0.2}] $y
+        via3_at $x $track
+        return
+    }
+    via1_at $x $y
+    if {$dir eq "up"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.36}] [expr {$x + 0.13}] [expr {$y + 0.06}]
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.31}] [expr {$x + 0.13}] $track
+    } else {
+        rect m1 [expr {$x - 0.19}] [expr {$y - 0.29}] [expr {$x + 0.19}] $y
+        rect m2 [expr {$x - 0.13}] $track [expr {$x + 0.13}] [expr {$y + 0.05}]
+    }
+    via2_at $x $track
+}
+
+# ---------------------------------------------------------------- rows
+# kind n: nfets and substrate taps; p: pfets and well taps, each island its
+# own well; cap: MIM capacitors and resistors. Elements go left to right.
+set row_top   $edge_margin
+set x_start   0
+set x_extent  0
+set tap_height 0.6
+
+proc row {kind elements} {
+    global track_pitch device_gap row_gap
+    set ::row_kind $kind
+    set ::tap_height 0.6
+    foreach element $elements {
+        if {[lindex $element 0] eq "fet"} {
+            set ::tap_height [expr {max($::tap_height, min([lindex $element 2], 1.0))}]
+        }
+    }
+    # shapes, bands
+    set low 0; set high 0
+    set down {}; set up {}
+    set shapes {}
+    foreach element $elements {
+        set shape [element_shape $element $kind]
+        lappend shapes $shape
+        lassign $shape width lo hi terminals
+        set low [expr {min($low, $lo)}]
+        set high [expr {max($high, $hi)}]
+        foreach terminal $terminals {
+            lassign $terminal netname dir
+            if {$dir eq "up"} {
+                if {$netname ni $up} { lappend up $netname }
+            } else {
+                if {$netname ni $down} { lappend down $netname }
+            }
+        }
+    }
+    if {$kind eq "p"} { set low [expr {min($low, -0.75)}]; set high [expr {$high + 0.45}] }
+    set down_count [llength $down]
+    set base [expr {$::row_top + $down_count * $track_pitch + 0.5 - $low}]
+    # track heights
+    set index 0
+    foreach netname $down {
+        set track($netname,down) [expr {$base + $low - 0.5 - 0.17 - $index * $track_pitch}]
+        incr index
+    }
+    set index 0
+    foreach netname $up {
+        set track($netname,up) [expr {$base + $high + 0.5 + 0.17 + $index * $track_pitch}]
+        incr index
+    }
+    # place, stub
+    set x $::x_start
+    set previous ""
+    set island_left ""
+    set islands {}
+    foreach element $elements shape $shapes {
+        lassign $shape width lo hi terminals
+        set type [lindex $element 0]
+        if {$type eq "island"} {
+            if {$island_left ne ""} { lappend islands [list $island_left [expr {$x - $device_gap}]] }
+            set island_left ""
+            set x [expr {$x + $width}]
+            continue
+        }
+        set this [lrange $element 0 1]
+        if {$previous ne "" && $this ne $previous} { set x [expr {$x + 0.4}] }
+        if {$type eq "cap"} { set x [expr {$x + 0.6}] }
+        if {$island_left eq ""} { set island_left $x }
+        set centre [expr {$x + $width / 2.0}]
+        element_draw $element $centre $base
+        foreach terminal $terminals {
+            lassign $terminal netname dir dx dy kind2
+            set tx [expr {$centre + $dx}]
+            set ty $track($netname,$dir)
+            stub $dir $tx [expr {$base + $dy}] $kind2 $ty
+            lappend ::tracks($netname) [list $ty $tx $tx]
+        }
+        set x [expr {$x + $width + $device_gap}]
+        if {$type eq "cap"} { set x [expr {$x + 0.6}] }
+        set previous $this
+    }
+    if {$island_left ne ""} { lappend islands [list $island_left [expr {$x - $device_gap}]] }
+    if {$kind eq "p"} {
+        foreach island $islands {
+            lassign $island left right
+            rect nwell [expr {$left - 0.3}] [expr {$base - 0.7}] [expr {$right + 0.3}] [expr {$base + $high - 0.1}]
+        }
+    }
+    set ::x_extent [expr {max($::x_extent, $x)}]
+    set top $base
+    if {[llength $up]} { set top [expr {$track([lindex $up end],up) + 0.17}] } else { set top [expr {$base + $high}] }
+    set ::row_top [expr {$top + $row_gap}]
+}
+
+# ---------------------------------------------------------------- blocks
+proc fet {device dims name g s d} {
+    lassign $::size($dims) w l
+    return [list fet $device $w $l $name $g $s $d]
+}
+
+# Bootstrapped input switches, both sides, with the reference and calibration
+# switches, sampling capacitors and their resets (frontend, frontend_bootstrap).
+proc frontend {prefix pairs} {
+    netmap $prefix $pairs
+    set n {}
+    set sides {p n}
+    foreach side $sides {
+        set b [net xbs$side]
+        set vin [net vin$side]; set l [net l$side]
+        set bs($side) [list \
+            [fet nfet_01v8_lvt bootstrap_switch ${b}_xmsw ${b}_gate $vin $l] \
+            [fet nfet_01v8_lvt bootstrap_bottom ${b}_xmbot ${b}_gate $vin ${b}_bot] \
+            [fet nfet_01v8 bootstrap_clear ${b}_xmcb [net ph1sb] [net vss] ${b}_bot] \
+            [fet nfet_01v8 bootstrap_cascode ${b}_xmcas [net vdd] ${b}_mid ${b}_gate] \
+            [fet nfet_01v8 bootstrap_off ${b}_xmoff [net ph1sb] [net vss] ${b}_mid] \
+            [fet nfet_01v8_lvt reference_n [net xmrn$side] [net ph2r] [net ref$side] $l] \
+            [fet nfet_01v8_lvt calibration_n [net xmvn$side] [net calr] [net vcm] $l]]
+    }
+    set vss [net vss]
+    row n [concat [list [list tap $vss]] $bs(p) [list [list tap $vss]] [lreverse $bs(n)] [list [list tap $vss]]]
+
+    # p side: the recharge and gate pfets sit in a well of their own, on top
+    foreach side $sides {
+        set b [net xbs$side]
+        set well($side) [list [list tap ${b}_top] \
+            [fet pfet_01v8 bootstrap_recharge ${b}_xmct ${b}_gate [net vdd] ${b}_top] \
+            [fet pfet_01v8 bootstrap_on ${b}_xmon [net ph1sb] ${b}_top ${b}_gate]]
+        set l [net l$side]
+        set sw($side) [list \
+            [fet pfet_01v8_lvt reference_p [net xmrp$side] [net ph2rb] [net ref$side] $l] \
+            [fet pfet_01v8_lvt calibration_p [net xmvp$side] [net calrb] [net vcm] $l] \
+            [fet pfet_01v8 sample_reset [net xms$side] [net ph1eb] [net vdd] [net in$side]]]
+    }
+    set vdd [net vdd]
+    row p [concat $well(p) [list island [list tap $vdd]] $sw(p) [lreverse $sw(n)] \
+        [list [list tap $vdd] island] [lreverse $well(n)]]
+
+    # sampling capacitors, five units a side, common centroid
+    set units {}
+    set index(p) 0; set index(n) 0
+    foreach side {p n n p p n n p p n} {
+        lappend units [list cap $::size(sample_unit) [net xcs$side]_$index($side) [net in$side] [net l$side]]
+        incr index($side)
+    }
+    row cap $units
+    return
+}
+
+# Boost capacitors and preamplifier loads share one row.
+proc frontend_boost_and_loads {prefix pairs} {
+    netmap $prefix $pairs
+    set length $::size(preamp_load_length)
+    row cap [list \
+        [list cap $::size(bootstrap_cap) [net xbsp_xcb] [net xbsp_top] [net xbsp_bot]] \
+        [list res $length [net xrp] [net vdd] [net outp]] \
+        [list res $length [net xrn] [net vdd] [net outn]] \
+        [list cap $::size(bootstrap_cap) [net xbsn_xcb] [net xbsn_top] [net xbsn_bot]]]
+}
+
+# Preamplifier: input pair in ABBA with dummies, tail in fingers (preamp).
+proc preamp {prefix pairs} {
+    netmap $prefix $pairs
+    set vss [net vss]
+    set tail [net tail]
+    set a [list nfet_01v8 preamp_input_finger]
+    row n [list [list tap $vss] \
+        [fet {*}$a [net dummy_0] $vss $vss $vss] \
+        [fet {*}$a [net xm1_a] [net inp] $tail [net outp]] \
+        [fet {*}$a [net xm2_a] [net inn] $tail [net outn]] \
+        [fet {*}$a [net xm2_b] [net inn] $tail [net outn]] \
+        [fet {*}$a [net xm1_b] [net inp] $tail [net outp]] \
+        [fet {*}$a [net dummy_1] $vss $vss $vss] \
+        [list tap $vss]]
+    set fingers [list [list tap $vss]]
+    for {set i 0} {$i < $::size(preamp_tail_fingers)} {incr i} {
+        lappend fingers [fet nfet_01v8 preamp_tail_finger [net xmt_$i] [net vbn] $vss $tail]
+        if {$i == 7} { lappend fingers [list tap $vss] }
+    }
+    lappend fingers [list tap $vss]
+    row n $fingers
+}
+
+# Coupling capacitors to both latches and their resets (slice).
+proc coupling {prefix pairs} {
+    netmap $prefix $pairs
+    set d $::size(direct_unit)
+    set i $::size(interp_unit)
+    row cap [list \
+        [list cap $i [net xcip1] [net ip] [net outp]] \
+        [list cap $d [net xcdp_0] [net dp] [net outp]] \
+        [list cap $i [net xcip2] [net ip] [net outp_next]] \
+        [list cap $d [net xcdp_1] [net dp] [net outp]] \
+        [list cap $d [net xcdn_1] [net dn] [net outn]] \
+        [list cap $i [net xcin2] [net in] [net outn_next]] \
+        [list cap $d [net xcdn_0] [net dn] [net outn]] \
+        [list cap $i [net xcin1] [net in] [net outn]]]
+    set vdd [net vdd]
+    row p [list [list tap $vdd] \
+        [fet pfet_01v8 coupling_reset [net xmdp] [net ph1eb] $vdd [net dp]] \
+        [fet pfet_01v8 coupling_reset [net xmip] [net ph1eb] $vdd [net ip]] \
+        [fet pfet_01v8 coupling_reset [net xmin] [net ph1eb] $vdd [net in]] \
+        [fet pfet_01v8 coupling_reset [net xmdn] [net ph1eb] $vdd [net dn]] \
+        [list tap $vdd]]
+}
+
+# StrongARM latch with its trim and SR latch (strongarm).
+proc strongarm {prefix pairs} {
+    netmap $prefix $pairs
+    set vss [net vss]; set vdd [net vdd]
+    set ip [net integrate_p]; set in [net integrate_n]
+    set sp [net sense_p]; set sn [net sense_n]
+    # input pair ABBA around the tail, loads outside
+    set a [list nfet_01v8 latch_input_finger]
+    row n [list [list tap $vss] \
+        [fet {*}$a [net dummy_0] $vss $vss $vss] \
+        [fet nfet_01v8 latch_load [net xload_p] $ip $vss $vss] \
+        [fet {*}$a [net xinput_p_a] [net inp] [net tail] $ip] \
+        [fet {*}$a [net xinput_n_a] [net inn] [net tail] $in] \
+        [fet nfet_01v8 latch_tail [net xtail] [net lclk] $vss [net tail]] \
+        [fet {*}$a [net xinput_n_b] [net inn] [net tail] $in] \
+        [fet {*}$a [net xinput_p_b] [net inp] [net tail] $ip] \
+        [fet nfet_01v8 latch_load [net xload_n] $in $vss $vss] \
+        [fet {*}$a [net dummy_1] $vss $vss $vss] \
+        [list tap $vss]]
+    # cross-coupled pull-downs ABBA with dummies, then the output logic
+    set c [list nfet_01v8_lvt latch_pulldown_finger]
+    row n [list [list tap $vss] \
+        [fet {*}$c [net dummy_2] $vss $vss $vss] \
+        [fet {*}$c [net xcross_pulldown_p_a] $sn $ip $sp] \
+        [fet {*}$c [net xcross_pulldown_n_a] $sp $in $sn] \
+        [fet {*}$c [net xcross_pulldown_n_b] $sp $in $sn] \
+        [fet {*}$c [net xcross_pulldown_p_b] $sn $ip $sp] \
+        [fet {*}$c [net dummy_3] $vss $vss $vss] \
+        [list tap $vss] \
+        [fet nfet_01v8 buffer_n [net xbuffer_pulldown_p] $sp $vss [net pulse_p]] \
+        [fet nfet_01v8 buffer_n [net xbuffer_pulldown_n] $sn $vss [net pulse_n]] \
+        [fet nfet_01v8 drive_n [net xdrive_pulldown_p] [net pulse_p] $vss [net set_bar]] \
+        [fet nfet_01v8 drive_n [net xdrive_pulldown_n] [net pulse_n] $vss [net reset_bar]] \
+        [fet nfet_01v8 nand_n [net xset_pulldown_input] [net set_bar] $vss [net set_stack]] \
+        [fet nfet_01v8 nand_n [net xset_pulldown_feedback] [net out_bar] [net set_stack] [net out]] \
+        [fet nfet_01v8 nand_n [net xreset_pulldown_input] [net reset_bar] $vss [net reset_stack]] \
+        [fet nfet_01v8 nand_n [net xreset_pulldown_feedback] [net out] [net reset_stack] [net out_bar]] \
+        [list tap $vss]]
+    # trim units, both sides interleaved: bit 3 on every other unit, bit 0 central
+    set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
+    set units [list [list tap $vss] [fet nfet_01v8 trim_unit [net dummy_4] $vss $vss $vss]]
+    set k 0
+    foreach bit $order {
+        foreach side {p n} gate [list $ip $in] {
+            set t [net trim_$side$bit]
+            lappend units [fet nfet_01v8 trim_unit [net xtrim_${side}${bit}_$k] $gate $t $t]
+        }
+        incr k
+    }
+    lappend units [fet nfet_01v8 trim_unit [net dummy_5] $vss $vss $vss] [list tap $vss]
+    row n $units
+    # trim drivers, n
+    set drivers [list [list tap $vss]]
+    foreach side {p n} {
+        foreach bit {0 1 2 3} {
+            lappend drivers [fet nfet_01v8 trim_driver_n [net xtrim_driver_pulldown_${side}$bit] \
+                [net t$side$bit] $vss [net trim_$side$bit]]
+        }
+    }
+    lappend drivers [list tap $vss]
+    row n $drivers
+    # pull-ups, precharge, output logic
+    set u [list pfet_01v8_lvt latch_pullup]
+    set r [list pfet_01v8 latch_precharge]
+    row p [list [list tap $vdd] \
+        [fet {*}$r [net xprecharge_integrate_p] [net lclk] $vdd $ip] \
+        [fet {*}$r [net xprecharge_sense_p] [net lclk] $vdd $sp] \
+        [fet {*}$u [net dummy_6] $vdd $vdd $vdd] \
+        [fet {*}$u [net xcross_pullup_p] $sn $vdd $sp] \
+        [fet {*}$u [net xcross_pullup_n] $sp $vdd $sn] \
+        [fet {*}$u [net dummy_7] $vdd $vdd $vdd] \
+        [fet {*}$r [net xprecharge_sense_n] [net lclk] $vdd $sn] \
+        [fet {*}$r [net xprecharge_integrate_n] [net lclk] $vdd $in] \
+        [list tap $vdd] \
+        [fet pfet_01v8_lvt buffer_p [net xbuffer_pullup_p] $sp $vdd [net pulse_p]] \
+        [fet pfet_01v8_lvt buffer_p [net xbuffer_pullup_n] $sn $vdd [net pulse_n]] \
+        [fet pfet_01v8 drive_p [net xdrive_pullup_p] [net pulse_p] $vdd [net set_bar]] \
+        [fet pfet_01v8 drive_p [net xdrive_pullup_n] [net pulse_n] $vdd [net reset_bar]] \
+        [list tap $vdd]]
+    set pullups [list [list tap $vdd]]
+    foreach side {p n} {
+        foreach bit {0 1 2 3} {
+            lappend pullups [fet pfet_01v8 trim_driver_p [net xtrim_driver_pullup_${side}$bit] \
+                [net t$side$bit] $vdd [net trim_$side$bit]]
+        }
+    }
+    lappend pullups [list tap $vdd] \
+        [fet pfet_01v8 nand_p [net xset_pullup_input] [net set_bar] $vdd [net out]] \
+        [fet pfet_01v8 nand_p [net xset_pullup_feedback] [net out_bar] $vdd [net out]] \
+        [fet pfet_01v8 nand_p [net xreset_pullup_input] [net reset_bar] $vdd [net out_bar]] \
+        [fet pfet_01v8 nand_p [net xreset_pullup_feedback] [net out] $vdd [net out_bar]] \
+        [list tap $vdd]
+    row p $pullups
+}
+
+# ---------------------------------------------------------------- spines
+# Left-edge assignment: trunks take the first columns over the full height,
+# other spines share columns where their spans do not overlap. Returns the
+# channel width and, for each spine, {x low high width}.
+proc plan_spines {height} {
+    global trunks ports spine_pitch power_width
+    set plan [dict create]
+    set x 0.5
+    foreach netname $trunks {
+        set width [expr {$netname in {vdd vss} ? $power_width : 0.3}]
+        dict set plan $netname [list [expr {$x + $width / 2.0}] 0 $height $width]
+        set x [expr {$x + $width + $spine_pitch - 0.3}]
+    }
+    set local {}
+    foreach netname [array names ::tracks] {
+        if {$netname in $trunks} continue
+        set heights [lsort -unique -real [lmap t $::tracks($netname) {lindex $t 0}]]
+        if {[llength $heights] < 2 && $netname ni $ports} continue
+        lappend local [list $netname [lindex $heights 0] [lindex $heights end]]
+    }
+    set ends {}
+    foreach item [lsort -real -index 1 $local] {
+        lassign $item netname low high
+        set placed 0
+        for {set c 0} {$c < [llength $ends]} {incr c} {
+            if {[lindex $ends $c] < $low - 1.0} {
+                lset ends $c $high
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend ends $high; set c [expr {[llength $ends] - 1}] }
+        dict set plan $netname [list [expr {$x + 0.15 + $c * $spine_pitch}] \
+            [expr {$low - 0.3}] [expr {$high + 0.3}] 0.3]
+    }
+    return [list [expr {$x + [llength $ends] * $spine_pitch + 0.5}] $plan]
+}
+
+proc draw_spines {plan} {
+    dict for {netname spine} $plan {
+        lassign $spine cx low high width
+        rect m2 [expr {$cx - $width / 2.0}] $low [expr {$cx + $width / 2.0}] $high
+        if {$netname in $::ports} {
+            setbox [expr {$cx - 0.1}] $low [expr {$cx + 0.1}] [expr {$low + 0.1}]
+            label $netname c m2
+        }
+    }
+}
+
+# Tracks run from the net's spine, or its leftmost stub, to its last stub.
+proc draw_tracks {plan} {
+    foreach netname [array names ::tracks] {
+        set rows {}
+        foreach t $::tracks($netname) {
+            lassign $t y x1 x2
+            set key [on_grid $y]
+            if {![info exists low($key)]} { set low($key) $x1; set high($key) $x2; lappend rows $key }
+            set low($key) [expr {min($low($key), $x1)}]
+            set high($key) [expr {max($high($key), $x2)}]
+        }
+        foreach key $rows {
+            set left $low($key)
+            set right $high($key)
+            if {[dict exists $plan $netname]} {
+                set left [lindex [dict get $plan $netname] 0]
+                via2_at $left $key
+            }
+            rect m3 [expr {$left - 0.2}] [expr {$key - 0.17}] [expr {$right + 0.2}] [expr {$key + 0.17}]
+        }
+        array unset low
+        array unset high
+    }
+}
+
+# ---------------------------------------------------------------- slice
+# The rows are drawn from x = 0 and moved right past the channel at the end.
+proc slice {} {
+    global size
+    set common {vdd vdd vss vss}
+    frontend xfront [concat $common {vinp vinp vinn vinn refp refp refn refn vcm vcm
+        inp xfront_inp inn xfront_inn ph1sb ph1sb ph1eb ph1eb ph2r ph2r ph2rb ph2rb
+        calr calr calrb calrb}]
+    frontend_boost_and_loads x [concat $common {xbsp_top xfront_xbsp_top xbsp_bot xfront_xbsp_bot
+        xbsn_top xfront_xbsn_top xbsn_bot xfront_xbsn_bot outp outp outn outn
+        xrp xpre_xrp xrn xpre_xrn xbsp_xcb xfront_xbsp_xcb xbsn_xcb xfront_xbsn_xcb}]
+    preamp xpre [concat $common {inp xfront_inp inn xfront_inn outp outp outn outn vbn vbn}]
+    coupling x [concat $common {outp outp outn outn outp_next outp_next outn_next outn_next
+        dp dp dn dn ip ip in in ph1eb ph1eb}]
+    strongarm xdirect [concat $common {inp dp inn dn lclk lclk out d
+        tp0 dtp0 tp1 dtp1 tp2 dtp2 tp3 dtp3 tn0 dtn0 tn1 dtn1 tn2 dtn2 tn3 dtn3}]
+    strongarm xinterp [concat $common {inp ip inn in lclk lclk out i
+        tp0 itp0 tp1 itp1 tp2 itp2 tp3 itp3 tn0 itn0 tn1 itn1 tn2 itn2 tn3 itn3}]
+}
+
+# ---------------------------------------------------------------- main
+# A first pass in a scratch cell finds the tracks and so the channel width;
+# the second draws the slice right of the channel.
+drc off
+cellname rename (UNNAMED) scratch
+load scratch
+slice
+set height [on_grid [expr {$row_top - $row_gap + $edge_margin}]]
+lassign [plan_spines $height] channel plan
+
+load slice
+cellname delete scratch
+array unset tracks
+set row_top $edge_margin
+set x_start $channel
+set x_extent 0
+slice
+draw_spines $plan
+draw_tracks $plan
+set width [on_grid [expr {$x_extent + 0.5}]]
+puts "slice: width $width um, height $height um, area [format %.0f [expr {$width * $height}]] um2"
+
+file mkdir build/layout
+gds write build/layout/slice.gds
+quit -noprompt
