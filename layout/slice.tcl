@@ -58,8 +58,10 @@ array set size {
 set grid          0.005
 set track_pitch   0.7    ;# metal 3 tracks, 0.34 wide
 set spine_pitch   0.5    ;# metal 2 spines, 0.3 wide
+set spine_clearance 0.52 ;# metal 4 spine centre to other metal 4
+set sensitive {integrate|sense|^gp$|^gn$|_l[pn]$|^[di][pn]$|^out[pn]$}  ;# spines placed first
 set power_width   1.0    ;# vdd and vss spines
-set device_gap    0.5
+set device_gap    0.3
 set row_gap       0.8
 set edge_margin   0.6    ;# nothing but trunks within this of the top and bottom
 
@@ -141,7 +143,7 @@ proc element_shape {element kind} {
                 [list [list $top up 0 [expr {$length + 4.07}] m1] \
                       [list $bottom down 0 0.38 m1]]]
         }
-        island { return [list 1.4 0 0 {}] }
+        island { return [list 2.0 0 0 {}] }
     }
 }
 
@@ -191,6 +193,7 @@ proc via3_at {x y} {
 proc stub {dir x y kind track} {
     if {$kind eq "m4"} {
         rect m4 [expr {$x - 0.2}] [expr {$track - 0.165}] [expr {$x + 0.2}] $y
+        lappend ::m4_used [list [expr {$x - 0.2}] [expr {$track - 0.165}] [expr {$x + 0.2}] $y]
         via3_at $x $track
         return
     }
@@ -212,6 +215,7 @@ set row_top   $edge_margin
 set x_start   0
 set x_extent  0
 set tap_height 0.6
+set nwell_top -10
 
 proc row {kind elements} {
     global track_pitch device_gap row_gap
@@ -244,6 +248,8 @@ proc row {kind elements} {
     if {$kind eq "p"} { set low [expr {min($low, -0.75)}]; set high [expr {$high + 0.45}] }
     set down_count [llength $down]
     set base [expr {$::row_top + $down_count * $track_pitch + 0.5 - $low}]
+    # wells of two rows keep the well spacing
+    if {$kind eq "p"} { set base [expr {max($base, $::nwell_top + 1.3 + 0.7)}] }
     # track heights
     set index 0
     foreach netname $down {
@@ -275,12 +281,16 @@ proc row {kind elements} {
         if {$island_left eq ""} { set island_left $x }
         set centre [expr {$x + $width / 2.0}]
         element_draw $element $centre $base
+        if {$type eq "cap"} {
+            lappend ::m4_used [list [expr {$x - 0.1}] [expr {$base + $lo}] [expr {$x + $width + 0.1}] [expr {$base + $hi}]]
+        }
         foreach terminal $terminals {
             lassign $terminal netname dir dx dy kind2
             set tx [expr {$centre + $dx}]
             set ty $track($netname,$dir)
             stub $dir $tx [expr {$base + $dy}] $kind2 $ty
             lappend ::tracks($netname) [list $ty $tx $tx]
+            lappend ::reach($netname) $tx
         }
         set x [expr {$x + $width + $device_gap}]
         if {$type eq "cap"} { set x [expr {$x + 0.6}] }
@@ -292,6 +302,7 @@ proc row {kind elements} {
             lassign $island left right
             rect nwell [expr {$left - 0.3}] [expr {$base - 0.7}] [expr {$right + 0.3}] [expr {$base + $high - 0.1}]
         }
+        set ::nwell_top [expr {$base + $high - 0.1}]
     }
     set ::x_extent [expr {max($::x_extent, $x)}]
     set top $base
@@ -305,63 +316,59 @@ proc fet {device dims name g s d} {
     return [list fet $device $w $l $name $g $s $d]
 }
 
-# Bootstrapped input switches, both sides, with the reference and calibration
-# switches, sampling capacitors and their resets (frontend, frontend_bootstrap).
+# Bootstrapped input switch of one side (frontend_bootstrap): its nfets,
+# its pfets in a well of their own on the boosted top plate, its capacitor.
+proc bootstrap {prefix pairs} {
+    netmap $prefix $pairs
+    set gate [net gate]; set top [net top]; set bottom [net bot]
+    dict set parts n [list \
+        [fet nfet_01v8_lvt bootstrap_switch [net xmsw] $gate [net vin] [net vout]] \
+        [fet nfet_01v8_lvt bootstrap_bottom [net xmbot] $gate [net vin] $bottom] \
+        [fet nfet_01v8 bootstrap_clear [net xmcb] [net phb] [net vss] $bottom] \
+        [fet nfet_01v8 bootstrap_cascode [net xmcas] [net vdd] [net mid] $gate] \
+        [fet nfet_01v8 bootstrap_off [net xmoff] [net phb] [net vss] [net mid]]]
+    dict set parts p [list [list tap $top] \
+        [fet pfet_01v8 bootstrap_recharge [net xmct] $gate [net vdd] $top] \
+        [fet pfet_01v8 bootstrap_on [net xmon] [net phb] $top $gate]]
+    dict set parts cap [list cap $::size(bootstrap_cap) [net xcb] $top $bottom]
+    return $parts
+}
+
+# Front end (frontend): both bootstraps mirrored about the reference and
+# calibration switches, the sampling capacitors and their resets.
 proc frontend {prefix pairs} {
     netmap $prefix $pairs
-    set n {}
-    set sides {p n}
-    foreach side $sides {
-        set b [net xbs$side]
-        set vin [net vin$side]; set l [net l$side]
-        set bs($side) [list \
-            [fet nfet_01v8_lvt bootstrap_switch ${b}_xmsw ${b}_gate $vin $l] \
-            [fet nfet_01v8_lvt bootstrap_bottom ${b}_xmbot ${b}_gate $vin ${b}_bot] \
-            [fet nfet_01v8 bootstrap_clear ${b}_xmcb [net ph1sb] [net vss] ${b}_bot] \
-            [fet nfet_01v8 bootstrap_cascode ${b}_xmcas [net vdd] ${b}_mid ${b}_gate] \
-            [fet nfet_01v8 bootstrap_off ${b}_xmoff [net ph1sb] [net vss] ${b}_mid] \
+    set vss [net vss]; set vdd [net vdd]
+    foreach side {p n} {
+        set l [net l$side]
+        set boot($side) [bootstrap [net xbs$side] [list vin [net vin$side] vout $l \
+            phb [net ph1sb] vdd $vdd vss $vss]]
+        set nswitch($side) [list \
             [fet nfet_01v8_lvt reference_n [net xmrn$side] [net ph2r] [net ref$side] $l] \
             [fet nfet_01v8_lvt calibration_n [net xmvn$side] [net calr] [net vcm] $l]]
-    }
-    set vss [net vss]
-    row n [concat [list [list tap $vss]] $bs(p) [list [list tap $vss]] [lreverse $bs(n)] [list [list tap $vss]]]
-
-    # p side: the recharge and gate pfets sit in a well of their own, on top
-    foreach side $sides {
-        set b [net xbs$side]
-        set well($side) [list [list tap ${b}_top] \
-            [fet pfet_01v8 bootstrap_recharge ${b}_xmct ${b}_gate [net vdd] ${b}_top] \
-            [fet pfet_01v8 bootstrap_on ${b}_xmon [net ph1sb] ${b}_top ${b}_gate]]
-        set l [net l$side]
-        set sw($side) [list \
+        set pswitch($side) [list \
             [fet pfet_01v8_lvt reference_p [net xmrp$side] [net ph2rb] [net ref$side] $l] \
             [fet pfet_01v8_lvt calibration_p [net xmvp$side] [net calrb] [net vcm] $l] \
-            [fet pfet_01v8 sample_reset [net xms$side] [net ph1eb] [net vdd] [net in$side]]]
+            [fet pfet_01v8 sample_reset [net xms$side] [net ph1eb] $vdd [net in$side]]]
     }
-    set vdd [net vdd]
-    row p [concat $well(p) [list island [list tap $vdd]] $sw(p) [lreverse $sw(n)] \
-        [list [list tap $vdd] island] [lreverse $well(n)]]
-
+    # boost capacitors
+    row cap [list [dict get $boot(p) cap] [dict get $boot(n) cap]]
+    # nfets
+    set tap [list tap $vss]
+    row n [concat [list $tap] [dict get $boot(p) n] $nswitch(p) [list $tap] \
+        [lreverse $nswitch(n)] [lreverse [dict get $boot(n) n]] [list $tap]]
+    # pfets
+    set tap [list tap $vdd]
+    row p [concat [dict get $boot(p) p] [list island $tap] $pswitch(p) [lreverse $pswitch(n)] \
+        [list $tap island] [lreverse [dict get $boot(n) p]]]
     # sampling capacitors, five units a side, common centroid
     set units {}
     set index(p) 0; set index(n) 0
     foreach side {p n n p p n n p p n} {
-        lappend units [list cap $::size(sample_unit) [net xcs$side]_$index($side) [net in$side] [net l$side]]
+        lappend units [list cap $::size(sample_unit) [net xcs$side]$index($side) [net in$side] [net l$side]]
         incr index($side)
     }
     row cap $units
-    return
-}
-
-# Boost capacitors and preamplifier loads share one row.
-proc frontend_boost_and_loads {prefix pairs} {
-    netmap $prefix $pairs
-    set length $::size(preamp_load_length)
-    row cap [list \
-        [list cap $::size(bootstrap_cap) [net xbsp_xcb] [net xbsp_top] [net xbsp_bot]] \
-        [list res $length [net xrp] [net vdd] [net outp]] \
-        [list res $length [net xrn] [net vdd] [net outn]] \
-        [list cap $::size(bootstrap_cap) [net xbsn_xcb] [net xbsn_top] [net xbsn_bot]]]
 }
 
 # Preamplifier: input pair in ABBA with dummies, tail in fingers (preamp).
@@ -378,47 +385,85 @@ proc preamp {prefix pairs} {
         [fet {*}$a [net xm1_b] [net inp] $tail [net outp]] \
         [fet {*}$a [net dummy_1] $vss $vss $vss] \
         [list tap $vss]]
-    set fingers [list [list tap $vss]]
+    # tail fingers between the two loads
+    set length $::size(preamp_load_length)
+    set fingers [list [list res $length [net xrp] [net vdd] [net outp]] [list tap $vss]]
     for {set i 0} {$i < $::size(preamp_tail_fingers)} {incr i} {
         lappend fingers [fet nfet_01v8 preamp_tail_finger [net xmt_$i] [net vbn] $vss $tail]
         if {$i == 7} { lappend fingers [list tap $vss] }
     }
-    lappend fingers [list tap $vss]
+    lappend fingers [list tap $vss] [list res $length [net xrn] [net vdd] [net outn]]
     row n $fingers
 }
 
-# Coupling capacitors to both latches and their resets (slice).
+# Coupling capacitors to both latches and their resets (slice): each latch's
+# share in common centroid under that latch. Returns {direct interpolated},
+# each a list of rows.
 proc coupling {prefix pairs} {
     netmap $prefix $pairs
     set d $::size(direct_unit)
     set i $::size(interp_unit)
-    row cap [list \
-        [list cap $i [net xcip1] [net ip] [net outp]] \
-        [list cap $d [net xcdp_0] [net dp] [net outp]] \
-        [list cap $i [net xcip2] [net ip] [net outp_next]] \
-        [list cap $d [net xcdp_1] [net dp] [net outp]] \
-        [list cap $d [net xcdn_1] [net dn] [net outn]] \
-        [list cap $i [net xcin2] [net in] [net outn_next]] \
-        [list cap $d [net xcdn_0] [net dn] [net outn]] \
-        [list cap $i [net xcin1] [net in] [net outn]]]
     set vdd [net vdd]
-    row p [list [list tap $vdd] \
-        [fet pfet_01v8 coupling_reset [net xmdp] [net ph1eb] $vdd [net dp]] \
-        [fet pfet_01v8 coupling_reset [net xmip] [net ph1eb] $vdd [net ip]] \
-        [fet pfet_01v8 coupling_reset [net xmin] [net ph1eb] $vdd [net in]] \
-        [fet pfet_01v8 coupling_reset [net xmdn] [net ph1eb] $vdd [net dn]] \
-        [list tap $vdd]]
+    set reset [list pfet_01v8 coupling_reset]
+    set direct [list \
+        [list cap [list \
+            [list cap $d [net xcdp0] [net dp] [net outp]] \
+            [list cap $d [net xcdn0] [net dn] [net outn]] \
+            [list cap $d [net xcdn1] [net dn] [net outn]] \
+            [list cap $d [net xcdp1] [net dp] [net outp]]]] \
+        [list p [list [list tap $vdd] \
+            [fet {*}$reset [net xmdp] [net ph1eb] $vdd [net dp]] \
+            [fet {*}$reset [net xmdn] [net ph1eb] $vdd [net dn]] \
+            [list tap $vdd]]]]
+    set interpolated [list \
+        [list cap [list \
+            [list cap $i [net xcip1] [net ip] [net outp]] \
+            [list cap $i [net xcin1] [net in] [net outn]] \
+            [list cap $i [net xcin2] [net in] [net outn_next]] \
+            [list cap $i [net xcip2] [net ip] [net outp_next]]]] \
+        [list p [list [list tap $vdd] \
+            [fet {*}$reset [net xmip] [net ph1eb] $vdd [net ip]] \
+            [fet {*}$reset [net xmin] [net ph1eb] $vdd [net in]] \
+            [list tap $vdd]]]]
+    return [list $direct $interpolated]
 }
 
-# StrongARM latch with its trim and SR latch (strongarm).
+# Two blocks' rows side by side; a shorter block's rows end early.
+proc side_by_side {left right} {
+    foreach a $left b $right {
+        if {$a eq ""} { row {*}$b; continue }
+        if {$b eq ""} { row {*}$a; continue }
+        lassign $a kind elements
+        set middle [list island island]
+        if {$kind eq "n"} { set middle [list [list tap vss]] }
+        if {$kind eq "p"} { set middle [list island] }
+        row $kind [concat $elements $middle [lindex $b 1]]
+    }
+}
+
+# Returns its rows, bottom to top, for the slice to place.
 proc strongarm {prefix pairs} {
     netmap $prefix $pairs
+    set rows {}
+    set drivers_rows {}
     set vss [net vss]; set vdd [net vdd]
     set ip [net integrate_p]; set in [net integrate_n]
     set sp [net sense_p]; set sn [net sense_n]
+    # trim drivers: pull-ups, then pull-downs
+    foreach type {p n} rail [list $vdd $vss] name {pullup pulldown} {
+        set drivers [list [list tap $rail]]
+        foreach side {p n} {
+            foreach bit {0 1 2 3} {
+                lappend drivers [fet ${type}fet_01v8 trim_driver_$type \
+                    [net xtrim_driver_${name}_${side}$bit] [net t$side$bit] $rail [net trim_$side$bit]]
+            }
+        }
+        lappend drivers [list tap $rail]
+        lappend drivers_rows [list $type $drivers]
+    }
     # input pair ABBA around the tail, loads outside
     set a [list nfet_01v8 latch_input_finger]
-    row n [list [list tap $vss] \
+    lappend rows [list n [list [list tap $vss] \
         [fet {*}$a [net dummy_0] $vss $vss $vss] \
         [fet nfet_01v8 latch_load [net xload_p] $ip $vss $vss] \
         [fet {*}$a [net xinput_p_a] [net inp] [net tail] $ip] \
@@ -428,10 +473,25 @@ proc strongarm {prefix pairs} {
         [fet {*}$a [net xinput_p_b] [net inp] [net tail] $ip] \
         [fet nfet_01v8 latch_load [net xload_n] $in $vss $vss] \
         [fet {*}$a [net dummy_1] $vss $vss $vss] \
-        [list tap $vss]]
+        [list tap $vss]]]
+    # trim units, both sides interleaved: bit 3 on every other unit, bit 0 central
+    set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
+    set units [list [list tap $vss] [fet nfet_01v8 trim_unit [net dummy_4] $vss $vss $vss]]
+    set k 0
+    foreach bit $order {
+        foreach side {p n} gate [list $ip $in] {
+            set t [net trim_$side$bit]
+            lappend units [fet nfet_01v8 trim_unit [net xtrim_${side}${bit}_$k] $gate $t $t]
+            # a substrate tap at the centre keeps every unit within the latch-up distance
+            if {$k == 7 && $side eq "p"} { lappend units [list tap $vss] }
+        }
+        incr k
+    }
+    lappend units [fet nfet_01v8 trim_unit [net dummy_5] $vss $vss $vss] [list tap $vss]
+    lappend rows [list n $units]
     # cross-coupled pull-downs ABBA with dummies, then the output logic
     set c [list nfet_01v8_lvt latch_pulldown_finger]
-    row n [list [list tap $vss] \
+    lappend rows [list n [list [list tap $vss] \
         [fet {*}$c [net dummy_2] $vss $vss $vss] \
         [fet {*}$c [net xcross_pulldown_p_a] $sn $ip $sp] \
         [fet {*}$c [net xcross_pulldown_n_a] $sp $in $sn] \
@@ -447,34 +507,11 @@ proc strongarm {prefix pairs} {
         [fet nfet_01v8 nand_n [net xset_pulldown_feedback] [net out_bar] [net set_stack] [net out]] \
         [fet nfet_01v8 nand_n [net xreset_pulldown_input] [net reset_bar] $vss [net reset_stack]] \
         [fet nfet_01v8 nand_n [net xreset_pulldown_feedback] [net out] [net reset_stack] [net out_bar]] \
-        [list tap $vss]]
-    # trim units, both sides interleaved: bit 3 on every other unit, bit 0 central
-    set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
-    set units [list [list tap $vss] [fet nfet_01v8 trim_unit [net dummy_4] $vss $vss $vss]]
-    set k 0
-    foreach bit $order {
-        foreach side {p n} gate [list $ip $in] {
-            set t [net trim_$side$bit]
-            lappend units [fet nfet_01v8 trim_unit [net xtrim_${side}${bit}_$k] $gate $t $t]
-        }
-        incr k
-    }
-    lappend units [fet nfet_01v8 trim_unit [net dummy_5] $vss $vss $vss] [list tap $vss]
-    row n $units
-    # trim drivers, n
-    set drivers [list [list tap $vss]]
-    foreach side {p n} {
-        foreach bit {0 1 2 3} {
-            lappend drivers [fet nfet_01v8 trim_driver_n [net xtrim_driver_pulldown_${side}$bit] \
-                [net t$side$bit] $vss [net trim_$side$bit]]
-        }
-    }
-    lappend drivers [list tap $vss]
-    row n $drivers
-    # pull-ups, precharge, output logic
+        [list tap $vss]]]
+    # precharge and pull-ups mirrored, then the output logic
     set u [list pfet_01v8_lvt latch_pullup]
     set r [list pfet_01v8 latch_precharge]
-    row p [list [list tap $vdd] \
+    lappend rows [list p [list [list tap $vdd] \
         [fet {*}$r [net xprecharge_integrate_p] [net lclk] $vdd $ip] \
         [fet {*}$r [net xprecharge_sense_p] [net lclk] $vdd $sp] \
         [fet {*}$u [net dummy_6] $vdd $vdd $vdd] \
@@ -488,74 +525,85 @@ proc strongarm {prefix pairs} {
         [fet pfet_01v8_lvt buffer_p [net xbuffer_pullup_n] $sn $vdd [net pulse_n]] \
         [fet pfet_01v8 drive_p [net xdrive_pullup_p] [net pulse_p] $vdd [net set_bar]] \
         [fet pfet_01v8 drive_p [net xdrive_pullup_n] [net pulse_n] $vdd [net reset_bar]] \
-        [list tap $vdd]]
-    set pullups [list [list tap $vdd]]
-    foreach side {p n} {
-        foreach bit {0 1 2 3} {
-            lappend pullups [fet pfet_01v8 trim_driver_p [net xtrim_driver_pullup_${side}$bit] \
-                [net t$side$bit] $vdd [net trim_$side$bit]]
-        }
-    }
-    lappend pullups [list tap $vdd] \
         [fet pfet_01v8 nand_p [net xset_pullup_input] [net set_bar] $vdd [net out]] \
         [fet pfet_01v8 nand_p [net xset_pullup_feedback] [net out_bar] $vdd [net out]] \
         [fet pfet_01v8 nand_p [net xreset_pullup_input] [net reset_bar] $vdd [net out_bar]] \
         [fet pfet_01v8 nand_p [net xreset_pullup_feedback] [net out] $vdd [net out_bar]] \
-        [list tap $vdd]
-    row p $pullups
+        [list tap $vdd]]]
+    return [concat $rows $drivers_rows]
 }
 
 # ---------------------------------------------------------------- spines
-# Left-edge assignment: trunks take the first columns over the full height,
-# other spines share columns where their spans do not overlap. Returns the
-# channel width and, for each spine, {x low high width}.
-proc plan_spines {height} {
-    global trunks ports spine_pitch power_width
-    set plan [dict create]
+# Trunks: metal 2 over the full height in the channel on the left, the
+# widest first. Returns the channel width.
+proc plan_trunks {height} {
+    global trunks spine_pitch power_width
     set x 0.5
     foreach netname $trunks {
         set width [expr {$netname in {vdd vss} ? $power_width : 0.3}]
-        dict set plan $netname [list [expr {$x + $width / 2.0}] 0 $height $width]
+        dict set ::spines $netname [list m2 [expr {$x + $width / 2.0}] 0 $height $width]
         set x [expr {$x + $width + $spine_pitch - 0.3}]
     }
+    return [expr {$x + 0.7}]
+}
+
+# Local spines: metal 4 at the median of the net's stubs, moved sideways
+# until it clears the MIM capacitors, their stubs and the other spines.
+# Each local port gets one even on a single track, to carry its label.
+proc plan_local_spines {} {
+    global trunks ports
     set local {}
     foreach netname [array names ::tracks] {
         if {$netname in $trunks} continue
         set heights [lsort -unique -real [lmap t $::tracks($netname) {lindex $t 0}]]
         if {[llength $heights] < 2 && $netname ni $ports} continue
-        lappend local [list $netname [lindex $heights 0] [lindex $heights end]]
+        lappend local [list $netname [lindex $heights 0] [lindex $heights end] \
+            [expr {[lindex $heights end] - [lindex $heights 0]}]]
     }
-    set ends {}
-    foreach item [lsort -real -index 1 $local] {
+    set first {}; set rest {}
+    foreach item [lsort -real -index 3 $local] {
+        if {[regexp $::sensitive [lindex $item 0]]} { lappend first $item } else { lappend rest $item }
+    }
+    foreach item [concat $first $rest] {
         lassign $item netname low high
-        set placed 0
-        for {set c 0} {$c < [llength $ends]} {incr c} {
-            if {[lindex $ends $c] < $low - 1.0} {
-                lset ends $c $high
-                set placed 1
+        set reach [lsort -real $::reach($netname)]
+        set preferred [lindex $reach [expr {[llength $reach] / 2}]]
+        set y1 [expr {$low - 0.3}]
+        set y2 [expr {max($high + 0.3, $y1 + 1.0)}]
+        for {set step 0} {$step < 1200} {incr step} {
+            set x [expr {$preferred + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.1}]
+            if {$x < $::x_start + 0.5 || $x > $::x_extent - 0.5} continue
+            set clear 1
+            foreach used $::m4_used {
+                lassign $used u1 v1 u2 v2 clearance
+                if {$clearance eq ""} { set clearance 0.52 }
+                if {$v2 < $y1 - 0.35 || $v1 > $y2 + 0.35} continue
+                if {$u2 < $x - $clearance || $u1 > $x + $clearance} continue
+                set clear 0
                 break
             }
+            if {$clear} break
         }
-        if {!$placed} { lappend ends $high; set c [expr {[llength $ends] - 1}] }
-        dict set plan $netname [list [expr {$x + 0.15 + $c * $spine_pitch}] \
-            [expr {$low - 0.3}] [expr {$high + 0.3}] 0.3]
+        if {!$clear} { error "no room for the spine of $netname" }
+        set x [on_grid $x]
+        dict set ::spines $netname [list m4 $x $y1 $y2 0.34]
+        lappend ::m4_used [list [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2 $::spine_clearance]
     }
-    return [list [expr {$x + [llength $ends] * $spine_pitch + 0.5}] $plan]
 }
 
-proc draw_spines {plan} {
-    dict for {netname spine} $plan {
-        lassign $spine cx low high width
-        rect m2 [expr {$cx - $width / 2.0}] $low [expr {$cx + $width / 2.0}] $high
+proc draw_spines {} {
+    dict for {netname spine} $::spines {
+        lassign $spine layer cx low high width
+        rect $layer [expr {$cx - $width / 2.0}] $low [expr {$cx + $width / 2.0}] $high
         if {$netname in $::ports} {
             setbox [expr {$cx - 0.1}] $low [expr {$cx + 0.1}] [expr {$low + 0.1}]
-            label $netname c m2
+            label $netname c $layer
         }
     }
 }
 
 # Tracks run from the net's spine, or its leftmost stub, to its last stub.
-proc draw_tracks {plan} {
+proc draw_tracks {} {
     foreach netname [array names ::tracks] {
         set rows {}
         foreach t $::tracks($netname) {
@@ -568,10 +616,18 @@ proc draw_tracks {plan} {
         foreach key $rows {
             set left $low($key)
             set right $high($key)
-            if {[dict exists $plan $netname]} {
-                set left [lindex [dict get $plan $netname] 0]
-                via2_at $left $key
+            if {[dict exists $::spines $netname]} {
+                lassign [dict get $::spines $netname] layer cx
+                if {$layer eq "m2"} {
+                    set left $cx
+                    via2_at $cx $key
+                } else {
+                    set left [expr {min($left, $cx)}]
+                    set right [expr {max($right, $cx)}]
+                    via3_at $cx $key
+                }
             }
+            set right [expr {max($right, $left + 0.6)}]
             rect m3 [expr {$left - 0.2}] [expr {$key - 0.17}] [expr {$right + 0.2}] [expr {$key + 0.17}]
         }
         array unset low
@@ -585,39 +641,32 @@ proc slice {} {
     global size
     set common {vdd vdd vss vss}
     frontend xfront [concat $common {vinp vinp vinn vinn refp refp refn refn vcm vcm
-        inp xfront_inp inn xfront_inn ph1sb ph1sb ph1eb ph1eb ph2r ph2r ph2rb ph2rb
-        calr calr calrb calrb}]
-    frontend_boost_and_loads x [concat $common {xbsp_top xfront_xbsp_top xbsp_bot xfront_xbsp_bot
-        xbsn_top xfront_xbsn_top xbsn_bot xfront_xbsn_bot outp outp outn outn
-        xrp xpre_xrp xrn xpre_xrn xbsp_xcb xfront_xbsp_xcb xbsn_xcb xfront_xbsn_xcb}]
-    preamp xpre [concat $common {inp xfront_inp inn xfront_inn outp outp outn outn vbn vbn}]
-    coupling x [concat $common {outp outp outn outn outp_next outp_next outn_next outn_next
-        dp dp dn dn ip ip in in ph1eb ph1eb}]
-    strongarm xdirect [concat $common {inp dp inn dn lclk lclk out d
-        tp0 dtp0 tp1 dtp1 tp2 dtp2 tp3 dtp3 tn0 dtn0 tn1 dtn1 tn2 dtn2 tn3 dtn3}]
-    strongarm xinterp [concat $common {inp ip inn in lclk lclk out i
-        tp0 itp0 tp1 itp1 tp2 itp2 tp3 itp3 tn0 itn0 tn1 itn1 tn2 itn2 tn3 itn3}]
+        inp gp inn gn ph1sb ph1sb ph1eb ph1eb ph2r ph2r ph2rb ph2rb calr calr calrb calrb}]
+    preamp xpre [concat $common {inp gp inn gn outp outp outn outn vbn vbn}]
+    lassign [coupling x [concat $common {outp outp outn outn outp_next outp_next
+        outn_next outn_next dp dp dn dn ip ip in in ph1eb ph1eb}]] direct interpolated
+    side_by_side $direct $interpolated
+    side_by_side \
+        [strongarm xdirect [concat $common {inp dp inn dn lclk lclk out d
+            tp0 dtp0 tp1 dtp1 tp2 dtp2 tp3 dtp3 tn0 dtn0 tn1 dtn1 tn2 dtn2 tn3 dtn3}]] \
+        [strongarm xinterp [concat $common {inp ip inn in lclk lclk out i
+            tp0 itp0 tp1 itp1 tp2 itp2 tp3 itp3 tn0 itn0 tn1 itn1 tn2 itn2 tn3 itn3}]]
 }
 
 # ---------------------------------------------------------------- main
-# A first pass in a scratch cell finds the tracks and so the channel width;
-# the second draws the slice right of the channel.
+# The trunk channel's width follows from the trunks alone, so the rows are
+# drawn once, right of it; the trunks' height is known after the rows.
 drc off
-cellname rename (UNNAMED) scratch
-load scratch
+set spines [dict create]
+set m4_used {}
+load slice
+set x_start [plan_trunks 0]
 slice
 set height [on_grid [expr {$row_top - $row_gap + $edge_margin}]]
-lassign [plan_spines $height] channel plan
-
-load slice
-cellname delete scratch
-array unset tracks
-set row_top $edge_margin
-set x_start $channel
-set x_extent 0
-slice
-draw_spines $plan
-draw_tracks $plan
+plan_trunks $height
+plan_local_spines
+draw_spines
+draw_tracks
 set width [on_grid [expr {$x_extent + 0.5}]]
 puts "slice: width $width um, height $height um, area [format %.0f [expr {$width * $height}]] um2"
 
