@@ -220,53 +220,22 @@ set nwell_top -10
 proc row {kind elements} {
     global track_pitch device_gap row_gap
     set ::row_kind $kind
+    set r [incr ::row_index]
     set ::tap_height 0.6
     foreach element $elements {
         if {[lindex $element 0] eq "fet"} {
             set ::tap_height [expr {max($::tap_height, min([lindex $element 2], 1.0))}]
         }
     }
-    # shapes, bands
+    # shapes and places
     set low 0; set high 0
-    set down {}; set up {}
-    set shapes {}
-    foreach element $elements {
-        set shape [element_shape $element $kind]
-        lappend shapes $shape
-        lassign $shape width lo hi terminals
-        set low [expr {min($low, $lo)}]
-        set high [expr {max($high, $hi)}]
-        foreach terminal $terminals {
-            lassign $terminal netname dir
-            if {$dir eq "up"} {
-                if {$netname ni $up} { lappend up $netname }
-            } else {
-                if {$netname ni $down} { lappend down $netname }
-            }
-        }
-    }
-    if {$kind eq "p"} { set low [expr {min($low, -0.75)}]; set high [expr {$high + 0.45}] }
-    set down_count [llength $down]
-    set base [expr {$::row_top + $down_count * $track_pitch + 0.5 - $low}]
-    # wells of two rows keep the well spacing
-    if {$kind eq "p"} { set base [expr {max($base, $::nwell_top + 1.3 + 0.7)}] }
-    # track heights
-    set index 0
-    foreach netname $down {
-        set track($netname,down) [expr {$base + $low - 0.5 - 0.17 - $index * $track_pitch}]
-        incr index
-    }
-    set index 0
-    foreach netname $up {
-        set track($netname,up) [expr {$base + $high + 0.5 + 0.17 + $index * $track_pitch}]
-        incr index
-    }
-    # place, stub
     set x $::x_start
     set previous ""
     set island_left ""
     set islands {}
-    foreach element $elements shape $shapes {
+    set placed {}
+    foreach element $elements {
+        set shape [element_shape $element $kind]
         lassign $shape width lo hi terminals
         set type [lindex $element 0]
         if {$type eq "island"} {
@@ -275,39 +244,114 @@ proc row {kind elements} {
             set x [expr {$x + $width}]
             continue
         }
+        set low [expr {min($low, $lo)}]
+        set high [expr {max($high, $hi)}]
         set this [lrange $element 0 1]
         if {$previous ne "" && $this ne $previous} { set x [expr {$x + 0.4}] }
         if {$type eq "cap"} { set x [expr {$x + 0.6}] }
         if {$island_left eq ""} { set island_left $x }
-        set centre [expr {$x + $width / 2.0}]
-        element_draw $element $centre $base
-        if {$type eq "cap"} {
-            lappend ::m4_used [list [expr {$x - 0.1}] [expr {$base + $lo}] [expr {$x + $width + 0.1}] [expr {$base + $hi}]]
-        }
-        foreach terminal $terminals {
-            lassign $terminal netname dir dx dy kind2
-            set tx [expr {$centre + $dx}]
-            set ty $track($netname,$dir)
-            stub $dir $tx [expr {$base + $dy}] $kind2 $ty
-            lappend ::tracks($netname) [list $ty $tx $tx]
-            lappend ::reach($netname) $tx
-        }
+        lappend placed [list $element $shape [expr {$x + $width / 2.0}]]
         set x [expr {$x + $width + $device_gap}]
         if {$type eq "cap"} { set x [expr {$x + 0.6}] }
         set previous $this
     }
     if {$island_left ne ""} { lappend islands [list $island_left [expr {$x - $device_gap}]] }
+    set ::x_extent [expr {max($::x_extent, $x)}]
+    if {$kind eq "p"} { set low [expr {min($low, -0.75)}]; set high [expr {$high + 0.45}] }
+
+    # each band's nets and the reach of their tracks
+    foreach band {down up} { set nets($band) {} }
+    foreach item $placed {
+        lassign $item element shape centre
+        foreach terminal [lindex $shape 3] {
+            lassign $terminal netname dir dx
+            set tx [expr {$centre + $dx}]
+            set band [expr {2 * $r + ($dir eq "up")}]
+            if {$::survey} {
+                if {$band ni [dict_get_list $::bands $netname]} { dict lappend ::bands $netname $band }
+                lappend ::reach($netname) $tx
+                if {[lindex $terminal 4] eq "m4"} {
+                    lappend ::m4_used [list [expr {$tx - 0.2}] $band [expr {$tx + 0.2}] $band]
+                }
+            }
+            if {$netname ni $nets($dir)} {
+                lappend nets($dir) $netname
+                set reach_lo($dir,$netname) $tx
+                set reach_hi($dir,$netname) $tx
+            }
+            set reach_lo($dir,$netname) [expr {min($reach_lo($dir,$netname), $tx)}]
+            set reach_hi($dir,$netname) [expr {max($reach_hi($dir,$netname), $tx)}]
+        }
+        if {$::survey && [lindex $element 0] eq "cap"} {
+            set half [expr {[lindex $shape 0] / 2.0 + 0.1}]
+            lappend ::m4_used [list [expr {$centre - $half}] [expr {2 * $r + 0.5}] \
+                [expr {$centre + $half}] [expr {2 * $r + 0.5}]]
+        }
+    }
+    # tracks reach to the spine; nets whose reaches are apart share a slot
+    foreach dir {down up} {
+        set order {}
+        foreach netname $nets($dir) {
+            if {[dict exists $::spines $netname]} {
+                lassign [dict get $::spines $netname] layer cx
+                set reach_lo($dir,$netname) [expr {min($reach_lo($dir,$netname), $cx)}]
+                set reach_hi($dir,$netname) [expr {max($reach_hi($dir,$netname), $cx)}]
+            }
+            set reach_hi($dir,$netname) [expr {max($reach_hi($dir,$netname), $reach_lo($dir,$netname) + 0.6)}]
+            lappend order [list $netname $reach_lo($dir,$netname)]
+        }
+        set ends {}
+        foreach item [lsort -real -index 1 $order] {
+            set netname [lindex $item 0]
+            set slot -1
+            for {set k 0} {$k < [llength $ends]} {incr k} {
+                if {[lindex $ends $k] < $reach_lo($dir,$netname) - 0.9} { set slot $k; break }
+            }
+            if {$slot < 0} { lappend ends 0; set slot [expr {[llength $ends] - 1}] }
+            lset ends $slot $reach_hi($dir,$netname)
+            set slot_of($dir,$netname) $slot
+        }
+        set count($dir) [llength $ends]
+    }
+    set base [expr {$::row_top + $count(down) * $track_pitch + 0.5 - $low}]
+    # wells of two rows keep the well spacing
+    if {$kind eq "p"} { set base [expr {max($base, $::nwell_top + 1.3 + 0.7)}] }
+    foreach dir {down up} {
+        foreach netname $nets($dir) {
+            set k $slot_of($dir,$netname)
+            if {$dir eq "down"} {
+                set track($dir,$netname) [expr {$base + $low - 0.5 - 0.17 - $k * $track_pitch}]
+            } else {
+                set track($dir,$netname) [expr {$base + $high + 0.5 + 0.17 + $k * $track_pitch}]
+            }
+            lappend ::tracks($netname) [list $track($dir,$netname) $reach_lo($dir,$netname) $reach_hi($dir,$netname)]
+        }
+    }
+    set top [expr {$base + $high + 0.5 + $count(up) * $track_pitch}]
+    set ::row_top [expr {$top + $row_gap}]
+    if {$kind eq "p"} { set ::nwell_top [expr {$base + $high - 0.1}] }
+    if {$::survey} return
+
+    # draw
+    foreach item $placed {
+        lassign $item element shape centre
+        element_draw $element $centre $base
+        foreach terminal [lindex $shape 3] {
+            lassign $terminal netname dir dx dy kind2
+            stub $dir [expr {$centre + $dx}] [expr {$base + $dy}] $kind2 $track($dir,$netname)
+        }
+    }
     if {$kind eq "p"} {
         foreach island $islands {
             lassign $island left right
             rect nwell [expr {$left - 0.3}] [expr {$base - 0.7}] [expr {$right + 0.3}] [expr {$base + $high - 0.1}]
         }
-        set ::nwell_top [expr {$base + $high - 0.1}]
     }
-    set ::x_extent [expr {max($::x_extent, $x)}]
-    set top $base
-    if {[llength $up]} { set top [expr {$track([lindex $up end],up) + 0.17}] } else { set top [expr {$base + $high}] }
-    set ::row_top [expr {$top + $row_gap}]
+}
+
+proc dict_get_list {d key} {
+    if {[dict exists $d $key]} { return [dict get $d $key] }
+    return {}
 }
 
 # ---------------------------------------------------------------- blocks
@@ -536,40 +580,40 @@ proc strongarm {prefix pairs} {
 # ---------------------------------------------------------------- spines
 # Trunks: metal 2 over the full height in the channel on the left, the
 # widest first. Returns the channel width.
-proc plan_trunks {height} {
+proc plan_trunks {} {
     global trunks spine_pitch power_width
     set x 0.5
     foreach netname $trunks {
         set width [expr {$netname in {vdd vss} ? $power_width : 0.3}]
-        dict set ::spines $netname [list m2 [expr {$x + $width / 2.0}] 0 $height $width]
+        dict set ::spines $netname [list m2 [expr {$x + $width / 2.0}]]
         set x [expr {$x + $width + $spine_pitch - 0.3}]
     }
     return [expr {$x + 0.7}]
 }
 
 # Local spines: metal 4 at the median of the net's stubs, moved sideways
-# until it clears the MIM capacitors, their stubs and the other spines.
-# Each local port gets one even on a single track, to carry its label.
+# until it clears the MIM capacitors, their stubs and the other spines. The
+# plan works on band numbers (row r: 2r below, 2r + 1 above), so it holds
+# whatever the bands' heights. Each local port gets a spine, to carry its
+# label.
 proc plan_local_spines {} {
     global trunks ports
     set local {}
-    foreach netname [array names ::tracks] {
+    dict for {netname bands} $::bands {
         if {$netname in $trunks} continue
-        set heights [lsort -unique -real [lmap t $::tracks($netname) {lindex $t 0}]]
-        if {[llength $heights] < 2 && $netname ni $ports} continue
-        lappend local [list $netname [lindex $heights 0] [lindex $heights end] \
-            [expr {[lindex $heights end] - [lindex $heights 0]}]]
+        set bands [lsort -integer $bands]
+        if {[llength $bands] < 2 && $netname ni $ports} continue
+        lappend local [list $netname [lindex $bands 0] [lindex $bands end] \
+            [expr {[lindex $bands end] - [lindex $bands 0]}]]
     }
     set first {}; set rest {}
-    foreach item [lsort -real -index 3 $local] {
+    foreach item [lsort -integer -index 3 $local] {
         if {[regexp $::sensitive [lindex $item 0]]} { lappend first $item } else { lappend rest $item }
     }
     foreach item [concat $first $rest] {
         lassign $item netname low high
         set reach [lsort -real $::reach($netname)]
         set preferred [lindex $reach [expr {[llength $reach] / 2}]]
-        set y1 [expr {$low - 0.3}]
-        set y2 [expr {max($high + 0.3, $y1 + 1.0)}]
         for {set step 0} {$step < 1200} {incr step} {
             set x [expr {$preferred + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.1}]
             if {$x < $::x_start + 0.5 || $x > $::x_extent - 0.5} continue
@@ -577,7 +621,7 @@ proc plan_local_spines {} {
             foreach used $::m4_used {
                 lassign $used u1 v1 u2 v2 clearance
                 if {$clearance eq ""} { set clearance 0.52 }
-                if {$v2 < $y1 - 0.35 || $v1 > $y2 + 0.35} continue
+                if {$v2 < $low - 0.6 || $v1 > $high + 0.6} continue
                 if {$u2 < $x - $clearance || $u1 > $x + $clearance} continue
                 set clear 0
                 break
@@ -586,14 +630,24 @@ proc plan_local_spines {} {
         }
         if {!$clear} { error "no room for the spine of $netname" }
         set x [on_grid $x]
-        dict set ::spines $netname [list m4 $x $y1 $y2 0.34]
-        lappend ::m4_used [list [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2 $::spine_clearance]
+        dict set ::spines $netname [list m4 $x]
+        lappend ::m4_used [list [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high $::spine_clearance]
     }
 }
 
-proc draw_spines {} {
+proc draw_spines {height} {
     dict for {netname spine} $::spines {
-        lassign $spine layer cx low high width
+        lassign $spine layer cx
+        if {$layer eq "m2"} {
+            set width [expr {$netname in {vdd vss} ? $::power_width : 0.3}]
+            set low 0
+            set high $height
+        } else {
+            set width 0.34
+            set heights [lsort -real [lmap t $::tracks($netname) {lindex $t 0}]]
+            set low [expr {[lindex $heights 0] - 0.3}]
+            set high [expr {max([lindex $heights end] + 0.3, $low + 1.0)}]
+        }
         rect $layer [expr {$cx - $width / 2.0}] $low [expr {$cx + $width / 2.0}] $high
         if {$netname in $::ports} {
             setbox [expr {$cx - 0.1}] $low [expr {$cx + 0.1}] [expr {$low + 0.1}]
@@ -602,36 +656,17 @@ proc draw_spines {} {
     }
 }
 
-# Tracks run from the net's spine, or its leftmost stub, to its last stub.
+# Each track runs over its reach, with a via to its net's spine.
 proc draw_tracks {} {
     foreach netname [array names ::tracks] {
-        set rows {}
         foreach t $::tracks($netname) {
-            lassign $t y x1 x2
-            set key [on_grid $y]
-            if {![info exists low($key)]} { set low($key) $x1; set high($key) $x2; lappend rows $key }
-            set low($key) [expr {min($low($key), $x1)}]
-            set high($key) [expr {max($high($key), $x2)}]
-        }
-        foreach key $rows {
-            set left $low($key)
-            set right $high($key)
+            lassign $t y left right
             if {[dict exists $::spines $netname]} {
                 lassign [dict get $::spines $netname] layer cx
-                if {$layer eq "m2"} {
-                    set left $cx
-                    via2_at $cx $key
-                } else {
-                    set left [expr {min($left, $cx)}]
-                    set right [expr {max($right, $cx)}]
-                    via3_at $cx $key
-                }
+                if {$layer eq "m2"} { via2_at $cx $y } else { via3_at $cx $y }
             }
-            set right [expr {max($right, $left + 0.6)}]
-            rect m3 [expr {$left - 0.2}] [expr {$key - 0.17}] [expr {$right + 0.2}] [expr {$key + 0.17}]
+            rect m3 [expr {$left - 0.2}] [expr {$y - 0.17}] [expr {$right + 0.2}] [expr {$y + 0.17}]
         }
-        array unset low
-        array unset high
     }
 }
 
@@ -654,18 +689,31 @@ proc slice {} {
 }
 
 # ---------------------------------------------------------------- main
-# The trunk channel's width follows from the trunks alone, so the rows are
-# drawn once, right of it; the trunks' height is known after the rows.
+# A survey pass finds each net's bands and reach without drawing; the spines
+# are planned from it, and the drawing pass then packs the tracks.
+proc reset_rows {} {
+    set ::row_top $::edge_margin
+    set ::row_index 0
+    set ::x_extent 0
+    set ::nwell_top -10
+    array unset ::tracks
+}
+
 drc off
 set spines [dict create]
+set bands [dict create]
 set m4_used {}
 load slice
-set x_start [plan_trunks 0]
+set x_start [plan_trunks]
+set survey 1
+reset_rows
+slice
+plan_local_spines
+set survey 0
+reset_rows
 slice
 set height [on_grid [expr {$row_top - $row_gap + $edge_margin}]]
-plan_trunks $height
-plan_local_spines
-draw_spines
+draw_spines $height
 draw_tracks
 set width [on_grid [expr {$x_extent + 0.5}]]
 puts "slice: width $width um, height $height um, area [format %.0f [expr {$width * $height}]] um2"
