@@ -699,25 +699,31 @@ proc reset_rows {} {
     array unset ::tracks
 }
 
-drc off
-set spines [dict create]
-set bands [dict create]
-set m4_used {}
-load slice
-set x_start [plan_trunks]
-set survey 1
-reset_rows
-slice
-plan_local_spines
-set survey 0
-reset_rows
-slice
-set height [on_grid [expr {$row_top - $row_gap + $edge_margin}]]
-draw_spines $height
-draw_tracks
-set width [on_grid [expr {$x_extent + 0.5}]]
-puts "slice: width $width um, height $height um, area [format %.0f [expr {$width * $height}]] um2"
+# A failed drawing must fail the make target.
+if {[catch {
+    drc off
+    set spines [dict create]
+    set bands [dict create]
+    set m4_used {}
+    load slice
+    set x_start [plan_trunks]
+    set survey 1
+    reset_rows
+    slice
+    plan_local_spines
+    set survey 0
+    reset_rows
+    slice
+    set height [on_grid [expr {$row_top - $row_gap + $edge_margin}]]
+    draw_spines $height
+    draw_tracks
+    set width [on_grid [expr {$x_extent + 0.5}]]
+    puts "slice: width $width um, height $height um, area [format %.0f [expr {$width * $height}]] um2"
 
-file mkdir build/layout
-gds write build/layout/slice.gds
+    file mkdir build/layout
+    gds write build/layout/slice.gds
+} problem]} {
+    puts stderr "slice.tcl: $problem"
+    exit 1
+}
 quit -noprompt
