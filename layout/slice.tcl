@@ -144,6 +144,8 @@ proc element_shape {element kind} {
                       [list $bottom down 0 0.38 m1]]]
         }
         island { return [list 2.0 0 0 {}] }
+        align { return [list 0 0 0 {}] }
+        order { return [list 0 0 0 {}] }
     }
 }
 
@@ -234,10 +236,20 @@ proc row {kind elements} {
     set island_left ""
     set islands {}
     set placed {}
+    array set first_slots {down {} up {}}
     foreach element $elements {
         set shape [element_shape $element $kind]
         lassign $shape width lo hi terminals
         set type [lindex $element 0]
+        if {$type eq "order"} {
+            lappend first_slots([lindex $element 1]) {*}[lrange $element 2 end]
+            continue
+        }
+        if {$type eq "align"} {
+            set ::align_seen [expr {max($::align_seen, $x - $::x_start)}]
+            set x [expr {max($x, $::x_start + $::align_x)}]
+            continue
+        }
         if {$type eq "island"} {
             if {$island_left ne ""} { lappend islands [list $island_left [expr {$x - $device_gap}]] }
             set island_left ""
@@ -300,8 +312,17 @@ proc row {kind elements} {
             set reach_hi($dir,$netname) [expr {max($reach_hi($dir,$netname), $reach_lo($dir,$netname) + 0.6)}]
             lappend order [list $netname $reach_lo($dir,$netname)]
         }
+        # nets named by an order element take the first slots, in that order
         set ends {}
+        set ranked {}
+        foreach netname $first_slots($dir) {
+            set k [lsearch -index 0 $order $netname]
+            if {$k >= 0} { lappend ranked [lindex $order $k] }
+        }
         foreach item [lsort -real -index 1 $order] {
+            if {[lindex $item 0] ni $first_slots($dir)} { lappend ranked $item }
+        }
+        foreach item $ranked {
             set netname [lindex $item 0]
             set slot -1
             for {set k 0} {$k < [llength $ends]} {incr k} {
@@ -312,6 +333,9 @@ proc row {kind elements} {
             set slot_of($dir,$netname) $slot
         }
         set count($dir) [llength $ends]
+        if {!$::survey && [info exists ::env(SLICE_DEBUG)]} {
+            puts "row $r $dir [lmap item [lsort -real -index 1 $order] {list [lindex $item 0] $slot_of($dir,[lindex $item 0])}]"
+        }
     }
     set base [expr {$::row_top + $count(down) * $track_pitch + 0.5 - $low}]
     # wells of two rows keep the well spacing
@@ -472,7 +496,8 @@ proc coupling {prefix pairs} {
     return [list $direct $interpolated]
 }
 
-# Two blocks' rows side by side; a shorter block's rows end early.
+# Two blocks' rows side by side, the right one's rows aligned on one
+# column; a shorter block's rows end early.
 proc side_by_side {left right} {
     foreach a $left b $right {
         if {$a eq ""} { row {*}$b; continue }
@@ -481,7 +506,7 @@ proc side_by_side {left right} {
         set middle [list island island]
         if {$kind eq "n"} { set middle [list [list tap vss]] }
         if {$kind eq "p"} { set middle [list island] }
-        row $kind [concat $elements $middle [lindex $b 1]]
+        row $kind [concat $elements [list align] $middle [lindex $b 1]]
     }
 }
 
@@ -532,6 +557,8 @@ proc strongarm {prefix pairs} {
         incr k
     }
     lappend units [fet nfet_01v8 trim_unit [net dummy_5] $vss $vss $vss] [list tap $vss]
+    # the dummies' ground track between the two sides' gate tracks
+    lappend units [list order down $ip $vss $in]
     lappend rows [list n $units]
     # cross-coupled pull-downs ABBA with dummies, then the output logic
     set c [list nfet_01v8_lvt latch_pulldown_finger]
@@ -631,6 +658,7 @@ proc plan_local_spines {} {
         if {!$clear} { error "no room for the spine of $netname" }
         set x [on_grid $x]
         dict set ::spines $netname [list m4 $x]
+        if {[info exists ::env(SLICE_DEBUG)]} { puts "spine $netname bands $low..$high preferred [format %.2f $preferred] at $x" }
         lappend ::m4_used [list [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high $::spine_clearance]
     }
 }
@@ -689,8 +717,9 @@ proc slice {} {
 }
 
 # ---------------------------------------------------------------- main
-# A survey pass finds each net's bands and reach without drawing; the spines
-# are planned from it, and the drawing pass then packs the tracks.
+# Survey passes find where the right blocks align, then each net's bands
+# and reach, without drawing; the spines are planned from them, and the
+# drawing pass then packs the tracks.
 proc reset_rows {} {
     set ::row_top $::edge_margin
     set ::row_index 0
@@ -708,7 +737,15 @@ if {[catch {
     load slice
     set x_start [plan_trunks]
     set survey 1
+    set align_x 0
+    set align_seen 0
     reset_rows
+    slice
+    set align_x $align_seen
+    reset_rows
+    set bands [dict create]
+    set m4_used {}
+    array unset reach
     slice
     plan_local_spines
     set survey 0
