@@ -16,7 +16,7 @@ UNITS    := clkgen preamp strongarm ladder bias frontend
 
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending layout layout-picture core yield datasheet
+.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet
 
 all: logic test
 
@@ -58,8 +58,16 @@ pending:
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl
 
+# three slices stacked at their pitch, checked with the kit's KLayout deck
+layout-abutment: layout
+	$(KLAYOUT_PYTHON) layout/column.py build/layout/slice.gds build/layout/column.gds 3
+	klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+	  -rd input=$(CURDIR)/build/layout/column.gds -rd report=$(CURDIR)/build/layout/column.lyrdb \
+	  -rd top_cell=column -rd topcell=column -rd thr=1 -rd threads=1 -rd feol=1 -rd beol=1 -rd offgrid=1 > build/layout/column.log
+	@count=$$(grep -c '<item>' build/layout/column.lyrdb); echo "abutted slices: $$count DRC errors"; test $$count -eq 0
+
 layout-picture: layout
-	$(KLAYOUT_PYTHON) layout/picture.py build/layout/slice.gds doc/slice_layout.png
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/slice.gds doc/slice_layout.png 6
 
 core: layout
 	$(SIGNOFF) run signoff/slice.toml

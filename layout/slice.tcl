@@ -246,6 +246,8 @@ proc row {kind elements} {
             continue
         }
         if {$type eq "align"} {
+            if {$island_left ne ""} { lappend islands [list $island_left [expr {$x - $device_gap}]] }
+            set island_left ""
             set ::align_seen [expr {max($::align_seen, $x - $::x_start)}]
             set x [expr {max($x, $::x_start + $::align_x)}]
             continue

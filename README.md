@@ -65,7 +65,7 @@ make typ        # the whole converter at typical, with the logic, in ngspice
 make check      # the test command: logic, pytest, signoff run, pending list
 ```
 
-`.ci/run` installs what the checks use (make from Debian, numpy and pytest from PyPI), checks that the machine's EDA tools are there, and calls `make check`. `make check` builds the logic, runs its Icarus testbench and Yosys, runs pytest on the measurements, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. Other targets are `make corners` (the converter at every corner), `make mc` (the slice bench over its 20 fixed seeds at ss_hot, or at `MC_CORNER`), and `make units` (every unit deck at `CORNER`, tt by default). The targets core, yield and datasheet are not built yet and fail.
+`.ci/run` installs what the checks use (make from Debian, numpy and pytest from PyPI), checks that the machine's EDA tools are there, and calls `make check`. `make check` builds the logic, runs its Icarus testbench and Yosys, runs pytest on the measurements, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. Other targets are `make corners` (the converter at every corner), `make mc` (the slice bench over its 20 fixed seeds at ss_hot, or at `MC_CORNER`), and `make units` (every unit deck at `CORNER`, tt by default). `make layout` draws the comparator slice into build/layout/slice.gds, `make core` draws it and runs `signoff run signoff/slice.toml`, `make layout-abutment` checks three stacked slices with the kit's KLayout deck, and `make layout-picture` renders doc/slice_layout.png; doc/slice_layout.md describes the drawn slice. The targets yield and datasheet are not built yet and fail.
 
 ## 5. Status
 
