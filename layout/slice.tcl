@@ -134,7 +134,7 @@ proc element_shape {element kind} {
             lassign $element - side name top bottom
             set centre [expr {$side / 2.0 + 0.2}]
             return [list [expr {$side + 1.86}] -1.0 [expr {$side + 1.3}] \
-                [list [list $top down -0.73 $centre m4] \
+                [list [list $top up -0.73 $centre m4] \
                       [list $bottom down [expr {$side / 2.0 + 0.67}] $centre m4]]]
         }
         res {
@@ -194,8 +194,11 @@ proc via3_at {x y} {
 
 proc stub {dir x y kind track} {
     if {$kind eq "m4"} {
-        rect m4 [expr {$x - 0.2}] [expr {$track - 0.165}] [expr {$x + 0.2}] $y
-        lappend ::m4_used [list [expr {$x - 0.2}] [expr {$track - 0.165}] [expr {$x + 0.2}] $y]
+        if {$dir eq "up"} {
+            rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$track + 0.165}]
+        } else {
+            rect m4 [expr {$x - 0.2}] [expr {$track - 0.165}] [expr {$x + 0.2}] $y
+        }
         via3_at $x $track
         return
     }
@@ -229,9 +232,10 @@ proc row {kind elements} {
             set ::tap_height [expr {max($::tap_height, min([lindex $element 2], 1.0))}]
         }
     }
-    # shapes and places
+    # shapes and places, from x = 0
     set low 0; set high 0
-    set x $::x_start
+    set x 0
+    set aligned 0
     set previous ""
     set island_left ""
     set islands {}
@@ -248,8 +252,9 @@ proc row {kind elements} {
         if {$type eq "align"} {
             if {$island_left ne ""} { lappend islands [list $island_left [expr {$x - $device_gap}]] }
             set island_left ""
-            set ::align_seen [expr {max($::align_seen, $x - $::x_start)}]
-            set x [expr {max($x, $::x_start + $::align_x)}]
+            set ::align_seen [expr {max($::align_seen, $x)}]
+            set x [expr {max($x, $::align_x)}]
+            set aligned 1
             continue
         }
         if {$type eq "island"} {
@@ -270,6 +275,15 @@ proc row {kind elements} {
         set previous $this
     }
     if {$island_left ne ""} { lappend islands [list $island_left [expr {$x - $device_gap}]] }
+    # a row of one block is centred on the slice's axis; side-by-side rows
+    # start at the channel
+    set width [expr {$x - $device_gap}]
+    set ::row_span [expr {max($::row_span, $width)}]
+    set shift $::x_start
+    if {!$aligned} { set shift [expr {$::x_start + max(0.0, ($::axis_span - $width) / 2.0)}] }
+    set placed [lmap item $placed {lset item 2 [expr {[lindex $item 2] + $shift}]}]
+    set islands [lmap island $islands {lmap v $island {expr {$v + $shift}}}]
+    set x [expr {$x + $shift}]
     set ::x_extent [expr {max($::x_extent, $x)}]
     if {$kind eq "p"} { set low [expr {min($low, -0.75)}]; set high [expr {$high + 0.45}] }
 
@@ -386,6 +400,18 @@ proc fet {device dims name g s d} {
     return [list fet $device $w $l $name $g $s $d]
 }
 
+# The mirror image of a list of elements: reversed, each fet's source and
+# drain exchanged.
+proc mirror {elements} {
+    lmap element [lreverse $elements] {
+        if {[lindex $element 0] eq "fet"} {
+            lassign $element type device w l name g s d
+            set element [list $type $device $w $l $name $g $d $s]
+        }
+        set element
+    }
+}
+
 # Bootstrapped input switch of one side (frontend_bootstrap): its nfets,
 # its pfets in a well of their own on the boosted top plate, its capacitor.
 proc bootstrap {prefix pairs} {
@@ -426,11 +452,11 @@ proc frontend {prefix pairs} {
     # nfets
     set tap [list tap $vss]
     row n [concat [list $tap] [dict get $boot(p) n] $nswitch(p) [list $tap] \
-        [lreverse $nswitch(n)] [lreverse [dict get $boot(n) n]] [list $tap]]
+        [mirror $nswitch(n)] [mirror [dict get $boot(n) n]] [list $tap]]
     # pfets
     set tap [list tap $vdd]
-    row p [concat [dict get $boot(p) p] [list island $tap] $pswitch(p) [lreverse $pswitch(n)] \
-        [list $tap island] [lreverse [dict get $boot(n) p]]]
+    row p [concat [dict get $boot(p) p] [list island $tap] $pswitch(p) [mirror $pswitch(n)] \
+        [list $tap island] [mirror [dict get $boot(n) p]]]
     # sampling capacitors, five units a side, common centroid
     set units {}
     set index(p) 0; set index(n) 0
@@ -451,8 +477,8 @@ proc preamp {prefix pairs} {
         [fet {*}$a [net dummy_0] $vss $vss $vss] \
         [fet {*}$a [net xm1_a] [net inp] $tail [net outp]] \
         [fet {*}$a [net xm2_a] [net inn] $tail [net outn]] \
-        [fet {*}$a [net xm2_b] [net inn] $tail [net outn]] \
-        [fet {*}$a [net xm1_b] [net inp] $tail [net outp]] \
+        [fet {*}$a [net xm2_b] [net inn] [net outn] $tail] \
+        [fet {*}$a [net xm1_b] [net inp] [net outp] $tail] \
         [fet {*}$a [net dummy_1] $vss $vss $vss] \
         [list tap $vss]]
     # tail fingers between the two loads
@@ -540,8 +566,8 @@ proc strongarm {prefix pairs} {
         [fet {*}$a [net xinput_p_a] [net inp] [net tail] $ip] \
         [fet {*}$a [net xinput_n_a] [net inn] [net tail] $in] \
         [fet nfet_01v8 latch_tail [net xtail] [net lclk] $vss [net tail]] \
-        [fet {*}$a [net xinput_n_b] [net inn] [net tail] $in] \
-        [fet {*}$a [net xinput_p_b] [net inp] [net tail] $ip] \
+        [fet {*}$a [net xinput_n_b] [net inn] $in [net tail]] \
+        [fet {*}$a [net xinput_p_b] [net inp] $ip [net tail]] \
         [fet nfet_01v8 latch_load [net xload_n] $in $vss $vss] \
         [fet {*}$a [net dummy_1] $vss $vss $vss] \
         [list tap $vss]]]
@@ -568,8 +594,8 @@ proc strongarm {prefix pairs} {
         [fet {*}$c [net dummy_2] $vss $vss $vss] \
         [fet {*}$c [net xcross_pulldown_p_a] $sn $ip $sp] \
         [fet {*}$c [net xcross_pulldown_n_a] $sp $in $sn] \
-        [fet {*}$c [net xcross_pulldown_n_b] $sp $in $sn] \
-        [fet {*}$c [net xcross_pulldown_p_b] $sn $ip $sp] \
+        [fet {*}$c [net xcross_pulldown_n_b] $sp $sn $in] \
+        [fet {*}$c [net xcross_pulldown_p_b] $sn $sp $ip] \
         [fet {*}$c [net dummy_3] $vss $vss $vss] \
         [list tap $vss] \
         [fet nfet_01v8 buffer_n [net xbuffer_pulldown_p] $sp $vss [net pulse_p]] \
@@ -589,10 +615,10 @@ proc strongarm {prefix pairs} {
         [fet {*}$r [net xprecharge_sense_p] [net lclk] $vdd $sp] \
         [fet {*}$u [net dummy_6] $vdd $vdd $vdd] \
         [fet {*}$u [net xcross_pullup_p] $sn $vdd $sp] \
-        [fet {*}$u [net xcross_pullup_n] $sp $vdd $sn] \
+        [fet {*}$u [net xcross_pullup_n] $sp $sn $vdd] \
         [fet {*}$u [net dummy_7] $vdd $vdd $vdd] \
-        [fet {*}$r [net xprecharge_sense_n] [net lclk] $vdd $sn] \
-        [fet {*}$r [net xprecharge_integrate_n] [net lclk] $vdd $in] \
+        [fet {*}$r [net xprecharge_sense_n] [net lclk] $sn $vdd] \
+        [fet {*}$r [net xprecharge_integrate_n] [net lclk] $in $vdd] \
         [list tap $vdd] \
         [fet pfet_01v8_lvt buffer_p [net xbuffer_pullup_p] $sp $vdd [net pulse_p]] \
         [fet pfet_01v8_lvt buffer_p [net xbuffer_pullup_n] $sn $vdd [net pulse_n]] \
@@ -632,37 +658,73 @@ proc plan_local_spines {} {
         if {$netname in $trunks} continue
         set bands [lsort -integer $bands]
         if {[llength $bands] < 2 && $netname ni $ports} continue
-        lappend local [list $netname [lindex $bands 0] [lindex $bands end] \
-            [expr {[lindex $bands end] - [lindex $bands 0]}]]
+        set span($netname) [list [lindex $bands 0] [lindex $bands end]]
+        lappend local [list $netname [expr {[lindex $bands end] - [lindex $bands 0]}]]
     }
     set first {}; set rest {}
-    foreach item [lsort -integer -index 3 $local] {
+    foreach item [lsort -integer -index 1 $local] {
         if {[regexp $::sensitive [lindex $item 0]]} { lappend first $item } else { lappend rest $item }
     }
+    set axis [expr {$::x_start + $::axis_span / 2.0}]
     foreach item [concat $first $rest] {
-        lassign $item netname low high
-        set reach [lsort -real $::reach($netname)]
-        set preferred [lindex $reach [expr {[llength $reach] / 2}]]
-        for {set step 0} {$step < 1200} {incr step} {
-            set x [expr {$preferred + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.1}]
-            if {$x < $::x_start + 0.5 || $x > $::x_extent - 0.5} continue
-            set clear 1
-            foreach used $::m4_used {
-                lassign $used u1 v1 u2 v2 clearance
-                if {$clearance eq ""} { set clearance 0.52 }
-                if {$v2 < $low - 0.6 || $v1 > $high + 0.6} continue
-                if {$u2 < $x - $clearance || $u1 > $x + $clearance} continue
-                set clear 0
-                break
-            }
-            if {$clear} break
+        set netname [lindex $item 0]
+        if {[dict exists $::spines $netname]} continue
+        set preferred [median $::reach($netname)]
+        # a p net and its n partner drawn as mirror images get mirrored spines
+        set partner [partner_of $netname]
+        set mirrored 0
+        if {$partner ne "" && [info exists span($partner)] && $span($partner) eq $span($netname)
+                && abs($preferred + [median $::reach($partner)] - 2.0 * $axis) < 1.0} {
+            set mirrored 1
         }
-        if {!$clear} { error "no room for the spine of $netname" }
-        set x [on_grid $x]
-        dict set ::spines $netname [list m4 $x]
-        if {[info exists ::env(SLICE_DEBUG)]} { puts "spine $netname bands $low..$high preferred [format %.2f $preferred] at $x" }
-        lappend ::m4_used [list [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high $::spine_clearance]
+        lassign $span($netname) low high
+        if {[info exists ::env(SLICE_DEBUG)]} { puts "plan $netname preferred $preferred partner $partner mirrored $mirrored axis $axis reach [lsort -real $::reach($netname)]" }
+        for {set step 0} {$step < 1200} {incr step} {
+            set x [on_grid [expr {$preferred + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.1}]]
+            if {$x < $::x_start + 0.5 || $x > $::x_extent - 0.5} continue
+            if {!$mirrored} {
+                if {[spine_clear $x $low $high]} break
+                continue
+            }
+            set image [on_grid [expr {2.0 * $axis - $x}]]
+            if {abs($image - $x) < 2 * $::spine_clearance + 0.34} continue
+            if {[spine_clear $x $low $high] && [spine_clear $image $low $high]} break
+        }
+        if {$step >= 1200} { error "no room for the spine of $netname" }
+        set_spine $netname $x $low $high
+        if {$mirrored} { set_spine $partner $image $low $high }
     }
+}
+
+proc median {values} {
+    set values [lsort -real $values]
+    set n [llength $values]
+    return [expr {([lindex $values [expr {($n - 1) / 2}]] + [lindex $values [expr {$n / 2}]]) / 2.0}]
+}
+
+# The n partner of a p net (and back), or "" if it has none.
+proc partner_of {netname} {
+    foreach {from to} {_p$ _n _n$ _p xbsp_ xbsn_ xbsn_ xbsp_ p$ n n$ p} {
+        if {[regsub $from $netname $to other] && [dict exists $::bands $other]} { return $other }
+    }
+    return ""
+}
+
+proc spine_clear {x low high} {
+    foreach used $::m4_used {
+        lassign $used u1 v1 u2 v2 clearance
+        if {$clearance eq ""} { set clearance 0.52 }
+        if {$v2 < $low - 0.6 || $v1 > $high + 0.6} continue
+        if {$u2 < $x - $clearance || $u1 > $x + $clearance} continue
+        return 0
+    }
+    return 1
+}
+
+proc set_spine {netname x low high} {
+    dict set ::spines $netname [list m4 $x]
+    lappend ::m4_used [list [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high $::spine_clearance]
+    if {[info exists ::env(SLICE_DEBUG)]} { puts "spine $netname bands $low..$high at $x" }
 }
 
 proc draw_spines {height} {
@@ -741,9 +803,12 @@ if {[catch {
     set survey 1
     set align_x 0
     set align_seen 0
+    set axis_span 0
+    set row_span 0
     reset_rows
     slice
     set align_x $align_seen
+    set axis_span $row_span
     reset_rows
     set bands [dict create]
     set m4_used {}
