@@ -5,16 +5,21 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
 # Writes build/layout/slice.gds.
 #
-# Floorplan. Devices sit in rows. Each row has a band of horizontal metal 3
-# tracks below it, reached from gates and capacitor plates, and one above it,
-# reached from sources, drains and taps; metal 2 stubs (metal 4 from the MIM
-# plates) drop straight onto the track of their net. A net on more than one
-# track, and every port, gets a vertical metal 2 spine in the channel on the
-# left. Phases, inputs, bias and supplies are spines over the full height, so
-# eight slices abut in a column. All units are microns.
+# Floorplan. Devices sit in rows. Below each row runs a band of horizontal
+# metal 3 tracks that gates, resistor feet and MIM bottom plates drop onto;
+# above it a band that sources, drains, taps, resistor heads and MIM top
+# plates rise to. Stubs are straight metal 2 (metal 4 from a MIM plate), and
+# nets whose stubs lie apart share a track. A net on more than one band gets
+# a metal 4 spine at the median of its stubs; phases, inputs, bias and
+# supplies are metal 2 trunks in a channel on the left over the full height,
+# so that slices abut in a column. The p and n halves of each block are
+# mirror images about the slice's axis. All units are microns.
 
 # ---------------------------------------------------------------- sizes
-# One value for each drawn device: w l (and the unit capacitor side).
+# One value for each drawn device or finger: w l, or the MIM unit's side.
+# A finger is a device of its own; the schematic's device is their parallel
+# sum (preamplifier and latch input pairs two fingers a side, pull-downs two,
+# preamplifier tail fifteen, trim units one a unit).
 array set size {
     bootstrap_switch        {3 0.15}
     bootstrap_bottom        {1 0.15}

@@ -6,7 +6,7 @@ The comparator slice (`.subckt slice` with its front end, preamplifier and two S
 
 ## 2. Floorplan
 
-Devices sit in rows. Below each row runs a band of metal 3 tracks that the gates, resistor foot and MIM plates drop onto; above it runs a band that the sources, drains, taps and resistor heads rise to. A stub is straight metal 2 (metal 4 from a MIM plate). Nets whose stubs lie apart share a track. A net on more than one band gets a metal 4 spine at the median of its stubs, moved sideways only to clear the capacitors and the other spines. The phases, inputs, bias and supplies are metal 2 trunks in a channel on the left, over the full height, so that slices abut in a column at a pitch equal to their height.
+Devices sit in rows. Below each row runs a band of metal 3 tracks that the gates, resistor feet and MIM bottom plates drop onto; above it runs a band that the sources, drains, taps, resistor heads and MIM top plates rise to. A stub is straight metal 2 (metal 4 from a MIM plate). Nets whose stubs lie apart share a track. A net on more than one band gets a metal 4 spine at the median of its stubs, moved sideways only to clear the capacitors and the other spines; a p net and its n partner get spines at mirror positions. The phases, inputs, bias and supplies are metal 2 trunks in a channel on the left, over the full height, so that slices abut in a column at a pitch equal to their height. The rows of one block are centred on the slice's axis, and their p and n halves are mirror images about it, sources and drains exchanged; the two latches stand side by side above it.
 
 The rows, from the bottom, are these:
 
@@ -48,20 +48,21 @@ The following table gives the drawn slice's figures. The checks come from `signo
 
 | Figure | Value |
 |---|---|
-| Size | 82.5 x 161.6 um (13,338 um2, slice.area_um2) |
-| Column pitch | 161.64 um |
+| Size | 82.5 x 158.1 um (13,049 um2, slice.area_um2) |
+| Column pitch | 158.14 um |
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | DRC of three abutted slices, KLayout deck (`make layout-abutment`) | 0 errors |
 | Device match (`signoff extract signoff/slice.toml slice`, 1.7 s) | matched |
 | LVS item of the run | fails: the schematic's thirteen wire-estimate capacitors are ideal elements, which no layout can hold |
-| Wiring capacitance, all nets (slice.wiring_fF) | 1043 fF |
-| Sampling plate gp, gn | 20.1, 20.6 fF |
-| Left plates xfront_lp, xfront_ln | 30.2, 26.5 fF |
-| Preamplifier outputs outp, outn | 18.9, 19.4 fF |
-| Latch-side plates dp, dn; ip, in | 12.7, 14.0; 9.6, 8.4 fF |
-| Direct latch integration nodes p, n; sense nodes p, n | 33.8, 33.1; 14.0, 16.1 fF |
-| Interpolated latch integration nodes p, n; sense nodes p, n | 29.9, 30.5; 14.3, 15.3 fF |
-| Preamplifier tail | 45.5 fF |
+| Wiring capacitance, all nets (slice.wiring_fF) | 1053 fF |
+| Sampling plates gp, gn | 19.3, 17.9 fF |
+| Left plates xfront_lp, xfront_ln | 24.8, 25.3 fF |
+| Preamplifier outputs outp, outn | 18.0, 18.2 fF |
+| Latch-side plates dp, dn; ip, in | 9.4, 8.1; 9.0, 7.4 fF |
+| Direct latch integration nodes p, n; sense nodes p, n | 33.6, 33.0; 14.1, 15.0 fF |
+| Interpolated latch integration nodes p, n; sense nodes p, n | 31.4, 30.5; 14.0, 14.1 fF |
+| Bootstrap gates p, n | 9.9, 7.5 fF |
+| Preamplifier tail | 46.1 fF |
 
 The schematic's wire estimates are 1 to 3 fF on these nets, so every block that is sized on the schematic sees far more load on the extracted slice; the integration nodes carry about four times the latch's 8 fF load capacitor.
 
