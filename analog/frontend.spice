@@ -53,18 +53,18 @@ xmvpn ln calrb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 * sampling capacitors
 * Top plates face the preamplifier gates, which float; the bottom plates'
 * parasitic then loads only the driven side.
-* Five 10.1 fF units a side (50.7 fF, as one 4.85 um square), drawn as a
-* common-centroid row.
-xcsp0 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07  $ 50 fF: kT/C 0.4 mV differential
-xcsp1 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07  $ same
-xcsp2 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07  $ same
-xcsp3 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07  $ same
-xcsp4 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07  $ same
-xcsn0 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07  $ 50 fF
-xcsn1 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07  $ same
-xcsn2 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07  $ same
-xcsn3 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07  $ same
-xcsn4 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07  $ same
+* Five 2.08 um units a side, drawn as a common-centroid row: 50.04 fF in
+* the kit's model against 50.23 fF as one 4.85 um square.
+xcsp0 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ 50 fF: kT/C 0.4 mV differential
+xcsp1 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsp2 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsp3 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsp4 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsn0 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ 50 fF
+xcsn1 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsn2 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsn3 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsn4 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
 
 * resets to vdd
 xmsp inp ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ tau 0.1 ns: 10 tau in the 1.1 ns ph1 at ss_cold

@@ -18,7 +18,8 @@ xfront vinp vinn refp refn vcm gp gn ph1sb ph1eb ph2r ph2rb calr calrb vdd vss f
 xpre gp gn outp outn vbn vdd vss preamp
 
 * direct coupling, C
-* Two 10.2 fF units a side (20.5 fF against 20.4 fF as one 3.01 um square).
+* Two 2.08 um units a side: 20.02 fF in the kit's model against 20.09 fF as
+* one 3.01 um square.
 xcdp0 dp outp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ 20 fF: four times the latch input, against kickback
 xcdp1 dp outp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
 xcdn0 dn outn sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same

@@ -34,7 +34,7 @@ array set size {
     calibration_n           {1 0.15}
     calibration_p           {1 0.35}
     sample_reset            {3 0.15}
-    sample_unit             2.07
+    sample_unit             2.08
     preamp_input_finger     {2 0.15}
     preamp_tail_finger      {2 0.5}
     preamp_tail_fingers     15

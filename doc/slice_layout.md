@@ -28,7 +28,7 @@ The following table gives the arrangement of each matched group. In every row th
 | Cross-coupled pull-downs | ABBA, two 1.5 um fingers a side, a dummy at each end |
 | Cross-coupled pull-ups | AB with a dummy at each end, between the mirrored precharge pfets |
 | Trim units | one row, the two sides alternating unit by unit; bit 3 on every other unit, bit 0 at the centre; a dummy at each end; the dummies' ground track runs between the two gate tracks |
-| Sampling capacitors | five 2.07 um MIM units a side in one row, p n n p p n n p p n |
+| Sampling capacitors | five 2.08 um MIM units a side in one row, p n n p p n n p p n |
 | Coupling capacitors | direct: 2.08 um units, p n n p; interpolated: 2.09 um units, p(own) n(own) n(next) p(next) |
 
 ## 4. Ports
@@ -48,15 +48,15 @@ The following table gives the drawn slice's figures. The checks come from `signo
 
 | Figure | Value |
 |---|---|
-| Size | 82.5 x 158.1 um (13,049 um2, slice.area_um2) |
-| Column pitch | 158.14 um |
+| Size | 82.5 x 158.2 um (13,050 um2, slice.area_um2) |
+| Column pitch | 158.15 um |
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | DRC of three abutted slices, KLayout deck (`make layout-abutment`) | 0 errors |
 | Device match (`signoff extract signoff/slice.toml slice`, 1.7 s) | matched |
 | LVS item of the run | fails: the schematic's thirteen wire-estimate capacitors are ideal elements, which no layout can hold |
 | Wiring capacitance, all nets (slice.wiring_fF) | 1053 fF |
 | Sampling plates gp, gn | 19.3, 17.9 fF |
-| Left plates xfront_lp, xfront_ln | 24.8, 25.3 fF |
+| Left plates xfront_lp, xfront_ln | 24.8, 25.4 fF |
 | Preamplifier outputs outp, outn | 18.0, 18.2 fF |
 | Latch-side plates dp, dn; ip, in | 9.4, 8.1; 9.0, 7.4 fF |
 | Direct latch integration nodes p, n; sense nodes p, n | 33.6, 33.0; 14.1, 15.0 fF |
