@@ -118,7 +118,8 @@ proc net {name} {
 # Geometry of one element relative to its centre and the row's base (the
 # bottom of the diffusion): width, lowest and highest extent, terminals.
 # A terminal is {net up|down x y kind}: y is the top of its via1 (kind m1)
-# or the end of the metal 4 stub (kind m4).
+# or the end of the metal 4 stub (kind m4). The offsets are those of the
+# kit's generators: one finger, gate contact below, no guard ring.
 proc element_shape {element kind} {
     set type [lindex $element 0]
     switch $type {
@@ -220,7 +221,11 @@ proc stub {dir x y kind track} {
 
 # ---------------------------------------------------------------- rows
 # kind n: nfets and substrate taps; p: pfets and well taps, each island its
-# own well; cap: MIM capacitors and resistors. Elements go left to right.
+# own well; cap: MIM capacitors and resistors. Elements go left to right:
+# {fet ...}, {tap NET}, {cap SIDE NAME TOP BOTTOM}, {res LENGTH NAME TOP
+# BOTTOM}, island (a 2 um gap that ends a well), align (where the right block
+# of a side-by-side row starts) and {order down|up NET ...} (nets that take a
+# band's first tracks, in that order).
 set row_top   $edge_margin
 set x_start   0
 set x_extent  0
