@@ -8,11 +8,11 @@ PYTHON   ?= python3
 CORNERS  := tt ss_hot ss_cold ff_cold
 CORNER   ?= tt
 SAMPLES  ?= 20
+MC_CORNER ?= ss_hot
+UNITS    := clkgen preamp strongarm ladder bias frontend
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-MC_CORNER ?= ss_hot
-UNITS    := clkgen preamp strongarm ladder bias frontend
 
 include rtl/Makefile.fragment
 
