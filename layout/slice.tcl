@@ -246,6 +246,8 @@ proc row {kind elements} {
     set low 0; set high 0
     set x 0
     set aligned 0
+    set seg0_end 0
+    set seg1_start 0
     set previous ""
     set island_left ""
     set islands {}
@@ -262,8 +264,10 @@ proc row {kind elements} {
         if {$type eq "align"} {
             if {$island_left ne ""} { lappend islands [list $island_left [expr {$x - $device_gap}]] }
             set island_left ""
+            set seg0_end $x
             set ::align_seen [expr {max($::align_seen, $x)}]
             set x [expr {max($x, $::align_x)}]
+            set seg1_start $x
             set aligned 1
             continue
         }
@@ -279,21 +283,29 @@ proc row {kind elements} {
         if {$previous ne "" && $this ne $previous} { set x [expr {$x + 0.4}] }
         if {$type eq "cap"} { set x [expr {$x + 0.6}] }
         if {$island_left eq ""} { set island_left $x }
-        lappend placed [list $element $shape [expr {$x + $width / 2.0}]]
+        lappend placed [list $element $shape [expr {$x + $width / 2.0}] $aligned]
         set x [expr {$x + $width + $device_gap}]
         if {$type eq "cap"} { set x [expr {$x + 0.6}] }
         set previous $this
     }
     if {$island_left ne ""} { lappend islands [list $island_left [expr {$x - $device_gap}]] }
-    # a row of one block is centred on the slice's axis; side-by-side rows
-    # start at the channel
+    # a row of one block is centred on the slice's axis; in a side-by-side
+    # row each block's part is centred in that block's column
     set width [expr {$x - $device_gap}]
     set ::row_span [expr {max($::row_span, $width)}]
-    set shift $::x_start
-    if {!$aligned} { set shift [expr {$::x_start + max(0.0, ($::axis_span - $width) / 2.0)}] }
-    set placed [lmap item $placed {lset item 2 [expr {[lindex $item 2] + $shift}]}]
-    set islands [lmap island $islands {lmap v $island {expr {$v + $shift}}}]
-    set x [expr {$x + $shift}]
+    if {$aligned} {
+        set ::right_seen [expr {max($::right_seen, $x - $seg1_start)}]
+        set shift(0) [expr {$::x_start + max(0.0, ($::align_x - $seg0_end) / 2.0)}]
+        set shift(1) [expr {$::x_start + max(0.0, ($::right_span - ($x - $seg1_start)) / 2.0)}]
+    } else {
+        set shift(0) [expr {$::x_start + max(0.0, ($::axis_span - $width) / 2.0)}]
+    }
+    set placed [lmap item $placed {lset item 2 [expr {[lindex $item 2] + $shift([lindex $item 3])}]}]
+    set islands [lmap island $islands {
+        set segment [expr {$aligned && [lindex $island 0] >= $seg1_start}]
+        lmap v $island {expr {$v + $shift($segment)}}
+    }]
+    set x [expr {$x + ($aligned ? $shift(1) : $shift(0))}]
     set ::x_extent [expr {max($::x_extent, $x)}]
     if {$kind eq "p"} { set low [expr {min($low, -0.75)}]; set high [expr {$high + 0.45}] }
 
@@ -675,7 +687,6 @@ proc plan_local_spines {} {
     foreach item [lsort -integer -index 1 $local] {
         if {[regexp $::sensitive [lindex $item 0]]} { lappend first $item } else { lappend rest $item }
     }
-    set axis [expr {$::x_start + $::axis_span / 2.0}]
     foreach item [concat $first $rest] {
         set netname [lindex $item 0]
         if {[dict exists $::spines $netname]} continue
@@ -683,9 +694,10 @@ proc plan_local_spines {} {
         # a p net and its n partner drawn as mirror images get mirrored spines
         set partner [partner_of $netname]
         set mirrored 0
-        if {$partner ne "" && [info exists span($partner)] && $span($partner) eq $span($netname)
-                && abs($preferred + [median $::reach($partner)] - 2.0 * $axis) < 1.0} {
-            set mirrored 1
+        set axis ""
+        if {$partner ne "" && [info exists span($partner)] && $span($partner) eq $span($netname)} {
+            set axis [mirror_axis $::reach($netname) $::reach($partner)]
+            set mirrored [expr {$axis ne ""}]
         }
         lassign $span($netname) low high
         if {[info exists ::env(SLICE_DEBUG)]} { puts "plan $netname preferred $preferred partner $partner mirrored $mirrored axis $axis reach [lsort -real $::reach($netname)]" }
@@ -704,6 +716,15 @@ proc plan_local_spines {} {
         set_spine $netname $x $low $high
         if {$mirrored} { set_spine $partner $image $low $high }
     }
+}
+
+# The axis about which two sets of stubs are mirror images, or "".
+proc mirror_axis {a b} {
+    if {[llength $a] != [llength $b]} { return "" }
+    set sums [lmap u [lsort -real $a] v [lsort -real -decreasing $b] {expr {$u + $v}}]
+    set sums [lsort -real $sums]
+    if {[lindex $sums end] - [lindex $sums 0] > 0.02} { return "" }
+    return [expr {[lindex $sums 0] / 2.0}]
 }
 
 proc median {values} {
@@ -815,10 +836,13 @@ if {[catch {
     set align_seen 0
     set axis_span 0
     set row_span 0
+    set right_span 0
+    set right_seen 0
     reset_rows
     slice
     set align_x $align_seen
     set axis_span $row_span
+    set right_span $right_seen
     reset_rows
     set bands [dict create]
     set m4_used {}
