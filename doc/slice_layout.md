@@ -6,7 +6,7 @@ The comparator slice (`.subckt slice` with its front end, preamplifier and two S
 
 ## 2. Floorplan
 
-Devices sit in rows. Below each row runs a band of metal 3 tracks that the gates, resistor feet and MIM bottom plates drop onto; above it runs a band that the sources, drains, taps, resistor heads and MIM top plates rise to. A stub is straight metal 2 (metal 4 from a MIM plate). Nets whose stubs lie apart share a track. A net on more than one band gets a metal 4 spine at the median of its stubs, moved sideways only to clear the capacitors and the other spines; a p net and its n partner get spines at mirror positions. The phases, inputs, bias and supplies are metal 2 trunks in a channel on the left, over the full height, so that slices abut in a column at a pitch equal to their height. The rows of one block are centred on the slice's axis, and their p and n halves are mirror images about it, sources and drains exchanged; the two latches stand side by side above it.
+Devices sit in rows. Below each row runs a band of metal 3 tracks that the gates, resistor feet and MIM bottom plates drop onto; above it runs a band that the sources, drains, taps, resistor heads and MIM top plates rise to. A stub is straight metal 2 (metal 4 from a MIM plate). Nets whose stubs lie apart share a track. A net on more than one band gets a metal 4 spine at the median of its stubs, moved sideways only to clear the capacitors and the other spines; a p net and its n partner get spines at mirror positions. The phases, inputs, bias and supplies are metal 2 trunks in a channel on the left, over the full height, so that slices abut in a column at a pitch equal to their height. The rows of one block are centred on the slice's axis, and their p and n halves are mirror images about it, sources and drains exchanged; the two latches stand side by side above it, each centred in its own column.
 
 The rows, from the bottom, are these:
 
@@ -48,23 +48,23 @@ The following table gives the drawn slice's figures. The checks come from `signo
 
 | Figure | Value |
 |---|---|
-| Size | 82.5 x 158.2 um (13,050 um2, slice.area_um2) |
-| Column pitch | 158.15 um |
+| Size | 82.5 x 154.0 um (12,703 um2, slice.area_um2) |
+| Column pitch | 153.95 um |
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | DRC of three abutted slices, KLayout deck (`make layout-abutment`) | 0 errors |
 | Device match (`signoff extract signoff/slice.toml slice`, 1.7 s) | matched |
 | LVS item of the run | fails: the schematic's thirteen wire-estimate capacitors are ideal elements, which no layout can hold |
-| Wiring capacitance, all nets (slice.wiring_fF) | 1053 fF |
-| Sampling plates gp, gn | 19.3, 17.9 fF |
-| Left plates xfront_lp, xfront_ln | 24.8, 25.4 fF |
-| Preamplifier outputs outp, outn | 18.0, 18.2 fF |
-| Latch-side plates dp, dn; ip, in | 9.4, 8.1; 9.0, 7.4 fF |
-| Direct latch integration nodes p, n; sense nodes p, n | 33.6, 33.0; 14.1, 15.0 fF |
-| Interpolated latch integration nodes p, n; sense nodes p, n | 31.4, 30.5; 14.0, 14.1 fF |
-| Bootstrap gates p, n | 9.9, 7.5 fF |
+| Wiring capacitance, all nets (slice.wiring_fF) | 1010 fF |
+| Sampling plates gp, gn | 17.7, 17.4 fF |
+| Left plates xfront_lp, xfront_ln | 24.7, 25.3 fF |
+| Preamplifier outputs outp, outn | 17.7, 17.9 fF |
+| Latch-side plates dp, dn; ip, in | 9.0, 8.7; 8.7, 8.7 fF |
+| Direct latch integration nodes p, n; sense nodes p, n | 27.0, 27.9; 15.5, 15.8 fF |
+| Interpolated latch integration nodes p, n; sense nodes p, n | 27.1, 27.5; 15.5, 15.3 fF |
+| Bootstrap gates p, n | 9.5, 7.5 fF |
 | Preamplifier tail | 46.1 fF |
 
-The schematic's wire estimates are 1 to 3 fF on these nets, so every block that is sized on the schematic sees far more load on the extracted slice; the integration nodes carry about four times the latch's 8 fF load capacitor.
+The schematic's wire estimates are 1 to 3 fF on these nets, so every block that is sized on the schematic sees far more load on the extracted slice; the integration nodes carry more than three times the latch's 8 fF load capacitor.
 
 ## 6. Picture
 

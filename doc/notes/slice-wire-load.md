@@ -7,4 +7,4 @@ The first extraction of the drawn slice put 55 fF of wiring on each integration 
 Every net on more than one row ran to a metal 2 spine in the channel on the left, so each track crossed the whole slice, and one net took one track across its row, so the bands were tall. The two sides' interleaved trim units also coupled the integration nodes to each other by 13 to 19 fF through their adjacent gate tracks.
 
 ## 3. Fix
-Only the trunks stay in the channel; any other net gets a metal 4 spine at the median of its stubs, nets whose stubs lie apart share a track, the two latches sit side by side over their coupling capacitors, the dummies' ground track runs between the two trim gate tracks, and MIM top plates rise to their own band, away from the bottom plates' tracks. The integration nodes now carry 30 to 34 fF, the sampling plates 18 to 19 fF and all nets 1053 fF. The load is still far above the estimates, so the latch and front end are to be judged on the extracted slice.
+Only the trunks stay in the channel; any other net gets a metal 4 spine at the median of its stubs, nets whose stubs lie apart share a track, the two latches sit side by side over their coupling capacitors, the dummies' ground track runs between the two trim gate tracks, MIM top plates rise to their own band, away from the bottom plates' tracks, and the p and n halves and their spines are mirror images. The integration nodes now carry 27 to 28 fF, the sampling plates 17 to 18 fF and all nets 1010 fF. The load is still far above the estimates, so the latch and front end are to be judged on the extracted slice.
