@@ -855,8 +855,12 @@ if {[catch {
     set height [on_grid [expr {$row_top - $row_gap + $edge_margin}]]
     draw_spines $height
     draw_tracks
-    set width [on_grid [expr {$x_extent + 0.5}]]
-    puts "slice: width $width um, height $height um, area [format %.0f [expr {$width * $height}]] um2"
+    select top cell
+    lassign [lmap v [box values] {expr {$v * $grid}}] x1 y1 x2 y2
+    select clear
+    set width [expr {$x2 - $x1}]
+    puts [format "slice: %.3f x %.3f um, %.0f um2, column pitch %.3f um" \
+        $width [expr {$y2 - $y1}] [expr {$width * ($y2 - $y1)}] $height]
 
     file mkdir build/layout
     gds write build/layout/slice.gds
