@@ -8,8 +8,9 @@
 * (ph2r) stay closed about 200 ps longer, until the latches have decided,
 * and clk_dig
 * rises with clk's fall. cal is retimed by a latch open during ph2, so that
-* ph1s = ph1 and not cal, ph2r = ph2 and not cal, and calr change only
-* inside ph2 (ph1s is internal).
+* ph1s = ph1 and not cal and ph1c = ph1 and cal change only inside ph2.
+* ph2r ignores cal: in calibration the reference gates switch exactly as in
+* conversion.
 
 * ---------------------------------------------------------------- gates
 .subckt clkgen_inverter a y vdd vss wn=0.42 wp=0.84
@@ -57,7 +58,7 @@ xmpf q  en  x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 .ends clkgen_latch
 
 * ---------------------------------------------------------------- generator
-.subckt clkgen clk cal ph1sb ph1e ph1eb ph2r ph2rb calr calrb lclk clk_dig vdd vss
+.subckt clkgen clk cal ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig vdd vss
 
 * input buffer
 xib1 clk   clkb  vdd vss clkgen_inverter wn=1 wp=2
@@ -105,21 +106,27 @@ xh4 ph2f3 ph2fb  vdd vss clkgen_inverter
 
 * cal retiming
 xcal cal ph2i ph2ib calq calqb vdd vss clkgen_latch
-xcd1 calq  calrb vdd vss clkgen_inverter wn=1.68 wp=3.36
-xcd2 calqb calr  vdd vss clkgen_inverter wn=1.68 wp=3.36
 
 * ph1s = ph1 and not cal
 xs1 ph1i calqb ph1sn vdd vss clkgen_nand2 wn=3 wp=3
 xs2 ph1sn ph1s   vdd vss clkgen_inverter wn=1.68 wp=3.36
 xs3 ph1s  ph1sb  vdd vss clkgen_inverter wn=4 wp=8
 
-* ph2r = ph2 extended and not cal
+* ph1c = ph1 and cal
+* The same gates as ph1s, so that the calibration switches open with the
+* input switches.
+xc1 ph1i calq ph1cn vdd vss clkgen_nand2 wn=3 wp=3
+xc2 ph1cn ph1c   vdd vss clkgen_inverter wn=1.68 wp=3.36
+xc3 ph1c  ph1cb  vdd vss clkgen_inverter wn=4 wp=8
+
+* ph2r = ph2 extended
 * ph2r and ph2rb come from complementary gates at equal depth (the pass
 * gate stands in for xw8), so that both halves of each reference gate
-* turn off together.
+* turn off together. The second inputs are tied, and keep the load and
+* delay of the gates that once took cal.
 xr4 ph2en ph2enp vdd vss clkgen_passgate
-xr3 ph2enp calq ph2rbx vdd vss clkgen_nor2 wn=1.68 wp=6.72
-xr5 ph2e calqb ph2rx vdd vss clkgen_nand2 wn=3.36 wp=3.36
+xr3 ph2enp vss ph2rbx vdd vss clkgen_nor2 wn=1.68 wp=6.72
+xr5 ph2e vdd ph2rx vdd vss clkgen_nand2 wn=3.36 wp=3.36
 xr6 ph2rbx ph2rb vdd vss clkgen_inverter wn=5 wp=10
 xr7 ph2rx  ph2r  vdd vss clkgen_inverter wn=5 wp=10
 

@@ -3,7 +3,8 @@
 * ============================================================================
 * ph1sb low: left plates track the input, right plates reset to vdd until ph1e
 * falls (bottom-plate sampling). ph2r: left plates move to the taps, so the
-* right plates carry (ref - vin) to the preamplifier gates.
+* right plates carry (ref - vin) to the preamplifier gates. In calibration
+* ph1cb replaces ph1sb and the left plates stay on their own taps.
 
 * ---------------------------------------------------------------- bootstrap
 * Constant gate drive near vdd for the input switch; the gate reaches
@@ -24,7 +25,7 @@ cwire1 gate vss 2f  $ wire estimate
 .ends frontend_bootstrap
 
 * ---------------------------------------------------------------- front end
-.subckt frontend vinp vinn refp refn vcm inp inn ph1sb ph1eb ph2r ph2rb calr calrb vdd vss
+.subckt frontend vinp vinn refp refn inp inn ph1sb ph1cb ph1eb ph2r ph2rb vdd vss
 
 * input switches
 xbsp vinp lp ph1sb vdd vss frontend_bootstrap
@@ -40,15 +41,12 @@ xmrnn ln ph2r  refn vss sky130_fd_pr__nfet_01v8_lvt w=1.96 l=0.15 ad=0.568 as=0.
 xmrpn ln ph2rb refn vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ same
 
 * calibration switches
-* Both left plates sit on the ladder's midpoint through equal gates, so the
-* comparators see zero input from equal source impedances. Left on their
-* own taps, the high tap's weaker gate let the reset's charge at ph1e
-* divide unlike the low one's: up to 16 mV of offset at the end slices that
-* conversion does not have.
-xmvnp lp calr  vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.8 V: both halves conduct at ss_cold
-xmvpp lp calrb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
-xmvnn ln calr  vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
-xmvpn ln calrb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
+* Bootstrapped like the input switches, so that their on-resistance is the
+* same at a slice's low and high tap and the reset's charge at ph1e divides
+* alike on both sides. A transmission gate here, weaker at the high tap,
+* gave up to 16 mV of offset at the end slices that conversion does not have.
+xbcp refp lp ph1cb vdd vss frontend_bootstrap
+xbcn refn ln ph1cb vdd vss frontend_bootstrap
 
 * sampling capacitors
 * Top plates face the preamplifier gates, which float; the bottom plates'

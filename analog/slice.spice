@@ -7,14 +7,14 @@
 * Latch-side plates reset to vdd until ph1e falls and so store the
 * preamplifier's own offset.
 
-.subckt slice vinp vinn refp refn vcm outp outn outp_next outn_next
-+ ph1sb ph1eb ph2r ph2rb calr calrb lclk vbn
+.subckt slice vinp vinn refp refn outp outn outp_next outn_next
++ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn
 + dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3
 + itp0 itp1 itp2 itp3 itn0 itn1 itn2 itn3
 + d i vdd vss
 
 * front end and preamplifier
-xfront vinp vinn refp refn vcm gp gn ph1sb ph1eb ph2r ph2rb calr calrb vdd vss frontend
+xfront vinp vinn refp refn gp gn ph1sb ph1cb ph1eb ph2r ph2rb vdd vss frontend
 xpre gp gn outp outn vbn vdd vss preamp
 
 * direct coupling, C
@@ -42,3 +42,4 @@ cwip ip vss 2f
 cwin in vss 2f
 
 .ends slice
+

@@ -37,7 +37,7 @@ MINIMUM_TRIM_FOR_STEP = 3
 # Gate load of slices 3 to 8, which this bench leaves out, estimated from
 # their switch and latch gate areas (farads).
 ABSENT_SLICE_LOAD = {"ph1sb": 45e-15, "ph1eb": 110e-15, "ph2r": 40e-15,
-                     "ph2rb": 40e-15, "calr": 12e-15, "calrb": 18e-15, "lclk": 96e-15}
+                     "ph2rb": 40e-15, "ph1cb": 45e-15, "lclk": 96e-15}
 
 
 def trim_bits(k):
@@ -55,13 +55,13 @@ def slice_pair_lines():
 * shared blocks
 xladder vrefp vrefn tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 vcm 0 ladder
 xbias ibias vbn supply 0 bias
-xclock clk cal ph1sb ph1e ph1eb ph2r ph2rb calr calrb lclk clk_dig supply 0 clkgen
+xclock clk cal ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig supply 0 clkgen
 
 * slices 1 and 2; slice 2's interpolated latch hangs on a dummy neighbour
-xslice1 vinp vinn tap1 tap15 vcm outp1 outn1 outp2 outn2
-+ ph1sb ph1eb ph2r ph2rb calr calrb lclk vbn {trims(1)} {trims(2)} t1 t2 supply 0 slice
-xslice2 vinp vinn tap3 tap13 vcm outp2 outn2 0 0
-+ ph1sb ph1eb ph2r ph2rb calr calrb lclk vbn {trims(3)} {trims(4)} t3 t4 supply 0 slice
+xslice1 vinp vinn tap1 tap15 outp1 outn1 outp2 outn2
++ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn {trims(1)} {trims(2)} t1 t2 supply 0 slice
+xslice2 vinp vinn tap3 tap13 outp2 outn2 0 0
++ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn {trims(3)} {trims(4)} t3 t4 supply 0 slice
 
 * end dummy on preamplifier 1
 xdummyp dummy_p outp1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09

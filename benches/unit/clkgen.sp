@@ -11,11 +11,12 @@ vcal calsrc 0 pwl(0 0 20.6n 0 20.65n {vdd} 36.6n {vdd} 36.65n 0)
 rcal calsrc cal 1k
 ccal cal 0 2f
 
-xdut clk cal ph1sb ph1e ph1eb ph2r ph2rb calr calrb lclk clk_dig vdd 0 clkgen
+xdut clk cal ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig vdd 0 clkgen
 
 * array loads
 * Gate counts of eight slices plus 40 to 60 fF of trunk wiring.
 cl2 ph1sb 0 110f
+cl9 ph1cb 0 110f
 cl3 ph1e  0 10f
 cl4 ph1eb 0 110f
 cl5 ph2r  0 65f
@@ -57,16 +58,19 @@ echo "gap_ph2_ph1_ps = $&gap_ph2_ph1_ps"
 echo "decision_window_ps = $&decision_window_ps"
 echo "ph1e_lead_ps = $&ph1e_lead_ps"
 echo "clkdig_delay_ps = $&clkdig_delay_ps"
-* calibration: ph1sb held high and ph2r high through ph1 while cal is high
+* calibration: ph1sb held high, ph1cb low in ph1 while cal is high
 meas tran ph1s_max_cal  min v(ph1sb)  from=24n to=36n
-meas tran ph2r_min_cal  min v(ph2r)  from=24n to=36n
-meas tran ph2r_fall_cal when v(ph2r)=hv fall=1 td=25n
-meas tran ph2r_rise_cal when v(ph2r)=hv rise=1 td=25n
+meas tran ph1c_min_cal  min v(ph1cb)  from=24n to=36n
+meas tran t_ph1c_rise_cal when v(ph1cb)=hv rise=1 td=26.4n
+meas tran t_ph1s_rise_ref when v(ph1sb)=hv rise=1 td=10.4n
+let calibration_switch_skew_ps = (t_ph1c_rise_cal - 16n - t_ph1s_rise_ref)*1e12
 * supply current
 meas tran idd avg i(vdd) from=8n to=20n
 let power_uw = -idd*supply*1e6
 echo "power_uw = $&power_uw"
 echo "ph1sb_min_cal_v = $&ph1s_max_cal"
+echo "ph1cb_min_cal_v = $&ph1c_min_cal"
+echo "calibration_switch_skew_ps = $&calibration_switch_skew_ps"
 meas tran t_lclk_fall when v(lclk)=hv fall=1 td=12.4n
 let lclk_high_ps = (t_lclk_fall - t_lclk_rise)*1e12
 let precharge_before_sampling_ps = (t_ph1s_next_fall - t_lclk_fall)*1e12

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rclock clock_source clk 50
 vcal cal 0 0
-xclock clk cal ph1sb ph1e ph1eb ph2r ph2rb calr calrb lclk clk_dig vdd 0 clkgen
+xclock clk cal ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig vdd 0 clkgen
 iref vdd ibias 20u
 xbias ibias vbn vdd 0 bias
 .include analog/frontend.spice
@@ -23,17 +23,16 @@ xbias ibias vbn vdd 0 bias
 * one front end at one level
 * The other seven slices' sampling capacitors load the input, the ladder's
 * decoupling the tap.
-.subckt tracking_cell lp gp ph1sb ph1eb ph2r ph2rb calr calrb vbn vdd vss level=0.8
+.subckt tracking_cell lp gp ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd vss level=0.8
 .param away={level > 0.7 ? level - 0.2 : level + 0.2}
 vin vin_source vss pwl(0 {level - 0.1413} 10.1n {level - 0.1413} 11n {level + 0.1413} 11.5n {level + 0.1413} 11.6n {away})
 rin vin_source vinp 50
 vtap tap_source vss {level}
 rtap tap_source tap 1k
 vother other_source vss 0.8
-rvcm other_source vcm 1k
 rother other_source vinn 50
 rothertap other_source othertap 1k
-xfront vinp vinn tap othertap vcm gp gn ph1sb ph1eb ph2r ph2rb calr calrb vdd vss frontend
+xfront vinp vinn tap othertap gp gn ph1sb ph1cb ph1eb ph2r ph2rb vdd vss frontend
 xpre gp gn outp outn vbn vdd vss preamp
 cinput vinp vss 400f
 cothers vinn vss 400f
@@ -43,12 +42,13 @@ elp lp vss xfront.lp vss 1
 etap tap_copy vss tap vss 1
 .ends tracking_cell
 
-xlow  lp_low  gp_low  ph1sb ph1eb ph2r ph2rb calr calrb vbn vdd 0 tracking_cell level=0.6
-xmid  lp_mid  gp_mid  ph1sb ph1eb ph2r ph2rb calr calrb vbn vdd 0 tracking_cell level=0.8
-xhigh lp_high gp_high ph1sb ph1eb ph2r ph2rb calr calrb vbn vdd 0 tracking_cell level=1.0
+xlow  lp_low  gp_low  ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=0.6
+xmid  lp_mid  gp_mid  ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=0.8
+xhigh lp_high gp_high ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=1.0
 
 * phase-line loads of the five other slices
 cph1sb ph1sb 0 80f
+cph1cb ph1cb 0 80f
 cph1eb ph1eb 0 80f
 cph2r ph2r 0 45f
 cph2rb ph2rb 0 50f

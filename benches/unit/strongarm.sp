@@ -5,19 +5,25 @@ StrongARM latch unit bench
 .include analog/strongarm.spice
 
 * Supplies
-* The latch alone draws from vdd; resets and sources use vdd_bench.
+* The latch alone draws from vdd; resets and sources use vdd_bench. The
+* supply is altered for the step against supply, so every level below
+* follows v(vdd) instead of the corner's {vdd}.
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * Clock
-* Period 4 ns: lclk high 2 ns (gap and ph1), low 2 ns (gap and ph2).
-vlclk lclk 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
+* Period 4 ns, as the clock generator gives it: lclk high 0.7 ns from the
+* decision, so the precharge falls inside the input reset.
+vlclk_unit lclk_unit 0 pulse(0 1 4n 50p 50p 0.65n 4n)
+blclk lclk 0 v = v(vdd_bench)*v(lclk_unit)
 
 * Input reset
-* Plates reset to vdd in ph1 and released 0.1 ns before ph1 ends (ph1e).
-vreset reset_bar 0 pulse(0 {vdd} 1.9n 50p 50p 2.35n 4n)
-xreset_p inp reset_bar vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_n inn reset_bar vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Plates reset in ph1 and released 0.2 ns before ph1 ends (ph1e).
+vreset_unit reset_unit 0 pulse(0 1 1.9n 50p 50p 2.35n 4n)
+breset reset_bar 0 v = v(vdd_bench)*v(reset_unit)
+breset_level reset_level 0 v = v(vdd_bench)
+xreset_p inp reset_bar reset_level vdd_bench sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xreset_n inn reset_bar reset_level vdd_bench sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Input controls
 * Cycle one decides on prior; later cycles on difference plus overdrive times sign.
@@ -45,14 +51,14 @@ vcode_n0 code_n0 0 dc 0
 vcode_n1 code_n1 0 dc 0
 vcode_n2 code_n2 0 dc 0
 vcode_n3 code_n3 0 dc 0
-btp0 tp0 0 v = {vdd}*v(code_p0)
-btp1 tp1 0 v = {vdd}*v(code_p1)
-btp2 tp2 0 v = {vdd}*v(code_p2)
-btp3 tp3 0 v = {vdd}*v(code_p3)
-btn0 tn0 0 v = {vdd}*v(code_n0)
-btn1 tn1 0 v = {vdd}*v(code_n1)
-btn2 tn2 0 v = {vdd}*v(code_n2)
-btn3 tn3 0 v = {vdd}*v(code_n3)
+btp0 tp0 0 v = v(vdd_bench)*v(code_p0)
+btp1 tp1 0 v = v(vdd_bench)*v(code_p1)
+btp2 tp2 0 v = v(vdd_bench)*v(code_p2)
+btp3 tp3 0 v = v(vdd_bench)*v(code_p3)
+btn0 tn0 0 v = v(vdd_bench)*v(code_n0)
+btn1 tn1 0 v = v(vdd_bench)*v(code_n1)
+btn2 tn2 0 v = v(vdd_bench)*v(code_n2)
+btn3 tn3 0 v = v(vdd_bench)*v(code_n3)
 
 * Device under test
 xlatch inp inn lclk tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 out vdd 0 strongarm
@@ -75,7 +81,21 @@ let coupling_ratio = 0
 let zero_input = 0
 let common_mode = 0
 let kick_mv = 0
-let threshold = 0*vector(6)
+let threshold = 0*vector(18)
+* Supplies of the runs
+* Set 0 is the corner's own supply, sets 1 and 2 the rail's ends; each set
+* measures its own coupling ratio and bisects the trim cases.
+let supplies = vector(3)
+tran 10p 20p
+let supplies[0] = v(vdd)[0]
+destroy all
+let supplies[1] = 1.62
+let supplies[2] = 1.98
+let set = 0
+while set < 3
+let supply_value = supplies[set]
+alter vsupply dc = $&supply_value
+alter vbench dc = $&supply_value
 
 * Coupling ratio
 * Small-signal ratio of latch input to source difference, in cycle two.
@@ -93,11 +113,13 @@ while run < 2
   end
   if run = 0
     let zero_input = input_p - input_n
-    let common_mode = (input_p + input_n)/2
-    let half = v(vdd)[0]/2
-    let kick_mv = 1000*(common_mode - v(vdd)[0])
+    if set = 0
+      let common_mode = (input_p + input_n)/2
+      let kick_mv = 1000*(common_mode - v(vdd)[0])
+    end
   else
     let coupling_ratio = (input_p - input_n - zero_input)/0.01
+    let ratios[set] = coupling_ratio
   end
   destroy all
   let run = run + 1
@@ -107,6 +129,7 @@ end
 * 0 code 0, 1 code 0 after a one, 2 tp unit, 3 tn unit, 4 tp all, 5 tn all.
 let case = 0
 while case < 6
+ if set = 0 or case <> 1
   alter vcode_p0 dc = 0
   alter vcode_p1 dc = 0
   alter vcode_p2 dc = 0
@@ -150,7 +173,7 @@ while case < 6
       let failures = failures + 1
       echo "error: decision measure failed in case $&case"
     end
-    if decided > half
+    if decided > supply_value/2
       let high = middle
     else
       let low = middle
@@ -164,9 +187,17 @@ while case < 6
     let failures = failures + 1
     echo "error: threshold outside the bisection bracket in case $&case"
   end
-  let threshold[case] = coupling_ratio*(low + high)/2
+  let threshold[6*set + case] = coupling_ratio*(low + high)/2
+ end
   let case = case + 1
 end
+
+let set = set + 1
+end
+alter vsupply dc = $&supplies[0]
+alter vbench dc = $&supplies[0]
+let half = supplies[0]/2
+let coupling_ratio = ratios[0]
 
 * Decision time and supply current
 * Alternate signs at 1 mV overdrive from cycle two, so out toggles every cycle;
@@ -225,6 +256,13 @@ let decision_ps = 1e12*max(rise_ps, fall_ps)
 let resolve_ps = 1e12*max(resolve_rise, resolve_fall)
 let supply_ua = -1e6*supply
 let trim_linearity = trim_range_mv/(15*trim_step_mv)
+let step_low_mv = 1000*(threshold[8] - threshold[9])/2
+let step_high_mv = 1000*(threshold[14] - threshold[15])/2
+let step_supply_pct = 100*(step_high_mv - step_low_mv)/step_low_mv
+let range_low_mv = 1000*(threshold[10] - threshold[11])/2
+let range_high_mv = 1000*(threshold[16] - threshold[17])/2
+let range_drift_mv = range_high_mv - range_low_mv
+let threshold_drift_mv = 1000*(threshold[12] - threshold[6])
 
 * Polarity check
 * A tp unit must raise the threshold and a tn unit lower it, on both bits tested.
@@ -244,6 +282,13 @@ echo "trim_linearity = $&trim_linearity"
 echo "decision_ps = $&decision_ps"
 echo "resolve_ps = $&resolve_ps"
 echo "supply_ua = $&supply_ua"
+echo "trim_step_1v62_mv = $&step_low_mv"
+echo "trim_step_1v98_mv = $&step_high_mv"
+echo "trim_step_supply_pct = $&step_supply_pct"
+echo "trim_range_1v62_mv = $&range_low_mv"
+echo "trim_range_1v98_mv = $&range_high_mv"
+echo "trim_range_drift_mv = $&range_drift_mv"
+echo "threshold_drift_mv = $&threshold_drift_mv"
 echo "coupling_ratio = $&coupling_ratio"
 echo "kickback_common_mode_mv = $&kick_mv"
 echo "failures = $&failures"
