@@ -21,7 +21,6 @@ xmon   gate phb  top  top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xmcas  gate vdd  mid  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ cascode: gate swings above vdd
 xmoff  mid  phb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ switch off within 50 ps
 xcb    top  bot  sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17  $ 80 fF: 85% boost into 14 fF of gate load
-cwire1 gate vss 2f  $ wire estimate
 .ends frontend_bootstrap
 
 * ---------------------------------------------------------------- front end
@@ -67,11 +66,5 @@ xcsn4 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
 * resets to vdd
 xmsp inp ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ tau 0.1 ns: 10 tau in the 1.1 ns ph1 at ss_cold
 xmsn inn ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
-
-* wire estimates
-cwlp lp  vss 3f
-cwln ln  vss 3f
-cwip inp vss 2f
-cwin inn vss 2f
 
 .ends frontend

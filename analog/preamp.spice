@@ -17,9 +17,4 @@ xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=15 ad=4.35 as=4.35 pd
 xrp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=7.4  $ 4 kohm: 0.3 V drop, gain near 4, tau 0.18 ns into 45 fF
 xrn vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=7.4  $ same
 
-* wire estimates
-cwop outp vss 3f
-cwon outn vss 3f
-cwt  tail vss 2f
-
 .ends preamp

@@ -39,11 +39,5 @@ xmin in ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xdirect dp dn lclk dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3 d vdd vss strongarm
 xinterp ip in lclk itp0 itp1 itp2 itp3 itn0 itn1 itn2 itn3 i vdd vss strongarm
 
-* wire estimates
-cwdp dp vss 1f
-cwdn dn vss 1f
-cwip ip vss 2f
-cwin in vss 2f
-
 .ends slice
 

@@ -31,8 +31,6 @@ array set size {
     bootstrap_cap           6.17
     reference_n             {1.96 0.15}
     reference_p             {2.52 0.35}
-    calibration_n           {1 0.15}
-    calibration_p           {1 0.35}
     sample_reset            {3 0.15}
     sample_unit             2.08
     preamp_input_finger     {2 0.15}
@@ -70,9 +68,9 @@ set device_gap    0.3
 set row_gap       0.8
 set edge_margin   0.6    ;# nothing but trunks within this of the top and bottom
 
-set trunks {vss vdd vbn vinp vinn vcm ph1sb ph1eb ph2r ph2rb calr calrb lclk}
-set ports {vinp vinn refp refn vcm outp outn outp_next outn_next
-    ph1sb ph1eb ph2r ph2rb calr calrb lclk vbn
+set trunks {vss vdd vbn vinp vinn ph1sb ph1cb ph1eb ph2r ph2rb lclk}
+set ports {vinp vinn refp refn outp outn outp_next outn_next
+    ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn
     dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3
     itp0 itp1 itp2 itp3 itn0 itn1 itn2 itn3 d i vdd vss}
 
@@ -461,24 +459,24 @@ proc frontend {prefix pairs} {
         set l [net l$side]
         set boot($side) [bootstrap [net xbs$side] [list vin [net vin$side] vout $l \
             phb [net ph1sb] vdd $vdd vss $vss]]
+        set cal($side) [bootstrap [net xbc$side] [list vin [net ref$side] vout $l \
+            phb [net ph1cb] vdd $vdd vss $vss]]
         set nswitch($side) [list \
-            [fet nfet_01v8_lvt reference_n [net xmrn$side] [net ph2r] [net ref$side] $l] \
-            [fet nfet_01v8_lvt calibration_n [net xmvn$side] [net calr] [net vcm] $l]]
+            [fet nfet_01v8_lvt reference_n [net xmrn$side] [net ph2r] [net ref$side] $l]]
         set pswitch($side) [list \
             [fet pfet_01v8_lvt reference_p [net xmrp$side] [net ph2rb] [net ref$side] $l] \
-            [fet pfet_01v8_lvt calibration_p [net xmvp$side] [net calrb] [net vcm] $l] \
             [fet pfet_01v8 sample_reset [net xms$side] [net ph1eb] $vdd [net in$side]]]
     }
     # boost capacitors
-    row cap [list [dict get $boot(p) cap] [dict get $boot(n) cap]]
+    row cap [list [dict get $boot(p) cap] [dict get $cal(p) cap] [dict get $cal(n) cap] [dict get $boot(n) cap]]
     # nfets
     set tap [list tap $vss]
-    row n [concat [list $tap] [dict get $boot(p) n] $nswitch(p) [list $tap] \
-        [mirror $nswitch(n)] [mirror [dict get $boot(n) n]] [list $tap]]
+    row n [concat [list $tap] [dict get $boot(p) n] [dict get $cal(p) n] $nswitch(p) [list $tap] \
+        [mirror $nswitch(n)] [mirror [dict get $cal(n) n]] [mirror [dict get $boot(n) n]] [list $tap]]
     # pfets
     set tap [list tap $vdd]
-    row p [concat [dict get $boot(p) p] [list island $tap] $pswitch(p) [mirror $pswitch(n)] \
-        [list $tap island] [mirror [dict get $boot(n) p]]]
+    row p [concat [dict get $boot(p) p] [list island] [dict get $cal(p) p] [list island $tap] $pswitch(p) \
+        [mirror $pswitch(n)] [list $tap island] [mirror [dict get $cal(n) p]] [list island] [mirror [dict get $boot(n) p]]]
     # sampling capacitors, five units a side, common centroid
     set units {}
     set index(p) 0; set index(n) 0
@@ -798,8 +796,8 @@ proc draw_tracks {} {
 proc slice {} {
     global size
     set common {vdd vdd vss vss}
-    frontend xfront [concat $common {vinp vinp vinn vinn refp refp refn refn vcm vcm
-        inp gp inn gn ph1sb ph1sb ph1eb ph1eb ph2r ph2r ph2rb ph2rb calr calr calrb calrb}]
+    frontend xfront [concat $common {vinp vinp vinn vinn refp refp refn refn
+        inp gp inn gn ph1sb ph1sb ph1cb ph1cb ph1eb ph1eb ph2r ph2r ph2rb ph2rb}]
     preamp xpre [concat $common {inp gp inn gn outp outp outn outn vbn vbn}]
     lassign [coupling x [concat $common {outp outp outn outn outp_next outp_next
         outn_next outn_next dp dp dn dn ip ip in in ph1eb ph1eb}]] direct interpolated
