@@ -84,7 +84,7 @@ proc setbox {x1 y1 x2 y2} {
 proc rect {layer x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; paint $layer }
 
 # One generated cell per parameter set; each use places its origin at (x, y).
-proc place {device name params x y} {
+proc place {device name params x y {orientation 0}} {
     set key "$device $params"
     if {![info exists ::generated($key)]} {
         box values 0 0 0 0
@@ -93,7 +93,7 @@ proc place {device name params x y} {
         select cell $name
         delete
     }
-    getcell $::generated($key) child 0 0 parent [on_grid $x]um [on_grid $y]um
+    getcell $::generated($key) $orientation child 0 0 parent [on_grid $x]um [on_grid $y]um
     identify $name
     select clear
 }
@@ -122,9 +122,18 @@ proc element_shape {element kind} {
     set type [lindex $element 0]
     switch $type {
         fet {
-            lassign $element - device w l name g s d
+            lassign $element - device w l name g s d gate_side
             set gate_gap [expr {[string match *pfet* $device] ? 0.205 : 0.16}]
             set sd [expr {$l / 2.0 + 0.145}]
+            # a gate contact on top is the generated cell flipped about
+            # its centre, base + w / 2 - 0.155
+            if {$gate_side eq "top"} {
+                set flipped [expr {$w - 0.31 + $gate_gap}]
+                return [list [expr {$l + 0.58}] -0.44 [expr {$flipped + 0.35}] \
+                    [list [list $s down -$sd 0.01 sd] \
+                          [list $d down $sd 0.01 sd] \
+                          [list $g up 0 $flipped gate]]]
+            }
             return [list [expr {$l + 0.58}] [expr {-$gate_gap - 0.35}] [expr {$w + 0.13}] \
                 [list [list $s up -$sd [expr {$w - 0.06}] m1] \
                       [list $d up $sd [expr {$w - 0.06}] m1] \
@@ -150,6 +159,7 @@ proc element_shape {element kind} {
         island { return [list 2.0 0 0 {}] }
         align { return [list 0 0 0 {}] }
         order { return [list 0 0 0 {}] }
+        rail { return [list 0 0 0 {}] }
     }
 }
 
@@ -157,9 +167,9 @@ proc element_draw {element x base} {
     set type [lindex $element 0]
     switch $type {
         fet {
-            lassign $element - device w l name
+            lassign $element - device w l name - - - gate_side
             place sky130_fd_pr__$device $name [list w $w l $l nf 1 guard 0 topc 0 botc 1] \
-                $x [expr {$base + $w / 2.0 - 0.155}]
+                $x [expr {$base + $w / 2.0 - 0.155}] [expr {$gate_side eq "top" ? "v" : "0"}]
         }
         tap {
             set h $::tap_height
@@ -204,6 +214,20 @@ proc stub {dir x y kind track} {
             rect m4 [expr {$x - 0.2}] [expr {$track - 0.165}] [expr {$x + 0.2}] $y
         }
         via3_at $x $track
+        return
+    }
+    if {$kind eq "gate"} {
+        via1_at $x [expr {$y + 0.26}]
+        rect m1 [expr {$x - 0.19}] $y [expr {$x + 0.19}] [expr {$y + 0.29}]
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.05}] [expr {$x + 0.13}] $track
+        via2_at $x $track
+        return
+    }
+    if {$kind eq "sd"} {
+        via1_at $x $y
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.32}] [expr {$x + 0.13}] [expr {$y + 0.1}]
+        rect m2 [expr {$x - 0.13}] $track [expr {$x + 0.13}] [expr {$y + 0.05}]
+        via2_at $x $track
         return
     }
     via1_at $x $y
@@ -251,10 +275,15 @@ proc row {kind elements} {
     set islands {}
     set placed {}
     array set first_slots {down {} up {}}
+    array set rail {down {} up {}}
     foreach element $elements {
         set shape [element_shape $element $kind]
         lassign $shape width lo hi terminals
         set type [lindex $element 0]
+        if {$type eq "rail"} {
+            set rail([lindex $element 1]) [lrange $element 2 end]
+            continue
+        }
         if {$type eq "order"} {
             lappend first_slots([lindex $element 1]) {*}[lrange $element 2 end]
             continue
@@ -307,12 +336,34 @@ proc row {kind elements} {
     set ::x_extent [expr {max($::x_extent, $x)}]
     if {$kind eq "p"} { set low [expr {min($low, -0.75)}]; set high [expr {$high + 0.45}] }
 
+    # a rail joins its net's terminals on one side of the row in metal 1;
+    # one of them, the nearest the middle, keeps a stub unless the rail is local
+    foreach dir {down up} {
+        set railed($dir) {}
+        if {$rail($dir) eq ""} continue
+        lassign $rail($dir) railnet scope
+        set xs {}
+        foreach item $placed {
+            lassign $item element shape centre
+            foreach terminal [lindex $shape 3] {
+                lassign $terminal netname tdir dx
+                if {$netname eq $railnet && $tdir eq $dir} { lappend xs [expr {$centre + $dx}] }
+            }
+        }
+        set middle [median $xs]
+        set keep [lindex [lsort -real -command [list nearer $middle] $xs] 0]
+        if {$scope eq "local"} { set keep "" }
+        foreach x $xs { if {$x ne $keep} { lappend railed($dir) "$railnet $x" } }
+        set rail_span($dir) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        if {$dir eq "down"} { set low [expr {$low - 0.55}] } else { set high [expr {$high + 0.55}] }
+    }
     # each band's nets and the reach of their tracks
     foreach band {down up} { set nets($band) {} }
     foreach item $placed {
         lassign $item element shape centre
         foreach terminal [lindex $shape 3] {
             lassign $terminal netname dir dx
+            if {"$netname [expr {$centre + $dx}]" in $railed($dir)} continue
             set tx [expr {$centre + $dx}]
             set band [expr {2 * $r + ($dir eq "up")}]
             if {$::survey} {
@@ -393,13 +444,47 @@ proc row {kind elements} {
     if {$::survey} return
 
     # draw
+    foreach dir {down up} { set rail_ends($dir) {} }
+    foreach item $placed {
+        lassign $item element shape centre
+        foreach terminal [lindex $shape 3] {
+            lassign $terminal netname dir dx dy kind2
+            set y [expr {$base + $dy}]
+            switch $kind2 {
+                m1 { set ends [expr {$dir eq "up" ? $y + 0.06 : $y - 0.29}] }
+                gate { set ends [expr {$y + 0.29}] }
+                sd { set ends [expr {$y - 0.32}] }
+                default { set ends $y }
+            }
+            if {$kind2 ne "m4"} { lappend rail_ends($dir) $ends }
+        }
+    }
+    if {$rail(down) ne ""} { set rail_y(down) [expr {[tcl::mathfunc::min {*}$rail_ends(down)] - 0.3}] }
+    if {$rail(up) ne ""} { set rail_y(up) [expr {[tcl::mathfunc::max {*}$rail_ends(up)] + 0.3}] }
     foreach item $placed {
         lassign $item element shape centre
         element_draw $element $centre $base
         foreach terminal [lindex $shape 3] {
             lassign $terminal netname dir dx dy kind2
-            stub $dir [expr {$centre + $dx}] [expr {$base + $dy}] $kind2 $track($dir,$netname)
+            set tx [expr {$centre + $dx}]
+            set y [expr {$base + $dy}]
+            if {$rail($dir) ne "" && $netname eq [lindex $rail($dir) 0]} {
+                if {$dir eq "down"} {
+                    rect m1 [expr {$tx - 0.13}] [expr {$rail_y(down) - 0.2}] [expr {$tx + 0.13}] $y
+                } elseif {$kind2 eq "gate"} {
+                    rect m1 [expr {$tx - 0.13}] $y [expr {$tx + 0.13}] [expr {$rail_y(up) + 0.2}]
+                } else {
+                    rect m1 [expr {$tx - 0.13}] [expr {$y - 0.36}] [expr {$tx + 0.13}] [expr {$rail_y(up) + 0.2}]
+                }
+            }
+            if {"$netname $tx" in $railed($dir)} continue
+            stub $dir $tx $y $kind2 $track($dir,$netname)
         }
+    }
+    foreach dir {down up} sign {-1 1} {
+        if {$rail($dir) eq ""} continue
+        lassign $rail_span($dir) x1 x2
+        rect m1 [expr {$x1 - 0.13}] $rail_y($dir) [expr {$x2 + 0.13}] [expr {$rail_y($dir) + $sign * 0.2}]
     }
     if {$kind eq "p"} {
         foreach island $islands {
@@ -425,8 +510,7 @@ proc fet {device dims name g s d} {
 proc mirror {elements} {
     lmap element [lreverse $elements] {
         if {[lindex $element 0] eq "fet"} {
-            lassign $element type device w l name g s d
-            set element [list $type $device $w $l $name $g $d $s]
+            set element [lreplace $element 6 7 [lindex $element 7] [lindex $element 6]]
         }
         set element
     }
@@ -596,17 +680,17 @@ proc strongarm {prefix pairs} {
     set units [list [list tap $vss] [fet nfet_01v8 trim_unit [net dummy_4] $vss $vss $vss]]
     set k 0
     foreach bit $order {
-        foreach side {p n} gate [list $ip $in] {
+        foreach side {p n} gate [list $ip $in] gate_side {bottom top} {
             set t [net trim_$side$bit]
-            lappend units [fet nfet_01v8 trim_unit [net xtrim_${side}${bit}_$k] $gate $t $t]
+            lappend units [concat [fet nfet_01v8 trim_unit [net xtrim_${side}${bit}_$k] $gate $t $t] $gate_side]
             # a substrate tap at the centre keeps every unit within the latch-up distance
             if {$k == 7 && $side eq "p"} { lappend units [list tap $vss] }
         }
         incr k
     }
     lappend units [fet nfet_01v8 trim_unit [net dummy_5] $vss $vss $vss] [list tap $vss]
-    # the dummies' ground track between the two sides' gate tracks
-    lappend units [list order down $ip $vss $in]
+    # p gates below on one rail, n gates above on another
+    lappend units [list rail down $ip] [list rail up $in]
     lappend rows [list n $units]
     # cross-coupled pull-downs ABBA with dummies, then the output logic
     set c [list nfet_01v8_lvt latch_pulldown_finger]
@@ -723,6 +807,11 @@ proc mirror_axis {a b} {
     set sums [lsort -real $sums]
     if {[lindex $sums end] - [lindex $sums 0] > 0.02} { return "" }
     return [expr {[lindex $sums 0] / 2.0}]
+}
+
+proc nearer {middle a b} {
+    set d [expr {abs($a - $middle) - abs($b - $middle)}]
+    return [expr {$d < 0 ? -1 : ($d > 0 ? 1 : 0)}]
 }
 
 proc median {values} {
