@@ -593,6 +593,8 @@ proc preamp {prefix pairs} {
         if {$i == 7} { lappend fingers [list tap $vss] }
     }
     lappend fingers [list tap $vss] [list res $length [net xrn] [net vdd] [net outn]]
+    # the fingers' gates and drains on rails
+    lappend fingers [list rail down [net vbn]] [list rail up $tail]
     row n $fingers
 }
 
@@ -674,23 +676,23 @@ proc strongarm {prefix pairs} {
         [fet {*}$a [net xinput_p_b] [net inp] $ip [net tail]] \
         [fet nfet_01v8 latch_load [net xload_n] $in $vss $vss] \
         [fet {*}$a [net dummy_1] $vss $vss $vss] \
-        [list tap $vss]]]
+        [list tap $vss] [list rail up [net tail] local]]]
     # trim units, both sides interleaved: bit 3 on every other unit, bit 0 central
     set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
     set units [list [list tap $vss] [fet nfet_01v8 trim_unit [net dummy_4] $vss $vss $vss]]
     set k 0
     foreach bit $order {
-        foreach side {p n} gate [list $ip $in] gate_side {bottom top} {
+        foreach side {p n} gate [list $ip $in] {
             set t [net trim_$side$bit]
-            lappend units [concat [fet nfet_01v8 trim_unit [net xtrim_${side}${bit}_$k] $gate $t $t] $gate_side]
+            lappend units [fet nfet_01v8 trim_unit [net xtrim_${side}${bit}_$k] $gate $t $t]
             # a substrate tap at the centre keeps every unit within the latch-up distance
             if {$k == 7 && $side eq "p"} { lappend units [list tap $vss] }
         }
         incr k
     }
     lappend units [fet nfet_01v8 trim_unit [net dummy_5] $vss $vss $vss] [list tap $vss]
-    # p gates below on one rail, n gates above on another
-    lappend units [list rail down $ip] [list rail up $in]
+    # the dummies' ground track between the two sides' gate tracks
+    lappend units [list order down $ip $vss $in]
     lappend rows [list n $units]
     # cross-coupled pull-downs ABBA with dummies, then the output logic
     set c [list nfet_01v8_lvt latch_pulldown_finger]
