@@ -357,93 +357,52 @@ proc row {kind elements} {
         set rail_span($dir) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         if {$dir eq "down"} { set low [expr {$low - 0.55}] } else { set high [expr {$high + 0.55}] }
     }
-    # each band's nets and the reach of their tracks
-    foreach band {down up} { set nets($band) {} }
+    # each terminal's band: band r lies below row r, band r + 1 above it,
+    # so that a row shares the band between it and the next
+    foreach dir {down up} band [list $r [expr {$r + 1}]] {
+        if {$::survey} {
+            foreach netname $first_slots($dir) {
+                if {$netname ni [array_get ::band_first $band]} { lappend ::band_first($band) $netname }
+            }
+        }
+    }
     foreach item $placed {
         lassign $item element shape centre
         foreach terminal [lindex $shape 3] {
             lassign $terminal netname dir dx
-            if {"$netname [expr {$centre + $dx}]" in $railed($dir)} continue
             set tx [expr {$centre + $dx}]
-            set band [expr {2 * $r + ($dir eq "up")}]
-            if {$::survey} {
-                if {$band ni [dict_get_list $::bands $netname]} { dict lappend ::bands $netname $band }
-                lappend ::reach($netname) $tx
-                if {[lindex $terminal 4] eq "m4"} {
-                    lappend ::m4_used [list [expr {$tx - 0.2}] $band [expr {$tx + 0.2}] $band]
-                }
+            if {"$netname $tx" in $railed($dir)} continue
+            set band [expr {$dir eq "up" ? $r + 1 : $r}]
+            if {!$::survey} continue
+            if {$band ni [dict_get_list $::bands $netname]} { dict lappend ::bands $netname $band }
+            lappend ::reach($netname) $tx
+            if {[lindex $terminal 4] eq "m4"} {
+                lappend ::m4_used [list [expr {$tx - 0.2}] $band [expr {$tx + 0.2}] $band]
             }
-            if {$netname ni $nets($dir)} {
-                lappend nets($dir) $netname
-                set reach_lo($dir,$netname) $tx
-                set reach_hi($dir,$netname) $tx
+            lappend ::band_stubs($band,$dir) [list $netname $tx]
+            if {![info exists ::band_reach($band,$netname)]} {
+                lappend ::band_nets($band) $netname
+                set ::band_reach($band,$netname) [list $tx $tx]
             }
-            set reach_lo($dir,$netname) [expr {min($reach_lo($dir,$netname), $tx)}]
-            set reach_hi($dir,$netname) [expr {max($reach_hi($dir,$netname), $tx)}]
+            lassign $::band_reach($band,$netname) lo hi
+            set ::band_reach($band,$netname) [list [expr {min($lo, $tx)}] [expr {max($hi, $tx)}]]
         }
         if {$::survey && [lindex $element 0] eq "cap"} {
             set half [expr {[lindex $shape 0] / 2.0 + 0.1}]
-            lappend ::m4_used [list [expr {$centre - $half}] [expr {2 * $r + 0.5}] \
-                [expr {$centre + $half}] [expr {2 * $r + 0.5}]]
+            lappend ::m4_used [list [expr {$centre - $half}] [expr {$r + 0.5}] \
+                [expr {$centre + $half}] [expr {$r + 0.5}]]
         }
     }
-    # tracks reach to the spine; nets whose reaches are apart share a slot
-    foreach dir {down up} {
-        set order {}
-        foreach netname $nets($dir) {
-            if {[dict exists $::spines $netname]} {
-                lassign [dict get $::spines $netname] layer cx
-                set reach_lo($dir,$netname) [expr {min($reach_lo($dir,$netname), $cx)}]
-                set reach_hi($dir,$netname) [expr {max($reach_hi($dir,$netname), $cx)}]
-            }
-            set reach_hi($dir,$netname) [expr {max($reach_hi($dir,$netname), $reach_lo($dir,$netname) + 0.6)}]
-            lappend order [list $netname $reach_lo($dir,$netname)]
-        }
-        # nets named by an order element take the first slots, in that order
-        set ends {}
-        set ranked {}
-        foreach netname $first_slots($dir) {
-            set k [lsearch -index 0 $order $netname]
-            if {$k >= 0} { lappend ranked [lindex $order $k] }
-        }
-        foreach item [lsort -real -index 1 $order] {
-            if {[lindex $item 0] ni $first_slots($dir)} { lappend ranked $item }
-        }
-        foreach item $ranked {
-            set netname [lindex $item 0]
-            set slot -1
-            for {set k 0} {$k < [llength $ends]} {incr k} {
-                if {[lindex $ends $k] < $reach_lo($dir,$netname) - 0.9} { set slot $k; break }
-            }
-            if {$slot < 0} { lappend ends 0; set slot [expr {[llength $ends] - 1}] }
-            lset ends $slot $reach_hi($dir,$netname)
-            set slot_of($dir,$netname) $slot
-        }
-        set count($dir) [llength $ends]
-        if {!$::survey && [info exists ::env(SLICE_DEBUG)]} {
-            puts "row $r $dir [lmap item [lsort -real -index 1 $order] {list [lindex $item 0] $slot_of($dir,[lindex $item 0])}]"
-        }
-    }
-    set base [expr {$::row_top + $count(down) * $track_pitch + 0.5 - $low}]
+    # the band below, then the row on it
+    set band_top [place_band $r]
+    set base [expr {$band_top + 0.5 - $low}]
     # wells of two rows keep the well spacing
     if {$kind eq "p"} { set base [expr {max($base, $::nwell_top + 1.3 + 0.7)}] }
-    foreach dir {down up} {
-        foreach netname $nets($dir) {
-            set k $slot_of($dir,$netname)
-            if {$dir eq "down"} {
-                set track($dir,$netname) [expr {$base + $low - 0.5 - 0.17 - $k * $track_pitch}]
-            } else {
-                set track($dir,$netname) [expr {$base + $high + 0.5 + 0.17 + $k * $track_pitch}]
-            }
-            lappend ::tracks($netname) [list $track($dir,$netname) $reach_lo($dir,$netname) $reach_hi($dir,$netname)]
-        }
-    }
-    set top [expr {$base + $high + 0.5 + $count(up) * $track_pitch}]
-    set ::row_top [expr {$top + $row_gap}]
+    set ::row_top [expr {$base + $high + 0.5}]
     if {$kind eq "p"} { set ::nwell_top [expr {$base + $high - 0.1}] }
     if {$::survey} return
 
-    # draw
+    # draw; stubs wait until the band above is placed
     foreach dir {down up} { set rail_ends($dir) {} }
     foreach item $placed {
         lassign $item element shape centre
@@ -478,7 +437,8 @@ proc row {kind elements} {
                 }
             }
             if {"$netname $tx" in $railed($dir)} continue
-            stub $dir $tx $y $kind2 $track($dir,$netname)
+            set band [expr {$dir eq "up" ? $r + 1 : $r}]
+            lappend ::stubs [list $dir $tx $y $kind2 $band $netname]
         }
     }
     foreach dir {down up} sign {-1 1} {
@@ -492,6 +452,151 @@ proc row {kind elements} {
             rect nwell [expr {$left - 0.3}] [expr {$base - 0.7}] [expr {$right + 0.3}] [expr {$base + $high - 0.1}]
         }
     }
+}
+
+# Places band b at the current row top: tracks from the bottom, nets whose
+# reaches are apart sharing one; returns the band's top.
+proc place_band {b} {
+    set top $::row_top
+    while {[set code [catch {place_band_once $b} cycle]] == 5} {
+        # a net that both rows reach gets one track for each; the spine
+        # joins them
+        foreach netname $cycle { set ::split($b,$netname) 1; set ::split_any($netname) 1 }
+        set ::row_top $top
+    }
+    if {$code} { error $cycle }
+    return $::row_top
+}
+
+proc place_band_once {b} {
+    global track_pitch
+    set nets [array_get ::band_nets $b]
+    # the band's items: a net, or one side of a split net
+    set items {}
+    foreach netname $nets {
+        if {[info exists ::split($b,$netname)]} {
+            set sides {up down}
+        } else {
+            set sides {both}
+        }
+        foreach side $sides {
+            set xs {}
+            foreach dir {up down} {
+                if {$side ne "both" && $side ne $dir} continue
+                foreach stub [array_get ::band_stubs $b,$dir] {
+                    if {[lindex $stub 0] eq $netname} { lappend xs [lindex $stub 1] }
+                }
+            }
+            set lo [tcl::mathfunc::min {*}$xs]
+            set hi [tcl::mathfunc::max {*}$xs]
+            if {!$::survey && [dict exists $::spines $netname]} {
+                set cx [lindex [dict get $::spines $netname] 1]
+                set lo [expr {min($lo, $cx)}]
+                set hi [expr {max($hi, $cx)}]
+            }
+            set item "$netname $side"
+            set reach($item) [list $lo [expr {max($hi, $lo + 0.6)}]]
+            set below($item) {}
+            lappend items [list $item $lo]
+        }
+    }
+    # nets named by an order element take the first slots, in that order
+    set first [array_get ::band_first $b]
+    set ranked {}
+    foreach netname $first {
+        foreach item $items { if {[lindex $item 0 0] eq $netname} { lappend ranked [lindex $item 0] } }
+    }
+    foreach item [lsort -real -index 1 $items] {
+        if {[lindex $item 0 0] ni $first} { lappend ranked [lindex $item 0] }
+    }
+    # a stub rising from the row below and one falling from the row above
+    # at nearly the same x: the rising one's track must lie lower
+    foreach rising [array_get ::band_stubs $b,up] {
+        lassign $rising a xa
+        set ia [expr {[info exists ::split($b,$a)] ? "$a up" : "$a both"}]
+        foreach falling [array_get ::band_stubs $b,down] {
+            lassign $falling c xc
+            set ic [expr {[info exists ::split($b,$c)] ? "$c down" : "$c both"}]
+            if {abs($xa - $xc) >= 0.55} continue
+            # one net's two stubs too close for two vias on one track
+            if {$ia eq $ic && abs($xa - $xc) > 0.01} { return -code 5 [list $a] }
+            if {$ia ne $ic && $ia ni $below($ic)} { lappend below($ic) $ia }
+        }
+    }
+    # tracks in that order (highest rank first among the free), each in the
+    # lowest slot that is above its predecessors and free over its reach
+    set slots {}
+    set left $ranked
+    while {[llength $left]} {
+        set pick ""
+        foreach item $left {
+            set ready 1
+            foreach a $below($item) { if {$a in $left} { set ready 0; break } }
+            if {$ready} { set pick $item; break }
+        }
+        if {$pick eq ""} {
+            set cycle {}
+            foreach item $left {
+                lassign $item netname side
+                if {$side ne "both"} continue
+                set seen {}
+                foreach dir {up down} {
+                    foreach stub [array_get ::band_stubs $b,$dir] {
+                        if {[lindex $stub 0] eq $netname && $dir ni $seen} { lappend seen $dir }
+                    }
+                }
+                if {[llength $seen] == 2} { lappend cycle $netname }
+            }
+            if {![llength $cycle]} { error "band $b: stubs cross among $left" }
+            return -code 5 $cycle
+        }
+        set left [lsearch -all -inline -not -exact $left $pick]
+        lassign $reach($pick) lo hi
+        set floor 0
+        foreach a $below($pick) {
+            if {[info exists slot_of($a)]} { set floor [expr {max($floor, $slot_of($a) + 1)}] }
+        }
+        for {set k $floor} {$k < [llength $slots]} {incr k} {
+            set free 1
+            foreach span [lindex $slots $k] {
+                if {[lindex $span 0] < $hi + 0.9 && [lindex $span 1] > $lo - 0.9} { set free 0; break }
+            }
+            if {$free} break
+        }
+        if {$k >= [llength $slots]} { lappend slots {}; set k [expr {[llength $slots] - 1}] }
+        lset slots $k [concat [lindex $slots $k] [list [list $lo $hi]]]
+        set slot_of($pick) $k
+    }
+    foreach item $ranked {
+        lassign $item netname side
+        set y [expr {$::row_top + 0.17 + $slot_of($item) * $track_pitch}]
+        if {!$::survey} {
+            foreach dir {up down} {
+                if {$side eq "both" || $side eq $dir} { set ::track_y($b,$netname,$dir) $y }
+            }
+            lappend ::tracks($netname) [concat $y $reach($item)]
+        }
+    }
+    if {!$::survey && [info exists ::env(SLICE_DEBUG)]} {
+        puts "band $b [lmap item $ranked {list $item $slot_of($item)}]"
+    }
+    set ::row_top [expr {$::row_top + [llength $slots] * $track_pitch}]
+}
+
+# The last band, above the last row, and then every stub.
+proc close_rows {} {
+    set ::row_top [expr {[place_band [expr {$::row_index + 1}]] + 0.5}]
+    if {$::survey} return
+    foreach stub $::stubs {
+        lassign $stub dir x y kind band netname
+        stub $dir $x $y $kind $::track_y($band,$netname,$dir)
+    }
+}
+
+proc array_get {name key} {
+    upvar #0 $name values
+    if {[info exists values($key)]} { return $values($key) }
+    return {}
 }
 
 proc dict_get_list {d key} {
@@ -763,7 +868,7 @@ proc plan_local_spines {} {
     dict for {netname bands} $::bands {
         if {$netname in $trunks} continue
         set bands [lsort -integer $bands]
-        if {[llength $bands] < 2 && $netname ni $ports} continue
+        if {[llength $bands] < 2 && $netname ni $ports && ![info exists ::split_any($netname)]} continue
         set span($netname) [list [lindex $bands 0] [lindex $bands end]]
         lappend local [list $netname [expr {[lindex $bands end] - [lindex $bands 0]}]]
     }
@@ -909,15 +1014,26 @@ proc reset_rows {} {
     set ::row_index 0
     set ::x_extent 0
     set ::nwell_top -10
+    set ::stubs {}
     array unset ::tracks
+    array unset ::track_y
+}
+
+# The survey's record of the bands, cleared before a survey pass.
+proc reset_survey {} {
+    set ::bands [dict create]
+    set ::m4_used {}
+    array unset ::reach
+    array unset ::band_nets
+    array unset ::band_reach
+    array unset ::band_first
+    array unset ::band_stubs
 }
 
 # A failed drawing must fail the make target.
 if {[catch {
     drc off
     set spines [dict create]
-    set bands [dict create]
-    set m4_used {}
     load slice
     set x_start [plan_trunks]
     set survey 1
@@ -927,21 +1043,23 @@ if {[catch {
     set row_span 0
     set right_span 0
     set right_seen 0
+    reset_survey
     reset_rows
     slice
+    close_rows
     set align_x $align_seen
     set axis_span $row_span
     set right_span $right_seen
+    reset_survey
     reset_rows
-    set bands [dict create]
-    set m4_used {}
-    array unset reach
     slice
+    close_rows
     plan_local_spines
     set survey 0
     reset_rows
     slice
-    set height [on_grid [expr {$row_top - $row_gap + $edge_margin}]]
+    close_rows
+    set height [on_grid [expr {$row_top + $edge_margin}]]
     draw_spines $height
     draw_tracks
     select top cell
