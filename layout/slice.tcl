@@ -206,7 +206,9 @@ proc via3_at {x y} {
     sky130::via3_draw
 }
 
-proc stub {dir x y kind track} {
+# A stub from a terminal to its track (via2 onto metal 3) or to a rail
+# (ending via1, onto metal 1).
+proc stub {dir x y kind track {ending via2}} {
     if {$kind eq "m4"} {
         if {$dir eq "up"} {
             rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$track + 0.165}]
@@ -216,29 +218,30 @@ proc stub {dir x y kind track} {
         via3_at $x $track
         return
     }
-    if {$kind eq "gate"} {
-        via1_at $x [expr {$y + 0.26}]
-        rect m1 [expr {$x - 0.19}] $y [expr {$x + 0.19}] [expr {$y + 0.29}]
-        rect m2 [expr {$x - 0.13}] [expr {$y - 0.05}] [expr {$x + 0.13}] $track
-        via2_at $x $track
-        return
+    set end [expr {$ending eq "via2" ? $track : ($dir eq "up" ? $track + 0.18 : $track - 0.18)}]
+    switch $kind {
+        gate {
+            via1_at $x [expr {$y + 0.26}]
+            rect m1 [expr {$x - 0.19}] $y [expr {$x + 0.19}] [expr {$y + 0.29}]
+            rect m2 [expr {$x - 0.13}] [expr {$y - 0.05}] [expr {$x + 0.13}] $end
+        }
+        sd {
+            via1_at $x $y
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.32}] [expr {$x + 0.13}] [expr {$y + 0.1}]
+            rect m2 [expr {$x - 0.13}] $end [expr {$x + 0.13}] [expr {$y + 0.05}]
+        }
+        default {
+            via1_at $x $y
+            if {$dir eq "up"} {
+                rect m1 [expr {$x - 0.13}] [expr {$y - 0.36}] [expr {$x + 0.13}] [expr {$y + 0.06}]
+                rect m2 [expr {$x - 0.13}] [expr {$y - 0.31}] [expr {$x + 0.13}] $end
+            } else {
+                rect m1 [expr {$x - 0.19}] [expr {$y - 0.29}] [expr {$x + 0.19}] $y
+                rect m2 [expr {$x - 0.13}] $end [expr {$x + 0.13}] [expr {$y + 0.05}]
+            }
+        }
     }
-    if {$kind eq "sd"} {
-        via1_at $x $y
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.32}] [expr {$x + 0.13}] [expr {$y + 0.1}]
-        rect m2 [expr {$x - 0.13}] $track [expr {$x + 0.13}] [expr {$y + 0.05}]
-        via2_at $x $track
-        return
-    }
-    via1_at $x $y
-    if {$dir eq "up"} {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.36}] [expr {$x + 0.13}] [expr {$y + 0.06}]
-        rect m2 [expr {$x - 0.13}] [expr {$y - 0.31}] [expr {$x + 0.13}] $track
-    } else {
-        rect m1 [expr {$x - 0.19}] [expr {$y - 0.29}] [expr {$x + 0.19}] $y
-        rect m2 [expr {$x - 0.13}] $track [expr {$x + 0.13}] [expr {$y + 0.05}]
-    }
-    via2_at $x $track
+    if {$ending eq "via2"} { via2_at $x $track } else { via1_at $x [expr {$track + 0.13}] }
 }
 
 # ---------------------------------------------------------------- rows
@@ -275,13 +278,14 @@ proc row {kind elements} {
     set islands {}
     set placed {}
     array set first_slots {down {} up {}}
-    array set rail {down {} up {}}
+    array set rails {down {} up {}}
     foreach element $elements {
         set shape [element_shape $element $kind]
         lassign $shape width lo hi terminals
         set type [lindex $element 0]
         if {$type eq "rail"} {
-            set rail([lindex $element 1]) [lrange $element 2 end]
+            lassign $element - dir railnet mode
+            if {[lsearch -index 0 $rails($dir) $railnet] < 0} { lappend rails($dir) [list $railnet $mode] }
             continue
         }
         if {$type eq "order"} {
@@ -336,26 +340,67 @@ proc row {kind elements} {
     set ::x_extent [expr {max($::x_extent, $x)}]
     if {$kind eq "p"} { set low [expr {min($low, -0.75)}]; set high [expr {$high + 0.45}] }
 
-    # a rail joins its net's terminals on one side of the row in metal 1;
-    # one of them, the nearest the middle, keeps a stub unless the rail is local
+    # trunks reach their terminals on rails of their own
     foreach dir {down up} {
-        set railed($dir) {}
-        if {$rail($dir) eq ""} continue
-        lassign $rail($dir) railnet scope
-        set xs {}
         foreach item $placed {
-            lassign $item element shape centre
-            foreach terminal [lindex $shape 3] {
-                lassign $terminal netname tdir dx
-                if {$netname eq $railnet && $tdir eq $dir} { lappend xs [expr {$centre + $dx}] }
+            foreach terminal [lindex $item 1 3] {
+                lassign $terminal netname tdir
+                if {$tdir eq $dir && $netname in $::trunks && [lindex $terminal 4] ne "m4" \
+                        && [lsearch -index 0 $rails($dir) $netname] < 0} {
+                    lappend rails($dir) [list $netname trunk]
+                }
             }
         }
-        set middle [median $xs]
-        set keep [lindex [lsort -real -command [list nearer $middle] $xs] 0]
-        if {$scope eq "local"} { set keep "" }
-        foreach x $xs { if {$x ne $keep} { lappend railed($dir) "$railnet $x" } }
-        set rail_span($dir) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        if {$dir eq "down"} { set low [expr {$low - 0.55}] } else { set high [expr {$high + 0.55}] }
+    }
+    # A rail joins its net's terminals on one side of the row in metal 1.
+    # One of them, the nearest the middle, keeps a stub to the band; a local
+    # rail keeps none, and a trunk rail runs on to its trunk in the channel.
+    # Rail 0 lies nearest the devices and meets its terminals in metal 1;
+    # the others are reached in metal 2. Rails whose spans are apart share
+    # an index; trunk rails take the outer ones.
+    foreach dir {down up} {
+        set railed($dir) {}
+        set kept($dir) {}
+        set index_spans {}
+        foreach pass {inner trunk} {
+            foreach entry $rails($dir) {
+                lassign $entry railnet mode
+                if {($mode eq "trunk") != ($pass eq "trunk")} continue
+                set xs {}
+                foreach item $placed {
+                    lassign $item element shape centre
+                    foreach terminal [lindex $shape 3] {
+                        lassign $terminal netname tdir dx
+                        if {$netname eq $railnet && $tdir eq $dir} { lappend xs [expr {$centre + $dx}] }
+                    }
+                }
+                if {![llength $xs]} continue
+                set x1 [tcl::mathfunc::min {*}$xs]
+                set x2 [tcl::mathfunc::max {*}$xs]
+                set keep ""
+                if {$mode eq ""} {
+                    set keep [lindex [lsort -real -command [list nearer [median $xs]] $xs] 0]
+                    lappend kept($dir) "$railnet $keep"
+                }
+                if {$mode eq "trunk"} { set x1 [lindex [dict get $::spines $railnet] 1] }
+                foreach x $xs { if {$x ne $keep} { lappend railed($dir) "$railnet $x" } }
+                for {set k 0} {$k < [llength $index_spans]} {incr k} {
+                    set free 1
+                    foreach span [lindex $index_spans $k] {
+                        if {[lindex $span 0] < $x2 + 1.0 && [lindex $span 1] > $x1 - 1.0} { set free 0; break }
+                    }
+                    if {$free} break
+                }
+                if {$k >= [llength $index_spans]} { lappend index_spans {} }
+                lset index_spans $k [concat [lindex $index_spans $k] [list [list $x1 $x2]]]
+                set rail_of($dir,$railnet) [list $k $x1 $x2 $mode]
+            }
+        }
+        set rail_count($dir) [llength $index_spans]
+        if {$rail_count($dir)} {
+            set extra [expr {0.3 + 0.6 * $rail_count($dir)}]
+            if {$dir eq "down"} { set low [expr {$low - $extra}] } else { set high [expr {$high + $extra}] }
+        }
     }
     # each terminal's band: band r lies below row r, band r + 1 above it,
     # so that a row shares the band between it and the next
@@ -418,8 +463,14 @@ proc row {kind elements} {
             if {$kind2 ne "m4"} { lappend rail_ends($dir) $ends }
         }
     }
-    if {$rail(down) ne ""} { set rail_y(down) [expr {[tcl::mathfunc::min {*}$rail_ends(down)] - 0.3}] }
-    if {$rail(up) ne ""} { set rail_y(up) [expr {[tcl::mathfunc::max {*}$rail_ends(up)] + 0.3}] }
+    # rail k's centre
+    foreach dir {down up} sign {-1 1} {
+        if {!$rail_count($dir)} continue
+        set edge [expr {$dir eq "down" ? [tcl::mathfunc::min {*}$rail_ends(down)] : [tcl::mathfunc::max {*}$rail_ends(up)]}]
+        for {set k 0} {$k < $rail_count($dir)} {incr k} {
+            set rail_y($dir,$k) [expr {$edge + $sign * (0.4 + 0.6 * $k)}]
+        }
+    }
     foreach item $placed {
         lassign $item element shape centre
         element_draw $element $centre $base
@@ -427,24 +478,43 @@ proc row {kind elements} {
             lassign $terminal netname dir dx dy kind2
             set tx [expr {$centre + $dx}]
             set y [expr {$base + $dy}]
-            if {$rail($dir) ne "" && $netname eq [lindex $rail($dir) 0]} {
-                if {$dir eq "down"} {
-                    rect m1 [expr {$tx - 0.13}] [expr {$rail_y(down) - 0.2}] [expr {$tx + 0.13}] $y
-                } elseif {$kind2 eq "gate"} {
-                    rect m1 [expr {$tx - 0.13}] $y [expr {$tx + 0.13}] [expr {$rail_y(up) + 0.2}]
-                } else {
-                    rect m1 [expr {$tx - 0.13}] [expr {$y - 0.36}] [expr {$tx + 0.13}] [expr {$rail_y(up) + 0.2}]
-                }
-            }
-            if {"$netname $tx" in $railed($dir)} continue
             set band [expr {$dir eq "up" ? $r + 1 : $r}]
+            if {[info exists rail_of($dir,$netname)]} {
+                set k [lindex $rail_of($dir,$netname) 0]
+                set yc $rail_y($dir,$k)
+                set keeps [expr {"$netname $tx" in $kept($dir)}]
+                if {$k == 0} {
+                    # metal 1 from the terminal's contact to the rail
+                    switch $kind2 {
+                        gate { rect m1 [expr {$tx - 0.13}] $y [expr {$tx + 0.13}] [expr {$yc + 0.1}] }
+                        sd { rect m1 [expr {$tx - 0.13}] [expr {$yc - 0.1}] [expr {$tx + 0.13}] [expr {$y + 0.1}] }
+                        default {
+                            if {$dir eq "down"} {
+                                rect m1 [expr {$tx - 0.13}] [expr {$yc - 0.1}] [expr {$tx + 0.13}] $y
+                            } else {
+                                rect m1 [expr {$tx - 0.13}] [expr {$y - 0.36}] [expr {$tx + 0.13}] [expr {$yc + 0.1}]
+                            }
+                        }
+                    }
+                    if {$keeps} { lappend ::stubs [list $dir $tx $y $kind2 $band $netname] }
+                } elseif {$keeps} {
+                    lappend ::stubs [list $dir $tx $y $kind2 $band $netname]
+                    via1_at $tx [expr {$yc + 0.13}]
+                } else {
+                    stub $dir $tx $y $kind2 $yc via1
+                }
+                continue
+            }
             lappend ::stubs [list $dir $tx $y $kind2 $band $netname]
         }
     }
-    foreach dir {down up} sign {-1 1} {
-        if {$rail($dir) eq ""} continue
-        lassign $rail_span($dir) x1 x2
-        rect m1 [expr {$x1 - 0.13}] $rail_y($dir) [expr {$x2 + 0.13}] [expr {$rail_y($dir) + $sign * 0.2}]
+    foreach key [array names rail_of] {
+        lassign [split $key ,] dir railnet
+        lassign $rail_of($key) k x1 x2 mode
+        set yc $rail_y($dir,$k)
+        set half [expr {$k == 0 && $mode ne "trunk" ? 0.1 : 0.19}]
+        rect m1 [expr {$x1 - 0.19}] [expr {$yc - $half}] [expr {$x2 + 0.19}] [expr {$yc + $half}]
+        if {$mode eq "trunk"} { via1_at $x1 [expr {$yc + 0.13}] }
     }
     if {$kind eq "p"} {
         foreach island $islands {
