@@ -362,10 +362,9 @@ proc row {kind elements} {
         set railed($dir) {}
         set kept($dir) {}
         set index_spans {}
-        foreach pass {inner trunk} {
+        foreach pass {any} {
             foreach entry $rails($dir) {
                 lassign $entry railnet mode
-                if {($mode eq "trunk") != ($pass eq "trunk")} continue
                 set xs {}
                 foreach item $placed {
                     lassign $item element shape centre
@@ -819,66 +818,50 @@ proc side_by_side {left right} {
     }
 }
 
-# Returns its rows, bottom to top, for the slice to place.
+# A row's fets with their gate contacts on top, sources and drains below.
+proc flip {elements} {
+    lmap element $elements {
+        if {[lindex $element 0] eq "fet"} { lappend element top }
+        set element
+    }
+}
+
+# StrongARM latch (strongarm). Returns its rows, bottom to top, for the
+# slice to place. The rows face each other across shared bands: input pair
+# drains and pull-down sources below the pull-downs, the cross-coupled gates
+# between pull-downs and pull-ups, pull-up and precharge drains and trim
+# gates between pull-ups and trim units, trim channels between the trim
+# units and their drivers.
 proc strongarm {prefix pairs} {
     netmap $prefix $pairs
     set rows {}
-    set drivers_rows {}
     set vss [net vss]; set vdd [net vdd]
     set ip [net integrate_p]; set in [net integrate_n]
     set sp [net sense_p]; set sn [net sense_n]
-    # trim drivers: pull-ups, then pull-downs
-    foreach type {p n} rail [list $vdd $vss] name {pullup pulldown} {
-        set drivers [list [list tap $rail]]
-        foreach side {p n} {
-            foreach bit {0 1 2 3} {
-                lappend drivers [fet ${type}fet_01v8 trim_driver_$type \
-                    [net xtrim_driver_${name}_${side}$bit] [net t$side$bit] $rail [net trim_$side$bit]]
-            }
-        }
-        lappend drivers [list tap $rail]
-        lappend drivers_rows [list $type $drivers]
-    }
-    # input pair ABBA around the tail, loads outside
+    # input pair ABBA around the tail, loads outside with their gates up
     set a [list nfet_01v8 latch_input_finger]
     lappend rows [list n [list [list tap $vss] \
         [fet {*}$a [net dummy_0] $vss $vss $vss] \
-        [fet nfet_01v8 latch_load [net xload_p] $ip $vss $vss] \
+        [concat [fet nfet_01v8 latch_load [net xload_p] $ip $vss $vss] top] \
         [fet {*}$a [net xinput_p_a] [net inp] [net tail] $ip] \
         [fet {*}$a [net xinput_n_a] [net inn] [net tail] $in] \
         [fet nfet_01v8 latch_tail [net xtail] [net lclk] $vss [net tail]] \
         [fet {*}$a [net xinput_n_b] [net inn] $in [net tail]] \
         [fet {*}$a [net xinput_p_b] [net inp] $ip [net tail]] \
-        [fet nfet_01v8 latch_load [net xload_n] $in $vss $vss] \
+        [concat [fet nfet_01v8 latch_load [net xload_n] $in $vss $vss] top] \
         [fet {*}$a [net dummy_1] $vss $vss $vss] \
         [list tap $vss] [list rail up [net tail] local]]]
-    # trim units, both sides interleaved: bit 3 on every other unit, bit 0 central
-    set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
-    set units [list [list tap $vss] [fet nfet_01v8 trim_unit [net dummy_4] $vss $vss $vss]]
-    set k 0
-    foreach bit $order {
-        foreach side {p n} gate [list $ip $in] {
-            set t [net trim_$side$bit]
-            lappend units [fet nfet_01v8 trim_unit [net xtrim_${side}${bit}_$k] $gate $t $t]
-            # a substrate tap at the centre keeps every unit within the latch-up distance
-            if {$k == 7 && $side eq "p"} { lappend units [list tap $vss] }
-        }
-        incr k
-    }
-    lappend units [fet nfet_01v8 trim_unit [net dummy_5] $vss $vss $vss] [list tap $vss]
-    # the dummies' ground track between the two sides' gate tracks
-    lappend units [list order down $ip $vss $in]
-    lappend rows [list n $units]
-    # cross-coupled pull-downs ABBA with dummies, then the output logic
+    # cross-coupled pull-downs ABBA with dummies, then the output logic;
+    # sources and drains down
     set c [list nfet_01v8_lvt latch_pulldown_finger]
-    lappend rows [list n [list [list tap $vss] \
+    lappend rows [list n [concat [list [list tap $vss]] [flip [list \
         [fet {*}$c [net dummy_2] $vss $vss $vss] \
         [fet {*}$c [net xcross_pulldown_p_a] $sn $ip $sp] \
         [fet {*}$c [net xcross_pulldown_n_a] $sp $in $sn] \
         [fet {*}$c [net xcross_pulldown_n_b] $sp $sn $in] \
         [fet {*}$c [net xcross_pulldown_p_b] $sn $sp $ip] \
-        [fet {*}$c [net dummy_3] $vss $vss $vss] \
-        [list tap $vss] \
+        [fet {*}$c [net dummy_3] $vss $vss $vss]]] \
+        [list [list tap $vss]] [flip [list \
         [fet nfet_01v8 buffer_n [net xbuffer_pulldown_p] $sp $vss [net pulse_p]] \
         [fet nfet_01v8 buffer_n [net xbuffer_pulldown_n] $sn $vss [net pulse_n]] \
         [fet nfet_01v8 drive_n [net xdrive_pulldown_p] [net pulse_p] $vss [net set_bar]] \
@@ -886,8 +869,8 @@ proc strongarm {prefix pairs} {
         [fet nfet_01v8 nand_n [net xset_pulldown_input] [net set_bar] $vss [net set_stack]] \
         [fet nfet_01v8 nand_n [net xset_pulldown_feedback] [net out_bar] [net set_stack] [net out]] \
         [fet nfet_01v8 nand_n [net xreset_pulldown_input] [net reset_bar] $vss [net reset_stack]] \
-        [fet nfet_01v8 nand_n [net xreset_pulldown_feedback] [net out] [net reset_stack] [net out_bar]] \
-        [list tap $vss]]]
+        [fet nfet_01v8 nand_n [net xreset_pulldown_feedback] [net out] [net reset_stack] [net out_bar]]]] \
+        [list [list tap $vss]]]]
     # precharge and pull-ups mirrored, then the output logic
     set u [list pfet_01v8_lvt latch_pullup]
     set r [list pfet_01v8 latch_precharge]
@@ -910,7 +893,36 @@ proc strongarm {prefix pairs} {
         [fet pfet_01v8 nand_p [net xreset_pullup_input] [net reset_bar] $vdd [net out_bar]] \
         [fet pfet_01v8 nand_p [net xreset_pullup_feedback] [net out] $vdd [net out_bar]] \
         [list tap $vdd]]]
-    return [concat $rows $drivers_rows]
+    # trim units, both sides interleaved: bit 3 on every other unit, bit 0
+    # central; gates down on rails, the ground rail between the two sides'
+    set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
+    set units [list [list tap $vss] [fet nfet_01v8 trim_unit [net dummy_4] $vss $vss $vss]]
+    set k 0
+    foreach bit $order {
+        foreach side {p n} gate [list $ip $in] {
+            set t [net trim_$side$bit]
+            lappend units [fet nfet_01v8 trim_unit [net xtrim_${side}${bit}_$k] $gate $t $t]
+            # a substrate tap at the centre keeps every unit within the latch-up distance
+            if {$k == 7 && $side eq "p"} { lappend units [list tap $vss] }
+        }
+        incr k
+    }
+    lappend units [fet nfet_01v8 trim_unit [net dummy_5] $vss $vss $vss] [list tap $vss]
+    lappend units [list rail down $ip] [list rail down $vss trunk] [list rail down $in]
+    lappend rows [list n $units]
+    # trim drivers, channels down: pull-ups, then pull-downs
+    foreach type {p n} rail [list $vdd $vss] name {pullup pulldown} {
+        set drivers [list [list tap $rail]]
+        foreach side {p n} {
+            foreach bit {0 1 2 3} {
+                lappend drivers [fet ${type}fet_01v8 trim_driver_$type \
+                    [net xtrim_driver_${name}_${side}$bit] [net t$side$bit] $rail [net trim_$side$bit]]
+            }
+        }
+        lappend drivers [list tap $rail]
+        lappend rows [list $type [flip $drivers]]
+    }
+    return $rows
 }
 
 # ---------------------------------------------------------------- spines
