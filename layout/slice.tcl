@@ -625,13 +625,25 @@ proc place_band_once {b} {
         foreach a $below($pick) {
             if {[info exists slot_of($a)]} { set floor [expr {max($floor, $slot_of($a) + 1)}] }
         }
+        # a differential pair's two tracks never run side by side
+        set partner [partner_of [lindex $pick 0]]
+        set avoid {}
+        foreach other [array names slot_of] {
+            if {[lindex $other 0] ne $partner} continue
+            lassign $reach($other) olo ohi
+            if {$olo < $hi + 0.9 && $ohi > $lo - 0.9} {
+                lappend avoid [expr {$slot_of($other) - 1}] $slot_of($other) [expr {$slot_of($other) + 1}]
+            }
+        }
         for {set k $floor} {$k < [llength $slots]} {incr k} {
+            if {$k in $avoid} continue
             set free 1
             foreach span [lindex $slots $k] {
                 if {[lindex $span 0] < $hi + 0.9 && [lindex $span 1] > $lo - 0.9} { set free 0; break }
             }
             if {$free} break
         }
+        while {$k in $avoid} { lappend slots {}; incr k }
         if {$k >= [llength $slots]} { lappend slots {}; set k [expr {[llength $slots] - 1}] }
         lset slots $k [concat [lindex $slots $k] [list [list $lo $hi]]]
         set slot_of($pick) $k
