@@ -284,8 +284,10 @@ proc row {kind elements} {
         lassign $shape width lo hi terminals
         set type [lindex $element 0]
         if {$type eq "rail"} {
-            lassign $element - dir railnet mode
-            if {[lsearch -index 0 $rails($dir) $railnet] < 0} { lappend rails($dir) [list $railnet $mode] }
+            lassign $element - dir railnet mode part
+            if {[lsearch -exact $rails($dir) [list $railnet $mode $part]] < 0} {
+                lappend rails($dir) [list $railnet $mode $part]
+            }
             continue
         }
         if {$type eq "order"} {
@@ -364,7 +366,7 @@ proc row {kind elements} {
         set index_spans {}
         foreach pass {any} {
             foreach entry $rails($dir) {
-                lassign $entry railnet mode
+                lassign $entry railnet mode part
                 set xs {}
                 foreach item $placed {
                     lassign $item element shape centre
@@ -374,11 +376,16 @@ proc row {kind elements} {
                     }
                 }
                 if {![llength $xs]} continue
+                # a rail of one half: the terminals left or right of the middle
+                set middle [median $xs]
+                set split_x($dir,$railnet) $middle
+                if {$part eq "left"} { set xs [lmap x $xs {expr {$x <= $middle ? $x : [continue]}}] }
+                if {$part eq "right"} { set xs [lmap x $xs {expr {$x > $middle ? $x : [continue]}}] }
                 set x1 [tcl::mathfunc::min {*}$xs]
                 set x2 [tcl::mathfunc::max {*}$xs]
                 set keep ""
                 if {$mode eq ""} {
-                    set keep [lindex [lsort -real -command [list nearer [median $xs]] $xs] 0]
+                    set keep [lindex [lsort -real -command [list nearer $middle] $xs] 0]
                     lappend kept($dir) "$railnet $keep"
                 }
                 if {$mode eq "trunk"} { set x1 [lindex [dict get $::spines $railnet] 1] }
@@ -386,13 +393,13 @@ proc row {kind elements} {
                 for {set k 0} {$k < [llength $index_spans]} {incr k} {
                     set free 1
                     foreach span [lindex $index_spans $k] {
-                        if {[lindex $span 0] < $x2 + 1.0 && [lindex $span 1] > $x1 - 1.0} { set free 0; break }
+                        if {[lindex $span 0] < $x2 + 0.7 && [lindex $span 1] > $x1 - 0.7} { set free 0; break }
                     }
                     if {$free} break
                 }
                 if {$k >= [llength $index_spans]} { lappend index_spans {} }
                 lset index_spans $k [concat [lindex $index_spans $k] [list [list $x1 $x2]]]
-                set rail_of($dir,$railnet) [list $k $x1 $x2 $mode]
+                set rail_of($dir,$railnet,$part) [list $k $x1 $x2 $mode]
             }
         }
         set rail_count($dir) [llength $index_spans]
@@ -478,8 +485,12 @@ proc row {kind elements} {
             set tx [expr {$centre + $dx}]
             set y [expr {$base + $dy}]
             set band [expr {$dir eq "up" ? $r + 1 : $r}]
-            if {[info exists rail_of($dir,$netname)]} {
-                set k [lindex $rail_of($dir,$netname) 0]
+            set part ""
+            if {[info exists split_x($dir,$netname)] && ![info exists rail_of($dir,$netname,)]} {
+                set part [expr {$tx <= $split_x($dir,$netname) ? "left" : "right"}]
+            }
+            if {[info exists rail_of($dir,$netname,$part)]} {
+                set k [lindex $rail_of($dir,$netname,$part) 0]
                 set yc $rail_y($dir,$k)
                 set keeps [expr {"$netname $tx" in $kept($dir)}]
                 if {$k == 0} {
@@ -508,7 +519,7 @@ proc row {kind elements} {
         }
     }
     foreach key [array names rail_of] {
-        lassign [split $key ,] dir railnet
+        lassign [split $key ,] dir railnet part
         lassign $rail_of($key) k x1 x2 mode
         set yc $rail_y($dir,$k)
         set half [expr {$k == 0 && $mode ne "trunk" ? 0.1 : 0.19}]
@@ -863,30 +874,24 @@ proc strongarm {prefix pairs} {
         [concat [fet nfet_01v8 latch_load [net xload_n] $in $vss $vss] top] \
         [fet {*}$a [net dummy_1] $vss $vss $vss] \
         [list tap $vss] [list rail up [net tail] local]]]
-    # cross-coupled pull-downs ABBA with dummies, then the output logic;
-    # sources and drains down
+    # cross-coupled pull-downs ABBA with dummies between the two buffer
+    # pull-downs; sources and drains down
     set c [list nfet_01v8_lvt latch_pulldown_finger]
     lappend rows [list n [concat [list [list tap $vss]] [flip [list \
+        [fet nfet_01v8 buffer_n [net xbuffer_pulldown_p] $sp [net pulse_p] $vss] \
         [fet {*}$c [net dummy_2] $vss $vss $vss] \
         [fet {*}$c [net xcross_pulldown_p_a] $sn $ip $sp] \
         [fet {*}$c [net xcross_pulldown_n_a] $sp $in $sn] \
         [fet {*}$c [net xcross_pulldown_n_b] $sp $sn $in] \
         [fet {*}$c [net xcross_pulldown_p_b] $sn $sp $ip] \
-        [fet {*}$c [net dummy_3] $vss $vss $vss]]] \
-        [list [list tap $vss]] [flip [list \
-        [fet nfet_01v8 buffer_n [net xbuffer_pulldown_p] $sp $vss [net pulse_p]] \
-        [fet nfet_01v8 buffer_n [net xbuffer_pulldown_n] $sn $vss [net pulse_n]] \
-        [fet nfet_01v8 drive_n [net xdrive_pulldown_p] [net pulse_p] $vss [net set_bar]] \
-        [fet nfet_01v8 drive_n [net xdrive_pulldown_n] [net pulse_n] $vss [net reset_bar]] \
-        [fet nfet_01v8 nand_n [net xset_pulldown_input] [net set_bar] $vss [net set_stack]] \
-        [fet nfet_01v8 nand_n [net xset_pulldown_feedback] [net out_bar] [net set_stack] [net out]] \
-        [fet nfet_01v8 nand_n [net xreset_pulldown_input] [net reset_bar] $vss [net reset_stack]] \
-        [fet nfet_01v8 nand_n [net xreset_pulldown_feedback] [net out] [net reset_stack] [net out_bar]]]] \
+        [fet {*}$c [net dummy_3] $vss $vss $vss] \
+        [fet nfet_01v8 buffer_n [net xbuffer_pulldown_n] $sn $vss [net pulse_n]]]] \
         [list [list tap $vss]]]]
-    # precharge and pull-ups mirrored, then the output logic
+    # precharge and pull-ups mirrored between the two buffer pull-ups
     set u [list pfet_01v8_lvt latch_pullup]
     set r [list pfet_01v8 latch_precharge]
     lappend rows [list p [list [list tap $vdd] \
+        [fet pfet_01v8_lvt buffer_p [net xbuffer_pullup_p] $sp [net pulse_p] $vdd] \
         [fet {*}$r [net xprecharge_integrate_p] [net lclk] $vdd $ip] \
         [fet {*}$r [net xprecharge_sense_p] [net lclk] $vdd $sp] \
         [fet {*}$u [net dummy_6] $vdd $vdd $vdd] \
@@ -895,18 +900,11 @@ proc strongarm {prefix pairs} {
         [fet {*}$u [net dummy_7] $vdd $vdd $vdd] \
         [fet {*}$r [net xprecharge_sense_n] [net lclk] $sn $vdd] \
         [fet {*}$r [net xprecharge_integrate_n] [net lclk] $in $vdd] \
-        [list tap $vdd] \
-        [fet pfet_01v8_lvt buffer_p [net xbuffer_pullup_p] $sp $vdd [net pulse_p]] \
         [fet pfet_01v8_lvt buffer_p [net xbuffer_pullup_n] $sn $vdd [net pulse_n]] \
-        [fet pfet_01v8 drive_p [net xdrive_pullup_p] [net pulse_p] $vdd [net set_bar]] \
-        [fet pfet_01v8 drive_p [net xdrive_pullup_n] [net pulse_n] $vdd [net reset_bar]] \
-        [fet pfet_01v8 nand_p [net xset_pullup_input] [net set_bar] $vdd [net out]] \
-        [fet pfet_01v8 nand_p [net xset_pullup_feedback] [net out_bar] $vdd [net out]] \
-        [fet pfet_01v8 nand_p [net xreset_pullup_input] [net reset_bar] $vdd [net out_bar]] \
-        [fet pfet_01v8 nand_p [net xreset_pullup_feedback] [net out] $vdd [net out_bar]] \
         [list tap $vdd]]]
     # trim units, both sides interleaved: bit 3 on every other unit, bit 0
-    # central; gates down on rails, the ground rail between the two sides'
+    # central; gates down on rails, each side's left and right halves on
+    # the inner and outer rails in turn
     set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
     set units [list [list tap $vss] [fet nfet_01v8 trim_unit [net dummy_4] $vss $vss $vss]]
     set k 0
@@ -920,7 +918,8 @@ proc strongarm {prefix pairs} {
         incr k
     }
     lappend units [fet nfet_01v8 trim_unit [net dummy_5] $vss $vss $vss] [list tap $vss]
-    lappend units [list rail down $ip] [list rail down $vss trunk] [list rail down $in]
+    lappend units [list rail down $ip {} left] [list rail down $in {} right] \
+        [list rail down $ip {} right] [list rail down $in {} left]
     lappend rows [list n $units]
     # trim drivers, channels down: pull-ups, then pull-downs
     foreach type {p n} rail [list $vdd $vss] name {pullup pulldown} {
@@ -934,6 +933,23 @@ proc strongarm {prefix pairs} {
         lappend drivers [list tap $rail]
         lappend rows [list $type [flip $drivers]]
     }
+    # output logic: set and reset drivers and the SR latch's NAND gates
+    lappend rows [list n [list [list tap $vss] \
+        [fet nfet_01v8 drive_n [net xdrive_pulldown_p] [net pulse_p] $vss [net set_bar]] \
+        [fet nfet_01v8 drive_n [net xdrive_pulldown_n] [net pulse_n] $vss [net reset_bar]] \
+        [fet nfet_01v8 nand_n [net xset_pulldown_input] [net set_bar] $vss [net set_stack]] \
+        [fet nfet_01v8 nand_n [net xset_pulldown_feedback] [net out_bar] [net set_stack] [net out]] \
+        [fet nfet_01v8 nand_n [net xreset_pulldown_input] [net reset_bar] $vss [net reset_stack]] \
+        [fet nfet_01v8 nand_n [net xreset_pulldown_feedback] [net out] [net reset_stack] [net out_bar]] \
+        [list tap $vss]]]
+    lappend rows [list p [list [list tap $vdd] \
+        [fet pfet_01v8 drive_p [net xdrive_pullup_p] [net pulse_p] $vdd [net set_bar]] \
+        [fet pfet_01v8 drive_p [net xdrive_pullup_n] [net pulse_n] $vdd [net reset_bar]] \
+        [fet pfet_01v8 nand_p [net xset_pullup_input] [net set_bar] $vdd [net out]] \
+        [fet pfet_01v8 nand_p [net xset_pullup_feedback] [net out_bar] $vdd [net out]] \
+        [fet pfet_01v8 nand_p [net xreset_pullup_input] [net reset_bar] $vdd [net out_bar]] \
+        [fet pfet_01v8 nand_p [net xreset_pullup_feedback] [net out] $vdd [net out_bar]] \
+        [list tap $vdd]]]
     return $rows
 }
 
