@@ -38,6 +38,5 @@ xcd9  tap9  vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
 xcd11 tap11 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
 xcd13 tap13 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
 xcd15 tap15 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
-xcd8  tap8  vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF: sixteen calibration gates
 
 .ends ladder

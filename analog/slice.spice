@@ -4,11 +4,12 @@
 * The direct latch compares this preamplifier's output alone. The
 * interpolated latch averages it with the next slice's output through two
 * C/2 pairs, so its threshold lies halfway between the two direct ones.
-* Latch-side plates reset to vdd until ph1e falls and so store the
-* preamplifier's own offset.
+* Latch-side plates reset to vlatch until ph1e falls and so store the
+* preamplifier's own offset. vlatch does not follow the rail, so neither
+* does the latches' input level and with it the trim step.
 
 .subckt slice vinp vinn refp refn outp outn outp_next outn_next
-+ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn
++ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn vlatch
 + dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3
 + itp0 itp1 itp2 itp3 itn0 itn1 itn2 itn3
 + d i vdd vss
@@ -20,16 +21,16 @@ xpre gp gn outp outn vbn vdd vss preamp
 * direct coupling, C
 xcdp dp outp sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20 fF: four times the latch input, against kickback
 xcdn dn outn sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ same
-xmdp dp ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ clears kick and last decision in ph1 at ss_cold
-xmdn dn ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
+xmdp dp ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ low threshold: the level sits 0.3 V below vdd
+xmdn dn ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
 
 * interpolated coupling, C/2 from each neighbour
 xcip1 ip outp      sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
 xcip2 ip outp_next sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
 xcin1 in outn      sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
 xcin2 in outn_next sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
-xmip ip ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as direct
-xmin in ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
+xmip ip ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as direct
+xmin in ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
 
 * latches
 xdirect dp dn lclk dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3 d vdd vss strongarm

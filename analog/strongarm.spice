@@ -6,7 +6,7 @@
 .subckt strongarm inp inn lclk tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 out vdd vss
 
 * Input pair and tail
-xtail tail lclk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong tail for fast integration at ss
+xtail tail lclk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ deep triode: the step follows the rail 18% instead of 24%
 xinput_p integrate_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 um2 for 7 mV sigma; input capacitance about 4 fF
 xinput_n integrate_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinput_p
 

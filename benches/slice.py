@@ -31,7 +31,7 @@ from measure.records import read_record  # noqa: E402
 MEASURED = (1, 2, 3)
 DAC_STEP = 0.125e-3
 DAC_BITS = 13
-CYCLE_LIMIT = 160
+CYCLE_LIMIT = 172
 MINIMUM_TRIM_FOR_STEP = 3
 
 # Gate load of slices 3 to 8, which this bench leaves out, estimated from
@@ -54,20 +54,20 @@ def slice_pair_lines():
     return f"""
 * shared blocks
 xladder vrefp vrefn tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 vcm 0 ladder
-xbias ibias vbn supply 0 bias
+xbias ibias vbn vlatch supply 0 bias
 xclock clk cal ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig supply 0 clkgen
 
 * slices 1 and 2; slice 2's interpolated latch hangs on a dummy neighbour
 xslice1 vinp vinn tap1 tap15 outp1 outn1 outp2 outn2
-+ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn {trims(1)} {trims(2)} t1 t2 supply 0 slice
++ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn vlatch {trims(1)} {trims(2)} t1 t2 supply 0 slice
 xslice2 vinp vinn tap3 tap13 outp2 outn2 0 0
-+ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn {trims(3)} {trims(4)} t3 t4 supply 0 slice
++ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn vlatch {trims(3)} {trims(4)} t3 t4 supply 0 slice
 
 * end dummy on preamplifier 1
 xdummyp dummy_p outp1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 xdummyn dummy_n outn1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-xmdummyp dummy_p ph1eb supply supply sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmdummyn dummy_n ph1eb supply supply sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdummyp dummy_p ph1eb vlatch supply sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdummyn dummy_n ph1eb vlatch supply sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cdummyp dummy_p 0 5f
 cdummyn dummy_n 0 5f
 

@@ -5,9 +5,12 @@
 // comparators T1, T2 and T3 by driving the input through a 13-bit DAC of
 // 0.125 mV steps: first with the macro's logic held in reset (every trim
 // zero), then again after the logic's trim search. The three searches take
-// turns, one cycle each, so each decision is read two cycles after its input
-// was set. A new level is set at clk's fall (the start of ph1), and the
-// decision of that cycle is read at the rise two edges later. Between
+// turns, two cycles each, and only the second cycle's decision counts: a
+// comparator then sees its own level in the cycle before, as on a slow
+// ramp. With one cycle each, the other comparators' levels 50 to 100 mV
+// away moved the thresholds by up to 5 mV (reset memory of the slice). A
+// new level is set at clk's fall (the start of ph1), and the decision of
+// that cycle is read at the rise two edges later. Between
 // cal_done and the second search, sag stays high for SETTLE_CYCLES so that a
 // bench can move the supply with the trim held.
 
@@ -40,6 +43,7 @@ module slice_search (
   logic [1:0]  slot;
   logic [1:0]  applied;
   logic        applied_valid;
+  logic        held;
 
   function automatic int nominal(input int index);
     return MIDSCALE + (index + 1 - 8) * CODES_A_LSB;
@@ -58,11 +62,13 @@ module slice_search (
       applied       <= 2'd0;
       applied_valid <= 1'b0;
       slot          <= 2'd0;
+      held          <= 1'b0;
     end else begin
       level         <= 13'(guess[slot]);
       applied       <= slot;
-      applied_valid <= (phase == BEFORE || phase == AFTER) && count[slot] < STEPS;
-      slot          <= (slot == 2'd2) ? 2'd0 : slot + 2'd1;
+      applied_valid <= held && (phase == BEFORE || phase == AFTER) && count[slot] < STEPS;
+      held          <= !held;
+      if (held) slot <= (slot == 2'd2) ? 2'd0 : slot + 2'd1;
     end
   end
 

@@ -5,7 +5,8 @@ bias unit bench
 
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
-xdut ibias vbn vdd 0 bias
+xdut ibias vbn vlatch vdd 0 bias
+iload vlatch 0 0
 .include analog/preamp.spice
 
 * eight preamplifiers, gates at vdd as after reset
@@ -20,6 +21,9 @@ x8 vdd vdd o8p o8n vbn vdd 0 preamp
 
 .control
 set num_threads=1
+let vlatch_v = 0
+let vlatch_low = 0
+let vlatch_high = 0
 op
 let vbn_v = v(vbn)
 let tail_ua = 1e6*(-i(vdd) - 20e-6)/8
@@ -29,5 +33,24 @@ echo "tail_ua = $&tail_ua"
 echo "tail_ratio = $&tail_ratio"
 let drop = v(vdd) - v(o1p)
 echo "load_drop_v = $&drop"
+let vlatch_v = v(vlatch)
+
+* latch level against the rail and a load
+alter vdd dc = 1.62
+op
+let vlatch_low = v(vlatch)
+alter vdd dc = 1.98
+op
+let vlatch_high = v(vlatch)
+alter vdd dc = 1.62
+alter iload dc = -10u
+op
+let vlatch_loaded = v(vlatch)
+let vlatch_rail_mv = 1000*(vlatch_high - vlatch_low)
+let vlatch_sink_mv = 1000*(vlatch_loaded - vlatch_low)
+echo "vlatch_v = $&vlatch_v"
+echo "vlatch_1v62_v = $&vlatch_low"
+echo "vlatch_rail_mv = $&vlatch_rail_mv"
+echo "vlatch_10ua_in_mv = $&vlatch_sink_mv"
 .endc
 .end

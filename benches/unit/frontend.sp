@@ -16,7 +16,7 @@ rclock clock_source clk 50
 vcal cal 0 0
 xclock clk cal ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig vdd 0 clkgen
 iref vdd ibias 20u
-xbias ibias vbn vdd 0 bias
+xbias ibias vbn vlatch vdd 0 bias
 .include analog/frontend.spice
 .include analog/preamp.spice
 

@@ -2,10 +2,12 @@ preamp unit bench
 * ============================================================================
 * preamp.sp -- gain, bandwidth and noise of the preamplifier
 * ============================================================================
+* Run with --schematic: the drain-gate margin reads the input device's
+* threshold by its instance name.
 
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
-xbias ibias vbn vdd 0 bias
+xbias ibias vbn vlatch vdd 0 bias
 
 * gates at vdd, as after reset, with a small differential signal
 vcm gcm 0 {vdd}
@@ -41,8 +43,14 @@ set num_threads=1
 op
 let tail_v = v(xdut.tail)
 let out_cm_drop = v(vdd) - v(outp)
+let threshold_v = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vth]
+let input_gm_ms = 1000*@m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
+let drain_gate_margin_v = threshold_v - (v(inp) - v(outp))
 echo "tail_v = $&tail_v"
 echo "load_drop_v = $&out_cm_drop"
+echo "input_threshold_v = $&threshold_v"
+echo "input_gm_ms = $&input_gm_ms"
+echo "drain_gate_margin_v = $&drain_gate_margin_v"
 ac dec 40 1e6 1e11
 let gain = mag(v(outp)-v(outn))
 meas ac gain_dc find gain at=1e6

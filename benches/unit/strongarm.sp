@@ -3,6 +3,7 @@ StrongARM latch unit bench
 * strongarm.sp -- StrongARM threshold, trim, speed and supply current
 * ============================================================================
 .include analog/strongarm.spice
+.include analog/bias.spice
 
 * Supplies
 * The latch alone draws from vdd; resets and sources use vdd_bench. The
@@ -21,9 +22,11 @@ blclk lclk 0 v = v(vdd_bench)*v(lclk_unit)
 * Plates reset in ph1 and released 0.2 ns before ph1 ends (ph1e).
 vreset_unit reset_unit 0 pulse(0 1 1.9n 50p 50p 2.35n 4n)
 breset reset_bar 0 v = v(vdd_bench)*v(reset_unit)
-breset_level reset_level 0 v = v(vdd_bench)
-xreset_p inp reset_bar reset_level vdd_bench sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xreset_n inn reset_bar reset_level vdd_bench sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The level comes from the bias block, as in the slice.
+iref vdd_bench ibias 20u
+xbias ibias vbn reset_level vdd_bench 0 bias
+xreset_p inp reset_bar reset_level vdd_bench sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xreset_n inn reset_bar reset_level vdd_bench sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Input controls
 * Cycle one decides on prior; later cycles on difference plus overdrive times sign.
@@ -67,7 +70,7 @@ cout out 0 5f
 .control
 set num_threads=1
 option noinit
-save v(out) v(inp) v(inn) v(vdd) v(lclk) i(vsupply) v(xlatch.sense_p) v(xlatch.sense_n)
+save v(out) v(inp) v(inn) v(vdd) v(reset_level) v(lclk) i(vsupply) v(xlatch.sense_p) v(xlatch.sense_n)
 
 * State
 * Vectors made before the first run live in the constant plot and survive destroy.
@@ -82,6 +85,8 @@ let zero_input = 0
 let common_mode = 0
 let kick_mv = 0
 let threshold = 0*vector(18)
+let ratios = 0*vector(3)
+let supply_value = 0
 * Supplies of the runs
 * Set 0 is the corner's own supply, sets 1 and 2 the rail's ends; each set
 * measures its own coupling ratio and bisects the trim cases.
@@ -115,7 +120,7 @@ while run < 2
     let zero_input = input_p - input_n
     if set = 0
       let common_mode = (input_p + input_n)/2
-      let kick_mv = 1000*(common_mode - v(vdd)[0])
+      let kick_mv = 1000*(common_mode - v(reset_level)[0])
     end
   else
     let coupling_ratio = (input_p - input_n - zero_input)/0.01
@@ -194,8 +199,9 @@ end
 
 let set = set + 1
 end
-alter vsupply dc = $&supplies[0]
-alter vbench dc = $&supplies[0]
+let supply_value = supplies[0]
+alter vsupply dc = $&supply_value
+alter vbench dc = $&supply_value
 let half = supplies[0]/2
 let coupling_ratio = ratios[0]
 

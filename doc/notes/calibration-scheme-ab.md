@@ -1,0 +1,19 @@
+# Calibration on the midpoint against calibration on the taps
+
+## 1. Schemes
+The first cut calibrated with both left plates of every slice on the ladder midpoint through equal transmission gates, with the reference gates off. The specification puts each preamplifier's coupling capacitors on their own taps in both phases. The tap scheme now in analog/ does that: in ph1 of calibration each left plate reaches its own tap through a bootstrapped switch (the input switch's circuit, whose on-resistance does not depend on the tap voltage), and in ph2 the reference gates switch exactly as in conversion, including their decision window. The clock generator gives the calibration switches ph1cb, built from the same gates as ph1sb.
+
+## 2. A/B without mismatch
+Both schemes were run on the first-cut slice with the slice bench's two-cycle search (`signoff sim signoff/laiflash.toml slice --corner C --samples 0`, schematic), the midpoint from the first cut's sources and the taps from the change alone. The table gives each comparator's offset after trim in mV; every trim code was zero in both schemes.
+
+| Corner | Midpoint T1 | T2 | T3 | Taps T1 | T2 | T3 |
+|---|---|---|---|---|---|---|
+| tt | -1.87 | +0.13 | +2.63 | -1.87 | +0.13 | +2.62 |
+| ss_hot | -2.22 | +0.16 | +2.30 | -2.22 | -0.09 | +2.29 |
+| ss_cold | -2.33 | +0.08 | +2.74 | -2.58 | +0.08 | +2.74 |
+| ff_cold | -1.99 | -0.16 | +2.18 | -1.99 | -0.16 | +2.18 |
+
+The two schemes agree within 0.25 mV at every comparator and corner. Neither leaves an error that can be traced to the reference path: the offsets of about 2 mV at T1 and T3 are conversion-side (section 3 of the note on the end slices), and calibration at zero input sees neither. The midpoint therefore does not win, and the tap scheme stays, as the specification describes it.
+
+## 3. Resolution
+Without mismatch the trim search resolves calibration's view only to one trim step (1.2 to 2 mV), so these runs bound the systematic calibration-to-conversion error by the residuals above, not to 0.5 mV. The mean residual of each comparator over the 20 seeds at ss_hot is the finer measure; the datasheet run in the closing report of this change gives it.
