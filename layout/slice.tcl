@@ -36,11 +36,11 @@ array set size {
     preamp_input_finger     {2 0.15}
     preamp_tail_finger      {2 0.5}
     preamp_tail_fingers     15
-    preamp_load_length      7.4
-    coupling_reset          {1.5 0.15}
+    preamp_load_length      10.2
+    coupling_reset          {1.5 0.35}
     direct_unit             2.08
     interp_unit             2.09
-    latch_tail              {3 0.15}
+    latch_tail              {6 0.15}
     latch_input_finger      {2 0.15}
     latch_load              {3 0.3}
     latch_pulldown_finger   {1.5 0.15}
@@ -68,9 +68,9 @@ set device_gap    0.3
 set row_gap       0.8
 set edge_margin   0.6    ;# nothing but trunks within this of the top and bottom
 
-set trunks {vss vdd vbn vinp vinn ph1sb ph1cb ph1eb ph2r ph2rb lclk}
+set trunks {vss vdd vbn vlatch vinp vinn ph1sb ph1cb ph1eb ph2r ph2rb lclk}
 set ports {vinp vinn refp refn outp outn outp_next outn_next
-    ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn
+    ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn vlatch
     dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3
     itp0 itp1 itp2 itp3 itn0 itn1 itn2 itn3 d i vdd vss}
 
@@ -802,8 +802,8 @@ proc coupling {prefix pairs} {
     netmap $prefix $pairs
     set d $::size(direct_unit)
     set i $::size(interp_unit)
-    set vdd [net vdd]
-    set reset [list pfet_01v8 coupling_reset]
+    set vdd [net vdd]; set level [net vlatch]
+    set reset [list pfet_01v8_lvt coupling_reset]
     set direct [list \
         [list cap [list \
             [list cap $d [net xcdp0] [net dp] [net outp]] \
@@ -811,8 +811,8 @@ proc coupling {prefix pairs} {
             [list cap $d [net xcdn1] [net dn] [net outn]] \
             [list cap $d [net xcdp1] [net dp] [net outp]]]] \
         [list p [list [list tap $vdd] \
-            [fet {*}$reset [net xmdp] [net ph1eb] $vdd [net dp]] \
-            [fet {*}$reset [net xmdn] [net ph1eb] $vdd [net dn]] \
+            [fet {*}$reset [net xmdp] [net ph1eb] $level [net dp]] \
+            [fet {*}$reset [net xmdn] [net ph1eb] $level [net dn]] \
             [list tap $vdd]]]]
     set interpolated [list \
         [list cap [list \
@@ -821,8 +821,8 @@ proc coupling {prefix pairs} {
             [list cap $i [net xcin2] [net in] [net outn_next]] \
             [list cap $i [net xcip2] [net ip] [net outp_next]]]] \
         [list p [list [list tap $vdd] \
-            [fet {*}$reset [net xmip] [net ph1eb] $vdd [net ip]] \
-            [fet {*}$reset [net xmin] [net ph1eb] $vdd [net in]] \
+            [fet {*}$reset [net xmip] [net ph1eb] $level [net ip]] \
+            [fet {*}$reset [net xmin] [net ph1eb] $level [net in]] \
             [list tap $vdd]]]]
     return [list $direct $interpolated]
 }
@@ -1106,7 +1106,7 @@ proc slice {} {
         inp gp inn gn ph1sb ph1sb ph1cb ph1cb ph1eb ph1eb ph2r ph2r ph2rb ph2rb}]
     preamp xpre [concat $common {inp gp inn gn outp outp outn outn vbn vbn}]
     lassign [coupling x [concat $common {outp outp outn outn outp_next outp_next
-        outn_next outn_next dp dp dn dn ip ip in in ph1eb ph1eb}]] direct interpolated
+        outn_next outn_next dp dp dn dn ip ip in in ph1eb ph1eb vlatch vlatch}]] direct interpolated
     side_by_side $direct $interpolated
     side_by_side \
         [strongarm xdirect [concat $common {inp dp inn dn lclk lclk out d
