@@ -731,8 +731,10 @@ proc bootstrap {prefix pairs} {
     return $parts
 }
 
-# Front end (frontend): both bootstraps mirrored about the reference and
-# calibration switches, the sampling capacitors and their resets.
+# Front end (frontend): on each side the calibration bootstrap, the
+# reference switch and the input bootstrap, their switches side by side;
+# the n side the mirror image of the p side. Then the sampling capacitors
+# and, above them, their resets with sources and drains down.
 proc frontend {prefix pairs} {
     netmap $prefix $pairs
     set vss [net vss]; set vdd [net vdd]
@@ -742,22 +744,20 @@ proc frontend {prefix pairs} {
             phb [net ph1sb] vdd $vdd vss $vss]]
         set cal($side) [bootstrap [net xbc$side] [list vin [net ref$side] vout $l \
             phb [net ph1cb] vdd $vdd vss $vss]]
-        set nswitch($side) [list \
-            [fet nfet_01v8_lvt reference_n [net xmrn$side] [net ph2r] [net ref$side] $l]]
-        set pswitch($side) [list \
-            [fet pfet_01v8_lvt reference_p [net xmrp$side] [net ph2rb] [net ref$side] $l] \
-            [fet pfet_01v8 sample_reset [net xms$side] [net ph1eb] $vdd [net in$side]]]
+        set nhalf($side) [concat [mirror [dict get $cal($side) n]] \
+            [list [fet nfet_01v8_lvt reference_n [net xmrn$side] [net ph2r] [net ref$side] $l]] \
+            [dict get $boot($side) n]]
+        set phalf($side) [concat [dict get $cal($side) p] [list island [list tap $vdd]] \
+            [list [fet pfet_01v8_lvt reference_p [net xmrp$side] [net ph2rb] [net ref$side] $l]] \
+            [list [list tap $vdd] island] [dict get $boot($side) p]]
     }
     # boost capacitors
-    row cap [list [dict get $boot(p) cap] [dict get $cal(p) cap] [dict get $cal(n) cap] [dict get $boot(n) cap]]
+    row cap [list [dict get $cal(p) cap] [dict get $boot(p) cap] [dict get $boot(n) cap] [dict get $cal(n) cap]]
     # nfets
     set tap [list tap $vss]
-    row n [concat [list $tap] [dict get $boot(p) n] [dict get $cal(p) n] $nswitch(p) [list $tap] \
-        [mirror $nswitch(n)] [mirror [dict get $cal(n) n]] [mirror [dict get $boot(n) n]] [list $tap]]
+    row n [concat [list $tap] $nhalf(p) [list $tap] [mirror $nhalf(n)] [list $tap]]
     # pfets
-    set tap [list tap $vdd]
-    row p [concat [dict get $boot(p) p] [list island] [dict get $cal(p) p] [list island $tap] $pswitch(p) \
-        [mirror $pswitch(n)] [list $tap island] [mirror [dict get $cal(n) p]] [list island] [mirror [dict get $boot(n) p]]]
+    row p [concat $phalf(p) [list island] [mirror $phalf(n)]]
     # sampling capacitors, five units a side, common centroid
     set units {}
     set index(p) 0; set index(n) 0
@@ -766,33 +766,40 @@ proc frontend {prefix pairs} {
         incr index($side)
     }
     row cap $units
+    # resets of the preamplifier side, drains down to the top plates
+    set reset [list pfet_01v8 sample_reset]
+    row p [concat [list [list tap $vdd]] [flip [list \
+        [fet {*}$reset [net xmsp] [net ph1eb] $vdd [net inp]] \
+        [fet {*}$reset [net xmsn] [net ph1eb] [net inn] $vdd]]] [list [list tap $vdd]]]
 }
 
-# Preamplifier: input pair in ABBA with dummies, tail in fingers (preamp).
+# Preamplifier (preamp): input pair in ABBA with dummies between the tail's
+# two halves, all in one row on one tail rail; the loads above.
 proc preamp {prefix pairs} {
     netmap $prefix $pairs
     set vss [net vss]
     set tail [net tail]
     set a [list nfet_01v8 preamp_input_finger]
-    row n [list [list tap $vss] \
-        [fet {*}$a [net dummy_0] $vss $vss $vss] \
-        [fet {*}$a [net xm1_a] [net inp] $tail [net outp]] \
-        [fet {*}$a [net xm2_a] [net inn] $tail [net outn]] \
-        [fet {*}$a [net xm2_b] [net inn] [net outn] $tail] \
-        [fet {*}$a [net xm1_b] [net inp] [net outp] $tail] \
-        [fet {*}$a [net dummy_1] $vss $vss $vss] \
-        [list tap $vss]]
-    # tail fingers between the two loads
-    set length $::size(preamp_load_length)
-    set fingers [list [list res $length [net xrp] [net vdd] [net outp]] [list tap $vss]]
+    set row [list [list tap $vss]]
     for {set i 0} {$i < $::size(preamp_tail_fingers)} {incr i} {
-        lappend fingers [fet nfet_01v8 preamp_tail_finger [net xmt_$i] [net vbn] $vss $tail]
-        if {$i == 7} { lappend fingers [list tap $vss] }
+        if {$i == $::size(preamp_tail_fingers) / 2} {
+            lappend row [list tap $vss] \
+                [fet {*}$a [net dummy_0] $vss $vss $vss] \
+                [fet {*}$a [net xm1_a] [net inp] $tail [net outp]] \
+                [fet {*}$a [net xm2_a] [net inn] $tail [net outn]] \
+                [fet {*}$a [net xm2_b] [net inn] [net outn] $tail] \
+                [fet {*}$a [net xm1_b] [net inp] [net outp] $tail] \
+                [fet {*}$a [net dummy_1] $vss $vss $vss] \
+                [list tap $vss]
+        }
+        lappend row [fet nfet_01v8 preamp_tail_finger [net xmt_$i] [net vbn] $vss $tail]
     }
-    lappend fingers [list tap $vss] [list res $length [net xrn] [net vdd] [net outn]]
-    # the fingers' gates and drains on rails
-    lappend fingers [list rail down [net vbn]] [list rail up $tail]
-    row n $fingers
+    lappend row [list tap $vss] [list rail up $tail local]
+    row n $row
+    # loads, feet down to the drains
+    set length $::size(preamp_load_length)
+    row n [list [list tap $vss] [list res $length [net xrp] [net vdd] [net outp]] [list tap $vss] \
+        [list res $length [net xrn] [net vdd] [net outn]] [list tap $vss]]
 }
 
 # Coupling capacitors to both latches and their resets (slice): each latch's
