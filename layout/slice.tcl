@@ -62,6 +62,7 @@ set grid          0.005
 set track_pitch   0.7    ;# metal 3 tracks, 0.34 wide
 set spine_pitch   0.5    ;# metal 2 spines, 0.3 wide
 set spine_clearance 0.52 ;# metal 4 spine centre to other metal 4
+set sensitive_clearance 1.6 ;# the same beside a sensitive spine
 set sensitive {integrate|sense|^gp$|^gn$|_l[pn]$|^[di][pn]$|^out[pn]$}  ;# spines placed first
 set power_width   1.0    ;# vdd and vss spines
 set device_gap    0.3
@@ -911,7 +912,7 @@ proc strongarm {prefix pairs} {
         [list tap $vdd]]]
     # trim units, both sides interleaved: bit 3 on every other unit, bit 0
     # central; gates down on rails, each side's left and right halves on
-    # the inner and outer rails in turn
+    # the inner and outer rails in turn, the ground rail between them
     set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
     set units [list [list tap $vss] [fet nfet_01v8 trim_unit [net dummy_4] $vss $vss $vss]]
     set k 0
@@ -926,7 +927,7 @@ proc strongarm {prefix pairs} {
     }
     lappend units [fet nfet_01v8 trim_unit [net dummy_5] $vss $vss $vss] [list tap $vss]
     lappend units [list rail down $ip {} left] [list rail down $in {} right] \
-        [list rail down $ip {} right] [list rail down $in {} left]
+        [list rail down $vss trunk] [list rail down $ip {} right] [list rail down $in {} left]
     lappend rows [list n $units]
     # trim drivers, channels down: pull-ups, then pull-downs
     foreach type {p n} rail [list $vdd $vss] name {pullup pulldown} {
@@ -1065,7 +1066,9 @@ proc spine_clear {x low high} {
 
 proc set_spine {netname x low high} {
     dict set ::spines $netname [list m4 $x]
-    lappend ::m4_used [list [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high $::spine_clearance]
+    # sensitive spines keep the others further off
+    set clearance [expr {[regexp $::sensitive $netname] ? $::sensitive_clearance : $::spine_clearance}]
+    lappend ::m4_used [list [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high $clearance]
     if {[info exists ::env(SLICE_DEBUG)]} { puts "spine $netname bands $low..$high at $x" }
 }
 
