@@ -145,11 +145,13 @@ proc element_shape {element kind} {
             return [list 0.41 0 $::tap_height [list [list $net up 0 [expr {$::tap_height - 0.14}] m1]]]
         }
         cap {
-            lassign $element - side name top bottom
+            # a mirrored unit (h) has its contacts on the other side
+            lassign $element - side name top bottom orientation
             set centre [expr {$side / 2.0 + 0.2}]
+            set sign [expr {$orientation eq "h" ? -1 : 1}]
             return [list [expr {$side + 1.86}] -1.0 [expr {$side + 1.3}] \
-                [list [list $top up -0.73 $centre m4] \
-                      [list $bottom down [expr {$side / 2.0 + 0.67}] $centre m4]]]
+                [list [list $top up [expr {-0.73 * $sign}] $centre m4] \
+                      [list $bottom down [expr {($side / 2.0 + 0.67) * $sign}] $centre m4]]]
         }
         res {
             lassign $element - length name top bottom
@@ -182,9 +184,9 @@ proc element_draw {element x base} {
             rect m1 [expr {$x - 0.13}] [expr {$base + 0.08}] [expr {$x + 0.13}] [expr {$base + $h - 0.08}]
         }
         cap {
-            lassign $element - side name
+            lassign $element - side name - - orientation
             place sky130_fd_pr__cap_mim_m3_1 $name [list w $side l $side] \
-                $x [expr {$base + $side / 2.0 + 0.2}]
+                $x [expr {$base + $side / 2.0 + 0.2}] [expr {$orientation eq "h" ? "h" : "0"}]
         }
         res {
             lassign $element - length name
@@ -753,7 +755,8 @@ proc frontend {prefix pairs} {
             [list [list tap $vdd] island] [dict get $boot($side) p]]
     }
     # boost capacitors
-    row cap [list [dict get $cal(p) cap] [dict get $boot(p) cap] [dict get $boot(n) cap] [dict get $cal(n) cap]]
+    row cap [list [dict get $cal(p) cap] [dict get $boot(p) cap] \
+        [concat [dict get $boot(n) cap] h] [concat [dict get $cal(n) cap] h]]
     # nfets
     set tap [list tap $vss]
     row n [concat [list $tap] $nhalf(p) [list $tap] [mirror $nhalf(n)] [list $tap]]
@@ -763,7 +766,8 @@ proc frontend {prefix pairs} {
     set units {}
     set index(p) 0; set index(n) 0
     foreach side {p n n p p n n p p n} {
-        lappend units [list cap $::size(sample_unit) [net xcs$side]$index($side) [net in$side] [net l$side]]
+        lappend units [list cap $::size(sample_unit) [net xcs$side]$index($side) [net in$side] [net l$side] \
+            [expr {$side eq "n" ? "h" : ""}]]
         incr index($side)
     }
     row cap $units
@@ -815,8 +819,8 @@ proc coupling {prefix pairs} {
     set direct [list \
         [list cap [list \
             [list cap $d [net xcdp0] [net dp] [net outp]] \
-            [list cap $d [net xcdn0] [net dn] [net outn]] \
-            [list cap $d [net xcdn1] [net dn] [net outn]] \
+            [list cap $d [net xcdn0] [net dn] [net outn] h] \
+            [list cap $d [net xcdn1] [net dn] [net outn] h] \
             [list cap $d [net xcdp1] [net dp] [net outp]]]] \
         [list p [list [list tap $vdd] \
             [fet {*}$reset [net xmdp] [net ph1eb] $level [net dp]] \
@@ -825,8 +829,8 @@ proc coupling {prefix pairs} {
     set interpolated [list \
         [list cap [list \
             [list cap $i [net xcip1] [net ip] [net outp]] \
-            [list cap $i [net xcin1] [net in] [net outn]] \
-            [list cap $i [net xcin2] [net in] [net outn_next]] \
+            [list cap $i [net xcin1] [net in] [net outn] h] \
+            [list cap $i [net xcin2] [net in] [net outn_next] h] \
             [list cap $i [net xcip2] [net ip] [net outp_next]]]] \
         [list p [list [list tap $vdd] \
             [fet {*}$reset [net xmip] [net ph1eb] $level [net ip]] \
