@@ -1061,7 +1061,7 @@ proc spine_clear {x low high} {
     foreach used $::m4_used {
         lassign $used u1 v1 u2 v2 clearance
         if {$clearance eq ""} { set clearance 0.52 }
-        if {$v2 < $low - 0.6 || $v1 > $high + 0.6} continue
+        if {$v2 < $low - 0.4 || $v1 > $high + 0.4} continue
         if {$u2 < $x - $clearance || $u1 > $x + $clearance} continue
         return 0
     }
