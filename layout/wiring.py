@@ -23,6 +23,12 @@ CRITICAL = [
     ("xpre_tail", None),
     ("xdirect_tail", None),
     ("xinterp_tail", None),
+    ("xfront_xbsp_gate", "xfront_xbsn_gate"),
+    ("xfront_xbsp_top", "xfront_xbsn_top"),
+    ("xfront_xbsp_bot", "xfront_xbsn_bot"),
+    ("xfront_xbcp_gate", "xfront_xbcn_gate"),
+    ("xfront_xbcp_top", "xfront_xbcn_top"),
+    ("xfront_xbcp_bot", "xfront_xbcn_bot"),
 ]
 
 
