@@ -5,15 +5,20 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
 # Writes build/layout/slice.gds.
 #
-# Floorplan. Devices sit in rows. Below each row runs a band of horizontal
-# metal 3 tracks that gates, resistor feet and MIM bottom plates drop onto;
-# above it a band that sources, drains, taps, resistor heads and MIM top
-# plates rise to. Stubs are straight metal 2 (metal 4 from a MIM plate), and
-# nets whose stubs lie apart share a track. A net on more than one band gets
-# a metal 4 spine at the median of its stubs; phases, inputs, bias and
-# supplies are metal 2 trunks in a channel on the left over the full height,
-# so that slices abut in a column. The p and n halves of each block are
-# mirror images about the slice's axis. All units are microns.
+# Floorplan. Devices sit in rows, and between two rows runs one band of
+# horizontal metal 3 tracks that both rows reach: gates, resistor feet and
+# MIM bottom plates drop to the band below their row, sources, drains, taps,
+# resistor heads and MIM top plates rise to the band above (a fet drawn
+# flipped has its gate on top). Stubs are straight metal 2 (metal 4 from a
+# MIM plate); nets whose stubs lie apart share a track. A net's terminals on
+# one side of a row may instead meet on a metal 1 rail beside the row, which
+# then sends one stub to the band, none if the net is local, or runs on to
+# its trunk. Phases, inputs, bias and supplies are metal 2 trunks in a
+# channel on the left over the full height, reached by rails, so that slices
+# abut in a column. A net on more than one band gets a short metal 4 spine
+# at the median of its stubs. Each block's rows are ordered so that its
+# critical nets meet in the bands between them. The p and n halves of each
+# block are mirror images about its axis. All units are microns.
 
 # ---------------------------------------------------------------- sizes
 # One value for each drawn device or finger: w l, or the MIM unit's side.
@@ -250,10 +255,13 @@ proc stub {dir x y kind track {ending via2}} {
 # ---------------------------------------------------------------- rows
 # kind n: nfets and substrate taps; p: pfets and well taps, each island its
 # own well; cap: MIM capacitors and resistors. Elements go left to right:
-# {fet ...}, {tap NET}, {cap SIDE NAME TOP BOTTOM}, {res LENGTH NAME TOP
-# BOTTOM}, island (a 2 um gap that ends a well), align (where the right block
-# of a side-by-side row starts) and {order down|up NET ...} (nets that take a
-# band's first tracks, in that order).
+# {fet ... [top]}, {tap NET}, {cap SIDE NAME TOP BOTTOM [h]}, {res LENGTH
+# NAME TOP BOTTOM}, island (a 2 um gap that ends a well), align (where the
+# right block of a side-by-side row starts), {order down|up NET ...} (nets
+# that take a band's first tracks, in that order) and {rail down|up NET
+# [local|trunk] [left|right]} (rails in the order given, trunks' own rails
+# after them; a left or right rail takes the net's terminals on that side
+# of their middle).
 set row_top   $edge_margin
 set x_start   0
 set x_extent  0
