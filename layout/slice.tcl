@@ -72,6 +72,7 @@ set sensitive {integrate|sense|^gp$|^gn$|_l[pn]$|^[di][pn]$|^out[pn]$}  ;# spine
 set power_width   1.0    ;# vdd and vss spines
 set device_gap    0.3
 set row_gap       0.8
+set band_margin   0.3    ;# between a row's extent and its bands
 set edge_margin   0.6    ;# nothing but trunks within this of the top and bottom
 
 set trunks {vss vdd vbn vlatch vinp vinn ph1sb ph1cb ph1eb ph2r ph2rb lclk}
@@ -457,10 +458,10 @@ proc row {kind elements} {
     }
     # the band below, then the row on it
     set band_top [place_band $r]
-    set base [expr {$band_top + 0.5 - $low}]
+    set base [expr {$band_top + $::band_margin - $low}]
     # wells of two rows keep the well spacing
     if {$kind eq "p"} { set base [expr {max($base, $::nwell_top + 1.3 + 0.7)}] }
-    set ::row_top [expr {$base + $high + 0.5}]
+    set ::row_top [expr {$base + $high + $::band_margin}]
     if {$kind eq "p"} { set ::nwell_top [expr {$base + $high - 0.1}] }
     if {$::survey} return
 
