@@ -58,9 +58,9 @@ pending:
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl
 
-# three slices stacked at their pitch, checked with the kit's KLayout deck
+# eight slices stacked at their pitch, as in the converter, checked with the kit's KLayout deck
 layout-abutment: layout
-	$(KLAYOUT_PYTHON) layout/column.py build/layout/slice.gds build/layout/column.gds 3
+	$(KLAYOUT_PYTHON) layout/column.py build/layout/slice.gds build/layout/column.gds 8
 	klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
 	  -rd input=$(CURDIR)/build/layout/column.gds -rd report=$(CURDIR)/build/layout/column.lyrdb \
 	  -rd top_cell=column -rd topcell=column -rd thr=1 -rd threads=1 -rd feol=1 -rd beol=1 -rd offgrid=1 > build/layout/column.log

@@ -2,20 +2,27 @@
 
 ## 1. Scope
 
-The comparator slice (`.subckt slice` with its front end, preamplifier and two StrongARM latches) is drawn by one Magic script, layout/slice.tcl, from the kit's device generators. `make layout` writes build/layout/slice.gds; `make core` draws it and runs `signoff run signoff/slice.toml`. Only the script is committed.
+The comparator slice (`.subckt slice` with its front end, its four bootstrapped switches, preamplifier and two StrongARM latches) is drawn by one Magic script, layout/slice.tcl, from the kit's device generators. `make layout` writes build/layout/slice.gds; `make core` draws it and runs `signoff run signoff/slice.toml`. Only the script is committed. The schematic has no wire estimates in its drawn blocks (slice, frontend, preamp, strongarm): extraction supplies their wiring.
 
 ## 2. Floorplan
 
-Devices sit in rows. Below each row runs a band of metal 3 tracks that the gates, resistor feet and MIM bottom plates drop onto; above it runs a band that the sources, drains, taps, resistor heads and MIM top plates rise to. A stub is straight metal 2 (metal 4 from a MIM plate). Nets whose stubs lie apart share a track. A net on more than one band gets a metal 4 spine at the median of its stubs, moved sideways only to clear the capacitors and the other spines; a p net and its n partner get spines at mirror positions. The phases, inputs, bias and supplies are metal 2 trunks in a channel on the left, over the full height, so that slices abut in a column at a pitch equal to their height. The rows of one block are centred on the slice's axis, and their p and n halves are mirror images about it, sources and drains exchanged; the two latches stand side by side above it, each centred in its own column.
+Devices sit in rows, and between two rows runs one band of metal 3 tracks that both rows reach: gates, resistor feet and MIM bottom plates drop to the band below their row, sources, drains, taps, resistor heads and MIM top plates rise to the band above. A fet drawn flipped has its gate contact on top, so each row can turn a net towards the row that shares it. Where a net has several terminals on one side of a row they meet on a metal 1 rail beside the row, which sends one stub to the band (none when the net stays in the row). The phases, inputs, bias, latch level and supplies are metal 2 trunks in a channel on the left, over the full height, and each row reaches them on rails of their own; no supply or phase track runs in a band. A net on more than one band gets a short metal 4 spine; the spines of the sensitive nets keep 1.6 um from the others, and a differential pair's two tracks never take adjacent slots.
 
-The rows, from the bottom, are these:
+The rows, from the bottom, are given in the following table.
 
 | Rows | Block | Content |
 |---|---|---|
-| 1 to 4 | front end | boost capacitors; bootstrap, reference and calibration nfets; their pfets, each bootstrap's in its own well on its top plate; sampling capacitors |
-| 5 to 6 | preamplifier | input pair; tail fingers between the two res_high_po loads |
-| 7 to 8 | coupling | direct and interpolated coupling capacitors, each under its latch; their resets |
-| 9 to 14 | latches | direct and interpolated latch side by side: input pair, trim row, pull-downs and output logic, pull-ups and precharge, trim drivers |
+| 1 | front end | boost capacitors, calibration and input bootstrap of each side |
+| 2 | front end | each side's calibration switch, reference nfet and input switch side by side, with their bootstrap nfets |
+| 3 | front end | bootstrap pfets, each pair in its own well on its top plate; reference pfets |
+| 4 | front end | sampling capacitors |
+| 5 | front end | sampling resets, drains down to the top plates |
+| 6 | preamplifier | input pair between the two halves of the tail, one tail rail |
+| 7 | preamplifier | load resistors, feet down to the drains |
+| 8, 9 | coupling | direct and interpolated coupling capacitors, each under its latch; their resets to vlatch |
+| 10 to 17 | latches | direct and interpolated latch side by side: input pair, pull-downs (flipped), pull-ups and precharge, trim units, trim driver pull-ups and pull-downs (flipped), output logic |
+
+In each latch the input drains and the pull-down sources meet in one band, the cross-coupled gates in the next, and the pull-up and precharge drains with the trim gates in the one above, so that the integration and sense nodes each cross only the pull-down and pull-up rows on a spine.
 
 ## 3. Matching
 
@@ -23,48 +30,59 @@ The following table gives the arrangement of each matched group. In every row th
 
 | Group | Arrangement |
 |---|---|
-| Preamplifier pair | ABBA, two 2 um fingers a side, a dummy at each end |
+| Preamplifier pair | ABBA, two 2 um fingers a side, a dummy at each end, between the tail's two halves of seven and eight fingers |
 | Latch input pair | ABBA about the tail, two 2 um fingers a side, loads outside, a dummy at each end |
-| Cross-coupled pull-downs | ABBA, two 1.5 um fingers a side, a dummy at each end |
-| Cross-coupled pull-ups | AB with a dummy at each end, between the mirrored precharge pfets |
-| Trim units | one row, the two sides alternating unit by unit; bit 3 on every other unit, bit 0 at the centre; a dummy at each end; the dummies' ground track runs between the two gate tracks |
-| Sampling capacitors | five 2.08 um MIM units a side in one row, p n n p p n n p p n |
-| Coupling capacitors | direct: 2.08 um units, p n n p; interpolated: 2.09 um units, p(own) n(own) n(next) p(next) |
+| Cross-coupled pull-downs | ABBA, two 1.5 um fingers a side, a dummy at each end, the two output buffers' pull-downs at the ends |
+| Cross-coupled pull-ups | AB with a dummy at each end, between the mirrored precharge pfets and the buffer pull-ups |
+| Trim units | one row, the two sides alternating unit by unit; bit 3 on every other unit, bit 0 at the centre; a dummy at each end; gates on four rails below the row: the p side's left half and the n side's right half on the inner rail, the other halves on the outer rail, the ground rail between |
+| Sampling capacitors | five 2.08 um MIM units a side in one row, p n n p p n n p p n, the n units mirrored so that the two plates' contacts are mirror images |
+| Coupling capacitors | direct: 2.08 um units, p n n p; interpolated: 2.09 um units, p(own) n(own) n(next) p(next); n units mirrored |
+| Bootstraps | the n side's four blocks the mirror image of the p side's |
 
 ## 4. Ports
 
-Every port of `.subckt slice` carries a label on its spine. The following table gives where each port is reached.
+Every port of `.subckt slice` carries a label on its spine or trunk. The following table gives where each port is reached.
 
 | Ports | Metal | Extent |
 |---|---|---|
-| vss, vdd (1 um wide), vbn, vinp, vinn, vcm, ph1sb, ph1eb, ph2r, ph2rb, calr, calrb, lclk | metal 2 trunk | full height, abutting the next slice |
+| vss, vdd (1 um wide), vbn, vlatch, vinp, vinn, ph1sb, ph1cb, ph1eb, ph2r, ph2rb, lclk | metal 2 trunk | full height, abutting the next slice |
 | refp, refn, outp, outn, outp_next, outn_next, d, i, dtp0 to dtp3, dtn0 to dtn3, itp0 to itp3, itn0 to itn3 | metal 4 spine | inside the slice |
 
 The ladder taps differ from slice to slice, so refp and refn are not trunks; the column joins them, and each slice's outp and outn to the next one's outp_next and outn_next, above the slices.
 
 ## 5. Results
 
-The following table gives the drawn slice's figures. The checks come from `signoff run signoff/slice.toml --only drc,lvs,pex`; the wiring figures are the extracted layout's wiring capacitance (Magic, parasitics "c", no corner), summed over each net's couplings.
+The following table gives the drawn slice's checks. They come from `signoff run signoff/slice.toml --only drc,lvs,pex --out build/so_slice` on the extracted layout (Magic, parasitics "c", no corner).
 
 | Figure | Value |
 |---|---|
-| Size | 82.5 x 154.0 um (12,703 um2, slice.area_um2) |
-| Column pitch | 153.95 um |
+| Size | 81.9 x 173.4 um (14,224 um2, slice.area_um2) |
+| Column pitch | 173.43 um |
 | DRC, KLayout deck and Magic full rules | 0 errors |
-| DRC of three abutted slices, KLayout deck (`make layout-abutment`) | 0 errors |
-| Device match (`signoff extract signoff/slice.toml slice`, 1.7 s) | matched |
-| LVS item of the run | fails: the schematic's thirteen wire-estimate capacitors are ideal elements, which no layout can hold |
-| Wiring capacitance, all nets (slice.wiring_fF) | 1010 fF |
-| Sampling plates gp, gn | 17.7, 17.4 fF |
-| Left plates xfront_lp, xfront_ln | 24.7, 25.3 fF |
-| Preamplifier outputs outp, outn | 17.7, 17.9 fF |
-| Latch-side plates dp, dn; ip, in | 9.0, 8.7; 8.7, 8.7 fF |
-| Direct latch integration nodes p, n; sense nodes p, n | 27.0, 27.9; 15.5, 15.8 fF |
-| Interpolated latch integration nodes p, n; sense nodes p, n | 27.1, 27.5; 15.5, 15.3 fF |
-| Bootstrap gates p, n | 9.5, 7.5 fF |
-| Preamplifier tail | 46.1 fF |
+| DRC of eight abutted slices, KLayout deck (`make layout-abutment`) | 0 errors |
+| LVS | match: 171 devices and 36 ports |
+| Wiring capacitance, all nets (slice.wiring_fF) | 988 fF |
 
-The schematic's wire estimates are 1 to 3 fF on these nets, so every block that is sized on the schematic sees far more load on the extracted slice; the integration nodes carry more than three times the latch's 8 fF load capacitor.
+The following table gives the wiring capacitance of the critical nets against the floorplan's budget for each. Each figure sums every capacitor of the extracted netlist that touches the net, to ground and to other nets, as printed by `python3 layout/wiring.py build/so_slice/netlists/slice.spice` after the run above.
+
+| Nets | p side | n side | Difference | Budget | Met |
+|---|---|---|---|---|---|
+| Direct latch integration nodes | 23.4 fF | 23.4 fF | 0.03 fF | 6 fF, 0.5 fF apart | no |
+| Direct latch sense nodes | 12.4 fF | 11.1 fF | 1.25 fF | 6 fF, 0.5 fF apart | no |
+| Interpolated latch integration nodes | 23.3 fF | 23.5 fF | 0.24 fF | 6 fF, 0.5 fF apart | no |
+| Interpolated latch sense nodes | 12.4 fF | 10.8 fF | 1.61 fF | 6 fF, 0.5 fF apart | no |
+| Sampling plates gp, gn | 14.5 fF | 13.9 fF | 0.60 fF | 6 fF, 0.5 fF apart | no |
+| Left plates xfront_lp, xfront_ln | 20.0 fF | 21.3 fF | 1.33 fF | 10 fF, 0.5 fF apart | no |
+| Preamplifier outputs outp, outn | 15.2 fF | 13.4 fF | 1.81 fF | 8 fF, 0.5 fF apart | no |
+| Direct latch inputs dp, dn | 8.1 fF | 6.7 fF | 1.38 fF | 5 fF, 0.5 fF apart | no |
+| Interpolated latch inputs ip, in | 8.1 fF | 6.7 fF | 1.43 fF | 5 fF, 0.5 fF apart | no |
+| Input bootstrap gates | 9.4 fF | 9.2 fF | 0.26 fF | none | |
+| Calibration bootstrap gates | 8.8 fF | 7.9 fF | 0.89 fF | none | |
+| Input bootstrap top, bottom plates | 13.0, 14.8 fF | 13.4, 14.5 fF | 0.38, 0.29 fF | none | |
+| Preamplifier tail | 16.3 fF | | | none | |
+| Latch tails, direct and interpolated | 7.1, 7.1 fF | | | none | |
+
+Every critical net is below the first drawing's load (integration nodes 27 to 28 fF, sense nodes 15 fF, sampling plates 17.7 fF, left plates 25 fF, preamplifier outputs 18 fF, preamplifier tail 46 fF), but none meets its budget. What is left on the integration nodes is mostly the trim row: fifteen gates a side, alternating with the other side's, span 37 um, and each gate's contact and rail add to the node. The sampling and left plates run the 54 um sampling row, and outp and outn reach both latch columns. Meeting the budgets would take a denser trim array and capacitor rows than the row floorplan gives.
 
 ## 6. Picture
 

@@ -1,10 +1,10 @@
 # Wiring load of the drawn slice
 
 ## 1. Failure
-The first extraction of the drawn slice put 55 fF of wiring on each integration node and 34 fF on the sampling plates gp and gn, against the schematic's estimates of 1 to 3 fF; all nets together carried 1791 fF (`signoff run signoff/slice.toml --only drc,lvs,pex`, extracted layout).
+The first extraction of the drawn slice put 55 fF of wiring on each integration node and 34 fF on the sampling plates gp and gn, against the schematic's estimates of 1 to 3 fF; all nets together carried 1791 fF (`signoff run signoff/slice.toml --only drc,lvs,pex`, extracted layout). A second floorplan, with local metal 4 spines, brought the integration nodes to 27 to 28 fF, the sense nodes to 15 fF, gp and gn to 17.7 fF, the left plates to 25 fF, the preamplifier outputs to 18 fF and the preamplifier tail to 46 fF, all nets 1010 fF: still more than three times the latch's 8 fF load capacitor on its integration nodes.
 
 ## 2. Cause
-Every net on more than one row ran to a metal 2 spine in the channel on the left, so each track crossed the whole slice, and one net took one track across its row, so the bands were tall. The two sides' interleaved trim units also coupled the integration nodes to each other by 13 to 19 fF through their adjacent gate tracks.
+Every net went through the band of tracks above or below its row and a spine between bands: each row had a band of its own on each side, so two rows that share a net were two bands and a spine apart, and the supplies and phases took a track in nearly every band, from the channel on the left to their last terminal. The trim row's thirty gates each had a stub of their own to the integration node's track, and the two sides' tracks ran side by side over the whole row.
 
 ## 3. Fix
-Only the trunks stay in the channel; any other net gets a metal 4 spine at the median of its stubs, nets whose stubs lie apart share a track, the two latches sit side by side over their coupling capacitors, the dummies' ground track runs between the two trim gate tracks, MIM top plates rise to their own band, away from the bottom plates' tracks, and the p and n halves and their spines are mirror images. The integration nodes now carry 27 to 28 fF, the sampling plates 17 to 18 fF and all nets 1010 fF. The load is still far above the estimates, so the latch and front end are to be judged on the extracted slice.
+Two rows now share the band between them, and each block's rows face each other so that a critical net meets in one band where it can (latch input drains and pull-down sources; cross-coupled gates; pull-up and precharge drains with the trim gates). A net's terminals on one side of a row meet on a metal 1 rail with one stub to the band, or none for a local net such as a tail; the supplies and phases reach their trunks on rails of their own and left the bands. The trim gates sit on four rails, each side's halves on the inner and outer rail in turn with the ground rail between, so that both integration nodes see the same; the preamplifier pair sits between the tail's halves on one tail rail, the sampling resets face the top plates, and each front-end side's switches to the left plate stand side by side. All nets now carry 988 fF; the integration nodes 23.4 fF, the sense nodes 10.8 to 12.4 fF, gp and gn 14 fF, the left plates 20 to 21 fF, the preamplifier outputs 13 to 15 fF, the latch inputs 6.7 to 8.1 fF and the preamplifier tail 16 fF (same run, then `python3 layout/wiring.py build/so_slice/netlists/slice.spice`, extracted layout). No critical net meets its budget yet, and several pairs differ by more than 0.5 fF (table in Drawn comparator slice, section 5); the trim row's 37 um span remains the largest term on the integration nodes.
