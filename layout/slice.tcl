@@ -24,7 +24,8 @@
 # One value for each drawn device or finger: w l, or the MIM unit's side.
 # A finger is a device of its own; the schematic's device is their parallel
 # sum (preamplifier and latch input pairs two fingers a side, pull-downs two,
-# preamplifier tail fifteen, trim units one a unit).
+# latch loads two, latch tail three, preamplifier tail fifteen, trim units
+# one a unit), so that no finger is taller than the input pair's.
 array set size {
     bootstrap_switch        {3 0.15}
     bootstrap_bottom        {1 0.15}
@@ -45,9 +46,10 @@ array set size {
     coupling_reset          {1.5 0.35}
     direct_unit             2.08
     interp_unit             2.09
-    latch_tail              {6 0.15}
+    latch_tail_finger       {2 0.15}
+    latch_tail_fingers      3
     latch_input_finger      {2 0.15}
-    latch_load              {3 0.3}
+    latch_load_finger       {1.5 0.3}
     latch_pulldown_finger   {1.5 0.15}
     latch_pullup            {1 0.35}
     latch_precharge         {0.42 0.15}
@@ -886,13 +888,17 @@ proc strongarm {prefix pairs} {
     set a [list nfet_01v8 latch_input_finger]
     lappend rows [list n [list [list tap $vss] \
         [fet {*}$a [net dummy_0] $vss $vss $vss] \
-        [concat [fet nfet_01v8 latch_load [net xload_p] $ip $vss $vss] top] \
+        [concat [fet nfet_01v8 latch_load_finger [net xload_p_a] $ip $vss $vss] top] \
+        [concat [fet nfet_01v8 latch_load_finger [net xload_p_b] $ip $vss $vss] top] \
         [fet {*}$a [net xinput_p_a] [net inp] [net tail] $ip] \
         [fet {*}$a [net xinput_n_a] [net inn] [net tail] $in] \
-        [fet nfet_01v8 latch_tail [net xtail] [net lclk] $vss [net tail]] \
+        {*}[lmap i [lsort -integer [lrange {0 1 2 3 4 5 6 7} 0 [expr {$::size(latch_tail_fingers) - 1}]]] {
+            fet nfet_01v8 latch_tail_finger [net xtail_$i] [net lclk] \
+                [expr {$i % 2 ? [net tail] : $vss}] [expr {$i % 2 ? $vss : [net tail]}]}] \
         [fet {*}$a [net xinput_n_b] [net inn] $in [net tail]] \
         [fet {*}$a [net xinput_p_b] [net inp] $ip [net tail]] \
-        [concat [fet nfet_01v8 latch_load [net xload_n] $in $vss $vss] top] \
+        [concat [fet nfet_01v8 latch_load_finger [net xload_n_b] $in $vss $vss] top] \
+        [concat [fet nfet_01v8 latch_load_finger [net xload_n_a] $in $vss $vss] top] \
         [fet {*}$a [net dummy_1] $vss $vss $vss] \
         [list tap $vss] [list rail up [net tail] local]]]
     # cross-coupled pull-downs ABBA with dummies between the two buffer
