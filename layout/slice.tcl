@@ -886,15 +886,18 @@ proc strongarm {prefix pairs} {
     set sp [net sense_p]; set sn [net sense_n]
     # input pair ABBA around the tail, loads outside with their gates up
     set a [list nfet_01v8 latch_input_finger]
+    set tail {}
+    for {set i 0} {$i < $::size(latch_tail_fingers)} {incr i} {
+        set ends [expr {$i % 2 ? [list [net tail] $vss] : [list $vss [net tail]]}]
+        lappend tail [fet nfet_01v8 latch_tail_finger [net xtail_$i] [net lclk] {*}$ends]
+    }
     lappend rows [list n [list [list tap $vss] \
         [fet {*}$a [net dummy_0] $vss $vss $vss] \
         [concat [fet nfet_01v8 latch_load_finger [net xload_p_a] $ip $vss $vss] top] \
         [concat [fet nfet_01v8 latch_load_finger [net xload_p_b] $ip $vss $vss] top] \
         [fet {*}$a [net xinput_p_a] [net inp] [net tail] $ip] \
         [fet {*}$a [net xinput_n_a] [net inn] [net tail] $in] \
-        {*}[lmap i [lsort -integer [lrange {0 1 2 3 4 5 6 7} 0 [expr {$::size(latch_tail_fingers) - 1}]]] {
-            fet nfet_01v8 latch_tail_finger [net xtail_$i] [net lclk] \
-                [expr {$i % 2 ? [net tail] : $vss}] [expr {$i % 2 ? $vss : [net tail]}]}] \
+        {*}$tail \
         [fet {*}$a [net xinput_n_b] [net inn] $in [net tail]] \
         [fet {*}$a [net xinput_p_b] [net inp] $ip [net tail]] \
         [concat [fet nfet_01v8 latch_load_finger [net xload_n_b] $in $vss $vss] top] \
