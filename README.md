@@ -65,8 +65,8 @@ make typ        # the whole converter at typical, with the logic, in ngspice
 make check      # the test command: logic, pytest, signoff run, pending list
 ```
 
-`.ci/run` installs what the checks use (make from Debian, numpy and pytest from PyPI), checks that the machine's EDA tools are there, and calls `make check`. `make check` builds the logic, runs its Icarus testbench and Yosys, runs pytest on the measurements, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. Other targets are `make corners` (the converter at every corner), `make mc` (the slice bench over its 20 fixed seeds at ss_hot, or at `MC_CORNER`), and `make units` (every unit deck at `CORNER`, tt by default). `make layout` draws the comparator slice into build/layout/slice.gds, `make core` draws it and runs `signoff run signoff/slice.toml`, `make layout-abutment` checks three stacked slices with the kit's KLayout deck, and `make layout-picture` renders doc/slice_layout.png; doc/slice_layout.md describes the drawn slice. The targets yield and datasheet are not built yet and fail.
+`.ci/run` installs what the checks use (make from Debian, numpy and pytest from PyPI), checks that the machine's EDA tools are there, and calls `make check`. `make check` builds the logic, runs its Icarus testbench and Yosys, runs pytest on the measurements, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. Other targets are `make corners` (the converter at every corner), `make mc` (the slice bench over its 20 fixed seeds at ss_hot, or at `MC_CORNER`), and `make units` (every unit deck at `CORNER`, tt by default). `make layout` draws the comparator slice into build/layout/slice.gds, `make core` draws it and runs `signoff run signoff/slice.toml`, `make layout-abutment` checks eight stacked slices with the kit's KLayout deck, and `make layout-picture` renders doc/slice_layout.png; doc/slice_layout.md describes the drawn slice. The targets yield and datasheet are not built yet and fail.
 
 ## 5. Status
 
-The first cut converts at every corner with no missing code, calibrates in 33 cycles and holds the residual offset within 4.4 mV at ss_hot over 20 seeds. One of the project's own rows is unmet: a trim found at 1.98 V leaves up to 11.5 mV at 1.62 V, as the design note on the rail sag in doc/notes explains. The slice is drawn and passes DRC (doc/slice_layout.md); its LVS item waits for the schematic's wire estimates to leave the slice. The real-number model, the logic's own bench and flow, and the four planted faults are not built yet. Each of these is listed in signoff/pending with its reason.
+The first cut converts at every corner with no missing code, calibrates in 33 cycles and holds the residual offset within 4.4 mV at ss_hot over 20 seeds. One of the project's own rows is unmet: a trim found at 1.98 V leaves up to 11.5 mV at 1.62 V, as the design note on the rail sag in doc/notes explains. The slice is drawn and passes DRC and LVS (doc/slice_layout.md), but its critical nets carry more wiring than their budgets, and no bench simulates the extracted slice yet. The real-number model, the logic's own bench and flow, and the four planted faults are not built yet. Each of these is listed in signoff/pending with its reason.
