@@ -20,7 +20,7 @@ The rows, from the bottom, are given in the following table.
 | 6 | preamplifier | input pair between the two halves of the tail, one tail rail |
 | 7 | preamplifier | load resistors, feet down to the drains |
 | 8, 9 | coupling | direct and interpolated coupling capacitors, each under its latch; their resets to vlatch |
-| 10 to 17 | latches | direct and interpolated latch side by side: input pair, pull-downs (flipped), pull-ups and precharge, trim units, trim driver pull-ups and pull-downs (flipped), output logic |
+| 10 to 17 | latches | direct and interpolated latch side by side: input pair with the tail in three fingers, pull-downs (flipped), pull-ups and precharge, trim units, trim driver pull-ups and pull-downs (flipped), output logic |
 
 In each latch the input drains and the pull-down sources meet in one band, the cross-coupled gates in the next, and the pull-up and precharge drains with the trim gates in the one above, so that the integration and sense nodes each cross only the pull-down and pull-up rows on a spine.
 
@@ -31,7 +31,7 @@ The following table gives the arrangement of each matched group. In every row th
 | Group | Arrangement |
 |---|---|
 | Preamplifier pair | ABBA, two 2 um fingers a side, a dummy at each end, between the tail's two halves of seven and eight fingers |
-| Latch input pair | ABBA about the tail, two 2 um fingers a side, loads outside, a dummy at each end |
+| Latch input pair | ABBA about the tail's three 2 um fingers, two 2 um fingers a side, loads outside in two 1.5 um fingers a side, a dummy at each end |
 | Cross-coupled pull-downs | ABBA, two 1.5 um fingers a side, a dummy at each end, the two output buffers' pull-downs at the ends |
 | Cross-coupled pull-ups | AB with a dummy at each end, between the mirrored precharge pfets and the buffer pull-ups |
 | Trim units | one row, the two sides alternating unit by unit; bit 3 on every other unit, bit 0 at the centre; a dummy at each end; gates on four rails below the row: the p side's left half and the n side's right half on the inner rail, the other halves on the outer rail, the ground rail between |
@@ -56,31 +56,31 @@ The following table gives the drawn slice's checks. They come from `signoff run 
 
 | Figure | Value |
 |---|---|
-| Size | 81.9 x 173.4 um (14,224 um2, slice.area_um2) |
-| Column pitch | 173.43 um |
+| Size | 81.9 x 168.7 um (13,838 um2, slice.area_um2) |
+| Column pitch | 168.73 um |
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | DRC of eight abutted slices, KLayout deck (`make layout-abutment`) | 0 errors |
 | LVS | match: 171 devices and 36 ports |
-| Wiring capacitance, all nets (slice.wiring_fF) | 988 fF |
+| Wiring capacitance, all nets (slice.wiring_fF) | 982 fF |
 
 The following table gives the wiring capacitance of the critical nets against the floorplan's budget for each. Each figure sums every capacitor of the extracted netlist that touches the net, to ground and to other nets, as printed by `python3 layout/wiring.py build/so_slice/netlists/slice.spice` after the run above.
 
 | Nets | p side | n side | Difference | Budget | Met |
 |---|---|---|---|---|---|
-| Direct latch integration nodes | 23.4 fF | 23.4 fF | 0.03 fF | 6 fF, 0.5 fF apart | no |
-| Direct latch sense nodes | 12.4 fF | 11.1 fF | 1.25 fF | 6 fF, 0.5 fF apart | no |
-| Interpolated latch integration nodes | 23.3 fF | 23.5 fF | 0.24 fF | 6 fF, 0.5 fF apart | no |
-| Interpolated latch sense nodes | 12.4 fF | 10.8 fF | 1.61 fF | 6 fF, 0.5 fF apart | no |
+| Direct latch integration nodes | 23.0 fF | 22.9 fF | 0.16 fF | 6 fF, 0.5 fF apart | no |
+| Direct latch sense nodes | 12.8 fF | 12.7 fF | 0.11 fF | 6 fF, 0.5 fF apart | no |
+| Interpolated latch integration nodes | 23.2 fF | 23.2 fF | 0.08 fF | 6 fF, 0.5 fF apart | no |
+| Interpolated latch sense nodes | 12.8 fF | 12.3 fF | 0.52 fF | 6 fF, 0.5 fF apart | no |
 | Sampling plates gp, gn | 14.5 fF | 13.9 fF | 0.60 fF | 6 fF, 0.5 fF apart | no |
 | Left plates xfront_lp, xfront_ln | 20.0 fF | 21.3 fF | 1.33 fF | 10 fF, 0.5 fF apart | no |
 | Preamplifier outputs outp, outn | 15.2 fF | 13.4 fF | 1.81 fF | 8 fF, 0.5 fF apart | no |
-| Direct latch inputs dp, dn | 8.1 fF | 6.7 fF | 1.38 fF | 5 fF, 0.5 fF apart | no |
-| Interpolated latch inputs ip, in | 8.1 fF | 6.7 fF | 1.43 fF | 5 fF, 0.5 fF apart | no |
+| Direct latch inputs dp, dn | 8.2 fF | 6.8 fF | 1.38 fF | 5 fF, 0.5 fF apart | no |
+| Interpolated latch inputs ip, in | 8.2 fF | 6.8 fF | 1.34 fF | 5 fF, 0.5 fF apart | no |
 | Input bootstrap gates | 9.4 fF | 9.2 fF | 0.26 fF | none | |
 | Calibration bootstrap gates | 8.8 fF | 7.9 fF | 0.89 fF | none | |
 | Input bootstrap top, bottom plates | 13.0, 14.8 fF | 13.4, 14.5 fF | 0.38, 0.29 fF | none | |
 | Preamplifier tail | 16.3 fF | | | none | |
-| Latch tails, direct and interpolated | 7.1, 7.1 fF | | | none | |
+| Latch tails, direct and interpolated | 5.6, 5.6 fF | | | none | |
 
 Every critical net is below the first drawing's load (integration nodes 27 to 28 fF, sense nodes 15 fF, sampling plates 17.7 fF, left plates 25 fF, preamplifier outputs 18 fF, preamplifier tail 46 fF), but none meets its budget. What is left on the integration nodes is mostly the trim row: fifteen gates a side, alternating with the other side's, span 37 um, and each gate's contact and rail add to the node. The sampling and left plates run the 54 um sampling row, and outp and outn reach both latch columns. Meeting the budgets would take a denser trim array and capacitor rows than the row floorplan gives.
 
