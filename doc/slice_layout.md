@@ -82,7 +82,7 @@ The following table gives the wiring capacitance of the critical nets against th
 | Preamplifier tail | 16.3 fF | | | none | |
 | Latch tails, direct and interpolated | 5.6, 5.6 fF | | | none | |
 
-Every critical net is below the first drawing's load (integration nodes 27 to 28 fF, sense nodes 15 fF, sampling plates 17.7 fF, left plates 25 fF, preamplifier outputs 18 fF, preamplifier tail 46 fF), but none meets its budget. What is left on the integration nodes is mostly the trim row: fifteen gates a side, alternating with the other side's, span 37 um, and each gate's contact and rail add to the node. The sampling and left plates run the 54 um sampling row, and outp and outn reach both latch columns. Meeting the budgets would take a denser trim array and capacitor rows than the row floorplan gives.
+Every critical net is below the first drawing's load (integration nodes 27 to 28 fF, sense nodes 15 fF, sampling plates 17.7 fF, left plates 25 fF, preamplifier outputs 18 fF, preamplifier tail 46 fF), but none meets its budget. What is left on the integration nodes is spread over the trim row (37 um of rails and fifteen gate contacts a side) and the band between the input and pull-down rows, where both integration nodes and both sense nodes run side by side; a trim array of two rows of eight columns did not lower it (design note on the wiring load). The sampling and left plates run the 54 um sampling row, and outp and outn reach both latch columns. Meeting the budgets takes a denser placement of each block than rows with shared bands give.
 
 ## 6. Picture
 
