@@ -1,16 +1,16 @@
 * ============================================================================
 * clkgen.spice -- two-phase non-overlapping clock generator
 * ============================================================================
-* From the 250 MHz bench clock: ph1 while clk is high, ph2 while it is low,
-* with non-overlap gaps set by the feedback chains below. ph1e is ph1 less
-* about 120 ps at its fall. The input switches take ph1sb alone. lclk fires
-* the latches at ph2's fall and falls when ph1e rises; the reference gates
-* (ph2r) stay closed about 200 ps longer, until the latches have decided,
-* and clk_dig
-* rises with clk's fall. cal is retimed by a latch open during ph2, so that
-* ph1s = ph1 and not cal and ph1c = ph1 and cal change only inside ph2.
-* ph2r ignores cal: in calibration the reference gates switch exactly as in
-* conversion.
+* From the 250 MHz bench clock: ph1 while clk is high, ph2 while it is
+* low, with non-overlap gaps set by the feedback chains below. ph1e falls
+* before ph1 (103 ps at ff_cold, 194 ps at ss_cold in the clkgen deck).
+* The input switches take ph1sb, the calibration switches ph1cb. lclk
+* fires the latches at ph2's fall and falls when ph1e rises; the reference
+* gates (ph2r) stay closed for a decision window after lclk rises (146 ps
+* at ff_cold, 346 ps at ss_cold), and clk_dig rises with clk's fall. cal
+* is retimed by a latch open during ph2, so that ph1s = ph1 and not cal and
+* ph1c = ph1 and cal change only inside ph2. ph2r ignores cal: in
+* calibration the reference gates switch exactly as in conversion.
 
 * ---------------------------------------------------------------- gates
 .subckt clkgen_inverter a y vdd vss wn=0.42 wp=0.84

@@ -2,24 +2,28 @@
 * strongarm.spice -- StrongARM latch with five-bit offset trim
 * ============================================================================
 * A tp unit raises the threshold (out = 1 needs more inp - inn), a tn unit
-* lowers it. Code 0 (all bits low) turns every trim capacitor off.
+* lowers it. Code 0 (all bits low) turns every trim capacitor off. With the
+* inputs reset to vlatch, the strongarm deck gives a step at the latch
+* input of 4.6 to 5.2 mV at 1.62 V and 5.4 to 6.4 mV at 1.98 V over the
+* corners (17 to 23% apart); the slice bench gives 1.43 mV referred to the
+* slice input at ss_hot.
 .subckt strongarm inp inn lclk tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 out vdd vss
 
 * Input pair and tail
-xtail tail lclk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ deep triode: the step follows the rail 18% instead of 24%
-xinput_p integrate_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 um2 for 7 mV sigma; input capacitance about 4 fF
+xtail tail lclk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ deep triode: step +18% from 1.62 to 1.98 V, +24% at w=3
+xinput_p integrate_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 um2; coupling 0.80 to 0.84 from the 20 fF plate
 xinput_n integrate_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinput_p
 
 * Integration node load
-* Always-on MOS capacitors scale the trim unit to about 6 mV at ss and
-* cut the cross-coupled pull-downs' share of the offset by a quarter.
-xload_p vss integrate_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 8 fF; sets the trim step
+* Always-on MOS capacitors set the trim unit's share of the node and cut
+* the cross-coupled pull-downs' share of the offset.
+xload_p vss integrate_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the trim step with the unit
 xload_n vss integrate_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xload_p
 
 * Cross-coupled latch
 * Low-threshold devices: standard pfet_01v8 barely conducts at ss, -20 C, 1.62 V,
 * and a standard-threshold pull-down refers its own offset to the input times five.
-xcross_pulldown_p sense_p sense_n integrate_p vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ speed against latch offset, 8 mV sigma each
+xcross_pulldown_p sense_p sense_n integrate_p vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ speed against latch offset
 xcross_pulldown_n sense_n sense_p integrate_n vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xcross_pulldown_p
 xcross_pullup_p sense_p sense_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length; small offset share
 xcross_pullup_n sense_n sense_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xcross_pullup_p
@@ -34,7 +38,7 @@ xprecharge_integrate_n integrate_n lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l
 * Gate on the integration node; a bit at 1 pulls the channel to 0 V and turns the unit on.
 xtrim_driver_pulldown_p0 trim_p0 tp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 1 unit at 0 V
 xtrim_driver_pullup_p0 trim_p0 tp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_p0 trim_p0 integrate_p trim_p0 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ one unit, 0.64 um: a 30 mV input-referred range at ss_hot
+xtrim_p0 trim_p0 integrate_p trim_p0 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ one unit, 0.64 um: 21 mV input-referred range at ss_hot
 xtrim_driver_pulldown_p1 trim_p1 tp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 2 units at 0 V
 xtrim_driver_pullup_p1 trim_p1 tp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
 xtrim_p1 trim_p1 integrate_p trim_p1 vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 nf=2 ad=0.2784 as=0.2784 pd=2.79 ps=2.79 $ 2 units as fingers
@@ -47,7 +51,7 @@ xtrim_p3 trim_p3 integrate_p trim_p3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 n
 * Trim, n side
 xtrim_driver_pulldown_n0 trim_n0 tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 1 unit at 0 V
 xtrim_driver_pullup_n0 trim_n0 tn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_n0 trim_n0 integrate_n trim_n0 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ one unit, 0.64 um: a 30 mV input-referred range at ss_hot
+xtrim_n0 trim_n0 integrate_n trim_n0 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ one unit, 0.64 um: 21 mV input-referred range at ss_hot
 xtrim_driver_pulldown_n1 trim_n1 tn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 2 units at 0 V
 xtrim_driver_pullup_n1 trim_n1 tn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
 xtrim_n1 trim_n1 integrate_n trim_n1 vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 nf=2 ad=0.2784 as=0.2784 pd=2.79 ps=2.79 $ 2 units as fingers

@@ -98,12 +98,12 @@ part that is not built yet; each such part is listed in signoff/pending.
    * - 14
      - Trim found at 1.98 V is never checked after the rail sags to 1.62 V, where the trim step is smaller.
      - high
-     - A slice run that calibrates at 1.98 V, holds the trim and measures at slow, 1.62 V and 85 C, kept as the project's own row residual_offset_sag. It is unmet (worst 11.5 mV of 10 seeds); no circuit fix yet.
+     - A slice run that calibrates at 1.98 V, holds the trim and measures at slow, 1.62 V and 85 C, kept as the project's own row residual_offset_sag. The latch inputs now reset to a rail-independent level from the bias block and the preamplifier gain rose by a fifth, so the trim step follows the rail by 18% instead of 58%.
      - slice_sag bench in CI; listed in signoff/pending. Carrying the drift into the model's yield is pending.
    * - 15
      - In calibration, each left plate sat on its own tap; the high tap's weak gate let the reset's charge divide unlike the low one's, up to 16 mV at the end slices.
      - high
-     - Both left plates go to the ladder midpoint through equal gates in calibration.
+     - First both left plates went to the ladder midpoint through equal gates; now each goes to its own tap through a bootstrapped switch whose on-resistance does not depend on the tap voltage, and the reference gates switch as in conversion. The A/B of the two schemes without mismatch agrees within 0.25 mV.
      - Slice bench (end pair) at ss_hot.
    * - 16
      - The reference gates' tap-dependent charge at ph2's fall, 23 to 48 mV between the end taps, reached the latches at their decision.

@@ -8,7 +8,7 @@ StrongARM latch unit bench
 * Supplies
 * The latch alone draws from vdd; resets and sources use vdd_bench. The
 * supply is altered for the step against supply, so every level below
-* follows v(vdd) instead of the corner's {vdd}.
+* follows the bench supply instead of the corner's {vdd}.
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
@@ -87,6 +87,7 @@ let kick_mv = 0
 let threshold = 0*vector(18)
 let ratios = 0*vector(3)
 let supply_value = 0
+
 * Supplies of the runs
 * Set 0 is the corner's own supply, sets 1 and 2 the rail's ends; each set
 * measures its own coupling ratio and bisects the trim cases.

@@ -9,14 +9,14 @@ Eight comparator slices share one res_high_po reference ladder, one bias and one
 ```
  vinp,vinn --+-----------+---- ... ----+
              |           |             |
- ladder -- tap1,15 -- tap3,13 -- ... -- tap15,1        vcm = tap8 in calibration
+ ladder -- tap1,15 -- tap3,13 -- ... -- tap15,1        own taps in calibration too
              |           |             |
         +-slice1-+  +-slice2-+     +-slice8-+     front end: Cs, bootstrapped input switches
         | preamp +--+ preamp +-...-+ preamp |     preamp: NMOS pair, res_high_po loads
         | D1  I1 |  | D2  I2 |     | D8 (I8)|     D direct, I interpolated, (I8) end dummy
         +--------+  +--------+     +--------+
           t1 t2       t3 t4          t15
- clk - clkgen - ph1sb ph1e ph2r calr lclk clk_dig      ibias - bias - vbn
+ clk - clkgen - ph1sb ph1cb ph1e ph2r lclk clk_dig     ibias - bias - vbn vlatch
           +------ logic (trim search, encoder) -- trim bits, cal, cal_done, code[3:0]
 ```
 

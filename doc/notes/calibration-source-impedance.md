@@ -8,3 +8,6 @@ Two causes were found. First, the slice bench's logic wrapper did not bring cal 
 
 ## 3. Fix
 The wrapper brings cal out. In calibration, both left plates now go to the ladder midpoint (vcm) through equal gates, and the reference gates stay off. At slice 1's taps, calibration and conversion now differ by 0.3 mV at the preamplifier gates. Without mismatch, the slice bench leaves 2.5 mV at T1 after trim.
+
+## 4. Later change
+Calibration now returns to each slice's own taps, through bootstrapped switches whose on-resistance does not depend on the tap voltage, with the reference gates switching as in conversion. The note on calibration on the midpoint against calibration on the taps gives the A/B.
