@@ -555,7 +555,9 @@ proc place_band {b} {
     while {[set code [catch {place_band_once $b} cycle]] == 5} {
         # a net that both rows reach gets one track for each; the spine
         # joins them
-        foreach netname $cycle { set ::split($b,$netname) 1; set ::split_any($netname) 1 }
+        set netname [lindex $cycle 0]
+        set ::split($b,$netname) 1
+        set ::split_any($netname) 1
         set ::row_top $top
     }
     if {$code} { error $cycle }
