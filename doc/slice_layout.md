@@ -56,33 +56,33 @@ The following table gives the drawn slice's checks. They come from `signoff run 
 
 | Figure | Value |
 |---|---|
-| Size | 81.9 x 168.7 um (13,838 um2, slice.area_um2) |
-| Column pitch | 168.73 um |
+| Size | 81.9 x 167.3 um (13,724 um2, slice.area_um2) |
+| Column pitch | 167.33 um |
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | DRC of eight abutted slices, KLayout deck (`make layout-abutment`) | 0 errors |
 | LVS | match: 171 devices and 36 ports |
-| Wiring capacitance, all nets (slice.wiring_fF) | 982 fF |
+| Wiring capacitance, all nets (slice.wiring_fF) | 978 fF |
 
 The following table gives the wiring capacitance of the critical nets against the floorplan's budget for each. Each figure sums every capacitor of the extracted netlist that touches the net, to ground and to other nets, as printed by `python3 layout/wiring.py build/so_slice/netlists/slice.spice` after the run above.
 
-| Nets | p side | n side | Difference | Budget | Met |
-|---|---|---|---|---|---|
-| Direct latch integration nodes | 23.0 fF | 22.9 fF | 0.16 fF | 6 fF, 0.5 fF apart | no |
-| Direct latch sense nodes | 12.8 fF | 12.7 fF | 0.11 fF | 6 fF, 0.5 fF apart | no |
-| Interpolated latch integration nodes | 23.2 fF | 23.2 fF | 0.08 fF | 6 fF, 0.5 fF apart | no |
-| Interpolated latch sense nodes | 12.8 fF | 12.3 fF | 0.52 fF | 6 fF, 0.5 fF apart | no |
-| Sampling plates gp, gn | 14.5 fF | 13.9 fF | 0.60 fF | 6 fF, 0.5 fF apart | no |
-| Left plates xfront_lp, xfront_ln | 20.0 fF | 21.3 fF | 1.33 fF | 10 fF, 0.5 fF apart | no |
-| Preamplifier outputs outp, outn | 15.2 fF | 13.4 fF | 1.81 fF | 8 fF, 0.5 fF apart | no |
-| Direct latch inputs dp, dn | 8.2 fF | 6.8 fF | 1.38 fF | 5 fF, 0.5 fF apart | no |
-| Interpolated latch inputs ip, in | 8.2 fF | 6.8 fF | 1.34 fF | 5 fF, 0.5 fF apart | no |
-| Input bootstrap gates | 9.4 fF | 9.2 fF | 0.26 fF | none | |
-| Calibration bootstrap gates | 8.8 fF | 7.9 fF | 0.89 fF | none | |
-| Input bootstrap top, bottom plates | 13.0, 14.8 fF | 13.4, 14.5 fF | 0.38, 0.29 fF | none | |
-| Preamplifier tail | 16.3 fF | | | none | |
-| Latch tails, direct and interpolated | 5.6, 5.6 fF | | | none | |
+| Nets | p side | n side | Difference | Budget | Load met | Pair met |
+|---|---|---|---|---|---|---|
+| Direct latch integration nodes | 22.9 fF | 22.8 fF | 0.14 fF | 6 fF, 0.5 fF apart | no | yes |
+| Direct latch sense nodes | 12.4 fF | 12.4 fF | 0.09 fF | 6 fF, 0.5 fF apart | no | yes |
+| Interpolated latch integration nodes | 23.0 fF | 23.1 fF | 0.03 fF | 6 fF, 0.5 fF apart | no | yes |
+| Interpolated latch sense nodes | 12.4 fF | 12.0 fF | 0.40 fF | 6 fF, 0.5 fF apart | no | yes |
+| Sampling plates gp, gn | 14.5 fF | 13.9 fF | 0.60 fF | 6 fF, 0.5 fF apart | no | no |
+| Left plates xfront_lp, xfront_ln | 20.0 fF | 21.3 fF | 1.33 fF | 10 fF, 0.5 fF apart | no | no |
+| Preamplifier outputs outp, outn | 15.2 fF | 13.4 fF | 1.81 fF | 8 fF, 0.5 fF apart | no | no |
+| Direct latch inputs dp, dn | 8.2 fF | 6.8 fF | 1.38 fF | 5 fF, 0.5 fF apart | no | no |
+| Interpolated latch inputs ip, in | 8.2 fF | 6.8 fF | 1.34 fF | 5 fF, 0.5 fF apart | no | no |
+| Input bootstrap gates | 9.4 fF | 9.2 fF | 0.26 fF | none | | |
+| Calibration bootstrap gates | 8.8 fF | 7.9 fF | 0.89 fF | none | | |
+| Input bootstrap top, bottom plates | 13.0, 14.8 fF | 13.4, 14.5 fF | 0.38, 0.29 fF | none | | |
+| Preamplifier tail | 16.3 fF | | | none | | |
+| Latch tails, direct and interpolated | 5.6, 5.6 fF | | | none | | |
 
-Every critical net is below the first drawing's load (integration nodes 27 to 28 fF, sense nodes 15 fF, sampling plates 17.7 fF, left plates 25 fF, preamplifier outputs 18 fF, preamplifier tail 46 fF), but none meets its budget. What is left on the integration nodes is spread over the trim row (37 um of rails and fifteen gate contacts a side) and the band between the input and pull-down rows, where both integration nodes and both sense nodes run side by side; a trim array of two rows of eight columns did not lower it (design note on the wiring load). The sampling and left plates run the 54 um sampling row, and outp and outn reach both latch columns. Meeting the budgets takes a denser placement of each block than rows with shared bands give.
+Every critical net is below the first drawing's load (integration nodes 27 to 28 fF, sense nodes 15 fF, sampling plates 17.7 fF, left plates 25 fF, preamplifier outputs 18 fF, preamplifier tail 46 fF), and the latches' integration and sense pairs match within 0.5 fF, but no net meets its load budget. What is left on the integration nodes is spread over the trim row (37 um of rails and fifteen gate contacts a side) and the band between the input and pull-down rows, where both integration nodes and both sense nodes run side by side; a trim array of two rows of eight columns did not lower it (design note on the wiring load). The sampling and left plates run the 54 um sampling row, and outp and outn reach both latch columns. Meeting the budgets takes a denser placement of each block than rows with shared bands give.
 
 ## 6. Picture
 
