@@ -73,7 +73,6 @@ set sensitive_clearance 1.6 ;# the same beside a sensitive spine
 set sensitive {integrate|sense|^gp$|^gn$|_l[pn]$|^[di][pn]$|^out[pn]$}  ;# spines placed first
 set power_width   1.0    ;# vdd and vss spines
 set device_gap    0.3
-set row_gap       0.8
 set band_margin   0.3    ;# between a row's extent and its bands
 set edge_margin   0.6    ;# nothing but trunks within this of the top and bottom
 
@@ -272,7 +271,7 @@ set tap_height 0.6
 set nwell_top -10
 
 proc row {kind elements} {
-    global track_pitch device_gap row_gap
+    global track_pitch device_gap
     set ::row_kind $kind
     set r [incr ::row_index]
     set ::tap_height 0.6
