@@ -3,7 +3,8 @@
 * ============================================================================
 * ph1sb low: left plates track the input, right plates reset to vdd until ph1e
 * falls (bottom-plate sampling). ph2r: left plates move to the taps, so the
-* right plates carry (ref - vin) to the preamplifier gates.
+* right plates carry (ref - vin) to the preamplifier gates. In calibration
+* ph1cb replaces ph1sb and the left plates stay on their own taps.
 
 * ---------------------------------------------------------------- bootstrap
 * Constant gate drive near vdd for the input switch; the gate reaches
@@ -20,11 +21,10 @@ xmon   gate phb  top  top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xmcas  gate vdd  mid  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ cascode: gate swings above vdd
 xmoff  mid  phb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ switch off within 50 ps
 xcb    top  bot  sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17  $ 80 fF: 85% boost into 14 fF of gate load
-cwire1 gate vss 2f  $ wire estimate
 .ends frontend_bootstrap
 
 * ---------------------------------------------------------------- front end
-.subckt frontend vinp vinn refp refn vcm inp inn ph1sb ph1eb ph2r ph2rb calr calrb vdd vss
+.subckt frontend vinp vinn refp refn inp inn ph1sb ph1cb ph1eb ph2r ph2rb vdd vss
 
 * input switches
 xbsp vinp lp ph1sb vdd vss frontend_bootstrap
@@ -40,30 +40,31 @@ xmrnn ln ph2r  refn vss sky130_fd_pr__nfet_01v8_lvt w=1.96 l=0.15 ad=0.568 as=0.
 xmrpn ln ph2rb refn vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ same
 
 * calibration switches
-* Both left plates sit on the ladder's midpoint through equal gates, so the
-* comparators see zero input from equal source impedances. Left on their
-* own taps, the high tap's weaker gate let the reset's charge at ph1e
-* divide unlike the low one's: up to 16 mV of offset at the end slices that
-* conversion does not have.
-xmvnp lp calr  vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.8 V: both halves conduct at ss_cold
-xmvpp lp calrb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
-xmvnn ln calr  vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
-xmvpn ln calrb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
+* Bootstrapped like the input switches, so that their on-resistance is the
+* same at a slice's low and high tap and the reset's charge at ph1e divides
+* alike on both sides. A transmission gate here, weaker at the high tap,
+* gave up to 16 mV of offset at the end slices that conversion does not have.
+xbcp refp lp ph1cb vdd vss frontend_bootstrap
+xbcn refn ln ph1cb vdd vss frontend_bootstrap
 
 * sampling capacitors
 * Top plates face the preamplifier gates, which float; the bottom plates'
 * parasitic then loads only the driven side.
-xcsp inp lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 50 fF: kT/C 0.4 mV differential
-xcsn inn ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 50 fF
+* Five 2.08 um units a side, drawn as a common-centroid row: 50.04 fF in
+* the kit's model against 50.23 fF as one 4.85 um square.
+xcsp0 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ 50 fF: kT/C 0.4 mV differential
+xcsp1 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsp2 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsp3 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsp4 inp lp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsn0 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ 50 fF
+xcsn1 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsn2 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsn3 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
+xcsn4 inn ln sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
 
 * resets to vdd
 xmsp inp ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ tau 0.1 ns: 10 tau in the 1.1 ns ph1 at ss_cold
 xmsn inn ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
-
-* wire estimates
-cwlp lp  vss 3f
-cwln ln  vss 3f
-cwip inp vss 2f
-cwin inn vss 2f
 
 .ends frontend
