@@ -42,7 +42,7 @@ unit:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: logic logic-test logic-synth test
+check: logic logic-test logic-synth test layout
 	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

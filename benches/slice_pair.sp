@@ -69,22 +69,22 @@ rinn vinn_source vinn 50
 
 * ---------------------------------------------------------------- macro part
 xladder vrefp vrefn tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 vcm 0 ladder
-xbias ibias vbn supply 0 bias
-xclock clk low ph1sb ph1e ph1eb ph2r ph2rb calr calrb lclk clk_dig supply 0 clkgen
-xslice1 vinp vinn tap1 tap15 vcm outp1 outn1 outp2 outn2
-+ ph1sb ph1eb ph2r ph2rb calr calrb lclk vbn
+xbias ibias vbn vlatch supply 0 bias
+xclock clk low ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig supply 0 clkgen
+xslice1 vinp vinn tap1 tap15 outp1 outn1 outp2 outn2
++ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn vlatch
 + low low low low low low low low low low low low low low low low
 + t1 t2 supply 0 slice
-xslice2 vinp vinn tap3 tap13 vcm outp2 outn2 0 0
-+ ph1sb ph1eb ph2r ph2rb calr calrb lclk vbn
+xslice2 vinp vinn tap3 tap13 outp2 outn2 0 0
++ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn vlatch
 + low low low low low low low low low low low low low low low low
 + t3 t4 supply 0 slice
 
 * end dummy on preamplifier 1, as at the top level
 xdummyp dummy_p outp1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 xdummyn dummy_n outn1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-xmdummyp dummy_p ph1eb supply supply sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmdummyn dummy_n ph1eb supply supply sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdummyp dummy_p ph1eb vlatch supply sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdummyn dummy_n ph1eb vlatch supply sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cdummyp dummy_p 0 5f
 cdummyn dummy_n 0 5f
 
@@ -95,8 +95,7 @@ cabsent_ph1sb ph1sb 0 45f
 cabsent_ph1eb ph1eb 0 110f
 cabsent_ph2r ph2r 0 40f
 cabsent_ph2rb ph2rb 0 40f
-cabsent_calr calr 0 12f
-cabsent_calrb calrb 0 18f
+cabsent_ph1cb ph1cb 0 45f
 cabsent_lclk lclk 0 96f
 cload1 t1 0 1.98f
 cload2 t2 0 1.98f
