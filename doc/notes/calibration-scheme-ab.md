@@ -15,5 +15,5 @@ Both schemes were run on the first-cut slice with the slice bench's two-cycle se
 
 The two schemes agree within 0.25 mV at every comparator and corner. Neither leaves an error that can be traced to the reference path: the offsets of about 2 mV at T1 and T3 are conversion-side (section 3 of the note on the end slices), and calibration at zero input sees neither. The midpoint therefore does not win, and the tap scheme stays, as the specification describes it.
 
-## 3. Resolution
-Without mismatch the trim search resolves calibration's view only to one trim step (1.2 to 2 mV), so these runs bound the systematic calibration-to-conversion error by the residuals above, not to 0.5 mV. The mean residual of each comparator over the 20 seeds at ss_hot is the finer measure; the datasheet run in the closing report of this change gives it.
+## 3. Resolution and the present slice
+Without mismatch the trim search resolves calibration's view only to one trim step (about 1.4 mV), so these runs bound the systematic calibration-to-conversion error by the residuals above, not to 0.5 mV. The mean residual of each comparator over the seeds is the finer measure, since a search that sees what conversion sees leaves residuals centred on zero. On the present slice (tap scheme, vlatch, 5.3 kohm loads; `signoff sim signoff/laiflash.toml slice --corner ss_hot --samples 20 -j 3`, schematic) the means are -2.76 mV (T1), +0.12 mV (T2) and +2.13 mV (T3), each within about 0.3 mV; at ss_cold over 10 seeds they are -3.35, -0.53 and +3.02 mV. T2 meets the 0.5 mV target at ss_hot; T1 and T3 carry the conversion-side end error described in the note on the end slice, which the 0.5 mV target does not yet meet.

@@ -23,4 +23,15 @@ Each attempt below was run without mismatch at ss_hot unless stated; figures are
 A deciding dummy moves T1 by 6 to 8 mV, three times what a real neighbour does, so a driven end dummy is not a fix yet. The plain C/2 end dummy of the first cut stays. The systematic end error remains about 2 mV at T1 and T15 and is listed against the 0.5 mV target.
 
 ## 4. Spread of the end slice
-Results of the 20-seed run with the two-cycle search are in section 5.
+The following table gives each comparator's offset before and after trim over the seeds, in mV, on the present slice with the two-cycle search (schematic; `signoff sim signoff/laiflash.toml slice --corner ss_hot --samples 20 -j 3` and `--corner ss_cold --samples 10`).
+
+| Corner, seeds | Comparator | Before, mean | Before, sigma | After, mean | After, sigma | After, worst |
+|---|---|---|---|---|---|---|
+| ss_hot, 20 | T1 | -1.65 | 6.12 | -2.76 | 1.15 | 4.77 |
+| ss_hot, 20 | T2 | +1.09 | 5.44 | +0.12 | 1.14 | 2.08 |
+| ss_hot, 20 | T3 | +3.35 | 4.45 | +2.13 | 1.24 | 3.70 |
+| ss_cold, 10 | T1 | -3.17 | 5.67 | -3.35 | 0.98 | 4.38 |
+| ss_cold, 10 | T2 | -0.15 | 5.78 | -0.53 | 1.54 | 2.34 |
+| ss_cold, 10 | T3 | +3.70 | 4.27 | +3.02 | 1.00 | 4.32 |
+
+T1's spread is 1.38 times T3's at ss_hot (1.33 at ss_cold), against 1.81 in the first cut's interleaved run. With 20 seeds that ratio is not significant (a one-sided F-test gives p of about 0.09), so most of the first cut's excess came from the bench. T2, which also hangs on preamplifier 1, spreads like T1; a seed-dependent share of the one-sided kick is the likely rest. Nothing further was done on the spread, and T1 still needs 1.65 + 3.5 x 6.12 = 23.1 mV of range against 21.1 mV at the smallest step (ss_cold, 1.41 mV).

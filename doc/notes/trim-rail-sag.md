@@ -21,4 +21,7 @@ The strongarm deck now measures the trim step at 1.62 V and 1.98 V with the trim
 Half of what a fixed level leaves comes from lclk, the tail's gate, which still swings to vdd; a stronger tail in deep triode takes part of it. The preamplifier's loads went from 4 to 5.3 kohm, which raises its gain from 3.07 to 3.77 at ss_hot (2.52 to 2.98 at ff_cold, 3.32 to 4.08 at ss_cold) with a time constant of 48 to 85 ps and at least 0.33 V between the input device's threshold and its drain-gate voltage, so every offset needs about a fifth less correction.
 
 ## 4. Fix
-The latch-side resets now take vlatch from the bias block (two stacked lvt diodes on 40 uA mirrored from the bench current) through pfet_01v8_lvt devices. The bias deck gives vlatch at 1.25 to 1.36 V over the corners, 11 to 12 mV of change from 1.62 to 1.98 V, and 30 mV of rise for 10 uA pushed into it (`signoff sim signoff/laiflash.toml bias --corner C`). The slice's step at ss_hot is then 1.40 mV at 1.62 V, and the deck's 18% gives about 0.25 mV of drift a trim code, 2.4 mV at code 15.
+The latch-side resets now take vlatch from the bias block (two stacked lvt diodes on 40 uA mirrored from the bench current) through pfet_01v8_lvt devices. The bias deck gives vlatch at 1.25 to 1.36 V over the corners, 11 to 12 mV of change from 1.62 to 1.98 V, and 30 mV of rise for 10 uA pushed into it (`signoff sim signoff/laiflash.toml bias --corner C`). The slice's step at ss_hot is then 1.43 mV at 1.62 V. Scaled by the slice's ratio of input-referred to latch-side step (1.43 against 4.62 mV), the deck's range drift of 8.0 mV at code 15 is 2.5 mV at the slice input, and 1.8 mV at code 11, the largest that the 20 seeds at ss_hot use.
+
+## 5. Result
+The slice_sag bench (`signoff sim signoff/laiflash.toml slice_sag --corner ss_hot --samples 10 -j 4`, schematic) now leaves 1.82 to 4.77 mV over the 10 seeds, against 0.64 to 11.47 mV before; the row residual_offset_sag is met. After trim the means are -2.47 mV (T1), +0.07 mV (T2) and +2.91 mV (T3) with sigmas of 2.0, 2.0 and 1.5 mV; the largest codes used were 5, 6 and 3. T1 and T3 carry the end error of about 2.5 mV described in the note on the end slice.
