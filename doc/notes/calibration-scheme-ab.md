@@ -17,3 +17,13 @@ The two schemes agree within 0.25 mV at every comparator and corner. Neither lea
 
 ## 3. Resolution and the present slice
 Without mismatch the trim search resolves calibration's view only to one trim step (about 1.4 mV), so these runs bound the systematic calibration-to-conversion error by the residuals above, not to 0.5 mV. The mean residual of each comparator over the seeds is the finer measure, since a search that sees what conversion sees leaves residuals centred on zero. On the present slice (tap scheme, vlatch, 5.3 kohm loads; `signoff sim signoff/laiflash.toml slice --corner ss_hot --samples 20 -j 3`, schematic) the means are -2.76 mV (T1), +0.12 mV (T2) and +2.13 mV (T3), each within about 0.3 mV; at ss_cold over 10 seeds they are -3.35, -0.53 and +3.02 mV. T2 meets the 0.5 mV target at ss_hot; T1 and T3 carry the conversion-side end error described in the note on the end slice, which the 0.5 mV target does not yet meet.
+
+The following table gives the present slice without mismatch (`signoff sim signoff/laiflash.toml slice --corner C --samples 0`, schematic), before and after trim in mV, with the trim codes in parentheses.
+
+| Corner | T1 | T2 | T3 |
+|---|---|---|---|
+| tt | -1.87, -1.87 (0) | +0.38, +0.38 (0) | +2.87, +2.87 (0) |
+| ss_hot | -1.22, -1.22 (0) | +0.91, +0.91 (0) | +3.04, +3.04 (0) |
+| ss_cold | -2.33, -2.08 (0) | +0.58, -0.92 (-1) | +3.24, +3.24 (0) |
+| ff_cold | -1.99, -1.99 (0) | +0.10, +0.10 (0) | +2.18, +2.18 (0) |
+
