@@ -5,8 +5,8 @@
 * lowers it. Code 0 (all bits low) turns every trim capacitor off. With the
 * inputs reset to vlatch, the strongarm deck gives a step at the latch
 * input of 4.6 to 5.2 mV at 1.62 V and 5.4 to 6.4 mV at 1.98 V over the
-* corners (17 to 23% apart); the slice bench gives 1.43 mV referred to the
-* slice input at ss_hot.
+* corners (17 to 23% apart); the slice bench gives 1.41 to 1.43 mV
+* referred to the slice input at ss, 2.08 mV at tt and 3.05 mV at ff_cold.
 .subckt strongarm inp inn lclk tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 out vdd vss
 
 * Input pair and tail

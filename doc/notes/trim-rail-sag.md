@@ -25,3 +25,15 @@ The latch-side resets now take vlatch from the bias block (two stacked lvt diode
 
 ## 5. Result
 The slice_sag bench (`signoff sim signoff/laiflash.toml slice_sag --corner ss_hot --samples 10 -j 4`, schematic) now leaves 1.82 to 4.77 mV over the 10 seeds, against 0.64 to 11.47 mV before; the row residual_offset_sag is met. After trim the means are -2.47 mV (T1), +0.07 mV (T2) and +2.91 mV (T3) with sigmas of 2.0, 2.0 and 1.5 mV; the largest codes used were 5, 6 and 3. T1 and T3 carry the end error of about 2.5 mV described in the note on the end slice.
+
+The following table gives the trim step referred to the slice input at each corner's own supply, the mean of (offset after less offset before) over the trim code of every comparator with a code of 3 or more, and the range of fifteen steps (`signoff sim signoff/laiflash.toml slice --corner C --samples N`, schematic).
+
+| Corner | Seeds | Step | Range |
+|---|---|---|---|
+| ss_hot, 1.62 V | 20 | 1.43 mV (1.27 to 1.58) | 21.5 mV |
+| ss_cold, 1.62 V | 10 | 1.41 mV (1.33 to 1.49) | 21.1 mV |
+| tt, 1.80 V | 2 | 2.08 mV | 31.2 mV |
+| ff_cold, 1.98 V | 2 | 3.05 mV | 45.8 mV |
+
+The step is 2 mV at most only at the slow corners. Its spread of 2.2 between ss_cold and ff_cold comes mostly from the preamplifier's gain (4.08 against 2.98) and the latch's own step (4.9 against 6.4 mV at the corner's supply); shrinking the unit to bring ff_cold to 2 mV would leave 14 mV of range at the slow corners, less than T1 and T2 need.
+
