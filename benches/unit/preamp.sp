@@ -2,8 +2,6 @@ preamp unit bench
 * ============================================================================
 * preamp.sp -- gain, bandwidth and noise of the preamplifier
 * ============================================================================
-* Run with --schematic: the drain-gate margin reads the input device's
-* threshold by its instance name.
 
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
@@ -43,6 +41,7 @@ set num_threads=1
 op
 let tail_v = v(xdut.tail)
 let out_cm_drop = v(vdd) - v(outp)
+* drain-gate margin: the input device's threshold less its gate-drain voltage
 let threshold_v = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vth]
 let input_gm_ms = 1000*@m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
 let drain_gate_margin_v = threshold_v - (v(inp) - v(outp))
