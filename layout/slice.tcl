@@ -77,6 +77,7 @@ set spine_pitch   0.5    ;# metal 2 spines, 0.3 wide
 set spine_clearance 0.52 ;# metal 4 spine centre to other metal 4
 set sensitive_clearance 1.6 ;# the same beside a sensitive spine
 set sensitive {integrate|sense|^gp$|^gn$|_l[pn]$|^[di][pn]$|^out[pn]$}  ;# spines placed first
+set crossing {_bot$}      ;# spines through the boost capacitor row, placed next
 set power_width   1.0    ;# vdd and vss spines
 set device_gap    0.3
 set band_margin   0.3    ;# between a row's extent and its bands
@@ -1029,11 +1030,17 @@ proc plan_local_spines {} {
         set span($netname) [list [lindex $bands 0] [lindex $bands end]]
         lappend local [list $netname [expr {[lindex $bands end] - [lindex $bands 0]}]]
     }
-    set first {}; set rest {}
+    set first {}; set crossing {}; set rest {}
     foreach item [lsort -integer -index 1 $local] {
-        if {[regexp $::sensitive [lindex $item 0]]} { lappend first $item } else { lappend rest $item }
+        if {[regexp $::sensitive [lindex $item 0]]} {
+            lappend first $item
+        } elseif {[regexp $::crossing [lindex $item 0]]} {
+            lappend crossing $item
+        } else {
+            lappend rest $item
+        }
     }
-    foreach item [concat $first $rest] {
+    foreach item [concat $first $crossing $rest] {
         set netname [lindex $item 0]
         if {[dict exists $::spines $netname]} continue
         set preferred [median $::reach($netname)]
@@ -1086,7 +1093,7 @@ proc median {values} {
 
 # The n partner of a p net (and back), or "" if it has none.
 proc partner_of {netname} {
-    foreach {from to} {_p$ _n _n$ _p xbsp_ xbsn_ xbsn_ xbsp_ p$ n n$ p} {
+    foreach {from to} {_p$ _n _n$ _p xbsp_ xbsn_ xbsn_ xbsp_ xbcp_ xbcn_ xbcn_ xbcp_ p$ n n$ p} {
         if {[regsub $from $netname $to other] && [dict exists $::bands $other]} { return $other }
     }
     return ""
