@@ -69,4 +69,4 @@ make check      # the test command: logic, pytest, signoff run, pending list
 
 ## 5. Status
 
-The first cut converts at every corner with no missing code, calibrates in 33 cycles and holds the residual offset within 4.4 mV at ss_hot over 20 seeds. One of the project's own rows is unmet: a trim found at 1.98 V leaves up to 11.5 mV at 1.62 V, as the design note on the rail sag in doc/notes explains. The slice is drawn and passes DRC and LVS (doc/slice_layout.md), but its critical nets carry more wiring than their budgets, and no bench simulates the extracted slice yet. The real-number model, the logic's own bench and flow, and the four planted faults are not built yet. Each of these is listed in signoff/pending with its reason.
+The first cut converts at every corner with no missing code, calibrates in 33 cycles and holds the residual offset within 4.4 mV at ss_hot over 20 seeds. One of the project's own rows is unmet: a trim found at 1.98 V leaves up to 11.5 mV at 1.62 V, as the design note on the rail sag in doc/notes explains. The slice is drawn and passes DRC and LVS (doc/slice_layout.md), but its critical nets carry more wiring than their budgets, and two extracted slices at zero trim miss 9, 12 and 1 of 45 decisions at ss_hot, ss_cold and ff_cold (slice_pair bench). The real-number model, the logic's own bench and flow, and three of the planted faults are not built yet. Each of these is listed in signoff/pending with its reason.
