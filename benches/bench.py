@@ -170,11 +170,12 @@ def logic_lines(vvp, vdd):
 LOGIC_SOURCES = [ROOT / "rtl" / name for name in ("calibration.sv", "encoder.sv", "laiflash_logic.sv")]
 
 
-def compile_design(directory, top, first):
+def compile_design(directory, top, first, parameters=None):
     """Icarus build of top for d_cosim. The file holding top goes first so
     that its timescale covers the logic."""
     vvp = directory / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top,
+    overrides = [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, *overrides,
                "-o", str(vvp), str(first), *map(str, LOGIC_SOURCES)]
     subprocess.run(command, check=True, cwd=directory)
     return vvp

@@ -31,7 +31,13 @@ from measure.records import read_record  # noqa: E402
 MEASURED = (1, 2, 3)
 DAC_STEP = 0.125e-3
 DAC_BITS = 13
-CYCLE_LIMIT = 172
+SETTLE_CYCLES = 12
+
+# The search's length is fixed by its schedule, whatever the decisions:
+# 2 cycles a step, 8 steps before and 6 after trim for each of three
+# comparators, the logic's 34 cycles to cal_done and 12 cycles of start-up
+# and latency; a sagging run adds its settling wait.
+SEARCH_CYCLES = 2 * 3 * (8 + 6) + 34 + 12
 MINIMUM_TRIM_FOR_STEP = 3
 
 # Gate load of slices 3 to 8, which this bench leaves out, estimated from
@@ -112,11 +118,13 @@ def main():
     arguments = parser.parse_args()
     corner = Corner()
     timing = Timing(250e6)
-    vvp = compile_design(corner.directory, "slice_cosim", ROOT / "benches" / "slice_search.sv")
-    stop = timing.rise(CYCLE_LIMIT)
+    sagging = arguments.calibrate_at is not None
+    settle = SETTLE_CYCLES if sagging else 0
+    vvp = compile_design(corner.directory, "slice_cosim", ROOT / "benches" / "slice_search.sv",
+                         {"SETTLE_CYCLES": settle})
+    stop = timing.rise(SEARCH_CYCLES + settle)
     release = timing.rise(2) + timing.period / 4
     saved_trims = " ".join(" ".join(sum(trim_bits(k), [])) for k in MEASURED)
-    sagging = arguments.calibrate_at is not None
     supply_text = supply_lines(timing, corner.vdd, release, reset="bench_rst_n", supply=not sagging)
     if sagging:
         supply_text += supply_sag_lines(corner.vdd, arguments.calibrate_at)

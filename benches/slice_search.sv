@@ -11,12 +11,15 @@
 // away moved the thresholds by up to 5 mV (reset memory of the slice). A
 // new level is set at clk's fall (the start of ph1), and the decision of
 // that cycle is read at the rise two edges later. Between
-// cal_done and the second search, sag stays high for SETTLE_CYCLES so that a
+// cal_done and the second search, sag stays high for SETTLE_CYCLES (set by a
+// sagging bench at build time) so that a
 // bench can move the supply with the trim held.
 
 `timescale 1ps / 1ps
 
-module slice_search (
+module slice_search #(
+  parameter int SETTLE_CYCLES = 0
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [2:0]  decision,
@@ -29,13 +32,16 @@ module slice_search (
 
   localparam int MIDSCALE    = 4096;
   localparam int CODES_A_LSB = 400;
-  localparam int FIRST_STEP  = 256;
-  localparam int STEPS       = 9;
-  localparam int SETTLE_CYCLES = 12;
+  // Before trim the search spans +-32 mV, after it +-8 mV, both to 0.25 mV.
+  localparam int BEFORE_FIRST_STEP = 256;
+  localparam int BEFORE_STEPS      = 8;
+  localparam int AFTER_FIRST_STEP  = 64;
+  localparam int AFTER_STEPS       = 6;
 
   typedef enum logic [2:0] {BEFORE, RELEASE, WAIT_CAL, SETTLE, AFTER, FINISHED} phase_t;
 
   phase_t      phase;
+  int          steps;
   int          settle;
   int          guess [3];
   int          step [3];
@@ -66,7 +72,7 @@ module slice_search (
     end else begin
       level         <= 13'(guess[slot]);
       applied       <= slot;
-      applied_valid <= held && (phase == BEFORE || phase == AFTER) && count[slot] < STEPS;
+      applied_valid <= held && (phase == BEFORE || phase == AFTER) && count[slot] < steps;
       held          <= !held;
       if (held) slot <= (slot == 2'd2) ? 2'd0 : slot + 2'd1;
     end
@@ -84,16 +90,17 @@ module slice_search (
       done          <= 1'b0;
       sag           <= 1'b0;
       settle        <= 0;
+      steps         <= BEFORE_STEPS;
       for (int index = 0; index < 3; index++) begin
         guess[index] <= nominal(index);
-        step[index]  <= FIRST_STEP;
+        step[index]  <= BEFORE_FIRST_STEP;
         count[index] <= 0;
       end
     end else begin
       reading       <= applied;
       reading_valid <= applied_valid;
 
-      if (reading_valid && count[reading] < STEPS) begin
+      if (reading_valid && count[reading] < steps) begin
         guess[reading] <= decision[reading] ? guess[reading] - step[reading]
                                             : guess[reading] + step[reading];
         step[reading]  <= (step[reading] > 1) ? step[reading] / 2 : 1;
@@ -102,7 +109,7 @@ module slice_search (
 
       case (phase)
         BEFORE:
-          if (count[0] == STEPS && count[1] == STEPS && count[2] == STEPS) begin
+          if (count[0] == steps && count[1] == steps && count[2] == steps) begin
             report("before");
             phase       <= RELEASE;
             logic_rst_n <= 1'b1;
@@ -118,14 +125,15 @@ module slice_search (
           if (settle == SETTLE_CYCLES) begin
             for (int index = 0; index < 3; index++) begin
               guess[index] <= nominal(index);
-              step[index]  <= FIRST_STEP;
+              step[index]  <= AFTER_FIRST_STEP;
               count[index] <= 0;
             end
+            steps <= AFTER_STEPS;
             phase <= AFTER;
           end else
             settle <= settle + 1;
         AFTER:
-          if (count[0] == STEPS && count[1] == STEPS && count[2] == STEPS) begin
+          if (count[0] == steps && count[1] == steps && count[2] == steps) begin
             report("after");
             phase <= FINISHED;
             done  <= 1'b1;
@@ -140,7 +148,9 @@ endmodule
 // Bench top for d_cosim: din = {clk, rst_n, T4 .. T1}; dout from the top bit
 // down: sag, done, cal_done, cal, level[12:0], then for T4 .. T1 their tn and
 // tp bits.
-module slice_cosim (
+module slice_cosim #(
+  parameter int SETTLE_CYCLES = 0
+) (
   input  logic [5:0]  din,
   output logic [48:32] dout_1,
   output logic [31:0]  dout_0
@@ -175,7 +185,7 @@ module slice_cosim (
     .trim_n   (trim_n)
   );
 
-  slice_search search (
+  slice_search #(.SETTLE_CYCLES(SETTLE_CYCLES)) search (
     .clk         (clk),
     .rst_n       (rst_n),
     .decision    (din[2:0]),

@@ -28,19 +28,13 @@
 # one a unit), so that no finger is taller than the input pair's.
 array set size {
     bootstrap_switch        {3 0.15}
-    bootstrap_bottom        {2 0.15}
-    bootstrap_clear         {2 0.15}
+    bootstrap_bottom        {1 0.15}
+    bootstrap_clear         {1 0.15}
     bootstrap_recharge      {1 0.15}
     bootstrap_on            {2 0.15}
     bootstrap_cascode       {1 0.15}
     bootstrap_off           {1 0.15}
-    bootstrap_invert_p      {1.68 0.15}
-    bootstrap_invert_n      {0.84 0.15}
-    bootstrap_kick          {1 0.15}
-    bootstrap_follow        {0.42 0.15}
-    bootstrap_pass          {0.42 0.15}
     bootstrap_cap           6.17
-    bootstrap_hold_cap      3.01
     reference_n             {1.96 0.15}
     reference_p             {2.52 0.35}
     sample_reset            {3 0.15}
@@ -736,28 +730,21 @@ proc mirror {elements} {
 }
 
 # Bootstrapped input switch of one side (frontend_bootstrap): its nfets;
-# its pfets on the boosted top plate, in a well of their own; the
-# inverter's pfet, for a well on vdd; its two capacitors.
+# its pfets on the boosted top plate, in a well of their own; its capacitor.
 proc bootstrap {prefix pairs} {
     netmap $prefix $pairs
     set gate [net gate]; set top [net top]; set bottom [net bot]
-    set pass [net pass]; set on [net on]
     dict set parts n [list \
         [fet nfet_01v8_lvt bootstrap_switch [net xmsw] $gate [net vin] [net vout]] \
         [fet nfet_01v8_lvt bootstrap_bottom [net xmbot] $gate [net vin] $bottom] \
         [fet nfet_01v8 bootstrap_clear [net xmcb] [net phb] [net vss] $bottom] \
-        [fet nfet_01v8 bootstrap_follow [net xmfol] $gate $bottom $pass] \
-        [fet nfet_01v8 bootstrap_kick [net xmkick] $on $bottom $pass] \
-        [fet nfet_01v8 bootstrap_invert_n [net xmni] [net phb] [net vss] $on] \
         [fet nfet_01v8 bootstrap_cascode [net xmcas] [net vdd] [net mid] $gate] \
         [fet nfet_01v8 bootstrap_off [net xmoff] [net phb] [net vss] [net mid]]]
     dict set parts p [list [list tap $top] \
         [fet pfet_01v8 bootstrap_recharge [net xmct] $gate [net vdd] $top] \
-        [fet pfet_01v8 bootstrap_on [net xmon] $pass $top $gate] \
-        [fet pfet_01v8 bootstrap_pass [net xmpass] $gate $top $pass]]
-    dict set parts pvdd [list [fet pfet_01v8 bootstrap_invert_p [net xmpi] [net phb] [net vdd] $on]]
-    dict set parts cap [list [list cap $::size(bootstrap_cap) [net xcb] $top $bottom] \
-        [list cap $::size(bootstrap_hold_cap) [net xcbot] $bottom [net vss]]]
+        [fet pfet_01v8 bootstrap_on [net xmon] [net phb] $top $gate]]
+    dict set parts pvdd {}
+    dict set parts cap [list [list cap $::size(bootstrap_cap) [net xcb] $top $bottom]]
     return $parts
 }
 
@@ -782,7 +769,7 @@ proc frontend {prefix pairs} {
             [list [fet pfet_01v8_lvt reference_p [net xmrp$side] [net ph2rb] [net ref$side] $l]] \
             [dict get $boot($side) pvdd] [list [list tap $vdd] island] [dict get $boot($side) p]]
     }
-    # boost and hold capacitors, the n side mirrored
+    # boost capacitors, the n side mirrored
     row cap [concat [lreverse [dict get $cal(p) cap]] [dict get $boot(p) cap] \
         [lmap c [lreverse [dict get $boot(n) cap]] {concat $c h}] \
         [lmap c [dict get $cal(n) cap] {concat $c h}]]
