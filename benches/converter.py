@@ -31,8 +31,10 @@ from measure.transitions import find_transitions, ideal_transitions  # noqa: E40
 # ---------------------------------------------------------------- ramp
 RESET_CYCLES = 3
 RAMP_START_CYCLE = 42
-FINE_STEP = 0.025 * LSB
-FINE_HALF_WIDTH = 0.125 * LSB
+# 0.05 LSB steps place a transition to 0.025 LSB, against the 0.2 LSB of
+# the model's agreement row, at two thirds of the cycles of 0.025 LSB steps.
+FINE_STEP = 0.05 * LSB
+FINE_HALF_WIDTH = 0.1 * LSB
 COARSE_STEP = 0.4 * LSB
 RAMP_LOW = -0.425
 RAMP_HIGH = 0.425
