@@ -32,10 +32,11 @@ from measure.transitions import find_transitions, ideal_transitions  # noqa: E40
 RESET_CYCLES = 3
 RAMP_START_CYCLE = 42
 # 0.05 LSB steps place a transition to 0.025 LSB, against the 0.2 LSB of
-# the model's agreement row, at two thirds of the cycles of 0.025 LSB steps.
+# the model's agreement row; one coarse level between windows still shows
+# every code.
 FINE_STEP = 0.05 * LSB
 FINE_HALF_WIDTH = 0.1 * LSB
-COARSE_STEP = 0.4 * LSB
+COARSE_STEP = 0.8 * LSB
 RAMP_LOW = -0.425
 RAMP_HIGH = 0.425
 

@@ -34,10 +34,10 @@ DAC_BITS = 13
 SETTLE_CYCLES = 12
 
 # The search's length is fixed by its schedule, whatever the decisions:
-# 2 cycles a step, 8 steps before and 6 after trim for each of three
+# 2 cycles a step, 7 steps before and 6 after trim for each of three
 # comparators, the logic's 34 cycles to cal_done and 12 cycles of start-up
 # and latency; a sagging run adds its settling wait.
-SEARCH_CYCLES = 2 * 3 * (8 + 6) + 34 + 12
+SEARCH_CYCLES = 2 * 3 * (7 + 6) + 34 + 12
 MINIMUM_TRIM_FOR_STEP = 3
 
 # Gate load of slices 3 to 8, which this bench leaves out, estimated from

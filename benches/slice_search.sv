@@ -32,9 +32,9 @@ module slice_search #(
 
   localparam int MIDSCALE    = 4096;
   localparam int CODES_A_LSB = 400;
-  // Before trim the search spans +-32 mV, after it +-8 mV, both to 0.25 mV.
+  // Before trim the search spans +-32 mV to 0.5 mV, after it +-8 mV to 0.25 mV.
   localparam int BEFORE_FIRST_STEP = 256;
-  localparam int BEFORE_STEPS      = 8;
+  localparam int BEFORE_STEPS      = 7;
   localparam int AFTER_FIRST_STEP  = 64;
   localparam int AFTER_STEPS       = 6;
 
