@@ -8,12 +8,24 @@ PYTHON   ?= python3
 CORNERS  := tt ss_hot ss_cold ff_cold
 CORNER   ?= tt
 SAMPLES  ?= 20
-MC_CORNER ?= ss_hot
-UNITS    := clkgen preamp strongarm ladder bias frontend
+UNITS    := clkgen preamp strongarm ladder bias frontend decision
+JOBS     ?= 2
+
+# Outside CI
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSINGS       := ss_cold_162 ss_cold_198 ff_hot_162 ff_rc_high ss_rc_low
+VOLTAGE_CONFIG  := voltages/voltages.toml
+VOLTAGE_RUNS    := frontend_voltages.tt frontend_voltages.ss_hot frontend_voltages.ss_cold \
+                   frontend_voltages.ff_cold overrange_junctions.ss_hot overrange_junctions.ff_hot \
+                   converter_voltages.ff_cold
+MC_CORNERS      ?= ss_hot ss_cold
+MC_SEEDS        ?= 8
+SLICE_SEEDS     ?= $(SAMPLES)
+MC_SLICE        ?= slice.ss_hot
 
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending core yield datasheet
+.PHONY: all typ corners mc units unit test check pending core yield datasheet crossings voltages
 
 all: logic test
 
@@ -25,8 +37,49 @@ corners:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) converter --corner $$corner || exit 1; done
 
 # ---------------------------------------------------------------- mismatch
+# The converter's calibration and ramp over fixed seeds at each MC corner,
+# and the slice bench over its seeds; a failed run is listed as missing in
+# the results file, which then fails the target.
 mc:
-	$(SIGNOFF) sim $(CONFIG) slice --corner $(MC_CORNER) --samples $(SAMPLES)
+	rm -rf build/mc
+	$(MAKE) --no-print-directory -j $(JOBS) $(MC_CORNERS:%=build/mc/converter.%/.done) \
+	  $(MC_SLICE:%=build/mc/%/.done)
+	$(PYTHON) -m measure.cli mc --output doc/results/mc.md build/mc/*/
+
+build/mc/%/.done:
+	mkdir -p build/mc
+	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples $(if $(filter slice,$(word 1,$(subst ., ,$*))),$(SLICE_SEEDS),$(MC_SEEDS)) \
+	  --out build/mc/$* -j 1 > build/mc/$*.txt 2>&1
+	touch $@
+
+# ---------------------------------------------------------------- crossings
+# Every unit deck at every crossing of the specification's ranges.
+crossings:
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j $(JOBS) \
+	  $(foreach corner,$(CROSSINGS),$(UNITS:%=build/crossings/%.$(corner)/.done))
+	$(PYTHON) -m measure.cli crossings --output doc/results/crossings.md build/crossings/*/
+
+build/crossings/%/.done:
+	mkdir -p build/crossings
+	-$(SIGNOFF) sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out build/crossings/$* -j 1 > build/crossings/$*.txt 2>&1
+	touch $@
+
+# ---------------------------------------------------------------- device voltages
+# Thin-oxide device voltages of the frontend deck at every corner and of one
+# converter run at ff_cold, and the reset junctions at the two hot corners.
+voltages:
+	rm -rf build/voltages
+	$(MAKE) --no-print-directory -j $(JOBS) $(VOLTAGE_RUNS:%=build/voltages/%/.done)
+	$(PYTHON) -m measure.cli voltages --output doc/results/voltages.md build/voltages/*/
+
+build/voltages/%/.done:
+	mkdir -p build/voltages
+	-$(SIGNOFF) sim $(VOLTAGE_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out build/voltages/$* -j 1 > build/voltages/$*.txt 2>&1
+	touch $@
 
 # ---------------------------------------------------------------- unit decks
 units:

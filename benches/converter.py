@@ -6,7 +6,9 @@
 The transistor netlist runs in ngspice with the logic cosimulated in Icarus
 through d_cosim. Reset is released, the trim search runs, and then a
 staircase ramp crosses full scale with fine steps around every transition.
-Figures are printed as "name = value" lines.
+Figures are printed as "name = value" lines. With --device-voltages, every
+thin-oxide device's terminals are saved as well and its largest |Vgs|,
+|Vgd| and |Vds| over the run are printed.
 """
 
 import argparse
@@ -26,7 +28,10 @@ from measure.codes import check_codes  # noqa: E402
 from measure.linearity import linearity  # noqa: E402
 from measure.power import mean_power  # noqa: E402
 from measure.records import read_record  # noqa: E402
-from measure.transitions import find_transitions, ideal_transitions  # noqa: E402
+from measure.transitions import early_code_errors, find_transitions, ideal_transitions  # noqa: E402
+from measure.voltages import (  # noqa: E402
+    DEVICE_LIMIT, flatten, measure_lines, read_deck, read_device_voltages, save_lines,
+    worst_device)
 
 # ---------------------------------------------------------------- ramp
 RESET_CYCLES = 3
@@ -40,6 +45,10 @@ RAMP_HIGH = 0.425
 # The 20 ohm reference sources and the 4 kohm ladder shrink full scale by
 # 1%, so the fine windows centre on the taps that the bench really makes.
 LADDER_SCALE = 4000 / (4000 + 2 * 20)
+
+# Samples after cal_done that are judged against the rest of the ramp, so
+# that none still comes from calibration's zero-input samples.
+EARLY_SAMPLES = 5
 
 # Input sampled in cycle n is decided at the end of ph2, registered at the
 # next clk_dig and encoded at the one after.
@@ -68,15 +77,24 @@ def ramp_levels():
     return numpy.array(levels)
 
 
-def write_deck(corner, rate, vvp, levels, timing):
+def macro_ports():
+    trims_p, trims_n = trim_nets()
+    thermometer = " ".join(f"t{k}" for k in range(1, COMPARATORS + 1))
+    return (f"vinp vinn vrefp vrefn ibias clk cal clk_dig {thermometer} "
+            + " ".join(trims_p) + " " + " ".join(trims_n) + " supply 0")
+
+
+def macro_instance():
+    return f"xdut {macro_ports()} laiflash"
+
+
+def write_deck(corner, rate, vvp, levels, timing, devices=None):
     cycles = RAMP_START_CYCLE + len(levels) + LATENCY_CYCLES + 2
     stop = timing.rise(cycles)
     positive, negative = differential_sources(timing, RAMP_START_CYCLE, levels, levels[0])
     release = timing.rise(RESET_CYCLES) + timing.period / 4
-    trims_p, trims_n = trim_nets()
-    thermometer = " ".join(f"t{k}" for k in range(1, COMPARATORS + 1))
-    ports = (f"vinp vinn vrefp vrefn ibias clk cal clk_dig {thermometer} "
-             + " ".join(trims_p) + " " + " ".join(trims_n) + " supply 0")
+    watch_lines = measure_lines(devices) if devices else []
+    watch_saves = save_lines(devices) if devices else []
     deck = f"""converter bench at {rate / 1e6:g} MS/s
 .include {corner.header}
 .include {corner.netlist}
@@ -84,7 +102,7 @@ def write_deck(corner, rate, vvp, levels, timing):
 {supply_lines(timing, corner.vdd, release)}
 {input_lines(positive, negative)}
 * macro
-xdut {ports} laiflash
+{macro_instance()}
 {SOLVER}
 {load_lines()}
 {logic_lines(vvp, corner.vdd)}
@@ -92,8 +110,10 @@ xdut {ports} laiflash
 set wr_singlescale
 set wr_vecnames
 save supply bias_supply clk rst_n cal_done code0 code1 code2 code3 vrefp vrefn i(vdd) i(vrefp) i(vrefn) i(vbias_supply)
+{chr(10).join(watch_saves)}
 tran 5p {stop:.6e} 0 20p
 wrdata record.txt clk rst_n cal_done code0 code1 code2 code3 v(supply) i(vdd) vrefp i(vrefp) vrefn i(vrefn) v(bias_supply) i(vbias_supply)
+{chr(10).join(watch_lines)}
 .endc
 .end
 """
@@ -105,14 +125,20 @@ wrdata record.txt clk rst_n cal_done code0 code1 code2 code3 v(supply) i(vdd) vr
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rate", type=float, default=250e6)
+    parser.add_argument("--device-voltages", action="store_true",
+                        help="also the largest voltages across every thin-oxide device")
     arguments = parser.parse_args()
 
     corner = Corner()
     timing = Timing(arguments.rate)
     levels = ramp_levels()
     vvp = build_logic(corner.directory)
-    deck = write_deck(corner, arguments.rate, vvp, levels, timing)
-    run_ngspice(corner.directory, deck)
+    devices = None
+    if arguments.device_voltages:
+        devices = flatten(read_deck(corner.netlist) + "\n" + read_deck(ROOT / "analog" / "laiflash.spice")
+                          + "\n" + macro_instance())
+    deck = write_deck(corner, arguments.rate, vvp, levels, timing, devices)
+    log = run_ngspice(corner.directory, deck)
 
     record = read_record(corner.directory / "record.txt", RECORD_NAMES,
                          single_scale=True, vector_names=True)
@@ -133,9 +159,11 @@ def main():
         raise SystemExit("cal_done came too late to record the ramp")
     report = check_codes(levels[recorded], codes[recorded])
 
-    # The first codes after cal_done must come from the input (far below
-    # the first threshold), not from calibration's zero-input samples.
-    early_errors = int(numpy.count_nonzero(codes[recorded][:5] != 0))
+    # The first codes after cal_done must come from the input, not from
+    # calibration's zero-input samples. The fifth level already lies in
+    # T1's fine window, so each is judged against the transitions that the
+    # rest of the ramp measures.
+    early_errors = early_code_errors(levels[recorded], codes[recorded], EARLY_SAMPLES)
 
     transitions = find_transitions(levels[recorded], codes[recorded])
     measured = transitions.levels
@@ -157,6 +185,9 @@ def main():
     if found.any():
         error = numpy.max(numpy.abs(measured[found] - ideal[found])) / LSB
         print(f"transition_error_max_lsb = {error:.4f}")
+        residual = numpy.abs(measured[found] - ideal[found] * LADDER_SCALE)
+        print(f"residual_offset_max_mv = {numpy.max(residual) * 1e3:.3f}")
+        print(f"residual_offset_worst = {int(numpy.flatnonzero(found)[numpy.argmax(residual)]) + 1}")
     if found.all():
         result = linearity(measured, LSB, reference="ideal")
         print(f"dnl_max_lsb = {result.worst_dnl:.4f}")
@@ -164,6 +195,18 @@ def main():
     with open(corner.directory / "transitions.txt", "w") as table:
         for k, (value, nominal) in enumerate(zip(measured, ideal), start=1):
             table.write(f"{k} {value:.6f} {nominal:.6f}\n")
+
+    if devices:
+        voltages = read_device_voltages(log, devices)
+        worst = worst_device(voltages)
+        print(f"device_voltage_max_v = {worst.largest:.3f}")
+        print(f"device_voltage_worst = {worst.device}")
+        print(f"device_voltage_worst_pair = {worst.pair}")
+        print(f"devices_over_limit = {sum(v.largest > DEVICE_LIMIT for v in voltages)}")
+        print(f"devices_checked = {len(voltages)}")
+        with open(corner.directory / "device_voltages.txt", "w") as table:
+            for voltage in sorted(voltages, key=lambda v: -v.largest):
+                table.write(f"{voltage.device} {voltage.vgs:.4f} {voltage.vgd:.4f} {voltage.vds:.4f}\n")
 
 
 if __name__ == "__main__":

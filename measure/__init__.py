@@ -9,7 +9,8 @@ from measure.linearity import LinearityReport, linearity
 from measure.power import mean_power
 from measure.records import read_record
 from measure.spectrum import sndr_db
-from measure.transitions import TransitionReport, find_transitions, ideal_transitions, quantize
+from measure.transitions import (TransitionReport, early_code_errors, find_transitions,
+                                 ideal_transitions, quantize)
 
 __all__ = [
     "CodeReport",
@@ -21,6 +22,7 @@ __all__ = [
     "comparator_offset",
     "comparator_threshold",
     "count_missing_codes",
+    "early_code_errors",
     "find_transitions",
     "ideal_transitions",
     "linearity",

@@ -1,150 +1,182 @@
 # ============================================================================
-# cli.py -- command line figures from ngspice records
+# cli.py -- results files from signoff run folders
 # ============================================================================
 
 import argparse
+import math
+import pathlib
+import re
+import subprocess
 import sys
+from typing import NamedTuple
 
-import numpy
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[a-z_][\w.]*)\s*$")
+SAMPLE = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<seed>\d+))?$")
 
-from measure.calibration import calibration_cycles
-from measure.codes import check_codes
-from measure.linearity import linearity
-from measure.power import mean_power
-from measure.records import read_record
-from measure.transitions import find_transitions
+# Figures each results file shows, by bench; the first of each is required.
+MC_FIGURES = {
+    "converter": ["missing_codes", "dnl_max_lsb", "inl_max_lsb", "residual_offset_max_mv",
+                  "residual_offset_worst", "early_code_errors", "cal_cycles"],
+    "slice": ["residual_offset_mv", "offset_before_mv", "t1_after_mv", "t2_after_mv",
+              "t3_after_mv", "trim_step_mv"],
+}
+CROSSING_FIGURES = {
+    "clkgen": ["decision_window_ps", "gap_ph1_ph2_ps", "gap_ph2_ph1_ps", "ph1_width_ps",
+               "ph2_width_ps", "reference_skew_ps", "precharge_lead_ps"],
+    "preamp": ["gain", "tau_ps", "tail_v", "load_drop_v", "input_noise_uv_rms"],
+    "strongarm": ["failures", "threshold_mv", "hysteresis_mv", "trim_step_mv", "trim_range_mv",
+                  "decision_ps", "kickback_common_mode_mv"],
+    "ladder": ["tap_error_uv", "settle_error_mv", "kick_mv", "ladder_ohm"],
+    "bias": ["tail_ua", "vbn_v", "tail_ratio", "load_drop_v"],
+    "frontend": ["delay_100_ps", "delay_060_ps", "delay_spread_ps", "reference_settle_mv",
+                 "reset_residue_mv", "reset_memory_mv", "injection_spread_mv"],
+    "decision": ["failures", "decision_margin_ps", "resolve_margin_ps", "decision_ps",
+                 "window_ps", "latch_input_mv"],
+}
+VOLTAGE_FIGURES = {
+    "frontend_voltages": ["device_voltage_max_v", "device_voltage_worst", "device_voltage_worst_pair",
+                          "devices_over_limit", "devices_checked"],
+    "converter_voltages": ["device_voltage_max_v", "device_voltage_worst", "device_voltage_worst_pair",
+                           "devices_over_limit", "devices_checked", "missing_codes"],
+    "overrange_junctions": ["reset_junction_forward_max_v", "reset_junction_forward_worst",
+                            "reset_junction_current_max_a", "reset_junction_current_worst",
+                            "reset_junctions_checked", "device_voltage_max_v", "device_voltage_worst"],
+}
+
+
+class Run(NamedTuple):
+    """One run folder of signoff sim: bench, corner, seed (None without mismatch) and figures."""
+
+    bench: str
+    corner: str
+    seed: int
+    folder: pathlib.Path
+    figures: dict
+
+
+def read_figures(text):
+    """The "name = value" lines of a run log, first value of each name kept.
+
+    Numbers become floats and other single words stay strings. Raises
+    ValueError on a NaN or infinite number.
+    """
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) in figures:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            figures[name] = value
+            continue
+        if not math.isfinite(number):
+            raise ValueError(f"{name}: {value} is not a finite number")
+        figures[name] = number
+    return figures
+
+
+def find_runs(folders):
+    """Every run below the given signoff out folders (spec/BENCH/CORNER).
+
+    A command bench's figures come from command.log, a deck's from
+    run.log; a run with neither has no figures. Raises ValueError when a
+    folder holds no run at all.
+    """
+    runs = []
+    for folder in map(pathlib.Path, folders):
+        found = sorted(path for path in (folder / "spec").glob("*/*") if path.is_dir())
+        if not found:
+            raise ValueError(f"{folder}: no signoff runs in it")
+        for path in found:
+            match = SAMPLE.match(path.name)
+            seed = int(match.group("seed")) if match.group("seed") else None
+            figures = {}
+            for log in ("command.log", "run.log"):
+                if (path / log).is_file():
+                    figures = read_figures((path / log).read_text(errors="replace"))
+                    break
+            runs.append(Run(path.parent.name, match.group("corner"), seed, path, figures))
+    return runs
+
+
+def _cell(value):
+    if value is None:
+        return "missing"
+    if isinstance(value, float):
+        return f"{value:.4g}"
+    return str(value)
+
+
+def table(runs, figures_by_bench, seeds=False):
+    """Markdown tables, one a bench, and the count of runs that lack a required figure."""
+    lines, failed = [], 0
+    for bench, names in figures_by_bench.items():
+        chosen = [run for run in runs if run.bench == bench]
+        if not chosen:
+            continue
+        keys = ["Corner"] + (["Seed"] if seeds else []) + names + ["Run"]
+        lines += [f"The following table gives the {bench} bench's figures.", "",
+                  "| " + " | ".join(keys) + " |", "|" + "---|" * len(keys)]
+        for run in sorted(chosen, key=lambda r: (r.corner, r.seed or 0)):
+            if names[0] not in run.figures:
+                failed += 1
+            cells = [run.corner] + ([str(run.seed) if run.seed else "none"] if seeds else [])
+            cells += [_cell(run.figures.get(name)) for name in names]
+            cells.append(str(run.folder))
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+    return lines, failed
+
+
+def _commit():
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                                text=True, check=True)
+        return result.stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def write_results(options, figures_by_bench, seeds):
+    runs = find_runs(options.runs)
+    known = [run for run in runs if run.bench in figures_by_bench]
+    if not known:
+        raise ValueError(f"no run of {sorted(figures_by_bench)} in {options.runs}")
+    body, failed = table(known, figures_by_bench, seeds)
+    header = [f"# {options.title}", "",
+              f"Generated by `python3 -m measure.cli {options.command}` from the runs of "
+              f"`{options.made_by}` on the schematic, source {_commit()}. "
+              "The file is rewritten by every run and is not edited by hand.", ""]
+    if failed:
+        header += [f"{failed} runs lack their first figure and are listed as missing.", ""]
+    pathlib.Path(options.output).write_text("\n".join(header + body))
+    print(f"{options.output}: {len(known)} runs, {failed} without figures")
+    return 1 if failed else 0
 
 
 def main(arguments=None):
-    """Print figures as "name = value"; return 0, or 1 when a figure cannot be made.
-
-    Figures already made are printed before a later one fails.
-    """
-    parser = _parser()
+    """Write one results file; return 0, or 1 when a run lacks its figures."""
+    parser = argparse.ArgumentParser(prog="python3 -m measure.cli",
+                                     description="Results files from signoff run folders.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, title, made_by in (
+            ("mc", "Mismatch runs", "make mc"),
+            ("crossings", "Crossings", "make crossings"),
+            ("voltages", "Device voltages and reset junctions", "make voltages")):
+        command = commands.add_parser(name)
+        command.add_argument("--output", required=True)
+        command.add_argument("runs", nargs="+", help="signoff out folders")
+        command.set_defaults(title=title, made_by=made_by)
     options = parser.parse_args(arguments)
+    figures, seeds = {"mc": (MC_FIGURES, True), "crossings": (CROSSING_FIGURES, False),
+                      "voltages": (VOLTAGE_FIGURES, False)}[options.command]
     try:
-        columns = read_record(options.record, options.names,
-                              single_scale=options.single_scale,
-                              vector_names=options.vector_names)
-        figures, failure = options.handler(options, columns)
+        return write_results(options, figures, seeds)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
-    if failure:
-        print(f"error: {failure}", file=sys.stderr)
-        return 1
-    return 0
-
-
-def _ramp(options, columns):
-    names = list(columns)
-    levels = _column(columns, options.input or names[1])
-    codes = _column(columns, options.code or names[-1])
-    scale = columns[names[0]]
-
-    # Time window
-    keep = numpy.ones(scale.size, dtype=bool)
-    if options.start is not None:
-        keep &= scale >= options.start
-    if options.stop is not None:
-        keep &= scale <= options.stop
-    if not numpy.any(keep):
-        raise ValueError("no samples inside the window")
-    levels, codes = levels[keep], codes[keep]
-
-    # Codes
-    report = check_codes(levels, codes, options.code_count)
-    figures = [("missing_codes", report.missing)]
-    if not options.linearity:
-        return figures, None
-
-    # Linearity
-    transitions = find_transitions(levels, codes, options.code_count)
-    if transitions.missing:
-        return figures, f"transitions {list(transitions.missing)} missing, no DNL or INL"
-    result = linearity(transitions.levels, options.lsb, options.reference)
-    figures += [("dnl_lsb", f"{result.worst_dnl:.4f}"), ("inl_lsb", f"{result.worst_inl:.4f}")]
-    return figures, None
-
-
-def _calibration(options, columns):
-    time = columns[list(columns)[0]]
-    cycles = calibration_cycles(time,
-                                _column(columns, options.reset_n),
-                                _column(columns, options.cal_done),
-                                _column(columns, options.clock),
-                                options.threshold)
-    return [("cal_cycles", cycles)], None
-
-
-def _power(options, columns):
-    time = columns[list(columns)[0]]
-    if not options.voltage or len(options.voltage) != len(options.current or []):
-        raise ValueError("give one --current for each --voltage")
-    voltages = [_column(columns, name) for name in options.voltage]
-    currents = [_column(columns, name) for name in options.current]
-    watts = mean_power(time, voltages, currents, options.start, options.stop)
-    return [("power_mw", f"{watts * 1e3:.4f}")], None
-
-
-def _column(columns, name):
-    if name not in columns:
-        raise ValueError(f"no column named {name!r}; have {list(columns)}")
-    return columns[name]
-
-
-def _parser():
-    parser = argparse.ArgumentParser(prog="python3 -m measure.cli",
-                                     description="Figures from ngspice wrdata records.")
-    commands = parser.add_subparsers(dest="command", required=True)
-
-    # Shared record options
-    record = argparse.ArgumentParser(add_help=False)
-    record.add_argument("--record", required=True, help="wrdata file")
-    record.add_argument("--names", required=True,
-                        help="comma-separated column names, scale first")
-    record.add_argument("--single-scale", action="store_true",
-                        help="record written with set wr_singlescale")
-    record.add_argument("--vector-names", action="store_true",
-                        help="record starts with the line written by set wr_vecnames")
-
-    # Ramp
-    ramp = commands.add_parser("ramp", parents=[record],
-                               help="missing codes, and DNL and INL on request")
-    ramp.add_argument("--input", help="input column (default: second name)")
-    ramp.add_argument("--code", help="code column (default: last name)")
-    ramp.add_argument("--start", type=float, help="first scale value kept")
-    ramp.add_argument("--stop", type=float, help="last scale value kept")
-    ramp.add_argument("--code-count", type=int, default=16)
-    ramp.add_argument("--linearity", action="store_true",
-                      help="also print dnl_lsb and inl_lsb, failing when a transition is missing")
-    ramp.add_argument("--lsb", type=float, default=0.05, help="ideal code width in volts")
-    ramp.add_argument("--reference", choices=["ideal", "endpoint"], default="ideal")
-    ramp.set_defaults(handler=_ramp)
-
-    # Calibration
-    calibration = commands.add_parser("calibration", parents=[record],
-                                      help="clock cycles from reset release to cal_done")
-    calibration.add_argument("--reset-n", required=True)
-    calibration.add_argument("--cal-done", required=True)
-    calibration.add_argument("--clock", required=True)
-    calibration.add_argument("--threshold", type=float, required=True,
-                             help="logic threshold in volts, normally vdd/2")
-    calibration.set_defaults(handler=_calibration)
-
-    # Power
-    power = commands.add_parser("power", parents=[record],
-                                help="mean power delivered by sources, in mW")
-    power.add_argument("--voltage", action="append", required=True,
-                       help="voltage column of a source; repeat per source")
-    power.add_argument("--current", action="append", required=True,
-                       help="ngspice current column of the same source, in order")
-    power.add_argument("--start", type=float, required=True)
-    power.add_argument("--stop", type=float, required=True)
-    power.set_defaults(handler=_power)
-    return parser
 
 
 if __name__ == "__main__":

@@ -84,3 +84,55 @@ def find_transitions(levels, codes, code_count=16):
         half_widths[k - 1] = 0.5 * (levels[upper] - levels[upper - 1])
     return TransitionReport(levels=transition_levels, half_widths=half_widths,
                             missing=tuple(missing))
+
+
+def early_code_errors(levels, codes, early, code_count=16):
+    """Count the first `early` samples whose code the rest of the ramp contradicts.
+
+    Arguments:
+        levels, codes: the recorded ramp in record order (as find_transitions).
+        early: how many samples at the start of the record are judged; the
+            samples after them measure the transitions that judge them.
+
+    For each k the later samples give a bracket: T_k lies between the last
+    later sample below it and the first one above it (find_transitions).
+    An early sample at level L with code c is an error when some k has the
+    whole bracket below L and c < k, or the whole bracket above L and
+    c >= k. Where a transition lies below every later sample, L below the
+    lowest later level leaves it open, and likewise at the top; so a level
+    inside a transition's bracket or outside the later ramp is never
+    counted, and only codes that the ramp itself contradicts are.
+
+    Returns the count. Raises ValueError on bad input (see find_transitions),
+    on early outside 0..len-1, or when no later sample remains.
+    """
+    code_count = check_code_count(code_count)
+    levels = as_vector("levels", levels)
+    codes = as_codes("codes", codes, code_count)
+    same_length(levels=levels, codes=codes)
+    if isinstance(early, bool) or not isinstance(early, (int, numpy.integer)) \
+            or early < 0 or early >= levels.size:
+        raise ValueError(f"early: expected 0 to {levels.size - 1} samples, got {early!r}")
+    later_levels, later_codes = sort_by_input(levels[early:], codes[early:])
+
+    # Bracket of each transition from the later ramp
+    below = numpy.full(code_count - 1, -numpy.inf)
+    above = numpy.full(code_count - 1, numpy.inf)
+    for k in range(1, code_count):
+        reached = numpy.flatnonzero(later_codes >= k)
+        if reached.size == 0:
+            below[k - 1] = later_levels[-1]
+        elif reached[0] == 0:
+            above[k - 1] = later_levels[0]
+        else:
+            below[k - 1] = later_levels[reached[0] - 1]
+            above[k - 1] = later_levels[reached[0]]
+
+    # Early samples against the brackets
+    errors = 0
+    for level, code in zip(levels[:early], codes[:early]):
+        k = numpy.arange(1, code_count)
+        too_low = (above <= level) & (code < k)
+        too_high = (below >= level) & (code >= k)
+        errors += int(numpy.any(too_low | too_high))
+    return errors

@@ -5,7 +5,7 @@
 import numpy
 import pytest
 
-from measure import find_transitions, ideal_transitions, quantize
+from measure import early_code_errors, find_transitions, ideal_transitions, quantize
 
 
 def shifted_transitions(seed=2):
@@ -119,3 +119,48 @@ def test_quantize_code_first_appears_above_transition():
 def test_bad_input_fails(levels, codes):
     with pytest.raises(ValueError):
         find_transitions(levels, codes)
+
+
+# ---------------------------------------------------------------- early codes
+def converter_ramp_start(first_transition):
+    """The converter ramp's first levels: coarse from -425 mV, then T1's
+    fine window from -355.8 mV, with codes from a converter whose T1 is
+    first_transition."""
+    coarse = [-0.425, -0.405, -0.385, -0.365]
+    fine = list(-0.3558 + 0.00125 * numpy.arange(11))
+    upper = list(numpy.arange(-0.34, 0.43, 0.0125))
+    levels = numpy.array(coarse + fine + upper)
+    transitions = ideal_transitions()
+    transitions[0] = first_transition
+    return levels, quantize(levels, transitions)
+
+
+def test_early_code_inside_first_window_is_not_an_error():
+    levels, codes = converter_ramp_start(-0.3589)
+    assert list(codes[:5]) == [0, 0, 0, 0, 1]
+    assert early_code_errors(levels, codes, 5) == 0
+
+
+def test_calibration_code_at_ramp_start_is_an_error():
+    levels, codes = converter_ramp_start(-0.35)
+    assert early_code_errors(levels, codes, 5) == 0
+    codes[0] = 8
+    codes[2] = 7
+    assert early_code_errors(levels, codes, 5) == 2
+
+
+def test_early_code_below_a_measured_transition():
+    levels, codes = converter_ramp_start(-0.35)
+    codes[4] = 1
+    assert early_code_errors(levels, codes, 5) == 1
+    codes[4] = 0
+    high_levels = numpy.concatenate([[0.3], levels])
+    high_codes = numpy.concatenate([[2], codes])
+    assert early_code_errors(high_levels, high_codes, 1) == 1
+
+
+@pytest.mark.parametrize("early", [-1, 200, 2.5, True])
+def test_early_count_out_of_range_fails(early):
+    levels, codes = converter_ramp_start(-0.35)
+    with pytest.raises(ValueError):
+        early_code_errors(levels[:100], codes[:100], early)

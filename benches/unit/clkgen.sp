@@ -15,7 +15,7 @@ xdut clk cal ph1sb ph1e ph1eb ph2r ph2rb calr calrb lclk clk_dig vdd 0 clkgen
 
 * array loads
 * Gate counts of eight slices plus 40 to 60 fF of trunk wiring.
-cl2 ph1sb 0 110f
+cl2 ph1sb 0 150f
 cl3 ph1e  0 10f
 cl4 ph1eb 0 110f
 cl5 ph2r  0 65f

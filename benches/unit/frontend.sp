@@ -48,7 +48,7 @@ xmid  lp_mid  gp_mid  ph1sb ph1eb ph2r ph2rb calr calrb vbn vdd 0 tracking_cell 
 xhigh lp_high gp_high ph1sb ph1eb ph2r ph2rb calr calrb vbn vdd 0 tracking_cell level=1.0
 
 * phase-line loads of the five other slices
-cph1sb ph1sb 0 80f
+cph1sb ph1sb 0 105f
 cph1eb ph1eb 0 80f
 cph2r ph2r 0 45f
 cph2rb ph2rb 0 50f

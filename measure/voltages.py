@@ -1,0 +1,318 @@
+# ============================================================================
+# voltages.py -- thin-oxide device voltages and junction bias
+# ============================================================================
+
+import math
+import os
+import pathlib
+import re
+from typing import NamedTuple
+
+# Kit devices whose gate oxide is the 1.8 V one.
+THIN_OXIDE = (
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__pfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8_hvt",
+)
+KIT_PREFIX = "sky130_fd_pr__"
+GROUND = ("0", "gnd")
+DEVICE_LIMIT = 1.98
+
+
+class Device(NamedTuple):
+    """One flattened kit transistor with its ngspice node names."""
+
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+    @property
+    def is_pfet(self):
+        return "pfet" in self.model
+
+    @property
+    def internal(self):
+        """ngspice's name of the model instance inside the kit subcircuit."""
+        return f"m.{self.name}.m{self.model}"
+
+
+class DeviceVoltage(NamedTuple):
+    """Largest |Vgs|, |Vgd| and |Vds| of one device over a run."""
+
+    device: str
+    vgs: float
+    vgd: float
+    vds: float
+
+    @property
+    def largest(self):
+        return max(self.vgs, self.vgd, self.vds)
+
+    @property
+    def pair(self):
+        values = {"vgs": self.vgs, "vgd": self.vgd, "vds": self.vds}
+        return max(values, key=values.get)
+
+
+class Junction(NamedTuple):
+    """Drain-to-bulk forward bias (volts) and junction current (amperes) of one device."""
+
+    device: str
+    forward: float
+    current: float
+
+
+# ---------------------------------------------------------------- netlist
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments removed, lower case.
+
+    Lines inside .control blocks are dropped.
+    """
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise ValueError("continuation line with nothing to continue")
+            joined[-1] += " " + stripped[1:].strip()
+        else:
+            joined.append(stripped)
+    lines = []
+    inside_control = False
+    for line in joined:
+        lower = line.lower()
+        if lower.startswith(".control"):
+            inside_control = True
+        elif lower.startswith(".endc"):
+            inside_control = False
+        elif not inside_control:
+            lines.append(lower)
+    return lines
+
+
+def read_deck(path, skip=None):
+    """Text of a deck with every project .include inlined.
+
+    Includes whose path lies under skip (the kit, by default $PDK_ROOT) or
+    under a libs.tech folder are left out, since they hold only models.
+    Relative paths resolve against the including file's folder. Raises
+    ValueError on a missing file.
+    """
+    path = pathlib.Path(path)
+    if skip is None:
+        skip = os.environ.get("PDK_ROOT", "/nonexistent-kit-root")
+    if not path.is_file():
+        raise ValueError(f"{path}: no such deck")
+    parts = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.IGNORECASE)
+        if not match:
+            parts.append(line)
+            continue
+        included = pathlib.Path(match.group(1))
+        if not included.is_absolute():
+            included = path.parent / included
+        if str(included).startswith(str(skip)) or "libs.tech" in included.parts:
+            continue
+        parts.append(read_deck(included, skip))
+    return "\n".join(parts)
+
+
+def _split_instance(tokens):
+    """Nodes and subcircuit name of an X line: the name is the last token
+    before the first parameter."""
+    first_parameter = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
+    words = tokens[1:first_parameter]
+    if len(words) < 2:
+        raise ValueError(f"instance {tokens[0]}: no nodes or no subcircuit")
+    return words[:-1], words[-1]
+
+
+def parse_netlist(text):
+    """Subcircuits and top-level instances of a netlist.
+
+    Returns (subcircuits, top): subcircuits maps a name to (ports,
+    instances), and each instance is (name, nodes, subcircuit). Raises
+    ValueError on a .subckt without .ends or an .ends without .subckt.
+    """
+    subcircuits = {}
+    top = []
+    current = None
+    for line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0]
+        if keyword == ".subckt":
+            if current is not None:
+                raise ValueError(f"subcircuit {tokens[1]} opens inside {current[0]}")
+            ports = [token for token in tokens[2:] if "=" not in token]
+            current = (tokens[1], ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise ValueError(".ends without .subckt")
+            subcircuits[current[0]] = (current[1], current[2])
+            current = None
+        elif keyword.startswith("x"):
+            nodes, subcircuit = _split_instance(tokens)
+            instance = (keyword, nodes, subcircuit)
+            (current[2] if current is not None else top).append(instance)
+    if current is not None:
+        raise ValueError(f"subcircuit {current[0]} has no .ends")
+    return subcircuits, top
+
+
+def flatten(text):
+    """Every thin-oxide kit transistor of a netlist, with flat node names.
+
+    Node names follow ngspice: a subcircuit's own node n inside instance
+    x1 of instance xtop is xtop.x1.n, and ports take the parent's node.
+    Capacitors, resistors and other kit devices are left out. Raises
+    ValueError on an instance of a subcircuit that is neither defined nor
+    a kit device, on a transistor without four nodes, or when no
+    transistor is found.
+    """
+    subcircuits, top = parse_netlist(text)
+    devices = []
+
+    def visit(instances, prefix, mapping):
+        for name, nodes, subcircuit in instances:
+            path = prefix + name
+            flat = [mapping(node) for node in nodes]
+            if subcircuit in THIN_OXIDE:
+                if len(flat) != 4:
+                    raise ValueError(f"{path}: a transistor needs four nodes, got {len(flat)}")
+                devices.append(Device(path, subcircuit, *flat))
+            elif subcircuit in subcircuits:
+                ports, body = subcircuits[subcircuit]
+                if len(ports) != len(flat):
+                    raise ValueError(f"{path}: {len(flat)} nodes for the {len(ports)} ports of {subcircuit}")
+                binding = dict(zip(ports, flat))
+                inner = path + "."
+                visit(body, inner,
+                      lambda node, binding=binding, inner=inner:
+                      binding[node] if node in binding else
+                      ("0" if node in GROUND else inner + node))
+            elif not subcircuit.startswith(KIT_PREFIX):
+                raise ValueError(f"{path}: subcircuit {subcircuit} is not defined")
+
+    visit(top, "", lambda node: "0" if node in GROUND else node)
+    if not devices:
+        raise ValueError("no thin-oxide transistor in the netlist")
+    return devices
+
+
+# ---------------------------------------------------------------- ngspice lines
+def _voltage(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def saved_nodes(devices):
+    """The distinct non-ground nodes that the devices' terminals touch."""
+    nodes = {node for device in devices for node in device[2:] if node != "0"}
+    return sorted(nodes)
+
+
+def save_lines(devices, junctions=(), per_line=20):
+    """ngspice save commands for every terminal node, and the drain
+    junction current of each device named in junctions."""
+    items = [f"v({node})" for node in saved_nodes(devices)]
+    by_name = {device.name: device for device in devices}
+    items += [f"@{by_name[name].internal}[ibd]" for name in junctions]
+    return [f"save {' '.join(items[i:i + per_line])}" for i in range(0, len(items), per_line)]
+
+
+def measure_lines(devices, junctions=()):
+    """ngspice control lines that echo each device's largest |Vgs|, |Vgd|
+    and |Vds|, and for each named pfet its largest drain-to-bulk forward
+    bias and junction current, after a transient."""
+    lines = []
+    for device in devices:
+        drain, gate, source = (_voltage(node) for node in device[2:5])
+        lines += [
+            f"let device_gs = vecmax(abs({gate} - {source}))",
+            f"let device_gd = vecmax(abs({gate} - {drain}))",
+            f"let device_ds = vecmax(abs({drain} - {source}))",
+            f'echo "device_voltage {device.name} $&device_gs $&device_gd $&device_ds"',
+        ]
+    by_name = {device.name: device for device in devices}
+    for name in junctions:
+        device = by_name[name]
+        lines += [
+            f"let junction_forward = vecmax({_voltage(device.drain)} - {_voltage(device.bulk)})",
+            f"let junction_current = vecmax(@{device.internal}[ibd])",
+            f'echo "junction {device.name} $&junction_forward $&junction_current"',
+        ]
+    return lines
+
+
+# ---------------------------------------------------------------- results
+def _number(token, line):
+    try:
+        value = float(token)
+    except ValueError:
+        raise ValueError(f"not a number in {line.strip()!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"NaN or infinity in {line.strip()!r}")
+    return value
+
+
+def read_device_voltages(log, devices):
+    """DeviceVoltage of every device from the echoed lines of a run log.
+
+    Raises ValueError when a device has no line, a line is garbled or
+    names an unknown device.
+    """
+    names = {device.name for device in devices}
+    found = {}
+    for line in log.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0] != "device_voltage":
+            continue
+        if len(tokens) != 5:
+            raise ValueError(f"garbled device line {line.strip()!r}")
+        if tokens[1] not in names:
+            raise ValueError(f"unknown device {tokens[1]}")
+        found[tokens[1]] = DeviceVoltage(tokens[1], *(_number(token, line) for token in tokens[2:]))
+    missing = sorted(names - set(found))
+    if missing:
+        raise ValueError(f"{len(missing)} devices have no voltages, first {missing[0]}")
+    return [found[device.name] for device in devices]
+
+
+def read_junctions(log, names):
+    """Junction of every named device from the echoed lines of a run log."""
+    found = {}
+    for line in log.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0] != "junction":
+            continue
+        if len(tokens) != 4:
+            raise ValueError(f"garbled junction line {line.strip()!r}")
+        found[tokens[1]] = Junction(tokens[1], _number(tokens[2], line), _number(tokens[3], line))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{len(missing)} junctions have no figures, first {missing[0]}")
+    return [found[name] for name in names]
+
+
+def worst_device(voltages):
+    """The DeviceVoltage with the largest of its three voltages; the first wins a tie."""
+    if not voltages:
+        raise ValueError("no device voltages")
+    return max(voltages, key=lambda voltage: voltage.largest)
+
+
+def reset_pfets(devices, gate_net="ph1eb", outside=("xclock",)):
+    """Names of the pfets whose gate is a net named gate_net at any level,
+    except those inside an instance named in outside (the clock generator's
+    own drivers of that net)."""
+    return [device.name for device in devices
+            if device.is_pfet and device.gate.split(".")[-1] == gate_net
+            and not set(device.name.split(".")[:-1]) & set(outside)]
