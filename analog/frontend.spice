@@ -15,19 +15,19 @@
 * stayed discharged.
 .subckt frontend_bootstrap vin vout phb vdd vss
 xmsw   vout gate vin  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 250 ohm at ss_cold, tau 15 ps with Cs
-xmbot  bot  gate vin  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lifts the boost cap onto vin
-xmcb   bot  phb  vss  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ bottom plate falls with the gate at turn-off
+xmbot  bot  gate vin  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lifts the boost cap onto vin
+xmcb   bot  phb  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ bottom plate falls with the gate at turn-off
 xmct   top  gate vdd  top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ recharges the boost cap to vdd; well on top
 xmon   gate pass top  top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ passes the boosted top plate to the gate
 xmcas  gate vdd  mid  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ cascode: gate swings above vdd
 xmoff  mid  phb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ switch off within 50 ps
 
 * pass device control
-xmpi   on   phb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ on = not phb
-xmni   on   phb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
-xmkick pass on   bot  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ starts the pass device from the grounded bottom plate
-xmfol  pass gate bot  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ holds pass on vin with the gate boosted
-xmpass pass gate top  top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ off: pass to the top plate, pass device off
+xmpi   on   phb  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ on = not phb
+xmni   on   phb  vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same
+xmkick pass on   bot  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ starts the pass device from the grounded bottom plate
+xmfol  pass gate bot  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds pass on vin with the gate boosted
+xmpass pass gate top  top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: pass to the top plate, pass device off
 
 xcb    top  bot  sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17  $ 80 fF: 85% boost into 14 fF of gate load
 xcbot  bot  vss  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20 fF: holds bot near ground while the gate takes its charge
