@@ -30,8 +30,8 @@ CROSSING_FIGURES = {
     "bias": ["tail_ua", "vbn_v", "tail_ratio", "load_drop_v"],
     "frontend": ["delay_100_ps", "delay_060_ps", "delay_spread_ps", "reference_settle_mv",
                  "reset_residue_mv", "reset_memory_mv", "injection_spread_mv"],
-    "decision": ["failures", "decision_margin_ps", "resolve_margin_ps", "decision_ps",
-                 "window_ps", "latch_input_mv"],
+    "decision": ["failures", "decision_margin_ps", "output_margin_ps", "decision_ps",
+                 "output_ps", "window_ps", "latch_input_mv"],
 }
 VOLTAGE_FIGURES = {
     "frontend_voltages": ["device_voltage_max_v", "device_voltage_worst", "device_voltage_worst_pair",

@@ -6,8 +6,10 @@ decision window unit bench
 * coupling capacitors and resets. The far plates stand for the
 * preamplifier outputs: in ph2 they split by a difference whose sign
 * alternates each cycle, scaled so that the latch inputs differ by 1 mV.
-* The margin is ph2r's fall less the latch output's crossing of vdd/2, in
-* cycles 3 (negative input) and 4 (positive), whichever is smaller.
+* The latch has decided when its sense nodes differ by vdd/2; the margin
+* is ph2r's fall less that instant, in cycles 3 (negative input) and 4
+* (positive), whichever is smaller. The output's own margin, after the
+* buffers and the SR latch, is printed beside it.
 
 vdd vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
@@ -27,11 +29,12 @@ cl7 lclk  0 150f
 cl8 clk_dig 0 10f
 
 * preamplifier outputs
-* High from 2.8 ns to 5.6 ns of each cycle, through the latch's decision
-* and ph2r's fall; the sign flips at 6 ns, while the resets are closed.
+* High from mid ph2 (3.6 ns of each cycle), after the resets have opened
+* at every corner, to 6 ns, past ph2r's fall; the sign flips at 6.5 ns,
+* while the resets are closed.
 vdrive drive 0 dc 0.01
-venvelope envelope 0 pulse(0 1 2.7n 100p 100p 2.8n 4n)
-vsign sign 0 pulse(-1 1 6n 10p 10p 3.99n 8n)
+venvelope envelope 0 pulse(0 1 3.5n 100p 100p 2.4n 4n)
+vsign sign 0 pulse(-1 1 6.5n 10p 10p 3.99n 8n)
 bfarp farp 0 v = {vdd} - 0.3 + 0.5*v(envelope)*v(sign)*v(drive)
 bfarn farn 0 v = {vdd} - 0.3 - 0.5*v(envelope)*v(sign)*v(drive)
 
@@ -53,7 +56,7 @@ let failures = 0
 let ratio = 0
 let run = 0
 while run < 2
-  tran 2p 18n
+  tran 2p 19n
   let half = v(vdd)[0]/2
   let split = v(xlatch.sense_p) - v(xlatch.sense_n)
   let t_lclk_3 = -1
@@ -66,10 +69,15 @@ while run < 2
   end
   let before_3 = t_lclk_3 - 20e-12
   let before_4 = t_lclk_4 - 20e-12
-  meas tran input_3 find v(dp,dn) at=$&before_3
-  meas tran input_4 find v(dp,dn) at=$&before_4
+  let input_difference = v(dp) - v(dn)
+  meas tran input_3 find input_difference at=$&before_3
+  meas tran input_4 find input_difference at=$&before_4
+* The ratio comes from the step alone. The reset leaves part of the last
+* decision on the inputs, which latch_input_mv shows beside the 1 mV step.
+  meas tran start_3 find input_difference at=11.45n
+  meas tran start_4 find input_difference at=15.45n
   if run = 0
-    let ratio = (input_4 - input_3)/(2*0.01)
+    let ratio = (input_4 - start_4 - input_3 + start_3)/(2*0.01)
     alter vdrive dc = 0.001/ratio
     destroy all
   end
@@ -94,8 +102,8 @@ if t_out_3 < 0 or t_out_4 < 0 or t_split_3 < 0 or t_split_4 < 0 or t_ph2r_3 < 0 
   let failures = failures + 1
   echo "error: a decision or ph2r's fall was not found"
 end
-let after_3 = t_ph2r_3 + 50e-12
-let after_4 = t_ph2r_4 + 50e-12
+let after_3 = t_lclk_3 + 1e-9
+let after_4 = t_lclk_4 + 1e-9
 meas tran held_3 find v(out) at=$&after_3
 meas tran held_4 find v(out) at=$&after_4
 if held_3 > half or held_4 < half
@@ -106,19 +114,19 @@ end
 * figures
 let latch_input_mv = 1e3*(input_4 - input_3)/2
 let input_offset_mv = 1e3*(input_4 + input_3)/2
-let margin_3 = 1e12*(t_ph2r_3 - t_out_3)
-let margin_4 = 1e12*(t_ph2r_4 - t_out_4)
-let decision_margin_ps = min(margin_3, margin_4)
-let resolve_margin_ps = 1e12*min(t_ph2r_3 - t_split_3, t_ph2r_4 - t_split_4)
-let decision_ps = 1e12*max(t_out_3 - t_lclk_3, t_out_4 - t_lclk_4)
+let decision_margin_ps = 1e12*min(t_ph2r_3 - t_split_3, t_ph2r_4 - t_split_4)
+let output_margin_ps = 1e12*min(t_ph2r_3 - t_out_3, t_ph2r_4 - t_out_4)
+let decision_ps = 1e12*max(t_split_3 - t_lclk_3, t_split_4 - t_lclk_4)
+let output_ps = 1e12*max(t_out_3 - t_lclk_3, t_out_4 - t_lclk_4)
 let window_ps = 1e12*min(t_ph2r_3 - t_lclk_3, t_ph2r_4 - t_lclk_4)
 echo "coupling_ratio = $&ratio"
 echo "latch_input_mv = $&latch_input_mv"
 echo "input_offset_mv = $&input_offset_mv"
 echo "decision_ps = $&decision_ps"
+echo "output_ps = $&output_ps"
 echo "window_ps = $&window_ps"
 echo "decision_margin_ps = $&decision_margin_ps"
-echo "resolve_margin_ps = $&resolve_margin_ps"
+echo "output_margin_ps = $&output_margin_ps"
 echo "failures = $&failures"
 if failures > 0
   quit 1
