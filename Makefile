@@ -25,7 +25,7 @@ MC_SLICE        ?= slice.ss_hot
 
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending core yield datasheet crossings voltages
+.PHONY: all typ corners mc units unit test check pending core yield datasheet crossings voltages mc-results
 
 all: logic test
 
@@ -40,11 +40,18 @@ corners:
 # The converter's calibration and ramp over fixed seeds at each MC corner,
 # and the slice bench over its seeds; a failed run is listed as missing in
 # the results file, which then fails the target.
+# The ladder's 4 kohm between the two 20 ohm reference sources spans 4000/4040
+# of the ideal full scale; residual offsets count from the taps.
+LADDER_SCALE := 0.990099
+
 mc:
 	rm -rf build/mc
 	$(MAKE) --no-print-directory -j $(JOBS) $(MC_CORNERS:%=build/mc/converter.%/.done) \
 	  $(MC_SLICE:%=build/mc/%/.done)
-	$(PYTHON) -m measure.cli mc --output doc/results/mc.md build/mc/*/
+	$(MAKE) --no-print-directory mc-results
+
+mc-results:
+	$(PYTHON) -m measure.cli mc --scale $(LADDER_SCALE) --output doc/results/mc.md build/mc/*/
 
 build/mc/%/.done:
 	mkdir -p build/mc

@@ -5,8 +5,8 @@
 * with non-overlap gaps set by the feedback chains below. ph1e is ph1 less
 * about 120 ps at its fall. The input switches take ph1sb alone. lclk fires
 * the latches at ph2's fall and falls when ph1e rises; the reference gates
-* (ph2r) stay closed about 200 ps longer, until the latches have decided,
-* and clk_dig
+* (ph2r) stay closed about 200 to 400 ps longer, until the latches have
+* decided on 1 mV, and clk_dig
 * rises with clk's fall. cal is retimed by a latch open during ph2, so that
 * ph1s = ph1 and not cal, ph2r = ph2 and not cal, and calr change only
 * inside ph2 (ph1s is internal).
@@ -84,6 +84,7 @@ xg2 ph2xb ph2i   vdd vss clkgen_inverter wn=3 wp=6
 xg3 ph2i  ph2ib  vdd vss clkgen_inverter wn=0.84 wp=1.68
 
 * ph2 extended: falls after the latches' decision window
+* xw16 is wider so that xw7's pfet does not kick ph2del beyond the rails.
 xw1 ph2x  ph2w1  vdd vss clkgen_inverter
 xw2 ph2w1 ph2w2  vdd vss clkgen_inverter
 xw3 ph2w2 ph2w3  vdd vss clkgen_inverter
@@ -93,15 +94,19 @@ xw6 ph2w5 ph2w6  vdd vss clkgen_inverter
 xw9 ph2w6 ph2w7  vdd vss clkgen_inverter
 xw10 ph2w7 ph2w8 vdd vss clkgen_inverter
 xw11 ph2w8 ph2w9 vdd vss clkgen_inverter
-xw12 ph2w9 ph2del vdd vss clkgen_inverter
+xw12 ph2w9 ph2w10 vdd vss clkgen_inverter
+xw13 ph2w10 ph2w11 vdd vss clkgen_inverter
+xw14 ph2w11 ph2w12 vdd vss clkgen_inverter
+xw15 ph2w12 ph2w13 vdd vss clkgen_inverter
+xw16 ph2w13 ph2del vdd vss clkgen_inverter wn=0.84 wp=1.68
 xw7 ph2x ph2del ph2en vdd vss clkgen_nor2 wn=1.68 wp=6.72
 xw8 ph2en ph2e   vdd vss clkgen_inverter wn=1.68 wp=3.36
 
 * ph2 feedback: sets the gap from ph2r's fall to ph1
+* Two of its four inverters moved into the extension above, so the
+* decision window grew by four inverter delays and ph1 lost two.
 xh1 ph2e  ph2f1  vdd vss clkgen_inverter
-xh2 ph2f1 ph2f2  vdd vss clkgen_inverter
-xh3 ph2f2 ph2f3  vdd vss clkgen_inverter
-xh4 ph2f3 ph2fb  vdd vss clkgen_inverter
+xh2 ph2f1 ph2fb  vdd vss clkgen_inverter
 
 * cal retiming
 xcal cal ph2i ph2ib calq calqb vdd vss clkgen_latch

@@ -62,3 +62,23 @@ def test_samples_and_nominal_runs(tmp_path):
     make_run(tmp_path, "slice", "ss_hot_sample_12", "residual_offset_mv = 2\n")
     runs = sorted(find_runs([tmp_path]), key=lambda run: run.seed or 0)
     assert [(run.corner, run.seed) for run in runs] == [("ss_hot", None), ("ss_hot", 12)]
+
+
+def test_mc_residuals_from_transitions(tmp_path):
+    folder = make_run(tmp_path, "converter", "ss_hot_sample_3", "missing_codes = 0\n")
+    (folder / "transitions.txt").write_text(
+        "".join(f"{k} {(k - 8) * 0.05 * 0.99 + (0.002 if k == 2 else 0):.6f} {(k - 8) * 0.05:.6f}\n"
+                for k in range(1, 16)).replace("15 0.346500", "15 nan"))
+    output = tmp_path / "mc.md"
+    assert main(["mc", "--scale", "0.99", "--output", str(output), str(tmp_path)]) == 0
+    row = [line for line in output.read_text().splitlines() if line.startswith("| ss_hot | 3 | +")][0]
+    cells = row.split("|")[3:-1]
+    assert cells[0].strip() == "+0.00" and cells[1].strip() == "+2.00"
+    assert cells[14].strip() == "missing"
+
+
+def test_garbled_transitions_fail(tmp_path, capsys):
+    folder = make_run(tmp_path, "converter", "ss_hot_sample_1", "missing_codes = 0\n")
+    (folder / "transitions.txt").write_text("1 -0.35\n")
+    assert main(["mc", "--output", str(tmp_path / "mc.md"), str(tmp_path)]) == 1
+    assert "garbled" in capsys.readouterr().err
