@@ -10,12 +10,13 @@
 * vdd + vin, about 3 V, so the pull-down of the gate is cascoded. xmon's
 * gate (pass) follows the bottom plate while the switch is on, so every
 * device sees at most about vdd: tied to ph1sb it saw vdd + vin, 2.74 V at
-* ff_cold. pass is never left floating: a floating control node was pulled
+* ff_cold, and the frontend deck now finds 2.08 V at most, on the turn-off
+* edge at ff_cold. pass is never left floating: a floating control node was pulled
 * below ground when the phase fell, and at ss_cold the boost cap then
 * stayed discharged.
 .subckt frontend_bootstrap vin vout phb vdd vss
 xmsw   vout gate vin  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 250 ohm at ss_cold, tau 15 ps with Cs
-xmbot  bot  gate vin  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lifts the boost cap onto vin
+xmbot  bot  gate vin  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lifts the boost cap onto vin; 2 um for the 20 fF on bot
 xmcb   bot  phb  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ bottom plate falls with the gate at turn-off
 xmct   top  gate vdd  top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ recharges the boost cap to vdd; well on top
 xmon   gate pass top  top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ passes the boosted top plate to the gate
@@ -29,7 +30,7 @@ xmkick pass on   bot  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmfol  pass gate bot  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds pass on vin with the gate boosted
 xmpass pass gate top  top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: pass to the top plate, pass device off
 
-xcb    top  bot  sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17  $ 80 fF: 85% boost into 14 fF of gate load
+xcb    top  bot  sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17  $ 80 fF: tracking delay 16 to 28 ps over the corners (frontend deck)
 xcbot  bot  vss  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20 fF: holds bot near ground while the gate takes its charge
 cwire1 gate vss 2f  $ wire estimate
 .ends frontend_bootstrap

@@ -15,16 +15,16 @@ xmon's gate is now its own node (pass), driven inside frontend_bootstrap. In the
 The ports are unchanged, so the rest of the front end is untouched. ph1sb carries about 3 fF more gate per bootstrap, so the frontend deck's load on ph1sb went from 80 to 105 fF and the clock generator deck's from 110 to 150 fF.
 
 ## 4. Results
-The following table gives the frontend deck's figures before and after the fix (`signoff sim signoff/laiflash.toml frontend --corner C` and `signoff sim voltages/voltages.toml frontend_voltages --corner C`, schematic). The bootstrap column is the largest |Vgs|, |Vgd| or |Vds| of any device inside frontend_bootstrap.
+The following table gives the frontend deck's figures before and after the fix, with the clock generator's longer decision window in the after columns (`signoff sim voltages/voltages.toml frontend_voltages --corner C` and `signoff sim signoff/laiflash.toml frontend --corner C`, schematic). The bootstrap columns give the largest |Vgs|, |Vgd| or |Vds| of any device inside frontend_bootstrap. ss_cold was not run before the fix.
 
-| Corner | Bootstrap before (V) | Bootstrap after (V) | Tracking delay after, 0.6 / 1.0 V (ps) | Spread after (ps) |
-|---|---|---|---|---|
-| tt | see section 5 | 1.89 | 19.7 / 19.6 | 0.14 |
-| ss_hot | see section 5 | 1.71 | 28.1 / 29.3 | 1.19 |
-| ss_cold | see section 5 | 1.76 | 21.5 / 21.5 | 0.03 |
-| ff_cold | 2.737 | 2.08 | 16.2 / 16.0 | 0.20 |
+| Corner | Bootstrap before (V) | Bootstrap after (V) | Tracking delay before, 0.6 / 1.0 V (ps) | Tracking delay after, 0.6 / 1.0 V (ps) | Spread after (ps) |
+|---|---|---|---|---|---|
+| tt | 2.653 | 1.896 | 18.6 / 18.5 | 19.7 / 19.6 | 0.15 |
+| ss_hot | 2.559 | 1.784 | not run | 27.4 / 27.7 | 0.37 |
+| ss_cold | not run | 1.823 | 20.1 / 20.0 | 21.5 / 21.4 | 0.11 |
+| ff_cold | 2.737 | 2.083 | 15.5 / 15.4 | 16.3 / 16.1 | 0.20 |
 
-The budget of 40 ps of tracking delay and 15 ps of spread over 0.6 to 1.0 V holds at every corner. The 2.08 V left at ff_cold lasts for the turn-off edge only, where the top plate leads the falling gate by about 0.1 V more than vdd. It is of the size of the clock generator's own edge overshoot at that corner (doc/results/voltages.md).
+The budget of 40 ps of tracking delay and 15 ps of spread over 0.6 to 1.0 V holds at every corner. The 2.083 V left at ff_cold lasts for the turn-off edge only, where the top plate leads the falling gate by about 0.1 V more than vdd. It is of the size of the clock generator's own edge overshoot at that corner (2.154 V in its cal latch, see the device voltage results).
 
 ## 5. Side effect on turn-on
-The kick path adds an inverter and an nfet before xmon conducts, so at ss_cold the left plate now reaches the input within 10 mV 490 ps after ph1sb falls, against 435 ps before. The frontend deck's reset memory at ss_cold rose from 0.84 to 1.49 mV as the reset has less of ph1 after the left plate's step.
+The kick path adds an inverter and an nfet before xmon conducts, so at ss_cold the left plate reaches the input within 10 mV 490 ps after ph1sb falls, against 435 ps before. The frontend deck's reset memory at ss_cold rose from 0.84 to 1.49 mV, because the reset has less of ph1 after the left plate's step. The longer decision window then raised it to 2.28 mV (doc/notes, decision window).
