@@ -25,7 +25,7 @@ MC_SLICE        ?= slice.ss_hot
 
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending core yield datasheet crossings voltages mc-results
+.PHONY: all typ corners mc units unit test check pending core yield datasheet crossings voltages mc-results units-results
 
 all: logic test
 
@@ -90,7 +90,13 @@ build/voltages/%/.done:
 
 # ---------------------------------------------------------------- unit decks
 units:
-	for unit in $(UNITS); do $(SIGNOFF) sim $(CONFIG) $$unit --corner $(CORNER) || exit 1; done
+	for unit in $(UNITS); do \
+	  $(SIGNOFF) sim $(CONFIG) $$unit --corner $(CORNER) --out build/units/$$unit.$(CORNER) -j 1 || exit 1; \
+	done
+	$(MAKE) --no-print-directory units-results
+
+units-results:
+	$(PYTHON) -m measure.cli units --output doc/results/units.md build/units/*/
 
 unit:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

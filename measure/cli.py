@@ -204,16 +204,20 @@ def main(arguments=None):
     for name, title, made_by in (
             ("mc", "Mismatch runs", "make mc"),
             ("crossings", "Crossings", "make crossings"),
+            ("units", "Unit decks at the specification's corners", "make units"),
             ("voltages", "Device voltages and reset junctions", "make voltages")):
         command = commands.add_parser(name)
         command.add_argument("--output", required=True)
         command.add_argument("runs", nargs="+", help="signoff out folders")
+        command.add_argument("--made-by", default=made_by,
+                             help=f"the command that made the runs (default: {made_by})")
         if name == "mc":
             command.add_argument("--scale", type=float, default=1.0,
                                  help="full scale of the taps against the ideal")
-        command.set_defaults(title=title, made_by=made_by)
+        command.set_defaults(title=title)
     options = parser.parse_args(arguments)
     figures, seeds = {"mc": (MC_FIGURES, True), "crossings": (CROSSING_FIGURES, False),
+                      "units": (CROSSING_FIGURES, False),
                       "voltages": (VOLTAGE_FIGURES, False)}[options.command]
     try:
         return write_results(options, figures, seeds)

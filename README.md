@@ -37,12 +37,13 @@ The following table gives the figures measured so far. Every figure comes from t
 | Residual offset after trim, worst of 20 seeds (1.996 to 4.398 mV) | 4.40 mV | 6 mV | ss_hot | slice |
 | Offset before trim, worst of 20 seeds (reported) | 28.5 mV | | ss_hot | slice |
 | Residual offset at 1.62 V after a trim at 1.98 V, worst of 10 seeds (own row, unmet: 5 of 10 above) | 11.5 mV | 6 mV | ss_hot | slice_sag |
-| Tracking delay, spread over 0.6 to 1.0 V a side | 20 ps, 0.08 ps (25 ps, 0.32 ps at ss_hot) | 40 ps, 15 ps | ss_cold | frontend |
-| Reset memory after a 0.2 V step | 0.84 mV (0.91 mV at ss_hot) | | ss_cold | frontend |
+| Tracking delay, spread over 0.6 to 1.0 V a side | 21.5 ps, 0.11 ps (27.7 ps, 0.37 ps at ss_hot) | 40 ps, 15 ps | ss_cold | frontend |
+| Reset memory after a 0.2 V step | 2.28 mV (2.50 mV at ss_hot) | | ss_cold | frontend |
 | Reference settling at the end of ph2 | 1.6 mV | 2.5 mV | ss_cold | frontend |
-| Non-overlap gaps (147 ps misses the plan's 150 ps at ff_cold) | 147 to 371 ps | 150 to 400 ps | ff_cold to ss_cold | clkgen |
+| Non-overlap gaps, ph1 to ph2 and ph2r to ph1 (126 ps misses the plan's 150 ps at ff_cold) | 126 and 149 ps to 258 and 287 ps | 150 to 400 ps | ff_cold to ss_cold | clkgen |
 | Clock generator power with estimated array loads | 0.88 mW | | tt | clkgen |
-| Latch decision window (lclk to ph2r falling) | 146 to 346 ps | | ff_cold to ss_cold | clkgen |
+| Latch decision window (lclk to ph2r falling) | 212 to 484 ps | | ff_cold to ss_hot | clkgen |
+| Margin of a 1 mV latch decision before ph2r falls (sense nodes at vdd/2) | 67 to 223 ps | above 0 | ff_cold to ss_cold | decision |
 | Preamplifier gain, time constant | 2.79, 53 ps | 250 ps | tt | preamp |
 | Preamplifier input noise, estimated from .noise | 0.57 mV rms | | tt | preamp |
 | Tail current, vbn | 152 uA, 0.76 V | | tt | bias |
@@ -65,7 +66,7 @@ make typ        # the whole converter at typical, with the logic, in ngspice
 make check      # the test command: logic, pytest, signoff run, pending list
 ```
 
-`.ci/run` installs what the checks use (make from Debian, numpy and pytest from PyPI), checks that the machine's EDA tools are there, and calls `make check`. `make check` builds the logic, runs its Icarus testbench and Yosys, runs pytest on the measurements, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. Other targets are `make corners` (the converter at every corner), `make mc` (the slice bench over its 20 fixed seeds at ss_hot, or at `MC_CORNER`), and `make units` (every unit deck at `CORNER`, tt by default). The targets core, yield and datasheet are not built yet and fail.
+`.ci/run` installs what the checks use (make from Debian, numpy and pytest from PyPI), checks that the machine's EDA tools are there, and calls `make check`. `make check` builds the logic, runs its Icarus testbench and Yosys, runs pytest on the measurements, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. Other targets are `make corners` (the converter at every corner) and `make units` (every unit deck at `CORNER`, tt by default). Three targets run outside CI, at most `JOBS` simulations at once (2 by default), and each rewrites a results file in doc/results: `make mc` (the converter's calibration and ramp over `MC_SEEDS` fixed seeds at ss_hot and ss_cold, and the slice bench over its seeds), `make crossings` (every unit deck at the corner crossings of crossings/crossings.toml) and `make voltages` (every thin-oxide device's largest voltages in the frontend deck and one converter run at ff_cold, and the reset pfets' drain junctions at the two hot corners, from voltages/voltages.toml). The targets core, yield and datasheet are not built yet and fail.
 
 ## 5. Status
 
