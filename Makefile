@@ -8,15 +8,27 @@ PYTHON   ?= python3
 CORNERS  := tt ss_hot ss_cold ff_cold
 CORNER   ?= tt
 SAMPLES  ?= 20
-MC_CORNER ?= ss_hot
-UNITS    := clkgen preamp strongarm ladder bias frontend
+UNITS    := clkgen preamp strongarm ladder bias frontend decision
+JOBS     ?= 2
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
+# Outside CI
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSINGS       := ss_cold_162 ss_cold_198 ff_hot_162 ff_rc_high ss_rc_low
+VOLTAGE_CONFIG  := voltages/voltages.toml
+VOLTAGE_RUNS    := frontend_voltages.tt frontend_voltages.ss_hot frontend_voltages.ss_cold \
+                   frontend_voltages.ff_cold overrange_junctions.ss_hot overrange_junctions.ff_hot \
+                   converter_voltages.ff_cold
+MC_CORNERS      ?= ss_hot ss_cold
+MC_SEEDS        ?= 8
+SLICE_SEEDS     ?= $(SAMPLES)
+MC_SLICE        ?= slice.ss_hot
+
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet
+.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results
 
 all: logic test
 
@@ -28,12 +40,66 @@ corners:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) converter --corner $$corner || exit 1; done
 
 # ---------------------------------------------------------------- mismatch
+# The converter's calibration and ramp over fixed seeds at each MC corner,
+# and the slice bench over its seeds; a failed run is listed as missing in
+# the results file, which then fails the target.
+# The ladder's 4 kohm between the two 20 ohm reference sources spans 4000/4040
+# of the ideal full scale; residual offsets count from the taps.
+LADDER_SCALE := 0.990099
+
 mc:
-	$(SIGNOFF) sim $(CONFIG) slice --corner $(MC_CORNER) --samples $(SAMPLES)
+	rm -rf build/mc
+	$(MAKE) --no-print-directory -j $(JOBS) $(MC_CORNERS:%=build/mc/converter.%/.done) \
+	  $(MC_SLICE:%=build/mc/%/.done)
+	$(MAKE) --no-print-directory mc-results
+
+mc-results:
+	$(PYTHON) -m measure.cli mc --scale $(LADDER_SCALE) --output doc/results/mc.md build/mc/*/
+
+build/mc/%/.done:
+	mkdir -p build/mc
+	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples $(if $(filter slice,$(word 1,$(subst ., ,$*))),$(SLICE_SEEDS),$(MC_SEEDS)) \
+	  --out build/mc/$* -j 1 > build/mc/$*.txt 2>&1
+	touch $@
+
+# ---------------------------------------------------------------- crossings
+# Every unit deck at every crossing of the specification's ranges.
+crossings:
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j $(JOBS) \
+	  $(foreach corner,$(CROSSINGS),$(UNITS:%=build/crossings/%.$(corner)/.done))
+	$(PYTHON) -m measure.cli crossings --output doc/results/crossings.md build/crossings/*/
+
+build/crossings/%/.done:
+	mkdir -p build/crossings
+	-$(SIGNOFF) sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out build/crossings/$* -j 1 > build/crossings/$*.txt 2>&1
+	touch $@
+
+# ---------------------------------------------------------------- device voltages
+# Thin-oxide device voltages of the frontend deck at every corner and of one
+# converter run at ff_cold, and the reset junctions at the two hot corners.
+voltages:
+	rm -rf build/voltages
+	$(MAKE) --no-print-directory -j $(JOBS) $(VOLTAGE_RUNS:%=build/voltages/%/.done)
+	$(PYTHON) -m measure.cli voltages --output doc/results/voltages.md build/voltages/*/
+
+build/voltages/%/.done:
+	mkdir -p build/voltages
+	-$(SIGNOFF) sim $(VOLTAGE_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out build/voltages/$* -j 1 > build/voltages/$*.txt 2>&1
+	touch $@
 
 # ---------------------------------------------------------------- unit decks
 units:
-	for unit in $(UNITS); do $(SIGNOFF) sim $(CONFIG) $$unit --corner $(CORNER) || exit 1; done
+	for unit in $(UNITS); do \
+	  $(SIGNOFF) sim $(CONFIG) $$unit --corner $(CORNER) --out build/units/$$unit.$(CORNER) -j 1 || exit 1; \
+	done
+	$(MAKE) --no-print-directory units-results
+
+units-results:
+	$(PYTHON) -m measure.cli units --output doc/results/units.md build/units/*/
 
 unit:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

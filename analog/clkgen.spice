@@ -3,14 +3,14 @@
 * ============================================================================
 * From the 250 MHz bench clock: ph1 while clk is high, ph2 while it is
 * low, with non-overlap gaps set by the feedback chains below. ph1e falls
-* before ph1 (103 ps at ff_cold, 194 ps at ss_cold in the clkgen deck).
-* The input switches take ph1sb, the calibration switches ph1cb. lclk
-* fires the latches at ph2's fall and falls when ph1e rises; the reference
-* gates (ph2r) stay closed for a decision window after lclk rises (146 ps
-* at ff_cold, 346 ps at ss_cold), and clk_dig rises with clk's fall. cal
-* is retimed by a latch open during ph2, so that ph1s = ph1 and not cal and
-* ph1c = ph1 and cal change only inside ph2. ph2r ignores cal: in
-* calibration the reference gates switch exactly as in conversion.
+* before ph1. The input switches take ph1sb, the calibration switches
+* ph1cb. lclk fires the latches at ph2's fall and falls when ph1e rises;
+* the reference gates (ph2r) stay closed for a decision window after lclk
+* rises, long enough for a 1 mV input at every corner and crossing
+* (decision deck), and clk_dig rises with clk's fall. cal is retimed by a
+* latch open during ph2, so that ph1s = ph1 and not cal and ph1c = ph1 and
+* cal change only inside ph2. ph2r ignores cal: in calibration the
+* reference gates switch exactly as in conversion.
 
 * ---------------------------------------------------------------- gates
 .subckt clkgen_inverter a y vdd vss wn=0.42 wp=0.84
@@ -85,6 +85,7 @@ xg2 ph2xb ph2i   vdd vss clkgen_inverter wn=3 wp=6
 xg3 ph2i  ph2ib  vdd vss clkgen_inverter wn=0.84 wp=1.68
 
 * ph2 extended: falls after the latches' decision window
+* xw16 is wider so that xw7's pfet does not kick ph2del beyond the rails.
 xw1 ph2x  ph2w1  vdd vss clkgen_inverter
 xw2 ph2w1 ph2w2  vdd vss clkgen_inverter
 xw3 ph2w2 ph2w3  vdd vss clkgen_inverter
@@ -94,15 +95,19 @@ xw6 ph2w5 ph2w6  vdd vss clkgen_inverter
 xw9 ph2w6 ph2w7  vdd vss clkgen_inverter
 xw10 ph2w7 ph2w8 vdd vss clkgen_inverter
 xw11 ph2w8 ph2w9 vdd vss clkgen_inverter
-xw12 ph2w9 ph2del vdd vss clkgen_inverter
+xw12 ph2w9 ph2w10 vdd vss clkgen_inverter
+xw13 ph2w10 ph2w11 vdd vss clkgen_inverter
+xw14 ph2w11 ph2w12 vdd vss clkgen_inverter
+xw15 ph2w12 ph2w13 vdd vss clkgen_inverter
+xw16 ph2w13 ph2del vdd vss clkgen_inverter wn=0.84 wp=1.68
 xw7 ph2x ph2del ph2en vdd vss clkgen_nor2 wn=1.68 wp=6.72
 xw8 ph2en ph2e   vdd vss clkgen_inverter wn=1.68 wp=3.36
 
 * ph2 feedback: sets the gap from ph2r's fall to ph1
+* Two of its four inverters moved into the extension above, so the
+* decision window grew by four inverter delays and ph1 lost two.
 xh1 ph2e  ph2f1  vdd vss clkgen_inverter
-xh2 ph2f1 ph2f2  vdd vss clkgen_inverter
-xh3 ph2f2 ph2f3  vdd vss clkgen_inverter
-xh4 ph2f3 ph2fb  vdd vss clkgen_inverter
+xh2 ph2f1 ph2fb  vdd vss clkgen_inverter
 
 * cal retiming
 xcal cal ph2i ph2ib calq calqb vdd vss clkgen_latch
