@@ -41,6 +41,15 @@ xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.2
 xmpb y   b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clkgen_nor2
 
+.subckt clkgen_oai21 a b c y vdd vss wn=0.84 wp=1.68
+xmna y  a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb y  b mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnc mid c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmpa m   a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb y   b m   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpc y   c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clkgen_oai21
+
 * Always-on pass gate: a non-inverting stage with an inverter's delay.
 .subckt clkgen_passgate a y vdd vss
 xmn a vdd y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -64,19 +73,29 @@ xmpf q  en  x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xib1 clk   clkb  vdd vss clkgen_inverter wn=1 wp=2
 xib2 clkb  clki  vdd vss clkgen_inverter wn=1 wp=2
 
+* ph1 end delay
+* ph1 ends four inverters after clk falls, which moves ph1's share of the
+* period from ph2's dead time to the reset; the input switches still open
+* before the bench input moves in mid ph2.
+xdl1 clkb clkd1 vdd vss clkgen_inverter
+xdl2 clkd1 clkd2 vdd vss clkgen_inverter
+xdl3 clkd2 clkd3 vdd vss clkgen_inverter
+xdl4 clkd3 clkbd vdd vss clkgen_inverter
+
 * non-overlap core
-xno1 clkb ph2fb ph1x vdd vss clkgen_nor2 wn=0.84 wp=3.36
+xno1 clkbd ph2fb ph1x vdd vss clkgen_nor2 wn=0.84 wp=3.36
 xno2 clki ph1fb ph2x vdd vss clkgen_nor2 wn=0.84 wp=3.36
 
 * ph1e and ph1
-xe1 ph1x  ph1xb  vdd vss clkgen_inverter wn=0.84 wp=1.68
-xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=1.68 wp=3.36
-xd1 ph1ei ph1d1  vdd vss clkgen_inverter wn=1.68 wp=3.36
-xd2 ph1d1 ph1i   vdd vss clkgen_inverter wn=3.36 wp=6.72
+* xe1 and xe2 are sized so that ph1eb (eight slices and its trunk)
+* rises in 250 ps at ss, not 470 ps.
+xe1 ph1x  ph1xb  vdd vss clkgen_inverter wn=1.68 wp=3.36
+xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=3.36 wp=6.72
 
 
 * ph1 feedback: sets the gap ph1 to ph2
-xf1 ph1i  ph1f1  vdd vss clkgen_inverter
+* Taken from ph1ei, the node that also opens the input switches.
+xf1 ph1ei ph1f1  vdd vss clkgen_inverter
 xf2 ph1f1 ph1fb  vdd vss clkgen_inverter
 
 * ph2
@@ -92,30 +111,33 @@ xw4 ph2w3 ph2w4  vdd vss clkgen_inverter
 xw5 ph2w4 ph2w5  vdd vss clkgen_inverter
 xw6 ph2w5 ph2w6  vdd vss clkgen_inverter
 xw9 ph2w6 ph2w7  vdd vss clkgen_inverter
-xw10 ph2w7 ph2w8 vdd vss clkgen_inverter
-xw11 ph2w8 ph2w9 vdd vss clkgen_inverter
-xw12 ph2w9 ph2del vdd vss clkgen_inverter
+xw10 ph2w7 ph2del vdd vss clkgen_inverter
 xw7 ph2x ph2del ph2en vdd vss clkgen_nor2 wn=1.68 wp=6.72
 xw8 ph2en ph2e   vdd vss clkgen_inverter wn=1.68 wp=3.36
 
 * ph2 feedback: sets the gap from ph2r's fall to ph1
+* Two inverters: the input switches close in this gap (see ph1s).
 xh1 ph2e  ph2f1  vdd vss clkgen_inverter
-xh2 ph2f1 ph2f2  vdd vss clkgen_inverter
-xh3 ph2f2 ph2f3  vdd vss clkgen_inverter
-xh4 ph2f3 ph2fb  vdd vss clkgen_inverter
+xh2 ph2f1 ph2fb  vdd vss clkgen_inverter
 
 * cal retiming
 xcal cal ph2i ph2ib calq calqb vdd vss clkgen_latch
 
 * ph1s = ph1 and not cal
-xs1 ph1i calqb ph1sn vdd vss clkgen_nand2 wn=3 wp=3
+* The input switches close right after ph2r has fallen (ph1xe, from ph2e,
+* not through the ph2 feedback), before the resets start with ph1e. Closed
+* later, they kick the preamplifier gates through Cs late in the reset, and
+* the preamplifier output had not settled from an over-range sample when
+* ph1e fell. They open two stages after ph1eb rises (from ph1ei).
+xse clkbd ph2e ph1xe vdd vss clkgen_nor2 wn=0.84 wp=3.36
+xs1 ph1xe ph1ei calqb ph1sn vdd vss clkgen_oai21 wn=6 wp=6
 xs2 ph1sn ph1s   vdd vss clkgen_inverter wn=1.68 wp=3.36
 xs3 ph1s  ph1sb  vdd vss clkgen_inverter wn=4 wp=8
 
 * ph1c = ph1 and cal
 * The same gates as ph1s, so that the calibration switches open with the
 * input switches.
-xc1 ph1i calq ph1cn vdd vss clkgen_nand2 wn=3 wp=3
+xc1 ph1xe ph1ei calq ph1cn vdd vss clkgen_oai21 wn=6 wp=6
 xc2 ph1cn ph1c   vdd vss clkgen_inverter wn=1.68 wp=3.36
 xc3 ph1c  ph1cb  vdd vss clkgen_inverter wn=4 wp=8
 
@@ -131,13 +153,13 @@ xr6 ph2rbx ph2rb vdd vss clkgen_inverter wn=5 wp=10
 xr7 ph2rx  ph2r  vdd vss clkgen_inverter wn=5 wp=10
 
 * ph1e drivers
-xe3 ph1ei ph1eb  vdd vss clkgen_inverter wn=4 wp=8
+xe3 ph1ei ph1eb  vdd vss clkgen_inverter wn=8 wp=16
 xe4 ph1eb ph1e   vdd vss clkgen_inverter wn=2 wp=4
 
 * lclk: high from ph2's fall until ph1e rises
 * The latches precharge while the latch-side resets are still closed, so
 * the precharge edge kicked onto their inputs is not stored.
-xl3 ph2i ph1ei clkb lclkp vdd vss clkgen_nor3 wn=0.84 wp=6
+xl3 ph2x ph1ei clkb lclkp vdd vss clkgen_nor3 wn=0.84 wp=6
 xl4 lclkp lclkb  vdd vss clkgen_inverter wn=3 wp=6
 xl5 lclkb lclk   vdd vss clkgen_inverter wn=8 wp=16
 
@@ -146,7 +168,7 @@ xk1 clkb  clkdb  vdd vss clkgen_inverter wn=0.84 wp=1.68
 xk2 clkdb clk_dig vdd vss clkgen_inverter wn=2 wp=4
 
 * wire estimates
-cw1 ph1i vss 2f
+cw1 ph1ei vss 2f
 cw2 ph2i vss 2f
 
 .ends clkgen

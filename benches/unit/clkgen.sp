@@ -57,6 +57,14 @@ echo "ph2_width_ps = $&ph2_width_ps"
 echo "gap_ph2_ph1_ps = $&gap_ph2_ph1_ps"
 echo "decision_window_ps = $&decision_window_ps"
 echo "ph1e_lead_ps = $&ph1e_lead_ps"
+* break before make: reference gates off before the input switches close
+meas tran t_ph1e_next_fall when v(ph1eb)=hv rise=1 td=14.4n
+let ph1e_width_ps = (t_ph1e_next_fall - t_ph1e_rise)*1e12
+let ph2_ph1s_gap_ps = (t_ph1s_rise - t_ph2rb_rise)*1e12
+let ph1s_ph1e_lead_ps = (t_ph1e_rise - t_ph1s_rise)*1e12
+echo "ph1e_width_ps = $&ph1e_width_ps"
+echo "ph2_ph1s_gap_ps = $&ph2_ph1s_gap_ps"
+echo "ph1s_ph1e_lead_ps = $&ph1s_ph1e_lead_ps"
 echo "clkdig_delay_ps = $&clkdig_delay_ps"
 * calibration: ph1sb held high, ph1cb low in ph1 while cal is high
 meas tran ph1s_max_cal  min v(ph1sb)  from=24n to=36n
