@@ -83,8 +83,10 @@ xdl3 clkd2 clkd3 vdd vss clkgen_inverter
 xdl4 clkd3 clkbd vdd vss clkgen_inverter
 
 * non-overlap core
+* ph2 waits for ph1ei, the node that opens the input switches two stages
+* later; the ph2r chain behind ph2x is five stages deep.
 xno1 clkbd ph2fb ph1x vdd vss clkgen_nor2 wn=0.84 wp=3.36
-xno2 clki ph1fb ph2x vdd vss clkgen_nor2 wn=0.84 wp=3.36
+xno2 clki ph1ei ph2x vdd vss clkgen_nor2 wn=0.84 wp=3.36
 
 * ph1e and ph1
 * xe1 and xe2 are sized so that ph1eb (eight slices and its trunk)
@@ -93,10 +95,6 @@ xe1 ph1x  ph1xb  vdd vss clkgen_inverter wn=1.68 wp=3.36
 xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=3.36 wp=6.72
 
 
-* ph1 feedback: sets the gap ph1 to ph2
-* Taken from ph1ei, the node that also opens the input switches.
-xf1 ph1ei ph1f1  vdd vss clkgen_inverter
-xf2 ph1f1 ph1fb  vdd vss clkgen_inverter
 
 * ph2
 xg1 ph2x  ph2xb  vdd vss clkgen_inverter wn=1 wp=2
