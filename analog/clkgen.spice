@@ -2,15 +2,19 @@
 * clkgen.spice -- two-phase non-overlapping clock generator
 * ============================================================================
 * From the 250 MHz bench clock: ph1 while clk is high, ph2 while it is
-* low, with non-overlap gaps set by the feedback chains below. ph1e falls
-* before ph1 (103 ps at ff_cold, 194 ps at ss_cold in the clkgen deck).
-* The input switches take ph1sb, the calibration switches ph1cb. lclk
-* fires the latches at ph2's fall and falls when ph1e rises; the reference
-* gates (ph2r) stay closed for a decision window after lclk rises (146 ps
-* at ff_cold, 346 ps at ss_cold), and clk_dig rises with clk's fall. cal
-* is retimed by a latch open during ph2, so that ph1s = ph1 and not cal and
-* ph1c = ph1 and cal change only inside ph2. ph2r ignores cal: in
-* calibration the reference gates switch exactly as in conversion.
+* low, with non-overlap gaps set by the feedback chains below. ph1 ends
+* four inverters after clk falls; ph1e falls 0.38 ns (ff_cold) to 0.72 ns
+* (ss_cold) after clk and lasts 1.43 ns (ss_hot) to 1.75 ns (ff_cold), and
+* it falls before the input switches open (104 ps at ff_cold, 218 ps at
+* ss_cold in the clkgen deck). The input switches take ph1sb, the
+* calibration switches ph1cb; both close right after the reference gates
+* have opened (92 ps at ff_cold, 200 ps at ss_cold). lclk fires the latches
+* at ph2's fall and falls when ph1e rises; the reference gates (ph2r) stay
+* closed for a decision window after lclk rises (187 ps at ff_cold, 409 ps
+* at ss_cold), and clk_dig rises with clk's fall. cal is retimed by a latch
+* open during ph2, so that ph1s = ph1 and not cal and ph1c = ph1 and cal
+* change only inside ph2. ph2r ignores cal: in calibration the reference
+* gates switch exactly as in conversion.
 
 * ---------------------------------------------------------------- gates
 .subckt clkgen_inverter a y vdd vss wn=0.42 wp=0.84
@@ -74,27 +78,26 @@ xib1 clk   clkb  vdd vss clkgen_inverter wn=1 wp=2
 xib2 clkb  clki  vdd vss clkgen_inverter wn=1 wp=2
 
 * ph1 end delay
-* ph1 ends four inverters after clk falls, which moves ph1's share of the
-* period from ph2's dead time to the reset; the input switches still open
-* before the bench input moves in mid ph2.
+* Moves 0.24 ns (ss) of the period from ph2 to ph1, where the
+* preamplifier output and the latch-side plates settle through the resets
+* after an over-range sample. Hazard: the input switches then open 0.96 to
+* 0.99 ns after clk falls at ss, just ahead of the slice_pair deck's level
+* change at 1.0 ns; a longer delay here samples that change.
 xdl1 clkb clkd1 vdd vss clkgen_inverter
 xdl2 clkd1 clkd2 vdd vss clkgen_inverter
 xdl3 clkd2 clkd3 vdd vss clkgen_inverter
 xdl4 clkd3 clkbd vdd vss clkgen_inverter
 
 * non-overlap core
-* ph2 waits for ph1ei, the node that opens the input switches two stages
-* later; the ph2r chain behind ph2x is five stages deep.
+* ph2 waits for ph1ei, which opens the input switches three stages later;
+* ph2r rises five stages after ph2x, 110 ps (ff_cold) to 200 ps (ss_hot)
+* after the input switches open.
 xno1 clkbd ph2fb ph1x vdd vss clkgen_nor2 wn=0.84 wp=3.36
 xno2 clki ph1ei ph2x vdd vss clkgen_nor2 wn=0.84 wp=3.36
 
 * ph1e and ph1
-* xe1 and xe2 are sized so that ph1eb (eight slices and its trunk)
-* rises in 250 ps at ss, not 470 ps.
-xe1 ph1x  ph1xb  vdd vss clkgen_inverter wn=1.68 wp=3.36
-xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=3.36 wp=6.72
-
-
+xe1 ph1x  ph1xb  vdd vss clkgen_inverter wn=1.68 wp=3.36  $ drives xe2
+xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=3.36 wp=6.72  $ fan-out 6 into xe3 and the ph1s, ph1c, ph2 and lclk gates
 
 * ph2
 xg1 ph2x  ph2xb  vdd vss clkgen_inverter wn=1 wp=2
@@ -113,28 +116,29 @@ xw10 ph2w7 ph2del vdd vss clkgen_inverter
 xw7 ph2x ph2del ph2en vdd vss clkgen_nor2 wn=1.68 wp=6.72
 xw8 ph2en ph2e   vdd vss clkgen_inverter wn=1.68 wp=3.36
 
-* ph2 feedback: sets the gap from ph2r's fall to ph1
-* Two inverters: the input switches close in this gap (see ph1s).
+* ph2 feedback: sets the gap from ph2r's fall to ph1e
+* Two inverters, 138 ps (ff_cold) to 284 ps (ss_cold) from ph2r's fall to
+* ph1e's rise; the input switches close inside it (see ph1s).
 xh1 ph2e  ph2f1  vdd vss clkgen_inverter
 xh2 ph2f1 ph2fb  vdd vss clkgen_inverter
 
 * cal retiming
 xcal cal ph2i ph2ib calq calqb vdd vss clkgen_latch
 
-* ph1s = ph1 and not cal
-* The input switches close right after ph2r has fallen (ph1xe, from ph2e,
-* not through the ph2 feedback), before the resets start with ph1e. Closed
-* later, they kick the preamplifier gates through Cs late in the reset, and
-* the preamplifier output had not settled from an over-range sample when
-* ph1e fell. They open two stages after ph1eb rises (from ph1ei).
+* ph1s = (ph1x early or ph1) and not cal
+* ph1xe rises with ph2e's fall, ahead of the ph2 feedback, so ph1sb falls
+* 14 to 28 ps before ph1eb rather than 97 to 185 ps after it. Closed late,
+* the input switches kicked the preamplifier gates through Cs near the end
+* of the reset, and an over-range sample was still on the preamplifier
+* output when ph1e fell. ph1ei, not ph1xe, holds them closed past ph1e.
 xse clkbd ph2e ph1xe vdd vss clkgen_nor2 wn=0.84 wp=3.36
-xs1 ph1xe ph1ei calqb ph1sn vdd vss clkgen_oai21 wn=6 wp=6
+xs1 ph1xe ph1ei calqb ph1sn vdd vss clkgen_oai21 wn=6 wp=6  $ series pull-up, twice the nand's width
 xs2 ph1sn ph1s   vdd vss clkgen_inverter wn=1.68 wp=3.36
 xs3 ph1s  ph1sb  vdd vss clkgen_inverter wn=4 wp=8
 
-* ph1c = ph1 and cal
-* The same gates as ph1s, so that the calibration switches open with the
-* input switches.
+* ph1c = (ph1x early or ph1) and cal
+* The same gates as ph1s, so that the calibration switches close and open
+* with the input switches.
 xc1 ph1xe ph1ei calq ph1cn vdd vss clkgen_oai21 wn=6 wp=6
 xc2 ph1cn ph1c   vdd vss clkgen_inverter wn=1.68 wp=3.36
 xc3 ph1c  ph1cb  vdd vss clkgen_inverter wn=4 wp=8
@@ -151,7 +155,7 @@ xr6 ph2rbx ph2rb vdd vss clkgen_inverter wn=5 wp=10
 xr7 ph2rx  ph2r  vdd vss clkgen_inverter wn=5 wp=10
 
 * ph1e drivers
-xe3 ph1ei ph1eb  vdd vss clkgen_inverter wn=8 wp=16
+xe3 ph1ei ph1eb  vdd vss clkgen_inverter wn=8 wp=16  $ ph1eb rises in 84 to 144 ps (10 to 90%), not 147 to 260 ps
 xe4 ph1eb ph1e   vdd vss clkgen_inverter wn=2 wp=4
 
 * lclk: high from ph2's fall until ph1e rises

@@ -65,6 +65,15 @@ let ph1s_ph1e_lead_ps = (t_ph1e_rise - t_ph1s_rise)*1e12
 echo "ph1e_width_ps = $&ph1e_width_ps"
 echo "ph2_ph1s_gap_ps = $&ph2_ph1s_gap_ps"
 echo "ph1s_ph1e_lead_ps = $&ph1s_ph1e_lead_ps"
+* ph1eb's rising edge, the sampling instant
+let lo = supply*0.1
+let hi = supply*0.9
+meas tran t_ph1eb_10 when v(ph1eb)=lo rise=1 td=14.4n
+meas tran t_ph1eb_90 when v(ph1eb)=hi rise=1 td=14.4n
+let ph1eb_rise_ps = (t_ph1eb_90 - t_ph1eb_10)*1e12
+let sampling_delay_ps = (t_ph1e_next_fall - 14.525n)*1e12
+echo "ph1eb_rise_ps = $&ph1eb_rise_ps"
+echo "sampling_delay_ps = $&sampling_delay_ps"
 echo "clkdig_delay_ps = $&clkdig_delay_ps"
 * calibration: ph1sb held high, ph1cb low in ph1 while cal is high
 meas tran ph1s_max_cal  min v(ph1sb)  from=24n to=36n
