@@ -40,9 +40,10 @@ The following table gives the figures measured so far. Every figure comes from t
 | Tracking delay, spread over 0.6 to 1.0 V a side | 20 ps, 0.08 ps (25 ps, 0.32 ps at ss_hot) | 40 ps, 15 ps | ss_cold | frontend |
 | Reset memory after a 0.2 V step | 0.84 mV (0.91 mV at ss_hot) | | ss_cold | frontend |
 | Reference settling at the end of ph2 | 1.6 mV | 2.5 mV | ss_cold | frontend |
-| Non-overlap gaps (147 ps misses the plan's 150 ps at ff_cold) | 147 to 371 ps | 150 to 400 ps | ff_cold to ss_cold | clkgen |
-| Clock generator power with estimated array loads | 0.88 mW | | tt | clkgen |
-| Latch decision window (lclk to ph2r falling) | 146 to 346 ps | | ff_cold to ss_cold | clkgen |
+| Non-overlap gaps (110 and 138 ps miss the plan's 150 ps at ff_cold) | 110 to 284 ps | 150 to 400 ps | ff_cold to ss_cold | clkgen |
+| Reset width (ph1e) | 1.43 to 1.75 ns | | ss_hot to ff_cold | clkgen |
+| Clock generator power with estimated array loads | 0.95 mW | | tt | clkgen |
+| Latch decision window (lclk to ph2r falling) | 187 to 409 ps | | ff_cold to ss_cold | clkgen |
 | Preamplifier gain, time constant | 2.79, 53 ps | 250 ps | tt | preamp |
 | Preamplifier input noise, estimated from .noise | 0.57 mV rms | | tt | preamp |
 | Tail current, vbn | 152 uA, 0.76 V | | tt | bias |
