@@ -30,8 +30,8 @@ from measure.power import mean_power  # noqa: E402
 from measure.records import read_record  # noqa: E402
 from measure.transitions import early_code_errors, find_transitions, ideal_transitions  # noqa: E402
 from measure.voltages import (  # noqa: E402
-    DEVICE_LIMIT, flatten, measure_lines, read_deck, read_device_voltages, save_lines,
-    worst_device)
+    flatten, measure_lines, read_deck, read_device_voltages, save_lines)
+from benches.voltages import report_devices  # noqa: E402
 
 # ---------------------------------------------------------------- ramp
 RESET_CYCLES = 3
@@ -201,12 +201,7 @@ def main():
 
     if devices:
         voltages = read_device_voltages(log, devices)
-        worst = worst_device(voltages)
-        print(f"device_voltage_max_v = {worst.largest:.3f}")
-        print(f"device_voltage_worst = {worst.device}")
-        print(f"device_voltage_worst_pair = {worst.pair}")
-        print(f"devices_over_limit = {sum(v.largest > DEVICE_LIMIT for v in voltages)}")
-        print(f"devices_checked = {len(voltages)}")
+        report_devices(voltages)
         with open(corner.directory / "device_voltages.txt", "w") as table:
             for voltage in sorted(voltages, key=lambda v: -v.largest):
                 table.write(f"{voltage.device} {voltage.vgs:.4f} {voltage.vgd:.4f} {voltage.vds:.4f}\n")

@@ -48,13 +48,17 @@ def deck_body(path):
     return body, transient
 
 
-def report(voltages, junctions):
+def report_devices(voltages):
     worst = worst_device(voltages)
     print(f"device_voltage_max_v = {worst.largest:.3f}")
     print(f"device_voltage_worst = {worst.device}")
     print(f"device_voltage_worst_pair = {worst.pair}")
     print(f"devices_over_limit = {sum(v.largest > DEVICE_LIMIT for v in voltages)}")
     print(f"devices_checked = {len(voltages)}")
+
+
+def report(voltages, junctions):
+    report_devices(voltages)
     if junctions:
         forward = max(junctions, key=lambda junction: junction.forward)
         current = max(junctions, key=lambda junction: junction.current)
