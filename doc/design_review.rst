@@ -12,7 +12,15 @@ The plan was read against the specification by reviewers who had no part in
 it, each hunting one kind of failure by working concrete cases. A second
 reading of the plan added cases 13 and 14. Cases 15 to 19 were met in the
 first transistor runs and are kept here with the plan's, because each changed
-the circuit. Design failures are described in doc/notes.
+the circuit. Cases 20 to 24 come from a second review round on the offset
+chain, the drawn slice and the CI budget. Cases 25 to 37 are the items of the
+second round of work on the schematic and the drawn slice, with the runs that
+cover them, failures included. Design failures are described in doc/notes.
+
+A figure marked "extracted" comes from a run on the slice drawn by
+layout/slice.tcl and extracted by signoff; "schematic" means the transistor
+schematic with junction areas. Every run named below is a `signoff sim` or
+`signoff run` command of the project, or a make target built on them.
 
 2. Findings
 -----------
@@ -44,7 +52,7 @@ part that is not built yet; each such part is listed in signoff/pending.
      - In calibration the reference gates never open at ph2's fall, so their charge, 5 to 10 mV at the end slices, is never trimmed.
      - high
      - Changed from the plan: the latches now decide before the reference gates open (see 16), so their charge enters no decision in either mode.
-     - Slice bench at ss_hot over 20 seeds in CI (worst 4.4 mV). At ss_cold it runs outside CI (make mc MC_CORNER=ss_cold): worst 7.3 mV, one of 20 seeds above 6 mV, where the specification holds the row at ss_hot only.
+     - Slice bench in CI on the extracted slice: 20 seeds at ss_hot (1.21 to 8.11 mV, one seed above 6 mV, unmet) and the own row residual_offset_cold, 10 seeds at ss_cold (1.67 to 4.10 mV).
    * - 4
      - Gain mismatch between neighbouring preamplifiers moves the interpolated thresholds, about 1 mV sigma, which calibration cannot see.
      - medium
@@ -99,7 +107,7 @@ part that is not built yet; each such part is listed in signoff/pending.
      - Trim found at 1.98 V is never checked after the rail sags to 1.62 V, where the trim step is smaller.
      - high
      - A slice run that calibrates at 1.98 V, holds the trim and measures at slow, 1.62 V and 85 C, kept as the project's own row residual_offset_sag. The latch inputs now reset to a rail-independent level from the bias block and the preamplifier gain rose by a fifth, so the trim step follows the rail by 18% instead of 58%.
-     - slice_sag bench in CI; listed in signoff/pending. Carrying the drift into the model's yield is pending.
+     - slice_sag bench in CI: 4.77 mV worst on the schematic, 2.18 to 7.26 mV on the extracted slice (4 of 10 seeds above 6 mV, listed in signoff/pending). Carrying the drift into the model's yield is pending.
    * - 15
      - In calibration, each left plate sat on its own tap; the high tap's weak gate let the reset's charge divide unlike the low one's, up to 16 mV at the end slices.
      - high
@@ -125,3 +133,93 @@ part that is not built yet; each such part is listed in signoff/pending.
      - medium
      - Reset widened to 3 um.
      - Frontend unit deck prints reset_memory_mv.
+   * - 20
+     - A trim range of 4.5 sigma with a step of 2 mV at most cannot reach T1 (sigma 8.7 mV), and one whole search step plus drift plus the systematic error already exceeds the residual target.
+     - high
+     - T1's larger sigma was traced to the slice bench, whose interleaved search put each comparator after another comparator's level 50 to 100 mV away (slice-bench-memory and end-slice-offset notes); each level is now held two cycles, and T1's sigma is 6.12 mV against 4.45 mV for T3 (schematic, ss_hot, 20 seeds), not significant at 20 seeds. The range target is the mean plus 3.5 sigma: T1 needs 23.1 mV against 21.1 mV at the smallest step (ss_cold, schematic), unmet. Centring the search's residual was not done: a fixed half unit cannot centre a sign-magnitude search (search-residual note), unmet.
+     - Slice bench prints each comparator's before and after offsets, the trim step and range (`signoff sim signoff/laiflash.toml slice --corner ss_hot --samples 20`, `--corner ss_cold --samples 10`); rows residual_offset, residual_offset_cold and residual_offset_sag in CI. Unmet targets are listed in signoff/pending.
+   * - 21
+     - A gain times coupling of 4 does not fit the preamplifier at ss_hot.
+     - high
+     - Loads raised from 4 to 5.3 kohm: gain 3.0 to 4.1 over the four corners, gain times coupling 2.5 to 3.4, time constant 48 to 85 ps, drain-gate margin at least 0.33 V at ss_hot (preamp deck, schematic). At the crossing ff, 1.62 V, 85 C the gain falls to the values in doc/results/crossings.md.
+     - `signoff sim signoff/laiflash.toml preamp --corner C` at the four corners; `make crossings`.
+   * - 22
+     - A rail-independent latch input level holds only part of the step while lclk swings to vdd, and the latch slows at ff_cold.
+     - high
+     - The latch-side plates reset through pfet_01v8_lvt devices to vlatch, two stacked lvt diodes on 40 uA mirrored from the bench current (1.25 to 1.36 V over the corners, 11 to 12 mV from 1.62 to 1.98 V). The trim step follows the rail by 18% instead of 58% (strongarm deck, ss_hot); the drift from 1.98 to 1.62 V is 1.8 mV at the largest code the seeds used (11). A latch decides 1 mV before ph2r falls at every corner and crossing: margins 77, 164, 173 and 46 ps at tt, ss_hot, ss_cold and ff_cold and 37 ps at ff, 1.62 V, 85 C (decision deck, schematic). The SR output itself settles 12 to 37 ps after ph2r falls, which no decision depends on.
+     - Strongarm deck (step against supply); decision deck (`signoff sim signoff/laiflash.toml decision --corner C`, `make crossings`); slice_sag in CI.
+   * - 23
+     - A fault aimed at residual_offset reruns 20 seeds, and CI already neared its CPU budget before extraction.
+     - medium
+     - Both faults of the drawn slice are aimed at short runs: the circuit slip at slice_decisions (four runs of about 40 s), the missing contact at LVS. The extracted converter run was timed first (42 minutes on one core at tt with the 0.025 LSB ramp); the ramp now uses 0.05 LSB steps within 0.1 LSB of each transition, and the slice search spans 8 mV after trim and skips the rail-sag wait unless the rail sags.
+     - CI wall and CPU time in the closing note of each landing.
+   * - 24
+     - A slice tested alone has no next preamplifier, so its interpolated threshold cannot be placed.
+     - medium
+     - The slice_pair deck runs two extracted slices, the second with its interpolated pair tied off as the end dummy, with the schematic ladder, bias and clock generator, zero trim, inputs through 50 ohm with 100 ps edges. It misses 1 of 45 decisions at ss_hot (T2 after a level 50 mV away) and none at tt, ss_cold and ff_cold (extracted); the extracted slice's own offset at T2 exceeds the 12.5 mV margin there (extracted-sampling-memory note). Unmet, listed.
+     - `signoff run signoff/slice.toml` in CI (row slice_decisions).
+   * - 25
+     - Calibration with both left plates on the ladder midpoint missed the tap-dependent part of the reference path.
+     - high
+     - Calibration now follows the specification: each left plate reaches its own tap in ph1 through a bootstrapped switch (equal on-resistance at both taps), and the reference gates switch in ph2 exactly as in conversion. The zero-mismatch A/B of the two schemes (slice bench, four corners, schematic) agrees within 0.25 mV, so the tap scheme stays (calibration-scheme-ab note).
+     - `signoff sim signoff/laiflash.toml slice --corner C --samples 0` at the four corners.
+   * - 26
+     - Systematic calibration-to-conversion error at the end comparators, target 0.5 mV at every corner without mismatch.
+     - high
+     - The one-sided kick of the end slice's interpolated neighbour leaves about -2.2 mV at T1 and +2.3 mV at the bench's T3 at every corner (schematic); T2 meets the target (+0.12 mV after trim, ss_hot). Four attempts (two neutralization variants, two driven end dummies) made it worse and were taken out (end-slice-offset note). Unmet, listed.
+     - Slice bench without mismatch at the four corners (schematic).
+   * - 27
+     - The trim step must be at most 2 mV at every corner and supply.
+     - medium
+     - Step 1.43 and 1.41 mV at ss_hot and ss_cold, 2.08 mV at tt and 3.05 mV at ff_cold referred to the input (slice bench, schematic); on the extracted slice 1.14 to 1.19 mV at ss_hot. A smaller unit would leave about 14 mV of range at the slow corners. Unmet at tt and ff_cold, listed.
+     - Slice bench prints trim_step_mv and trim_range_mv.
+   * - 28
+     - Device comments stated figures that no deck measured (preamplifier gain near 4 and 0.18 ns).
+     - low
+     - Every comment of the changed blocks now quotes what its deck measures.
+     - Preamp, strongarm, clkgen, frontend and bias decks.
+   * - 29
+     - The bootstrap's boost pass device sees vdd plus the input across its oxide: 2.74 V at ff_cold and 2.65 V at tt (frontend deck).
+     - high
+     - A follower-driven pass device brought the bootstrap within 1.9 V on the schematic (bootstrap-oxide note), but on the extracted slice it left 22.8 to 25.1 mV after trim at ss_hot and doubled the slice_pair misses, so the first cut's bootstrap was restored. With the final clock generator xmon sees 2.83 V at ff_cold and 2.74 V at tt in the frontend deck. Open, listed.
+     - `make voltages` (frontend deck at every corner, schematic).
+   * - 30
+     - No check held thin-oxide device voltages, which signoff does not judge.
+     - high
+     - measure/voltages.py saves every thin-oxide device's terminals and prints the largest |Vgs|, |Vgd| and |Vds| with the device named; `make voltages` runs it on the frontend deck at every corner and on one converter run at ff_cold and writes doc/results/voltages.md. At ff_cold, where the rail is 1.98 V, edge overshoot puts many devices briefly above 1.98 V (clock generator gates, trim drivers, SR latches; edge-overshoot note). Unmet, listed.
+     - `make voltages` (outside CI).
+   * - 31
+     - Over-range inputs lift the preamplifier gates and latch inputs above vdd, so a reset pfet's drain junction may conduct at 85 C.
+     - medium
+     - The over-range deck holds the macro at +-425 mV: the largest forward bias of the 50 reset pfets' drain junctions is 0.38 V with 8.9 nA at ss_hot and 0.39 V with 10 nA at ff, 1.62 V, 85 C (schematic, final clock generator). The junctions do conduct a little; the charge lost, under 1 uV a cycle, is an estimate, not a measured figure.
+     - `make voltages` (overrange_junctions runs).
+   * - 32
+     - The corners were closed without the crossings of the specification's ranges.
+     - high
+     - crossings/crossings.toml (outside signoff/) holds slow and cold at 1.62 and 1.98 V, fast and hot at 1.62 V, and passives high with fast devices and low with slow ones; `make crossings` runs every unit deck there and writes doc/results/crossings.md, failures included. The decision window was short at ff, 1.62 V, 85 C and was mended in the clock generator (decision-window note).
+     - `make crossings` (outside CI).
+   * - 33
+     - After a large or over-range sample the extracted slice had not settled at the sampling instant at the slow corners (4, 4 and 1 misses at ss_hot, ss_cold and ff_cold).
+     - high
+     - The clock generator closes the input switches right after ph2r opens, ends ph1 later, drives ph1eb harder and fires lclk earlier (extracted-sampling-memory note): 1, 0 and 0 misses.
+     - slice_pair in CI.
+   * - 34
+     - make mc ran only the slice bench, and no command counted clean transistor dies.
+     - medium
+     - make mc runs the converter over 8 seeds at ss_hot and ss_cold and the slice bench over its seeds, and measure/cli.py writes doc/results/mc.md. The file holds a two-seed run at ss_cold of an earlier schematic; the full run on the final extracted slice was not made (about 16 converter runs of 27 minutes each). Listed.
+     - `make mc` (outside CI).
+   * - 35
+     - The converter's early-code check took the first five recorded levels to lie below T1, and counted a correct code as an error on a seed whose T1 sat at -358.9 mV.
+     - medium
+     - Each early code is judged against its input level and the transitions measured on the rest of the ramp (measure/transitions.py), with that case in its tests.
+     - pytest; converter bench in CI prints early_code_errors.
+   * - 36
+     - The drawn slice's critical nets carry more wiring than their budgets: integration nodes 23 fF, sampling plates 14 fF, latch inputs 7 to 8 fF, with p and n differing by up to 1.8 fF.
+     - medium
+     - Two reworks of the floorplan cut the loads by 17 to 65%; the remaining load is carried by the extracted benches (slice-wire-load note, doc/slice_layout.md). The p and n differences are the likely cause of the extracted offset at T2 in case 24. Open.
+     - `signoff run signoff/slice.toml` (pex); layout/wiring.py.
+   * - 37
+     - The extracted slice's trim step is about a fifth smaller than the schematic's, and the T2 comparator's offset before trim is larger.
+     - medium
+     - Carried by the extracted rows: residual_offset, residual_offset_cold and residual_offset_sag run on the extracted slice in CI.
+     - `signoff run signoff/laiflash.toml` in CI.

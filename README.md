@@ -24,38 +24,38 @@ The circuits are hand-written SPICE in analog/, one block a file. The logic is s
 
 ## 2. Results
 
-The following table gives the figures measured so far. Every figure comes from the schematic (transistor level, no layout yet). The converter, slice and slice_sag figures come from the `signoff run signoff/laiflash.toml` that CI makes; the unit-deck figures come from `signoff sim signoff/laiflash.toml BENCH --corner CORNER` (`make units`).
+The following table gives the figures measured so far. "Extracted" figures come from the slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, slice and slice_sag figures come from `signoff run signoff/laiflash.toml` (build/so_laiflash), the slice_pair and layout figures from `signoff run signoff/slice.toml`, and the unit-deck figures from `make units` at tt (doc/results/units.md). The model and the logic's bench and flow are not built yet.
 
-| Figure | Value | Limit | Corner | Bench |
-|---|---|---|---|---|
-| Missing codes at 250 MS/s | 0 | 0 | tt, ss_hot, ss_cold, ff_cold | converter |
-| Calibration cycles from reset release | 33 | 64 | every corner | converter |
-| Power while converting | 4.21 mW (3.56 to 4.81 over corners) | 13 mW at tt | tt | converter |
-| Largest transition error against ideal 50 mV steps | 0.062 LSB | | tt | converter |
-| DNL, INL (ideal reference) | 0.040, 0.062 LSB | | tt | converter |
-| Missing codes at 400 MS/s (stretch) | 0 | 0 | tt | converter400 |
-| Residual offset after trim, worst of 20 seeds (1.996 to 4.398 mV) | 4.40 mV | 6 mV | ss_hot | slice |
-| Offset before trim, worst of 20 seeds (reported) | 28.5 mV | | ss_hot | slice |
-| Residual offset at 1.62 V after a trim at 1.98 V, worst of 10 seeds (own row, unmet: 5 of 10 above) | 11.5 mV | 6 mV | ss_hot | slice_sag |
-| Tracking delay, spread over 0.6 to 1.0 V a side | 20 ps, 0.08 ps (25 ps, 0.32 ps at ss_hot) | 40 ps, 15 ps | ss_cold | frontend |
-| Reset memory after a 0.2 V step | 0.84 mV (0.91 mV at ss_hot) | | ss_cold | frontend |
-| Reference settling at the end of ph2 | 1.6 mV | 2.5 mV | ss_cold | frontend |
-| Non-overlap gaps (110 and 138 ps miss the plan's 150 ps at ff_cold) | 110 to 284 ps | 150 to 400 ps | ff_cold to ss_cold | clkgen |
-| Reset width (ph1e) | 1.43 to 1.75 ns | | ss_hot to ff_cold | clkgen |
-| Clock generator power with estimated array loads | 0.95 mW | | tt | clkgen |
-| Latch decision window (lclk to ph2r falling) | 187 to 409 ps | | ff_cold to ss_cold | clkgen |
-| Preamplifier gain, time constant | 2.79, 53 ps | 250 ps | tt | preamp |
-| Preamplifier input noise, estimated from .noise | 0.57 mV rms | | tt | preamp |
-| Tail current, vbn | 152 uA, 0.76 V | | tt | bias |
-| Latch trim step and range at the latch input | 5.3 mV, 66 mV | | ss_cold | strongarm |
-| Latch core decision time, to out | 250 ps, 445 ps | | ss_cold | strongarm |
-| Ladder resistance, settling after the sampling kick | 3.97 kohm, under 0.01 mV | 4 kohm, 2.5 mV | tt | ladder |
+| Figure | Value | Limit | Corner | Source | Bench |
+|---|---|---|---|---|---|
+| Missing codes at 250 MS/s | 0 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | converter |
+| Calibration cycles from reset release | 33 | 64 | every corner | extracted | converter |
+| Power while converting | 7.01 mW (5.79 to 8.26 over corners) | 13 mW at tt | tt | extracted | converter |
+| Largest transition error against ideal 50 mV steps, INL, DNL | 0.134, 0.134, 0.060 LSB | | tt | extracted | converter |
+| Transitions outside the ramp's 0.1 LSB windows (unmet, listed) | T5, T6, T8 to T15; INL up to 0.56 LSB by coarse bracketing | | ss_hot, ss_cold | extracted | converter |
+| Missing codes at 400 MS/s (stretch) | 0 | 0 | tt | extracted | converter400 |
+| Residual offset after trim, 20 seeds (unmet: 1 seed above) | 1.21 to 8.11 mV | 6 mV | ss_hot | extracted | slice |
+| Residual offset after trim, 20 seeds | 4.77 mV worst | 6 mV | ss_hot | schematic | slice |
+| Offset before trim, worst of 20 seeds (reported) | 25.4 mV | | ss_hot | extracted | slice |
+| Residual offset after trim, 10 seeds (own row) | 1.67 to 4.10 mV | 6 mV | ss_cold | extracted | slice |
+| Residual offset at 1.62 V after a trim at 1.98 V, 10 seeds (own row, unmet: 4 above) | 2.18 to 7.26 mV | 6 mV | ss_hot | extracted | slice_sag |
+| Trim step referred to the input | 1.14 to 1.19 mV (schematic 1.43) | 2 mV | ss_hot | extracted | slice |
+| Decisions missed by two slices at zero trim, 0.25 LSB from T1 to T3 (unmet at ss_hot) | 0, 1, 0, 0 of 45 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | slice_pair |
+| Slice DRC errors, LVS | 0, match (171 devices, 36 ports) | 0, match | | drawn | signoff/slice.toml |
+| Slice area | 13,724 um2 (81.9 x 167.3 um) | reported | | drawn | signoff/slice.toml |
+| Latch decision of 1 mV before ph2r falls (margin) | 77, 164, 173, 46 ps | above 0 | tt, ss_hot, ss_cold, ff_cold | schematic | decision |
+| Tracking delay, spread over 0.6 to 1.0 V a side | 9.7 ps, 0.58 ps | 40 ps, 15 ps | tt | schematic | frontend |
+| Reference settling at the end of ph2 | 1.18 mV | 2.5 mV | tt | schematic | frontend |
+| Preamplifier gain, time constant | 3.40, 54 ps | 250 ps | tt | schematic | preamp |
+| Preamplifier input noise, estimated from .noise | 0.56 mV rms | | tt | schematic | preamp |
+| Latch trim step and range at the latch input | 5.27 mV, 65.5 mV | | tt | schematic | strongarm |
+| Ladder resistance | 3.97 kohm | 4 kohm | tt | schematic | ladder |
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise at the preamplifier's bias point.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise at the preamplifier's bias point. The crossings of the specification's ranges (`make crossings`, doc/results/crossings.md), the device voltages (`make voltages`, doc/results/voltages.md) and the mismatch runs of the whole converter (`make mc`, doc/results/mc.md) are outside CI; each results file names the commit and the runs that made it.
 
 ## 3. Tools
 
-The project needs the sign-off command `signoff`, which is installed on the machine with ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys with read_slang and the sky130A kit under $PDK_ROOT. `signoff` is the project's sign-off, and its last line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which `make check` prints.
+The project needs the sign-off command `signoff`, which is installed on the machine with ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. `signoff` is the project's sign-off, and its last line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which `make check` prints.
 
 ## 4. Use
 
@@ -63,11 +63,29 @@ On a fresh machine, two commands cover the design:
 
 ```
 make typ        # the whole converter at typical, with the logic, in ngspice
-make check      # the test command: logic, pytest, signoff run, pending list
+make check      # the test command: logic, pytest, layout, signoff run, pending list
 ```
 
-`.ci/run` installs what the checks use (make from Debian, numpy and pytest from PyPI), checks that the machine's EDA tools are there, and calls `make check`. `make check` builds the logic, runs its Icarus testbench and Yosys, runs pytest on the measurements, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. Other targets are `make corners` (the converter at every corner), `make mc` (the slice bench over its 20 fixed seeds at ss_hot, or at `MC_CORNER`), and `make units` (every unit deck at `CORNER`, tt by default). `make layout` draws the comparator slice into build/layout/slice.gds, `make core` draws it and runs `signoff run signoff/slice.toml`, `make layout-abutment` checks eight stacked slices with the kit's KLayout deck, and `make layout-picture` renders doc/slice_layout.png; doc/slice_layout.md describes the drawn slice. The targets yield and datasheet are not built yet and fail.
+`.ci/run` installs what the checks use (make from Debian, numpy and pytest from PyPI), checks that the machine's EDA tools are there, and calls `make check`. `make check` builds the logic, runs its Icarus testbench and Yosys, runs pytest on the measurements, draws the slice, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+
+The following table lists the other targets.
+
+| Target | What it runs |
+|---|---|
+| make corners | the converter at every corner |
+| make mc | the converter over `MC_SEEDS` (8) fixed seeds at ss_hot and ss_cold and the slice bench over its seeds; writes doc/results/mc.md |
+| make units | every unit deck at `CORNER` (tt by default); writes doc/results/units.md |
+| make crossings | every unit deck at the crossings in crossings/crossings.toml; writes doc/results/crossings.md |
+| make voltages | device voltages of the frontend deck at every corner and of one converter run at ff_cold, and the reset junctions with over-range inputs; writes doc/results/voltages.md |
+| make layout | draws the comparator slice into build/layout/slice.gds |
+| make core | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, slice_pair) |
+| make layout-abutment | checks eight stacked slices with the kit's KLayout deck |
+| make layout-picture | renders doc/slice_layout.png |
+
+The targets yield and datasheet are not built yet and fail. doc/slice_layout.md describes the drawn slice and doc/design_review.rst the review findings with the runs that cover them.
 
 ## 5. Status
 
-The first cut converts at every corner with no missing code, calibrates in 33 cycles and holds the residual offset within 4.4 mV at ss_hot over 20 seeds. One of the project's own rows is unmet: a trim found at 1.98 V leaves up to 11.5 mV at 1.62 V, as the design note on the rail sag in doc/notes explains. The slice is drawn and passes DRC and LVS (doc/slice_layout.md), but its critical nets carry more wiring than their budgets, and two extracted slices at zero trim miss 9, 12 and 1 of 45 decisions at ss_hot, ss_cold and ff_cold (slice_pair bench). The real-number model, the logic's own bench and flow, and three of the planted faults are not built yet. Each of these is listed in signoff/pending with its reason.
+The converter converts on the extracted slice at every corner with no missing code and calibrates in 33 cycles. The slice is drawn and passes DRC and LVS. Calibration now places each slice's coupling capacitors on its own taps through bootstrapped switches, as the specification describes, and the latches reset to a rail-independent level, which closed the rail-sag row on the schematic (4.77 mV).
+
+On the extracted slice, three rows are unmet: residual_offset (8.11 mV on one seed of 20), residual_offset_sag (7.26 mV, 4 of 10 seeds) and slice_decisions (1 miss at ss_hot). The extracted trim step is a fifth smaller than the schematic's and the interpolated latch carries a larger systematic offset, both from the wiring of the drawn slice (doc/notes, extracted offset). The converter's transitions at the slow corners also stand outside the ramp's fine windows on the extracted slice, which is not yet explained. The bootstrap's pass device still sees 2.74 V at ff_cold, because its fix failed on the extracted slice. The real-number model, the logic's own bench and flow, and two of the planted faults are not built yet. Each of these is listed in signoff/pending with its reason.

@@ -2,7 +2,7 @@
 
 ## 1. Scope
 
-The comparator slice (`.subckt slice` with its front end, its four bootstrapped switches, preamplifier and two StrongARM latches) is drawn by one Magic script, layout/slice.tcl, from the kit's device generators. `make layout` writes build/layout/slice.gds; `make core` draws it and runs `signoff run signoff/slice.toml`. Only the script is committed. The schematic has no wire estimates in its drawn blocks (slice, frontend, frontend_bootstrap, preamp, strongarm): extraction supplies their wiring.
+The comparator slice (`.subckt slice` with its front end, its four bootstrapped switches, preamplifier and two StrongARM latches) is drawn by one Magic script, layout/slice.tcl, from the kit's device generators. `make layout` writes build/layout/slice.gds; `make core` draws it and runs `signoff run signoff/slice.toml`. Only the script is committed. The schematic has no wire estimates in its drawn blocks (slice, frontend, preamp, strongarm): extraction supplies their wiring.
 
 ## 2. Floorplan
 
@@ -12,9 +12,9 @@ The rows, from the bottom, are given in the following table.
 
 | Rows | Block | Content |
 |---|---|---|
-| 1 | front end | boost and hold capacitors, calibration and input bootstrap of each side |
-| 2 | front end | each side's calibration switch, reference nfet and input switch side by side, with their bootstrap nfets and pass device control nfets |
-| 3 | front end | each bootstrap's recharge, pass and pass-control pfets in a well of its own on its top plate; its inverter pfet with the reference pfet in a well on vdd |
+| 1 | front end | boost capacitors, calibration and input bootstrap of each side |
+| 2 | front end | each side's calibration switch, reference nfet and input switch side by side, with their bootstrap nfets |
+| 3 | front end | bootstrap pfets, each pair in its own well on its top plate; reference pfets |
 | 4 | front end | sampling capacitors |
 | 5 | front end | sampling resets, drains down to the top plates |
 | 6 | preamplifier | input pair between the two halves of the tail, one tail rail |
@@ -56,12 +56,12 @@ The following table gives the drawn slice's checks. They come from `signoff run 
 
 | Figure | Value |
 |---|---|
-| Size | 81.9 x 170.1 um (13,953 um2, slice.area_um2) |
-| Column pitch | 170.13 um |
+| Size | 81.9 x 167.3 um (13,724 um2, slice.area_um2) |
+| Column pitch | 167.33 um |
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | DRC of eight abutted slices, KLayout deck (`make layout-abutment`) | 0 errors |
-| LVS | match: 195 devices and 36 ports |
-| Wiring capacitance, all nets (slice.wiring_fF) | 1,059 fF |
+| LVS | match: 171 devices and 36 ports |
+| Wiring capacitance, all nets (slice.wiring_fF) | 978 fF |
 
 The following table gives the wiring capacitance of the critical nets against the floorplan's budget for each. Each figure sums every capacitor of the extracted netlist that touches the net, to ground and to other nets, as printed by `python3 layout/wiring.py build/so_slice/netlists/slice.spice` after the run above.
 
@@ -72,20 +72,17 @@ The following table gives the wiring capacitance of the critical nets against th
 | Interpolated latch integration nodes | 23.0 fF | 23.1 fF | 0.03 fF | 6 fF, 0.5 fF apart | no | yes |
 | Interpolated latch sense nodes | 12.4 fF | 12.0 fF | 0.40 fF | 6 fF, 0.5 fF apart | no | yes |
 | Sampling plates gp, gn | 14.5 fF | 13.9 fF | 0.60 fF | 6 fF, 0.5 fF apart | no | no |
-| Left plates xfront_lp, xfront_ln | 21.6 fF | 19.7 fF | 1.99 fF | 10 fF, 0.5 fF apart | no | no |
+| Left plates xfront_lp, xfront_ln | 20.0 fF | 21.3 fF | 1.33 fF | 10 fF, 0.5 fF apart | no | no |
 | Preamplifier outputs outp, outn | 15.2 fF | 13.4 fF | 1.81 fF | 8 fF, 0.5 fF apart | no | no |
 | Direct latch inputs dp, dn | 8.2 fF | 6.8 fF | 1.38 fF | 5 fF, 0.5 fF apart | no | no |
 | Interpolated latch inputs ip, in | 8.2 fF | 6.8 fF | 1.34 fF | 5 fF, 0.5 fF apart | no | no |
-| Input bootstrap gates | 14.2 fF | 13.5 fF | 0.75 fF | none | | |
-| Calibration bootstrap gates | 12.9 fF | 12.8 fF | 0.16 fF | none | | |
-| Input bootstrap top, bottom plates | 16.4, 15.9 fF | 16.4, 15.6 fF | 0.01, 0.21 fF | none | | |
-| Calibration bootstrap top, bottom plates | 14.7, 16.7 fF | 14.8, 16.9 fF | 0.06, 0.14 fF | none | | |
+| Input bootstrap gates | 9.4 fF | 9.2 fF | 0.26 fF | none | | |
+| Calibration bootstrap gates | 8.8 fF | 7.9 fF | 0.89 fF | none | | |
+| Input bootstrap top, bottom plates | 13.0, 14.8 fF | 13.4, 14.5 fF | 0.38, 0.29 fF | none | | |
 | Preamplifier tail | 16.3 fF | | | none | | |
 | Latch tails, direct and interpolated | 5.6, 5.6 fF | | | none | | |
 
 Every critical net is below the first drawing's load (integration nodes 27 to 28 fF, sense nodes 15 fF, sampling plates 17.7 fF, left plates 25 fF, preamplifier outputs 18 fF, preamplifier tail 46 fF), and the latches' integration and sense pairs match within 0.5 fF, but no net meets its load budget. What is left on the integration nodes is spread over the trim row (37 um of rails and fifteen gate contacts a side) and the band between the input and pull-down rows, where both integration nodes and both sense nodes run side by side; a trim array of two rows of eight columns did not lower it (design note on the wiring load). The sampling and left plates run the 54 um sampling row, and outp and outn reach both latch columns. Meeting the budgets takes a denser placement of each block than rows with shared bands give.
-
-Each bootstrap's gate now reaches seven terminals in three rows and carries 12.8 to 14.2 fF of wiring, where the bootstrap's schematic estimated 2 fF (removed here with the other wire estimates). Each bootstrap's bottom plate crosses the capacitor row on a spine placed before the others, through the gap beside its own capacitors; placed after them it went 20 um aside and carried 27 fF.
 
 ## 6. Decisions of two extracted slices
 
@@ -94,11 +91,11 @@ The following table gives the row slice_decisions: the slice_pair bench simulate
 | Corner | Misses | Missed decisions (cycle, latch, level in V) |
 |---|---|---|
 | tt | 0 | |
-| ss_hot | 9 | 2 T1 -0.3375; 4 T2 -0.3125; 4 T3 -0.3125; 5 T2 -0.2875; 7 T2 -0.2625; 8 T3 -0.2375; 9 T2 -0.2875; 11 T1 -0.3375; 13 T3 -0.2375 |
-| ss_cold | 12 | 2 T1 -0.3375; 5 T1 -0.2875; 5 T2 -0.2875; 7 T2 -0.2625; 8 T2 -0.2375; 8 T3 -0.2375; 9 T2 -0.2875; 10 T1 -0.3125; 11 T1 -0.3375; 13 T2 -0.2375; 13 T3 -0.2375; 14 T2 -0.2625 |
-| ff_cold | 1 | 9 T2 -0.2875 |
+| ss_hot | 1 | 9 T2 -0.2875 |
+| ss_cold | 0 | |
+| ff_cold | 0 | |
 
-The row is unmet at three corners. The drawing of the previous bootstrap (no pass device control, no hold capacitor) missed 4 decisions at ss_hot, 4 at ss_cold and 1 at ff_cold in `signoff sim signoff/slice.toml slice_pair --corner CORNER`, so the misses at the slow corners roughly doubled with the new bootstrap and its wiring. Several misses lie 0.75 to 1.25 LSB (38 to 63 mV) from the threshold, which a run without mismatch does not explain by the latches' offsets; it points at the sampling path, its tracking or its memory of the previous level. The wiring of the nets involved is in the tables of section 5.
+The row is unmet at ss_hot. A drawing of a follower-driven bootstrap (pass device control and a hold capacitor, for the oxide limit) missed 9, 12 and 1 decisions at ss_hot, ss_cold and ff_cold and was taken out (doc/notes, bootstrap oxide); with the first cut's bootstrap and the previous clock generator the misses were 4, 4 and 1, and the clock generator's sampling-phase change brought them to the figures above (doc/notes, extracted sampling memory). The remaining miss is T2's own offset on the extracted slice, larger than the 12.5 mV margin at zero trim, which the p and n wiring differences of section 5 are the likely cause of.
 
 ## 7. Planted faults
 
@@ -106,7 +103,7 @@ The following table gives the layout's planted faults, each a patch in tests/fau
 
 | Fault | Slip | Must fail | Result |
 |---|---|---|---|
-| interpolation_one_preamp | the interpolated latch's second C/2 pair on outp and outn instead of outp_next and outn_next, in the schematic and the drawing alike (LVS matches) | spec:slice_decisions | not caught: LVS matches and the faulty slices miss 3, 7, 10 and 4 decisions at tt, ss_hot, ss_cold and ff_cold, but the clean slices already fail the row at three corners, so signoff counts no catch |
+| interpolation_one_preamp | the interpolated latch's second C/2 pair on outp and outn instead of outp_next and outn_next, in the schematic and the drawing alike (LVS matches) | spec:slice_decisions | not caught: LVS matches and the faulty slices miss 3 or more decisions at every corner, but the clean slices already fail the row at ss_hot, so signoff counts no catch; listed in signoff/pending |
 | missing_contact | the metal 3 to metal 4 vias of the sampling plate gp left out of the script | lvs | caught: LVS finds gp and gn unmatched (111 nets in the layout, 109 in the schematic); DRC passes |
 
 ## 8. Picture

@@ -6,7 +6,7 @@ The device voltage check (benches/voltages.py on the frontend deck, schematic) f
 ## 2. Cause
 xmon's gate was tied to ph1sb, which is at ground while the switch is on, and its source sits on the boosted top plate at vdd + vin. The gate to source voltage was therefore vdd + vin for the whole on phase.
 
-## 3. Fix
+## 3. Fix tried
 xmon's gate is now its own node (pass), driven inside frontend_bootstrap. In the off phase a pfet gated by the switch gate holds pass on the top plate (at vdd), so xmon is off. When ph1sb falls, a local inverter turns on a kick nfet from pass to the bottom plate, which still sits at ground, and xmon turns on with vdd across it. While the gate is boosted, an nfet gated by the switch gate holds pass on the bottom plate (at vin), so xmon sees top less bottom, about vdd. Two side effects were found and mended:
 
 - With the gate falling faster than the bottom plate at turn-off, the top plate stood vdd + vin above the gate (2.18 V at ff_cold). The bottom plate pull-down was widened from 1 to 2 um so that it falls with the gate.
@@ -28,3 +28,6 @@ The budget of 40 ps of tracking delay and 15 ps of spread over 0.6 to 1.0 V hold
 
 ## 5. Side effect on turn-on
 The kick path adds an inverter and an nfet before xmon conducts, so at ss_cold the left plate reaches the input within 10 mV 490 ps after ph1sb falls, against 435 ps before. The frontend deck's reset memory at ss_cold rose from 0.84 to 1.49 mV, because the reset has less of ph1 after the left plate's step. The longer decision window then raised it to 2.28 mV (doc/notes, decision window).
+
+## 6. Taken out on the extracted slice
+The fix was drawn into the slice and the slice bench was run on the extracted layout (`signoff sim signoff/laiflash.toml slice --corner ss_hot --samples 2`, extracted). The residual offset after trim was 22.8 to 25.1 mV on both seeds, with T2's trim at its end (-15), against 1.8 to 2.9 mV for the same seeds with the first cut's bootstrap drawn in the same script. The extracted bootstrap gate carries 13 to 14 fF of wiring where the schematic assumed 2 fF, and the pass device's follower and kick path were sized for the lighter load. The slice_pair bench also missed twice as many decisions at ss_hot and ss_cold (9 and 12 of 45, against 4 and 4). The first cut's bootstrap was therefore restored in the schematic and the layout script. The oxide overstress of xmon (2.74 V at ff_cold in the frontend deck) is open again and is listed in signoff/pending. A second attempt must be sized against the extracted gate load.
