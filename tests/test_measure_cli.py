@@ -82,3 +82,19 @@ def test_garbled_transitions_fail(tmp_path, capsys):
     (folder / "transitions.txt").write_text("1 -0.35\n")
     assert main(["mc", "--output", str(tmp_path / "mc.md"), str(tmp_path)]) == 1
     assert "garbled" in capsys.readouterr().err
+
+
+def test_netlist_source_tells_extracted_from_schematic(tmp_path):
+    from measure.cli import Run, netlist_source
+    extracted = tmp_path / "a"
+    schematic = tmp_path / "b"
+    extracted.mkdir()
+    schematic.mkdir()
+    (extracted / "cells.spice").write_text("* The cells of bench converter\n* slice, extracted by Magic\n")
+    (schematic / "cells.spice").write_text("* The cells of bench converter\n")
+    one = Run("converter", "tt", None, extracted, {})
+    two = Run("converter", "tt", None, schematic, {})
+    assert netlist_source([one]) == "on the extracted slice"
+    assert netlist_source([two]) == "on the schematic"
+    assert "some runs" in netlist_source([two, one])
+    assert "some runs" in netlist_source([one, two])

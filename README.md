@@ -39,6 +39,7 @@ The following table gives the figures measured so far. "Extracted" figures come 
 | Offset before trim, worst of 20 seeds (reported) | 25.4 mV | | ss_hot | extracted | slice |
 | Residual offset after trim, 10 seeds (own row) | 1.67 to 4.10 mV | 6 mV | ss_cold | extracted | slice |
 | Residual offset at 1.62 V after a trim at 1.98 V, 10 seeds (own row, unmet: 4 above) | 2.18 to 7.26 mV | 6 mV | ss_hot | extracted | slice_sag |
+| Converter dies with missing codes, nominal and 2 seeds a corner (make mc, converter part) | 1 of 6 (seed 2 at ss_cold: 2 codes) | 0 | ss_hot, ss_cold | extracted | converter |
 | Trim step referred to the input | 1.14 to 1.19 mV (schematic 1.43) | 2 mV | ss_hot | extracted | slice |
 | Decisions missed by two slices at zero trim, 0.25 LSB from T1 to T3 (unmet at ss_hot) | 0, 1, 0, 0 of 45 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | slice_pair |
 | Slice DRC errors, LVS | 0, match (171 devices, 36 ports) | 0, match | | drawn | signoff/slice.toml |
