@@ -39,6 +39,16 @@ typ:
 corners:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) converter --corner $$corner || exit 1; done
 
+# One bench at one corner into build/FOLDER/BENCH.CORNER, for the targets
+# below: $(1) the folder, $(2) the configuration, $(3) more options. A
+# failed run leaves no figures, which the results file then lists as missing.
+define sim_run
+	mkdir -p build/$(1)
+	-$(SIGNOFF) sim $(2) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) $(3) \
+	  --out build/$(1)/$* -j 1 > build/$(1)/$*.txt 2>&1
+	touch $@
+endef
+
 # ---------------------------------------------------------------- mismatch
 # The converter's calibration and ramp over fixed seeds at each MC corner,
 # and the slice bench over its seeds; a failed run is listed as missing in
@@ -57,11 +67,7 @@ mc-results:
 	$(PYTHON) -m measure.cli mc --scale $(LADDER_SCALE) --output doc/results/mc.md build/mc/*/
 
 build/mc/%/.done:
-	mkdir -p build/mc
-	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	  --samples $(if $(filter slice,$(word 1,$(subst ., ,$*))),$(SLICE_SEEDS),$(MC_SEEDS)) \
-	  --out build/mc/$* -j 1 > build/mc/$*.txt 2>&1
-	touch $@
+	$(call sim_run,mc,$(CONFIG),--samples $(if $(filter slice,$(word 1,$(subst ., ,$*))),$(SLICE_SEEDS),$(MC_SEEDS)))
 
 # ---------------------------------------------------------------- crossings
 # Every unit deck at every crossing of the specification's ranges.
@@ -72,10 +78,7 @@ crossings:
 	$(PYTHON) -m measure.cli crossings --output doc/results/crossings.md build/crossings/*/
 
 build/crossings/%/.done:
-	mkdir -p build/crossings
-	-$(SIGNOFF) sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	  --out build/crossings/$* -j 1 > build/crossings/$*.txt 2>&1
-	touch $@
+	$(call sim_run,crossings,$(CROSSING_CONFIG))
 
 # ---------------------------------------------------------------- device voltages
 # Thin-oxide device voltages of the frontend deck at every corner and of one
@@ -86,10 +89,7 @@ voltages:
 	$(PYTHON) -m measure.cli voltages --output doc/results/voltages.md build/voltages/*/
 
 build/voltages/%/.done:
-	mkdir -p build/voltages
-	-$(SIGNOFF) sim $(VOLTAGE_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	  --out build/voltages/$* -j 1 > build/voltages/$*.txt 2>&1
-	touch $@
+	$(call sim_run,voltages,$(VOLTAGE_CONFIG))
 
 # ---------------------------------------------------------------- unit decks
 units:

@@ -263,6 +263,18 @@ def _number(token, line):
     return value
 
 
+def _tagged_lines(log, tag, count, what):
+    """Tokens and text of every log line that starts with tag; a line of
+    another token count raises ValueError."""
+    for line in log.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0] != tag:
+            continue
+        if len(tokens) != count:
+            raise ValueError(f"garbled {what} line {line.strip()!r}")
+        yield tokens, line
+
+
 def read_device_voltages(log, devices):
     """DeviceVoltage of every device from the echoed lines of a run log.
 
@@ -271,12 +283,7 @@ def read_device_voltages(log, devices):
     """
     names = {device.name for device in devices}
     found = {}
-    for line in log.splitlines():
-        tokens = line.split()
-        if not tokens or tokens[0] != "device_voltage":
-            continue
-        if len(tokens) != 5:
-            raise ValueError(f"garbled device line {line.strip()!r}")
+    for tokens, line in _tagged_lines(log, "device_voltage", 5, "device"):
         if tokens[1] not in names:
             raise ValueError(f"unknown device {tokens[1]}")
         found[tokens[1]] = DeviceVoltage(tokens[1], *(_number(token, line) for token in tokens[2:]))
@@ -289,12 +296,7 @@ def read_device_voltages(log, devices):
 def read_junctions(log, names):
     """Junction of every named device from the echoed lines of a run log."""
     found = {}
-    for line in log.splitlines():
-        tokens = line.split()
-        if not tokens or tokens[0] != "junction":
-            continue
-        if len(tokens) != 4:
-            raise ValueError(f"garbled junction line {line.strip()!r}")
+    for tokens, line in _tagged_lines(log, "junction", 4, "junction"):
         found[tokens[1]] = Junction(tokens[1], _number(tokens[2], line), _number(tokens[3], line))
     missing = [name for name in names if name not in found]
     if missing:
