@@ -10,6 +10,7 @@ CORNER   ?= tt
 SAMPLES  ?= 20
 UNITS    := clkgen preamp strongarm ladder bias frontend decision
 JOBS     ?= 2
+RUN_CORES ?= 1
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
@@ -42,10 +43,11 @@ corners:
 # One bench at one corner into build/FOLDER/BENCH.CORNER, for the targets
 # below: $(1) the folder, $(2) the configuration, $(3) more options. A
 # failed run leaves no figures, which the results file then lists as missing.
+# RUN_CORES shares one run's samples out over that many ngspice processes.
 define sim_run
 	mkdir -p build/$(1)
 	-$(SIGNOFF) sim $(2) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) $(3) \
-	  --out build/$(1)/$* -j 1 > build/$(1)/$*.txt 2>&1
+	  --out build/$(1)/$* -j $(RUN_CORES) > build/$(1)/$*.txt 2>&1
 	touch $@
 endef
 
