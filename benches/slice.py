@@ -40,17 +40,10 @@ SETTLE_CYCLES = 12
 SEARCH_CYCLES = 2 * 3 * (7 + 6) + 34 + 12
 MINIMUM_TRIM_FOR_STEP = 3
 
-# Load of slices 3 to 8, which this bench leaves out, and of the phase
-# trunk: six extracted slices' wiring and gates, as in the clock
-# generator's deck (farads). Neighbouring phase lines couple by 4 to 17 fF
-# a slice, and ph2r and ph2rb switch together in opposite directions, so
-# those pairs stay couplings rather than loads to ground.
-ABSENT_SLICE_LOAD = [
-    ("ph1sb", "0", 281e-15), ("ph1cb", "0", 215e-15), ("ph1eb", "0", 263e-15),
-    ("ph2r", "0", 112e-15), ("ph2rb", "0", 92e-15), ("lclk", "0", 365e-15),
-    ("ph2r", "ph2rb", 100e-15), ("ph1eb", "ph2r", 101e-15), ("ph1cb", "ph1eb", 101e-15),
-    ("ph1cb", "ph1sb", 104e-15), ("lclk", "ph2rb", 100e-15), ("ph1cb", "ph2rb", 29e-15),
-    ("ph1sb", "ph2r", 26e-15), ("ph1sb", "ph2rb", 24e-15)]
+# Slices 3 to 8, which this bench leaves out, load the phases as
+# extracted slices do.
+ABSENT_SLICES = 6
+PHASE_LOAD = ROOT / "benches" / "phase_load.spice"
 
 
 def trim_bits(k):
@@ -63,8 +56,6 @@ def slice_pair_lines():
         positive, negative = trim_bits(k)
         return " ".join(positive + negative)
 
-    loads = "\n".join(f"cabsent{index} {net} {other} {value:.3e}"
-                      for index, (net, other, value) in enumerate(ABSENT_SLICE_LOAD))
     return f"""
 * shared blocks
 xladder vrefp vrefn tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 vcm 0 ladder
@@ -86,7 +77,8 @@ cdummyp dummy_p 0 5f
 cdummyn dummy_n 0 5f
 
 * absent slices
-{loads}
+.include {PHASE_LOAD}
+xabsent ph1sb ph1cb ph1eb ph2r ph2rb lclk 0 phase_load slices={ABSENT_SLICES}
 
 * thermometer inputs of the absent comparators
 {chr(10).join(f"vtie{k} t{k} 0 0" for k in range(5, COMPARATORS + 1))}

@@ -93,20 +93,8 @@ cdummyn dummy_n 0 5f
 * slices' wiring and gates, the couplings between phase lines kept; the
 * logic's D pins on the thermometer outputs and the clock tree's root on
 * clk_dig.
-cabsent0 ph1sb 0 281f
-cabsent1 ph1cb 0 215f
-cabsent2 ph1eb 0 263f
-cabsent3 ph2r 0 112f
-cabsent4 ph2rb 0 92f
-cabsent5 lclk 0 365f
-cabsent6 ph2r ph2rb 100f
-cabsent7 ph1eb ph2r 101f
-cabsent8 ph1cb ph1eb 101f
-cabsent9 ph1cb ph1sb 104f
-cabsent10 lclk ph2rb 100f
-cabsent11 ph1cb ph2rb 29f
-cabsent12 ph1sb ph2r 26f
-cabsent13 ph1sb ph2rb 24f
+.include benches/phase_load.spice
+xabsent ph1sb ph1cb ph1eb ph2r ph2rb lclk 0 phase_load slices=6
 cload1 t1 0 1.98f
 cload2 t2 0 1.98f
 cload3 t3 0 1.98f

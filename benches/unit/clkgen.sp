@@ -14,26 +14,10 @@ ccal cal 0 2f
 xdut clk cal ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig vdd 0 clkgen
 
 * array loads
-* Eight extracted slices and 30 fF of trunk a phase. A slice loads its
-* phases with 51 to 72 fF each (wiring and gates, one edge at a time on
-* the extracted slice at tt and ss_hot), of which 4 to 17 fF a pair
-* couples neighbouring phase lines; those pairs are kept as coupling here,
-* since ph2r and ph2rb switch together in opposite directions.
-cl2 ph1sb 0 364f
-cl9 ph1cb 0 276f
+* Eight extracted slices and the trunk.
+.include benches/phase_load.spice
+xarray ph1sb ph1cb ph1eb ph2r ph2rb lclk 0 phase_load slices=8
 cl3 ph1e  0 10f
-cl4 ph1eb 0 341f  $ with the end dummy's two resets and each slice's plate equalizer
-cl5 ph2r  0 139f
-cl6 ph2rb 0 112f
-cl7 lclk  0 476f
-cc1 ph2r  ph2rb 133f
-cc2 ph1eb ph2r  134f
-cc3 ph1cb ph1eb 134f
-cc4 ph1cb ph1sb 139f
-cc5 lclk  ph2rb 133f
-cc6 ph1cb ph2rb 38f
-cc7 ph1sb ph2r  35f
-cc8 ph1sb ph2rb 32f
 cl8 clk_dig 0 10f
 
 .control

@@ -21,24 +21,10 @@ xbias ibias vbn vlatch vdd 0 bias
 .include analog/strongarm.spice
 
 * array loads
-* As in the clock generator's deck (eight extracted slices, couplings
-* between phase lines kept); the one latch and two resets here add about
-* 2% to lclk and ph1eb.
-cl2 ph1sb 0 364f
-cl9 ph1cb 0 276f
+* Eight extracted slices and the trunk.
+.include benches/phase_load.spice
+xarray ph1sb ph1cb ph1eb ph2r ph2rb lclk 0 phase_load slices=8
 cl3 ph1e  0 10f
-cl4 ph1eb 0 341f
-cl5 ph2r  0 139f
-cl6 ph2rb 0 112f
-cl7 lclk  0 476f
-cc1 ph2r  ph2rb 133f
-cc2 ph1eb ph2r  134f
-cc3 ph1cb ph1eb 134f
-cc4 ph1cb ph1sb 139f
-cc5 lclk  ph2rb 133f
-cc6 ph1cb ph2rb 38f
-cc7 ph1sb ph2r  35f
-cc8 ph1sb ph2rb 32f
 cl8 clk_dig 0 10f
 
 * preamplifier outputs

@@ -49,22 +49,8 @@ xmid  lp_mid  gp_mid  ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level
 xhigh lp_high gp_high ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=1.0
 
 * phase-line loads of the five other slices
-* Five extracted slices and the trunk, as in the clock generator's deck,
-* with the couplings between phase lines kept.
-cph1sb ph1sb 0 239f
-cph1cb ph1cb 0 184f
-cph1eb ph1eb 0 224f
-cph2r ph2r 0 98f
-cph2rb ph2rb 0 81f
-clclk lclk 0 309f
-cph2r_ph2rb ph2r ph2rb 83f
-cph1eb_ph2r ph1eb ph2r 84f
-cph1cb_ph1eb ph1cb ph1eb 84f
-cph1cb_ph1sb ph1cb ph1sb 87f
-clclk_ph2rb lclk ph2rb 83f
-cph1cb_ph2rb ph1cb ph2rb 24f
-cph1sb_ph2r ph1sb ph2r 22f
-cph1sb_ph2rb ph1sb ph2rb 20f
+.include benches/phase_load.spice
+xothers ph1sb ph1cb ph1eb ph2r ph2rb lclk 0 phase_load slices=5
 
 .control
 set num_threads=1
