@@ -80,6 +80,7 @@ cdummyn dummy_n vss 5f  $ same
 * wire estimates
 * Phase trunks run across the eight slices, about 200 um of metal 2 each.
 cwph1sb ph1sb vss 30f
+cwph1cb ph1cb vss 30f
 cwph1eb ph1eb vss 30f
 cwph2r  ph2r  vss 30f
 cwph2rb ph2rb vss 30f
