@@ -140,6 +140,15 @@ layout-picture: layout
 core: layout
 	$(SIGNOFF) run signoff/slice.toml
 
+# ---------------------------------------------------------------- datasheet
+# Every figure of the last sign-off runs into doc/datasheet.md; a run moved
+# by signoff run --out is named by DATASHEET_LAIFLASH and DATASHEET_SLICE.
+DATASHEET_LAIFLASH ?= build/signoff/laiflash
+DATASHEET_SLICE    ?= build/signoff/slice
+
+datasheet:
+	$(PYTHON) -m measure.datasheet --laiflash $(DATASHEET_LAIFLASH) --slice $(DATASHEET_SLICE)
+
 # ---------------------------------------------------------------- not built yet
-yield datasheet:
+yield:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
