@@ -490,7 +490,8 @@ def collect(runs, pending, root=ROOT):
 
 
 # ---------------------------------------------------------------- printing
-def print_rows(rows, stream=sys.stdout):
+def print_rows(rows, stream=None):
+    stream = stream or sys.stdout
     headings = ("Row", "Limit", "Value", "Unit", "Corners", "Source", "Status", "Run")
     table = [(f"{row.configuration}:{row.name}" if row.configuration else row.name, row.limit,
               row.value if len(row.value) <= 48 else row.value[:45] + "...", row.unit,
