@@ -278,11 +278,14 @@ def pending_reason(pending, key):
     return ""
 
 
-def source_commit(inputs, root=ROOT):
-    """The newest commit whose committed files equal the run's inputs.
+def source_commit(inputs, root=ROOT, made=None):
+    """The commit that the run's committed inputs came from.
 
     The report holds a digest of each input, not the commit, so the history
-    is searched; files under build/ are never committed and are left out.
+    is searched for commits whose files equal those digests; files under
+    build/ are never committed and are left out. Of those, the newest made
+    no later than the run's start (made, in seconds since the epoch) is
+    taken, or else the newest.
     """
     paths = sorted(path for path in inputs if not path.startswith("build/"))
     if not paths:
@@ -292,22 +295,27 @@ def source_commit(inputs, root=ROOT):
         return subprocess.run(["git", "-C", str(root), *arguments], capture_output=True,
                               check=True).stdout
 
+    matching = []
     try:
-        commits = git("rev-list", f"--max-count={COMMIT_SEARCH_DEPTH}", "HEAD").decode().split()
+        history = git("log", f"--max-count={COMMIT_SEARCH_DEPTH}", "--format=%H %ct", "HEAD").decode().split("\n")
         digests = {}
-        for commit in commits:
+        for line in filter(None, history):
+            commit, stamp = line.split()
             listing = git("ls-tree", "-r", commit, "--", *paths).decode().splitlines()
-            blobs = {line.split("\t", 1)[1]: line.split()[2] for line in listing}
+            blobs = {entry.split("\t", 1)[1]: entry.split()[2] for entry in listing}
             if set(blobs) != set(paths):
                 continue
             for blob in blobs.values():
                 if blob not in digests:
                     digests[blob] = hashlib.sha256(git("cat-file", "blob", blob)).hexdigest()
             if all(digests[blobs[path]] == inputs[path] for path in paths):
-                return commit[:7]
-    except (OSError, subprocess.CalledProcessError, IndexError):
+                matching.append((commit[:7], int(stamp)))
+    except (OSError, ValueError, subprocess.CalledProcessError, IndexError):
         return "unknown (no git history)"
-    return "unknown (no commit matches the run's inputs)"
+    if not matching:
+        return "unknown (no commit matches the run's inputs)"
+    earlier = [commit for commit, stamp in matching if made is None or stamp <= made]
+    return earlier[0] if earlier else matching[0][0]
 
 
 def read_run(name, folder, root=ROOT):
@@ -318,8 +326,11 @@ def read_run(name, folder, root=ROOT):
         raise DatasheetError(f"{folder}/report.json: a run of {report['name']}, not of {name}")
     configuration = read_configuration(pathlib.Path(root) / "signoff" / f"{name}.toml", root)
     inputs = report.get("inputs") if isinstance(report.get("inputs"), dict) else {}
+    # signoff leaves its .signoff mark when the run starts
+    made = min((folder / name).stat().st_mtime for name in (".signoff", "report.json")
+               if (folder / name).is_file())
     return Run(name, _relative(folder, root), report, read_values(folder), configuration,
-               source_commit(inputs, root))
+               source_commit(inputs, root, made))
 
 
 def _relative(folder, root):
@@ -383,10 +394,12 @@ def spec_rows(run, pending, root=ROOT):
         bench = spec["figure"].split(".", 1)[0]
         figures = run.values.get(name, [])
         if not figures and f"spec.{name}" in run.report["figures"] and name in items:
-            figures = [Figure(_where_from_text(items[name].get("text", "")),
-                              float(run.report["figures"][f"spec.{name}"]))]
+            value = run.report["figures"][f"spec.{name}"]
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DatasheetError(f"{run.folder}/report.json: figure spec.{name} is {value!r}")
+            figures = [Figure(_where_from_text(items[name].get("text", "")), float(value))]
         stretch = bool(spec.get("stretch"))
-        judged = None if not figures or "statistic" in spec else all(holds(spec, f.value) for f in figures)
+        judged = None if not figures or "statistic" in spec else all(holds(spec, figure.value) for figure in figures)
         item = items.get(name)
         if item is not None:
             if item["status"] == "pass":
@@ -431,18 +444,25 @@ def layout_rows(run, pending):
     """DRC, LVS and the recorded area of each drawn cell."""
     rows = []
     label = f"{run.folder} at {run.commit}"
+    drawn = drawn_cells(run.configuration) if run.configuration.get("kind") == "analog" else {}
     for check in ("drc", "lvs"):
-        if check not in run.report["checks"]:
-            continue
-        for name, item in _items(run.report, check).items():
-            status = {"pass": "met", "fail": "unmet"}.get(item["status"], item["status"])
+        items = _items(run.report, check)
+        for name in list(drawn) + [name for name in items if name not in drawn]:
+            item = items.get(name)
+            if item is None:
+                status, text = "not run", "none"
+            else:
+                status = {"pass": "met", "fail": "unmet"}.get(item["status"], item["status"])
+                text = item.get("text", "")
             limit = "no violation" if check == "drc" else "match"
             rows.append(Row(run.name, f"{check}:{name}", f"{check.upper()} of the drawn {name}",
-                            limit, item.get("text", ""), "", "", "drawn", status,
+                            limit, text, "", "", "drawn", status,
                             pending_reason(pending, f"{run.name}:{check}:{name}"), label))
     for goal in run.configuration.get("goal", []):
         figure = goal["figure"]
         value = run.report["figures"].get(figure)
+        if value is not None and (not isinstance(value, (int, float)) or not math.isfinite(value)):
+            raise DatasheetError(f"{run.folder}/report.json: figure {figure} is {value!r}")
         bounded = "min" in goal or "max" in goal
         if value is None:
             status = "not measured"
@@ -501,7 +521,8 @@ def print_rows(rows, stream=None):
         stream.write("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() + "\n")
     for row in rows:
         if row.pending and row.status not in ("met", "met (stretch)", "caught", "recorded"):
-            stream.write(f"pending {row.configuration or 'project'}:{row.name}: {row.pending}\n")
+            key = f"{row.configuration}:{row.name}" if row.configuration else row.name
+            stream.write(f"pending {key}: {row.pending}\n")
 
 
 # ---------------------------------------------------------------- main

@@ -179,3 +179,15 @@ def test_document_names_its_command_runs_and_leaves_absent_plots_out(tmp_path, c
     notes = capsys.readouterr().out
     assert "note: spectrum plot left out" in notes
     assert "note: transfer plot left out" in notes
+
+
+def test_drawn_cell_without_its_checks_is_not_run(tmp_path):
+    root = tmp_path / "case"
+    shutil.copytree(CASE, root)
+    path = root / "runs" / "slice" / "report.json"
+    report = json.loads(path.read_text())
+    del report["checks"]["drc"]
+    path.write_text(json.dumps(report))
+    rows = rows_by_name(root)
+    assert rows[("slice", "drc:slice")].status == "not run"
+    assert rows[("slice", "lvs:slice")].status == "met"

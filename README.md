@@ -81,8 +81,9 @@ The following table lists the other targets.
 | make core | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, slice_pair) |
 | make layout-abutment | checks eight stacked slices with the kit's KLayout deck |
 | make layout-picture | renders doc/slice_layout.png |
+| make datasheet | prints every row of the last sign-off runs (build/signoff/laiflash and build/signoff/slice, or `DATASHEET_LAIFLASH` and `DATASHEET_SLICE`) with its limit, corners, run and source, and writes doc/datasheet.md |
 
-The targets yield and datasheet are not built yet and fail. doc/slice_layout.md describes the drawn slice and doc/design_review.rst the review findings with the runs that cover them.
+The target yield is not built yet and fails. doc/slice_layout.md describes the drawn slice and doc/design_review.rst the review findings with the runs that cover them.
 
 ## 5. Status
 
