@@ -33,17 +33,17 @@ COMMIT_SEARCH_DEPTH = 400
 
 # Pins of the macro by name pattern (# stands for digits): direction, function
 MACRO_PINS = {
-    "vinp": ("analog input", "input, positive side; 0.8 V common mode, 800 mV full scale differential"),
-    "vinn": ("analog input", "input, negative side"),
+    "vinp": ("analog input", "positive input at 0.8 V common mode, 800 mV full scale differential"),
+    "vinn": ("analog input", "negative input"),
     "vrefp": ("analog input", "upper reference, 1.0 V through 20 ohm in the benches"),
     "vrefn": ("analog input", "lower reference, 0.6 V through 20 ohm in the benches"),
-    "ibias": ("analog input", "bias current, 20 uA into the bias block"),
+    "ibias": ("analog input", "bias current of 20 uA into the bias block"),
     "clk": ("input", "sampling clock, 250 MHz with 50 ps edges through 50 ohm in the benches"),
-    "cal": ("input", "calibration, from the logic's cal: every comparator sees zero input"),
+    "cal": ("input", "calibration from the logic's cal, which puts every comparator at zero input"),
     "clk_dig": ("output", "clock of the logic, rising with the falling edge of clk"),
-    "t#": ("output", "thermometer bit of comparator Tk, threshold (k - 8) x 50 mV"),
-    "tp#_#": ("input", "trim bit b of comparator Tk, positive side, from the logic's trim_p"),
-    "tn#_#": ("input", "trim bit b of comparator Tk, negative side, from the logic's trim_n"),
+    "t#": ("output", "thermometer bit of comparator Tk, whose threshold is (k - 8) x 50 mV"),
+    "tp#_#": ("input", "trim bit b of comparator Tk on the positive side, from the logic's trim_p"),
+    "tn#_#": ("input", "trim bit b of comparator Tk on the negative side, from the logic's trim_n"),
     "vdd": ("supply", "1.62 to 1.98 V"),
     "vss": ("supply", "ground"),
 }
@@ -51,13 +51,13 @@ MACRO_PINS = {
 # Ports of the logic: function
 LOGIC_PORTS = {
     "clk": "clock, from the macro's clk_dig",
-    "rst_n": "reset, active low; its release starts the calibration",
+    "rst_n": "active-low reset, whose release starts the calibration",
     "therm": "thermometer code, therm[k-1] from the macro's tk",
     "cal": "calibration, to the macro's cal",
-    "cal_done": "calibration finished; the code is held at zero until it rises",
-    "code": "output code, binary",
-    "trim_p": "trim magnitudes, positive side, four bits a comparator, to tp#_#",
-    "trim_n": "trim magnitudes, negative side, four bits a comparator, to tn#_#",
+    "cal_done": "high once calibration has finished, and the code is held at zero until it rises",
+    "code": "binary output code",
+    "trim_p": "positive trim magnitudes, four bits a comparator, to the macro's tp pins",
+    "trim_n": "negative trim magnitudes, four bits a comparator, to the macro's tn pins",
 }
 
 

@@ -266,11 +266,10 @@ def write(runs, rows, pending, output, plots, root, command):
               "carries a five-bit signed trim of binary-weighted nfet_01v8 MOS capacitors. At reset release the "
               "logic runs fifteen binary searches in parallel with every comparator at zero input, then encodes "
               "the thermometer code through Gray to binary.", "",
-              "Every figure below names its row, its run and its source. \"extracted\" figures come from benches "
+              "Every figure below names its row, its run and its source. Extracted figures come from benches "
               "that simulate the slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, "
-              "bias and clock generator as schematics; \"schematic\" figures come from the transistor "
-              "schematics; \"model\" figures come from the real-number model; \"drawn\" figures are checks of "
-              "the layout itself.", ""]
+              "bias and clock generator as schematics. Schematic figures come from the transistor schematics, "
+              "and model figures from the real-number model. Drawn figures are checks of the layout itself.", ""]
 
     # 2. Pins
     ports = subcircuit_ports(root / "analog" / "laiflash.spice", "laiflash")
@@ -342,7 +341,7 @@ def write(runs, rows, pending, output, plots, root, command):
     timing_rows.append(("Latency, sample to code register", f"{LATENCY_CYCLES} cycles", "design",
                         "converter bench, read point of every code"))
     lines += ["## 5. Timing", "",
-              "The latches decide at the falling edge of the internal ph2; the logic samples the thermometer "
+              "The latches decide at the falling edge of the internal ph2. The logic samples the thermometer "
               "code on clk_dig and registers the binary code one clk_dig edge later. The following table gives "
               "the timing figures.", ""]
     lines += _table(("Quantity", "Value", "Status and source", "From"), timing_rows)

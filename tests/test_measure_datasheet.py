@@ -191,3 +191,30 @@ def test_drawn_cell_without_its_checks_is_not_run(tmp_path):
     rows = rows_by_name(root)
     assert rows[("slice", "drc:slice")].status == "not run"
     assert rows[("slice", "lvs:slice")].status == "met"
+
+
+def test_coarse_transitions_counts_coarse_brackets_and_missing_ones():
+    from benches.converter import LADDER_SCALE
+    from measure.datasheet_document import coarse_transitions
+    from measure.transitions import ideal_transitions
+
+    taps = ideal_transitions(0.05, 16) * LADDER_SCALE
+    assert coarse_transitions(taps + 0.001) == 0
+    shifted = taps.copy()
+    shifted[0] += 0.026
+    shifted[14] = float("nan")
+    assert coarse_transitions(shifted) == 2
+
+
+def test_pin_groups_and_ports_of_the_project():
+    from measure.datasheet import ROOT
+    from measure.datasheet_document import module_ports, pin_groups, subcircuit_ports
+
+    ports = subcircuit_ports(ROOT / "analog" / "laiflash.spice", "laiflash")
+    groups = dict(pin_groups(ports))
+    assert len(groups["t#"]) == 15 and len(groups["tp#_#"]) == 60
+    assert ports[-2:] == ["vdd", "vss"]
+    logic = {name: (direction, width) for direction, width, name in
+             module_ports(ROOT / "rtl" / "laiflash_logic.sv", "laiflash_logic")}
+    assert logic["therm"] == ("input", "[14:0]")
+    assert logic["code"] == ("output", "[3:0]")
