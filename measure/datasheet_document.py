@@ -329,7 +329,7 @@ def write(runs, rows, pending, output, plots, root, command):
     if stretch_rate:
         speed = spec.get("speed_400")
         timing_rows.append(("Sample rate, stretch", f"{stretch_rate / 1e6:g} MS/s",
-                            f"{speed.status} ({speed.value} missing codes, {speed.source})" if speed else "no row",
+                            f"{speed.status}, {speed.value} missing codes, {speed.source}" if speed else "no row",
                             "converter400 bench"))
     if calibration:
         timing_rows.append(("Calibration, reset release to cal_done",

@@ -93,7 +93,7 @@ The latches decide at the falling edge of the internal ph2. The logic samples th
 | Quantity | Value | Status and source | From |
 |---|---|---|---|
 | Sample rate | 250 MS/s | design | converter bench clock |
-| Sample rate, stretch | 400 MS/s | met (stretch) (0 missing codes, extracted) | converter400 bench |
+| Sample rate, stretch | 400 MS/s | met (stretch), 0 missing codes, extracted | converter400 bench |
 | Calibration, reset release to cal_done | 33 cycles (at most 64) | met, extracted, tt, ss_hot, ss_cold, ff_cold | row calibration_cycles, build/so_laiflash at 186b8c4 |
 | Calibration by the logic's schedule | 33 edges | design | rtl/calibration.sv, DoneCycle |
 | Latency, sample to code register | 2 cycles | design | converter bench, read point of every code |
