@@ -2,6 +2,7 @@
 # datasheet_document.py -- doc/datasheet.md and its plots
 # ============================================================================
 
+import ast
 import datetime
 import pathlib
 import re
@@ -50,11 +51,25 @@ def module_ports(path, name):
 
 
 def local_parameters(path):
-    """localparam int NAME = expression, evaluated in file order."""
+    """localparam int NAME = expression, evaluated in file order.
+
+    Only whole numbers, earlier parameters, + - * and parentheses are read.
+    """
+    operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b}
+
+    def evaluate(node, values):
+        if isinstance(node, ast.Constant) and isinstance(node.value, int):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in values:
+            return values[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in operators:
+            return operators[type(node.op)](evaluate(node.left, values), evaluate(node.right, values))
+        raise DatasheetError(f"{path}: cannot read the parameter expression {ast.unparse(node)!r}")
+
     values = {}
     text = pathlib.Path(path).read_text()
     for name, expression in re.findall(r"localparam\s+int\s+(\w+)\s*=\s*([^;]+);", text):
-        values[name] = int(eval(expression, {"__builtins__": {}}, dict(values)))
+        values[name] = evaluate(ast.parse(expression.strip(), mode="eval").body, values)
     return values
 
 
