@@ -4,8 +4,8 @@
 """Every figure of the specification from the sign-off reports.
 
 Reads the report folders that `signoff run` leaves (report.json and
-spec/values.csv), judges each row of both configurations against its
-limit, names the run, its corners and whether the figure came from the
+spec/values.csv), gives each row of both configurations with its limit
+and the run's verdict, names the run, its corners and whether the figure came from the
 model, the schematic or the extracted layout, prints the table and writes
 doc/datasheet.md with its plots. A missing or unreadable report fails.
 """
@@ -350,8 +350,13 @@ def limit_text(row):
     return " and ".join(parts) if parts else "reported"
 
 
-def holds(row, value):
-    return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+def stretch_status(report, name):
+    """A stretch row's verdict, as the sign-off run's note words it."""
+    for note in report["checks"].get("spec", {}).get("notes", []):
+        match = re.match(rf"stretch row {re.escape(name)}, (met|missed|not measured)\b", note)
+        if match:
+            return {"missed": "unmet"}.get(match.group(1), match.group(1))
+    return "not run"
 
 
 def worst(row, figures):
@@ -384,7 +389,7 @@ def _items(report, check):
 
 
 def spec_rows(run, pending, root=ROOT):
-    """Each [[spec]] row of a run's configuration, judged."""
+    """Each [[spec]] row of a run's configuration, with the run's verdict."""
     rows = []
     items = _items(run.report, "spec")
     inputs = run.report.get("inputs") if isinstance(run.report.get("inputs"), dict) else None
@@ -399,19 +404,16 @@ def spec_rows(run, pending, root=ROOT):
                 raise DatasheetError(f"{run.folder}/report.json: figure spec.{name} is {value!r}")
             figures = [Figure(_where_from_text(items[name].get("text", "")), float(value))]
         stretch = bool(spec.get("stretch"))
-        judged = None if not figures or "statistic" in spec else all(holds(spec, figure.value) for figure in figures)
         item = items.get(name)
         if item is not None:
             if item["status"] == "pass":
                 status = "met"
-                if judged is False:
-                    raise DatasheetError(f"{run.folder}: {name} passed with a value outside {limit_text(spec)}")
             elif item["status"] == "fail":
                 status = "unmet" if figures else "not measured"
             else:
                 status = item["status"]
         elif stretch:
-            status = {None: "not measured", True: "met", False: "unmet"}[judged]
+            status = stretch_status(run.report, name)
         else:
             status = "not run"
         if stretch:
@@ -467,7 +469,8 @@ def layout_rows(run, pending):
         if value is None:
             status = "not measured"
         elif bounded:
-            status = "met" if holds(goal, value) else "unmet"
+            item = _items(run.report, "goals").get(figure)
+            status = {"pass": "met", "fail": "unmet"}.get(item["status"], item["status"]) if item else "not run"
         else:
             status = "recorded"
         unit = "um2" if figure.endswith("_um2") else ""
