@@ -29,7 +29,7 @@ MC_SLICE        ?= slice.ss_hot
 
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results
+.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results flow
 
 all: logic test
 
@@ -139,6 +139,12 @@ layout-picture: layout
 
 core: layout
 	$(SIGNOFF) run signoff/slice.toml
+
+# ---------------------------------------------------------------- logic flow
+# The logic through the stock OpenROAD flow at $(FLOW_HOME), one core
+flow:
+	rm -rf build/flow
+	$(PYTHON) flow/flow.py build/flow
 
 # ---------------------------------------------------------------- not built yet
 yield datasheet:
