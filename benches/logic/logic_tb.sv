@@ -3,10 +3,10 @@
 // ============================================================================
 // The logic runs against comparator_array, which the real-number model will
 // replace. Each run resets the logic with the input held at one code,
-// calibrates, checks the trims, the schedule and the first codes after
-// cal_done, then converts a slow ramp and every single bubble at every code.
-// Prints failures and bubble_error_lsb; with +keep_going a failed check does
-// not end the run through $fatal.
+// calibrates, and checks the trims, the schedule and the first codes after
+// cal_done. Runs whose comparators behave then convert a slow ramp and every
+// single bubble at every code. Prints failures and bubble_error_lsb; with
+// +keep_going a failed check does not end the run through $fatal.
 
 `timescale 1ns / 1ps
 
