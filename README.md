@@ -24,7 +24,7 @@ The circuits are hand-written SPICE in analog/, one block a file. The logic is s
 
 ## 2. Results
 
-The following table gives the figures measured so far. "Extracted" figures come from the slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, slice and slice_sag figures come from `signoff run signoff/laiflash.toml --out build/so_laiflash -j 8`, the slice_pair and layout figures from `signoff run signoff/slice.toml --out build/so_slice2 -j 1`, and the unit-deck figures from `make units` at tt (doc/results/units.md). The slice bench and slice_pair load the phases as the extracted slices that they leave out do. The model and the logic's bench and flow are not built yet.
+The following table gives the figures measured so far. "Extracted" figures come from the slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, slice and slice_sag figures come from `signoff run signoff/laiflash.toml --out build/so_laiflash -j 8`, the slice_pair and layout figures from `signoff run signoff/slice.toml --out build/so_slice2 -j 1`, and the unit-deck figures from `make units` at tt (doc/results/units.md). The slice bench and slice_pair load the phases as the extracted slices that they leave out do. The logic figures come from `signoff sim signoff/laiflash.toml logic --corner tt --out build/logic_sim -j 1` (the RTL in Icarus, against a behavioural comparator array in the bench) and `signoff sim signoff/laiflash.toml flow --corner tt --out build/flow_sim -j 1` (the logic routed by the stock OpenROAD flow on sky130hd and timed on the flow's own extraction). The model is not built yet.
 
 | Figure | Value | Limit | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -50,12 +50,18 @@ The following table gives the figures measured so far. "Extracted" figures come 
 | Preamplifier input noise, estimated from .noise | 0.56 mV rms | | tt | schematic | preamp |
 | Latch trim step and range at the latch input | 5.27 mV, 65.5 mV | | tt | schematic | strongarm |
 | Ladder resistance | 3.97 kohm | 4 kohm | tt | schematic | ladder |
+| Logic bench failed checks | 0 | 0 | | RTL | logic |
+| Largest code error over every single thermometer bubble | 1 LSB | 1 LSB | | RTL | logic |
+| Logic output bits unknown through reset | 0 | 0 | | RTL | logic |
+| Logic routing, antenna and DRC violations | 0 | 0 | | routed | flow |
+| Logic worst setup slack, hold slack, 5% derate | 0.093 ns (slow), 0.183 ns (fast) | 0 ns | slow, fast libraries | routed | flow |
+| Logic power at 250 MHz, the flow's estimate at its default activity (reported) | 4.04 mW | | typical library | routed | flow |
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise at the preamplifier's bias point. The crossings of the specification's ranges (`make crossings`, doc/results/crossings.md), the device voltages (`make voltages`, doc/results/voltages.md) and the mismatch runs of the whole converter (`make mc`, doc/results/mc.md) are outside CI; each results file names the commit and the runs that made it.
 
 ## 3. Tools
 
-The project needs the sign-off command `signoff`, which is installed on the machine with ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. `signoff` is the project's sign-off, and its last line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which `make check` prints.
+The project needs the sign-off command `signoff`, which is installed on the machine with ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout, the sky130A kit under $PDK_ROOT and OpenROAD-flow-scripts under $FLOW_HOME, whose sky130hd platform the logic's flow uses as installed. `signoff` is the project's sign-off, and its last line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which `make check` prints.
 
 ## 4. Use
 
@@ -66,7 +72,7 @@ make typ        # the whole converter at typical, with the logic, in ngspice
 make check      # the test command: logic, pytest, layout, signoff run, pending list
 ```
 
-`.ci/run` installs what the checks use (make from Debian, numpy and pytest from PyPI), checks that the machine's EDA tools are there, and calls `make check`. `make check` builds the logic, runs its Icarus testbench and Yosys, runs pytest on the measurements, draws the slice, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`.ci/run` installs what the checks use (make from Debian, numpy and pytest from PyPI), checks that the machine's EDA tools are there, and calls `make check`. `make check` builds the logic, runs its Icarus testbench, its reset test and Yosys, runs pytest on the measurements, draws the slice, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 The following table lists the other targets.
 
@@ -81,6 +87,8 @@ The following table lists the other targets.
 | make core | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, slice_pair) |
 | make layout-abutment | checks eight stacked slices with the kit's KLayout deck |
 | make layout-picture | renders doc/slice_layout.png |
+| make logic-bench | the logic bench and the reset test in Icarus, as the logic row runs them, into build/logic/bench |
+| make flow | the logic through the stock OpenROAD flow (flow/flow.py, flow/config.mk) into build/flow, about 3 CPU-minutes on one core |
 
 The targets yield and datasheet are not built yet and fail. doc/slice_layout.md describes the drawn slice and doc/design_review.rst the review findings with the runs that cover them.
 
@@ -88,4 +96,4 @@ The targets yield and datasheet are not built yet and fail. doc/slice_layout.md 
 
 The converter converts on the extracted slice at every corner with no missing code and calibrates in 33 cycles. The slice is drawn and passes DRC and LVS; its layout faults are planted, and the missing contact is caught. Calibration places each slice's coupling capacitors on its own taps through bootstrapped switches, as the specification describes, and the latches reset to a rail-independent level.
 
-The benches that leave slices out now load the phases as extracted slices do, 440 to 609 fF a phase in all against the 40 to 160 fF of gate estimates before. With these loads the clock generator's edges slow, and on the extracted slice the rows residual_offset (8.73 mV), residual_offset_cold (11.40 mV), residual_offset_sag (14.19 mV) and slice_decisions (1 miss at ss_hot and at ss_cold) are unmet, where the lighter loads had met the first and the last. A clock generator resized for the loads closed the latch's decision at ss_hot but left the taps unsettled and was taken out (doc/notes, converter transitions at the slow corners); resizing it without that cost is the next step. The converter's transitions at ss_hot, ss_cold and ff_cold stand outside the ramp's fine windows. The bootstrap's pass device still sees 2.71 V at ff_cold, since three drives that met the limit on the schematic each raised the offsets on the extracted slice. The real-number model, the logic's own bench and flow, and two of the planted faults are not built yet. Each of these is listed in signoff/pending with its reason.
+The benches that leave slices out now load the phases as extracted slices do, 440 to 609 fF a phase in all against the 40 to 160 fF of gate estimates before. With these loads the clock generator's edges slow, and on the extracted slice the rows residual_offset (8.73 mV), residual_offset_cold (11.40 mV), residual_offset_sag (14.19 mV) and slice_decisions (1 miss at ss_hot and at ss_cold) are unmet, where the lighter loads had met the first and the last. A clock generator resized for the loads closed the latch's decision at ss_hot but left the taps unsettled and was taken out (doc/notes, converter transitions at the slow corners); resizing it without that cost is the next step. The converter's transitions at ss_hot, ss_cold and ff_cold stand outside the ramp's fine windows. The bootstrap's pass device still sees 2.71 V at ff_cold, since three drives that met the limit on the schematic each raised the offsets on the extracted slice. The logic passes its bench, its reset test and the stock flow at both corners, and its planted encoder fault is caught; its bench runs against a behavioural comparator array until the model is built. The real-number model and the swapped trim polarity fault are not built yet. Each of these is listed in signoff/pending with its reason.
