@@ -29,7 +29,7 @@ MC_SLICE        ?= slice.ss_hot
 
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results
+.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results flow
 
 all: logic test
 
@@ -148,6 +148,12 @@ DATASHEET_SLICE    ?= build/signoff/slice
 
 datasheet:
 	$(PYTHON) -m measure.datasheet --laiflash $(DATASHEET_LAIFLASH) --slice $(DATASHEET_SLICE)
+
+# ---------------------------------------------------------------- logic flow
+# The logic through the stock OpenROAD flow at $(FLOW_HOME), one core
+flow:
+	rm -rf build/flow
+	$(PYTHON) flow/flow.py build/flow
 
 # ---------------------------------------------------------------- not built yet
 yield:
