@@ -196,7 +196,7 @@ part that is not built yet; each such part is listed in signoff/pending.
    * - 32
      - The corners were closed without the crossings of the specification's ranges.
      - high
-     - crossings/crossings.toml (outside signoff/) holds slow and cold at 1.62 and 1.98 V, fast and hot at 1.62 V, and passives high with fast devices and low with slow ones; `make crossings` runs every unit deck there and writes doc/results/crossings.md, failures included. The decision window was short at ff, 1.62 V, 85 C and was mended in the clock generator (decision-window note).
+     - crossings/crossings.toml (outside signoff/) holds slow and cold at 1.62 and 1.98 V, fast and hot at 1.62 V, and passives high with fast devices and low with slow ones; `make crossings` runs every unit deck there and writes doc/results/crossings.md, failures included. The decision window was short at ff, 1.62 V, 85 C and was mended in the clock generator (decision-window note). Rerun with the phases loaded as extracted slices load them (source a6f03bc, schematic): every latch decides its 1 mV input before ph2r falls, with decision margins of 34 to 150 ps, and the tracking delay stays within 15 to 24 ps with a spread of 0.21 ps at most; the left plates stand 1.2 to 7.0 mV from their taps at the end of ph2 against 2.5 mV (unmet, with the reference settling row), and the preamplifier gain falls to 2.63 at ff, 1.62 V, 85 C (unmet, listed).
      - `make crossings` (outside CI).
    * - 33
      - After a large or over-range sample the extracted slice had not settled at the sampling instant at the slow corners (4, 4 and 1 misses at ss_hot, ss_cold and ff_cold).
