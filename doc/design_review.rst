@@ -47,7 +47,7 @@ part that is not built yet; each such part is listed in signoff/pending.
      - cal falls at clk_dig after a zero-input sample, so the first codes after cal_done are mid-scale, and a runt on the switch phases can short the input to a tap.
      - high
      - The clock generator retimes cal in a latch open during ph2; cal_done rises three cycles after cal falls; benches record from cal_done.
-     - Converter at every corner prints early_code_errors (the first five codes after cal_done against the input). The logic bench is pending.
+     - Converter at every corner prints early_code_errors (the first five codes after cal_done against the input). The logic bench in CI (row logic_failures) checks cal_done's cycle against the 64-cycle limit and the first codes after it, on a behavioural comparator array.
    * - 3
      - In calibration the reference gates never open at ph2's fall, so their charge, 5 to 10 mV at the end slices, is never trimmed.
      - high
@@ -87,7 +87,7 @@ part that is not built yet; each such part is listed in signoff/pending.
      - The logic's power is left out, and clk_dig and t1 to t15 drive no load.
      - medium
      - The benches load t1 to t15 with 1.98 fF and clk_dig with 2.4 fF (the cells' Liberty pin capacitances).
-     - Converter bench. The flow's power figure is pending.
+     - Converter bench. The flow bench in CI prints the logic's power at typical and 250 MHz (4.04 mW with the flow's default switching activity, `signoff sim signoff/laiflash.toml flow --corner tt`), which the datasheet gives beside the power row.
    * - 11
      - Standard-Vt gates at 0.8 V do not conduct at ss_cold and 1.62 V.
      - high
