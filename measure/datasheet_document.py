@@ -364,8 +364,8 @@ def write(runs, rows, pending, output, plots, root, command):
     # 6. Electrical characteristics
     spec_rows = [row for row in rows if row.configuration and ":" not in row.name]
     lines += ["## 6. Electrical characteristics", "",
-              "The following table gives every row of the specification and of the project's own rows, judged "
-              "against its limit. A value is the worst over the corners and seeds listed, with the range in "
+              "The following table gives every row of the specification and of the project's own rows, with "
+              "its limit and the sign-off run's verdict. A value is the worst over the corners and seeds listed, with the range in "
               "parentheses; \"not measured\" means that the run printed no value, and the reason stands in "
               "section 8.", ""]
     lines += _table(("Row", "Figure", "Limit", "Value", "Unit", "Corners", "Source", "Status", "Run"), [
@@ -393,6 +393,21 @@ def write(runs, rows, pending, output, plots, root, command):
                   ""]
         lines += _table(("Corner", "Largest transition error (LSB)", "DNL (LSB)", "INL (LSB)", "Power (mW)",
                          "Transitions outside the fine windows"), reported)
+
+    flow_log = root / macro.folder / "spec" / "flow" / "tt" / "command.log"
+    power_rows = [row for row in spec_rows if row.name == "power"]
+    if flow_log.is_file() and power_rows:
+        figures = read_figures(flow_log.read_text(errors="replace"))
+        if "power_mw" in figures:
+            logic_power = figures["power_mw"]
+            lines += ["The power row counts the analog macro's supply, references and bias, with the logic's "
+                      "inputs loaded by their pin capacitances. The stock flow's estimate for the logic at typical "
+                      "and 250 MHz, with the flow's default switching activity, comes beside it (flow bench, "
+                      f"{flow_log.parent.relative_to(root)}).", ""]
+            lines += _table(("Part", "Power (mW)", "Source"), [
+                ("Analog macro, converting", power_rows[0].value, power_rows[0].source),
+                ("Logic, stock flow estimate", number_text(logic_power), "flow"),
+            ])
 
     step_values = []
     for path in sorted((root / macro.folder / "spec" / "slice").glob("*_sample_*")):
