@@ -40,6 +40,11 @@ SETTLE_CYCLES = 12
 SEARCH_CYCLES = 2 * 3 * (7 + 6) + 34 + 12
 MINIMUM_TRIM_FOR_STEP = 3
 
+# Time steps of at most 40 ps take a fifth fewer time points than 20 ps;
+# on seeds 1 and 2 at ss_hot (extracted) the offsets before and after trim
+# moved by 0.03 mV at most, a quarter of the DAC step.
+MAXIMUM_STEP = "40p"
+
 # Slices 3 to 8, which this bench leaves out, load the phases as
 # extracted slices do.
 ABSENT_SLICES = 6
@@ -140,7 +145,7 @@ def main():
 set wr_singlescale
 set wr_vecnames
 save done cal_done tap1 tap3 tap13 tap15 {saved_trims}
-tran 5p {stop:.6e} 0 20p
+tran 5p {stop:.6e} 0 {MAXIMUM_STEP}
 wrdata record.txt done cal_done tap1 tap3 tap13 tap15 {saved_trims}
 .endc
 .end
