@@ -26,10 +26,11 @@ MC_CORNERS      ?= ss_hot ss_cold
 MC_SEEDS        ?= 8
 SLICE_SEEDS     ?= $(SAMPLES)
 MC_SLICE        ?= slice.ss_hot
+YIELD_CORNERS   ?= ss_hot ss_cold
 
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results
+.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results yield-results
 
 all: logic test
 
@@ -70,6 +71,21 @@ mc-results:
 
 build/mc/%/.done:
 	$(call sim_run,mc,$(CONFIG),--samples $(if $(filter slice,$(word 1,$(subst ., ,$*))),$(SLICE_SEEDS),$(MC_SEEDS)))
+
+# ---------------------------------------------------------------- model yield
+# The model bench at the yield row's corners, each with its slice decks and
+# 1000 dies; a failed run is listed as missing in the results file, which
+# then fails the target.
+yield:
+	rm -rf build/yield
+	$(MAKE) --no-print-directory -j $(JOBS) $(YIELD_CORNERS:%=build/yield/model.%/.done)
+	$(MAKE) --no-print-directory yield-results
+
+yield-results:
+	$(PYTHON) -m measure.cli yield --output doc/results/yield.md build/yield/*/
+
+build/yield/%/.done:
+	$(call sim_run,yield,$(CONFIG))
 
 # ---------------------------------------------------------------- crossings
 # Every unit deck at every crossing of the specification's ranges.
@@ -141,5 +157,5 @@ core: layout
 	$(SIGNOFF) run signoff/slice.toml
 
 # ---------------------------------------------------------------- not built yet
-yield datasheet:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1

@@ -33,6 +33,11 @@ CROSSING_FIGURES = {
     "decision": ["failures", "decision_margin_ps", "output_margin_ps", "decision_ps",
                  "output_ps", "window_ps", "latch_input_mv"],
 }
+YIELD_FIGURES = {
+    "model": ["yield_pct", "sndr_db", "sndr_median_db", "sndr_worst_db", "yield_sag_pct",
+              "dnl_worst_lsb", "inl_worst_lsb", "offset_sigma_direct_mv", "offset_sigma_interpolated_mv",
+              "trim_step_direct_mv", "trim_step_direct_198_mv", "memory", "noise_mv_rms"],
+}
 VOLTAGE_FIGURES = {
     "frontend_voltages": ["device_voltage_max_v", "device_voltage_worst", "device_voltage_worst_pair",
                           "devices_over_limit", "devices_checked"],
@@ -217,7 +222,8 @@ def main(arguments=None):
             ("mc", "Mismatch runs", "make mc"),
             ("crossings", "Crossings", "make crossings"),
             ("units", "Unit decks at the specification's corners", "make units"),
-            ("voltages", "Device voltages and reset junctions", "make voltages")):
+            ("voltages", "Device voltages and reset junctions", "make voltages"),
+            ("yield", "Model yield over 1000 dies", "make yield")):
         command = commands.add_parser(name)
         command.add_argument("--output", required=True)
         command.add_argument("runs", nargs="+", help="signoff out folders")
@@ -230,7 +236,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     figures, seeds = {"mc": (MC_FIGURES, True), "crossings": (CROSSING_FIGURES, False),
                       "units": (CROSSING_FIGURES, False),
-                      "voltages": (VOLTAGE_FIGURES, False)}[options.command]
+                      "voltages": (VOLTAGE_FIGURES, False),
+                      "yield": (YIELD_FIGURES, False)}[options.command]
     try:
         return write_results(options, figures, seeds)
     except ValueError as error:
