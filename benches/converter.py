@@ -8,7 +8,12 @@ through d_cosim. Reset is released, the trim search runs, and then a
 staircase ramp crosses full scale with fine steps around every transition.
 Figures are printed as "name = value" lines. With --device-voltages, every
 thin-oxide device's terminals are saved as well and its largest |Vgs|,
-|Vgd| and |Vds| over the run are printed.
+|Vgd| and |Vds| over the run are printed. Last, the model's slice deck runs
+once without mismatch at the corner, and the real-number model with those
+values converts the same ramp: model_error_lsb is the largest difference
+between its transitions and the transistors'. With --from-record, the
+transistors' transitions are read from an earlier run's transitions.txt
+and the converter itself is not run.
 """
 
 import argparse
@@ -32,6 +37,7 @@ from measure.transitions import early_code_errors, find_transitions, ideal_trans
 from measure.voltages import (  # noqa: E402
     flatten, measure_lines, read_deck, read_device_voltages, save_lines)
 from benches.voltages import report_devices  # noqa: E402
+from benches.model import Parameters, compile_model, die_lines, run_model  # noqa: E402
 
 # ---------------------------------------------------------------- ramp
 RESET_CYCLES = 3
@@ -125,16 +131,49 @@ wrdata record.txt clk rst_n cal_done code0 code1 code2 code3 v(supply) i(vdd) vr
     return path
 
 
+def model_agreement(corner, levels, measured):
+    """Largest difference in LSB between the model's ramp transitions and
+    the transistors', with the model's values from the nominal slice deck."""
+    parameters = Parameters(corner, full=False)
+    directory = corner.directory / "model"
+    directory.mkdir(exist_ok=True)
+    vvp = compile_model(directory)
+    record = run_model(vvp, directory, "nominal", die_lines(parameters, None, mismatch=False),
+                       parameters.plusargs() + ["+seed=1"], levels=levels, sine=False)
+    modelled = find_transitions(record[1], record[2]).levels
+    with open(corner.directory / "model_transitions.txt", "w") as table:
+        for k, (value, transistor) in enumerate(zip(modelled, measured), start=1):
+            table.write(f"{k} {value:.6f} {transistor:.6f}\n")
+    if numpy.isnan(modelled).any() or numpy.isnan(measured).any():
+        raise SystemExit("a transition is missing from the model's or the transistors' ramp")
+    error = numpy.abs(modelled - measured) / LSB
+    print(f"model_error_lsb = {numpy.max(error):.4f}")
+    print(f"model_error_worst = {int(numpy.argmax(error)) + 1}")
+
+
+def read_transitions(folder):
+    """Transitions T1..T15 of an earlier run, from its transitions.txt."""
+    rows = numpy.loadtxt(pathlib.Path(folder) / "transitions.txt", ndmin=2)
+    if rows.shape != (COMPARATORS, 3) or not numpy.array_equal(rows[:, 0], numpy.arange(1, COMPARATORS + 1)):
+        raise SystemExit(f"{folder}: transitions.txt is not a table of T1 to T15")
+    return rows[:, 1]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rate", type=float, default=250e6)
     parser.add_argument("--device-voltages", action="store_true",
                         help="also the largest voltages across every thin-oxide device")
+    parser.add_argument("--from-record", metavar="FOLDER",
+                        help="take the transistors' transitions from an earlier run")
     arguments = parser.parse_args()
 
     corner = Corner()
     timing = Timing(arguments.rate)
     levels = ramp_levels()
+    if arguments.from_record:
+        model_agreement(corner, levels, read_transitions(arguments.from_record))
+        return
     vvp = build_logic(corner.directory)
     devices = None
     if arguments.device_voltages:
@@ -205,6 +244,10 @@ def main():
         with open(corner.directory / "device_voltages.txt", "w") as table:
             for voltage in sorted(voltages, key=lambda v: -v.largest):
                 table.write(f"{voltage.device} {voltage.vgs:.4f} {voltage.vgd:.4f} {voltage.vds:.4f}\n")
+
+    # The model runs at 250 MS/s alone.
+    if arguments.rate == 250e6:
+        model_agreement(corner, levels, measured)
 
 
 if __name__ == "__main__":
