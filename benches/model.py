@@ -81,7 +81,7 @@ def nominal_control(vdd, full=True):
     control = Control(vdd)
     control.bisect("before", (TAP - 0.024, TAP + 0.024), 10)
     # memory: the first sample MEMORY_STEP above the level
-    control.bisect("above", (-0.016, 0.004), 8, reference="before", first_offset=MEMORY_STEP)
+    control.bisect("above", (-0.048, 0.016), 12, reference="before", first_offset=MEMORY_STEP)
     # trim step at the corner's supply and at the calibration supply
     control.force_trim(FORCED_CODE, vdd)
     control.bisect("after", (-0.040, 0.040), 12, reference="before")
@@ -91,7 +91,7 @@ def nominal_control(vdd, full=True):
     control.force_trim(FORCED_CODE, CALIBRATION_SUPPLY)
     control.bisect("after_high", (-0.040, 0.040), 12, reference="before")
     control.force_trim(0, CALIBRATION_SUPPLY)
-    control.bisect("before_high", (-0.008, 0.008), 8, reference="before")
+    control.bisect("before_high", (-0.030, 0.020), 12, reference="before")
     control.set_supply(vdd)
     # tracking delay, both sides moving alike through the sampling instant;
     # a still input at the same level gives the plates' static error
@@ -136,7 +136,10 @@ def trials(log, label):
     interpolated, preamplifier output) of the trials with this label."""
     rows = []
     for match in re.finditer(rf"^trial {label} (.+)$", log, re.MULTILINE):
-        rows.append([float(value) for value in match.group(1).split()])
+        fields = match.group(1).split()
+        if len(fields) != 7:
+            raise SystemExit(f"the slice deck reported a garbled {label} trial: {match.group(0)!r}")
+        rows.append([float(value) for value in fields])
     if not rows:
         raise SystemExit(f"the slice deck reported no {label} trials")
     return numpy.array(rows)

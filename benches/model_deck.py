@@ -10,8 +10,12 @@ latch's own offset and trim step show alone. The ladder, bias and clock
 generator are the macro's; the phases carry the other seven slices' load.
 The input, the supply and the trim bits are DC sources that the .control
 loop alters between transients, so the mismatch sample holds across the
-trials. Each trial starts from the operating point, samples once and reads
-the latches before the next decision.
+trials. Each trial starts from the operating point; a threshold trial
+samples twice and reads the latches before the next decision.
+
+The loop alters sources rather than parameters: alterparam needs a reset,
+whose re-parse of the deck cost 0.7 s a trial against 0.8 s for the
+transient itself.
 """
 
 from benches.bench import (  # noqa: E402
@@ -23,9 +27,11 @@ from benches.slice import ABSENT_SLICE_LOAD
 PERIOD = 4e-9
 CLOCK_DELAY = PERIOD / 8
 TAP = -1 * LSB
-# ph1 from 0.525 ns; the first sample is decided at the clock's second rise
-# and its latch settles within 1.7 ns of it even at the slow corners.
-ONE_SAMPLE_STOP = CLOCK_DELAY + CLOCK_EDGE / 2 + PERIOD + 1.7e-9
+# The first sample is decided at the clock's second rise. lclk follows that
+# rise by 0.8 ns and the SR latch output lclk by 0.8 to 1.1 ns at ss_cold
+# (1.2 ns at ss_hot), so the outputs are read 2.7 ns after the rise; an
+# earlier read gave the previous decision.
+ONE_SAMPLE_STOP = CLOCK_DELAY + CLOCK_EDGE / 2 + PERIOD + 2.7e-9
 TWO_SAMPLE_STOP = ONE_SAMPLE_STOP + PERIOD
 # the first level of a two-sample trial gives way in mid ph2 of its cycle
 SECOND_LEVEL_TIME = CLOCK_DELAY + CLOCK_EDGE / 2 + 0.75 * PERIOD
