@@ -138,8 +138,8 @@ def model_agreement(corner, levels, measured):
     directory = corner.directory / "model"
     directory.mkdir(exist_ok=True)
     vvp = compile_model(directory)
-    record = run_model(vvp, directory, "nominal", die_lines(parameters, None, mismatch=False),
-                       parameters.plusargs() + ["+seed=1"], levels=levels, sine=False)
+    record, = run_model(vvp, directory, "nominal", die_lines(parameters, None, mismatch=False), 1,
+                        parameters.plusargs() + ["+seed=1"], levels=levels, sine=False)
     modelled = find_transitions(record[1], record[2]).levels
     with open(corner.directory / "model_transitions.txt", "w") as table:
         for k, (value, transistor) in enumerate(zip(modelled, measured), start=1):

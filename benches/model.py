@@ -33,8 +33,9 @@ from measure.transitions import find_transitions  # noqa: E402
 
 # ---------------------------------------------------------------- bench values
 # Mismatch seeds of the slice deck. One seed costs about 15 CPU-seconds,
-# the deck without mismatch about 65 and the 1000 dies about 80 and 35
-# with the sagging rail: three seeds are all that CI's budget leaves.
+# the deck without mismatch about 80, and the 1000 dies about 65 and 20
+# with the sagging rail. CI's budget would leave two seeds at most, which
+# give no sigma worth the name; three is the fewest that do.
 SEEDS = (1, 2, 3)
 DIES = 1000
 DIE_SEED = 20261223
@@ -47,6 +48,8 @@ BOLTZMANN = 1.380649e-23
 SAMPLING_CAPACITANCE = 50e-15
 
 # model stimulus: 2 mV ramp steps place each transition to 0.02 LSB
+RAMP_LOW = -0.425
+RAMP_HIGH = 0.425
 RAMP_STEP = 0.002
 SINE_SAMPLES = 512
 SINE_CYCLES = 251
@@ -81,7 +84,7 @@ def nominal_control(vdd, full=True):
     control = Control(vdd)
     control.bisect("before", (TAP - 0.024, TAP + 0.024), 10)
     # memory: the first sample MEMORY_STEP above the level
-    control.bisect("above", (-0.048, 0.016), 12, reference="before", first_offset=MEMORY_STEP)
+    control.bisect("above", (-0.016, 0.032), 10, reference="before", first_offset=MEMORY_STEP)
     # trim step at the corner's supply and at the calibration supply
     control.force_trim(FORCED_CODE, vdd)
     control.bisect("after", (-0.040, 0.040), 12, reference="before")
@@ -91,7 +94,7 @@ def nominal_control(vdd, full=True):
     control.force_trim(FORCED_CODE, CALIBRATION_SUPPLY)
     control.bisect("after_high", (-0.040, 0.040), 12, reference="before")
     control.force_trim(0, CALIBRATION_SUPPLY)
-    control.bisect("before_high", (-0.030, 0.020), 12, reference="before")
+    control.bisect("before_high", (-0.012, 0.012), 10, reference="before")
     control.set_supply(vdd)
     # tracking delay, both sides moving alike through the sampling instant;
     # a still input at the same level gives the plates' static error
@@ -298,15 +301,25 @@ def compile_model(directory):
     return vvp
 
 
-def run_model(vvp, directory, name, die_text, plusargs, levels=None, sine=True):
-    """One die through the model; returns (cal_cycles, ramp levels, ramp codes, sine codes)."""
+def ramp(levels=None):
+    """The levels that the testbench sets: its own, or a uniform ramp."""
+    if levels is not None:
+        return numpy.asarray(levels, dtype=float)
+    count = int((RAMP_HIGH - RAMP_LOW) / RAMP_STEP + 1e-6) + 1
+    return RAMP_LOW + RAMP_STEP * numpy.arange(count)
+
+
+def run_model(vvp, directory, name, die_text, dies, plusargs, levels=None, sine=True):
+    """Dies through one model run; returns one record a die:
+    (cal_cycles, ramp levels, ramp codes, sine codes)."""
     directory = directory.resolve()
     die_path = directory / f"{name}.die"
     out_path = directory / f"{name}.codes"
     die_path.write_text(die_text)
-    arguments = ["vvp", "-n", str(vvp), f"+die={die_path}", f"+out={out_path}",
-                 f"+ramp_step={RAMP_STEP}", f"+sine_samples={SINE_SAMPLES if sine else 0}",
-                 f"+sine_cycles={SINE_CYCLES}", f"+sine_amplitude={SINE_AMPLITUDE}", *plusargs]
+    arguments = ["vvp", "-n", str(vvp), f"+die={die_path}", f"+dies={dies}", f"+out={out_path}",
+                 f"+ramp_low={RAMP_LOW}", f"+ramp_high={RAMP_HIGH}", f"+ramp_step={RAMP_STEP}",
+                 f"+sine_samples={SINE_SAMPLES if sine else 0}", f"+sine_cycles={SINE_CYCLES}",
+                 f"+sine_amplitude={SINE_AMPLITUDE}", *plusargs]
     if levels is not None:
         levels_path = directory / f"{name}.levels"
         levels_path.write_text("".join(f"{level:.6f}\n" for level in levels))
@@ -315,26 +328,38 @@ def run_model(vvp, directory, name, die_text, plusargs, levels=None, sine=True):
     if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
         sys.stdout.write(result.stdout[-2000:] + result.stderr[-2000:])
         raise SystemExit(f"the model failed on {name}")
-    return read_codes(out_path, SINE_SAMPLES if sine else 0)
+    return read_codes(out_path, dies, ramp(levels), SINE_SAMPLES if sine else 0)
 
 
-def read_codes(path, sine_samples):
-    cycles = None
-    ramp_levels, ramp_codes, sine_codes = [], [], []
+def read_codes(path, dies, levels, sine_samples):
+    """Split the model's record into dies, each checked for its length."""
+    records = []
+    current = None
     for line in path.read_text().splitlines():
         fields = line.split()
-        if fields[0] == "cal_cycles" and len(fields) == 2:
-            cycles = int(fields[1])
-        elif fields[0] == "ramp" and len(fields) == 3:
-            ramp_levels.append(float(fields[1]))
-            ramp_codes.append(int(fields[2]))
-        elif fields[0] == "sine" and len(fields) == 2:
-            sine_codes.append(int(fields[1]))
+        if len(fields) != 2:
+            raise SystemExit(f"{path}: garbled line {line!r}")
+        kind, value = fields[0], int(fields[1])
+        if kind == "die":
+            current = {"cal_cycles": None, "ramp": [], "sine": []}
+            records.append(current)
+        elif current is None:
+            raise SystemExit(f"{path}: a record before its die line")
+        elif kind == "cal_cycles":
+            current["cal_cycles"] = value
+        elif kind in ("ramp", "sine"):
+            current[kind].append(value)
         else:
             raise SystemExit(f"{path}: garbled line {line!r}")
-    if cycles is None or not ramp_codes or len(sine_codes) != sine_samples:
-        raise SystemExit(f"{path}: incomplete record")
-    return cycles, numpy.array(ramp_levels), numpy.array(ramp_codes), numpy.array(sine_codes)
+    if len(records) != dies:
+        raise SystemExit(f"{path}: {len(records)} dies recorded, {dies} expected")
+    result = []
+    for number, record in enumerate(records, start=1):
+        if record["cal_cycles"] is None or len(record["ramp"]) != len(levels) \
+                or len(record["sine"]) != sine_samples:
+            raise SystemExit(f"{path}: die {number} is incomplete")
+        result.append((record["cal_cycles"], levels, numpy.array(record["ramp"]), numpy.array(record["sine"])))
+    return result
 
 
 def judge_die(record):
@@ -345,15 +370,16 @@ def judge_die(record):
 
 
 def population(parameters, vvp, directory, sag, zero_terms=False):
+    """The same 1000 dies each time: one model run calibrates and converts them all."""
     random = numpy.random.default_rng(DIE_SEED)
-    passed, sndr, dnl, inl = [], [], [], []
-    plusargs = parameters.plusargs()
+    plusargs = parameters.plusargs() + [f"+seed={DIE_SEED}"]
     if zero_terms:
         plusargs = [argument for argument in plusargs
                     if not argument.startswith(("+delay", "+memory"))]
-    for die in range(DIES):
-        record = run_model(vvp, directory, "die", die_lines(parameters, random, sag=sag),
-                           plusargs + [f"+seed={DIE_SEED + die}"], sine=not sag)
+    dies = "".join(die_lines(parameters, random, sag=sag) for _ in range(DIES))
+    records = run_model(vvp, directory, "sag" if sag else "dies", dies, DIES, plusargs, sine=not sag)
+    passed, sndr, dnl, inl = [], [], [], []
+    for record in records:
         linearity, value = judge_die(record)
         passed.append(int(linearity.passed))
         sndr.append(value)

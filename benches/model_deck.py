@@ -217,7 +217,7 @@ alter vfirst dc = {level}
 alter vrate dc = {rate}
 alter vcentre dc = {SAMPLE_ESTIMATE * 1e9:.4f}
 destroy all
-tran 5p {ONE_SAMPLE_STOP:.4e} 0 10p
+tran 5p {SAMPLE_ESTIMATE + 1.2e-9:.4e} 0 10p
 meas tran sample_time when v(ph1eb)=$half rise=1
 meas tran source_p find v(vinp_source) at=sample_time
 meas tran plate_p find v(xslice.xfront_lp) at=sample_time

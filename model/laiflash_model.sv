@@ -8,7 +8,9 @@
 // offset and step hold during conversion, offset_cal and step_cal during
 // calibration (they differ only when the rail moves after calibration);
 // gain is the comparator's preamplifier gain, read for direct comparators
-// (k odd) only. Corner-wide values are plusargs (see the corner block).
+// (k odd) only. The file may hold several dies one after another: the
+// first is read at the start and each later reset reads the next.
+// Corner-wide values are plusargs (see the corner block).
 
 `timescale 1ps / 1ps
 
@@ -58,12 +60,12 @@ module laiflash_model (
   logic        sampled_cal;
   logic [14:0] therm = '0;
 
-  // Read the die file
-  initial begin
-    string path;
-    int    file, index, count;
-    real   value_offset, value_offset_cal, value_step, value_step_cal, value_gain;
+  // ---------------------------------------------------------------- die file
+  string die_path;
+  int    die_file;
+  int    die_count;
 
+  initial begin
     if (!$value$plusargs("delay_ps=%f", delay_ps)) delay_ps = 0.0;
     if (!$value$plusargs("delay_slope_ps=%f", delay_slope_ps)) delay_slope_ps = 0.0;
     if (!$value$plusargs("memory=%f", memory)) memory = 0.0;
@@ -71,14 +73,24 @@ module laiflash_model (
     if (!$value$plusargs("noise=%f", noise_sigma)) noise_sigma = 0.0;
     if (!$value$plusargs("tap_scale=%f", tap_scale)) tap_scale = 1.0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
-    if (!$value$plusargs("die=%s", path)) $fatal(1, "no +die=FILE given");
+    if (!$value$plusargs("die=%s", die_path)) $fatal(1, "no +die=FILE given");
+    die_file = $fopen(die_path, "r");
+    if (die_file == 0) $fatal(1, "cannot open die file %s", die_path);
+    die_count = 0;
+    read_die();
+  end
 
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "cannot open die file %s", path);
+  // the next die at every reset after the first
+  always @(negedge rst_n) if ($realtime > 0.0) read_die();
+
+  task automatic read_die();
+    int  index, count;
+    real value_offset, value_offset_cal, value_step, value_step_cal, value_gain;
     for (int k = 1; k <= Comparators; k++) begin
-      count = $fscanf(file, "%d %f %f %f %f %f\n", index, value_offset, value_offset_cal,
+      count = $fscanf(die_file, "%d %f %f %f %f %f\n", index, value_offset, value_offset_cal,
                       value_step, value_step_cal, value_gain);
-      if (count != 6 || index != k) $fatal(1, "die file %s: line %0d garbled", path, k);
+      if (count != 6 || index != k)
+        $fatal(1, "die file %s: die %0d, line %0d garbled", die_path, die_count + 1, k);
       offset[k]     = value_offset * 1e-3;
       offset_cal[k] = value_offset_cal * 1e-3;
       step[k]       = value_step * 1e-3;
@@ -86,7 +98,7 @@ module laiflash_model (
       gain[k]       = value_gain;
       tap[k]        = (k - 8) * Lsb * tap_scale;
     end
-    $fclose(file);
+    die_count++;
 
     // Interpolation error from the neighbours' gain mismatch
     for (int k = 1; k <= Comparators; k++) begin
@@ -96,7 +108,8 @@ module laiflash_model (
       else
         interpolation[k] = 0.0;
     end
-  end
+    update_thresholds();
+  endtask
 
   // ---------------------------------------------------------------- input
   // Each side keeps its last two values, so that the sampling instant can
@@ -139,14 +152,16 @@ module laiflash_model (
   // ---------------------------------------------------------------- comparators
 
   // Thresholds follow the trim
-  always @(trim_p or trim_n) begin
+  always @(trim_p or trim_n) update_thresholds();
+
+  task automatic update_thresholds();
+    int trim;
     for (int k = 1; k <= Comparators; k++) begin
-      int trim;
-      trim = int'(trim_p[4*(k-1) +: 4]) - int'(trim_n[4*(k-1) +: 4]);
+      trim = (trim_p === 'x) ? 0 : int'(trim_p[4*(k-1) +: 4]) - int'(trim_n[4*(k-1) +: 4]);
       threshold[k]     = offset[k] + step[k] * trim + interpolation[k];
       threshold_cal[k] = offset_cal[k] + step_cal[k] * trim;
     end
-  end
+  endtask
 
   // Decisions at ph2's end (clk rises). In calibration every comparator
   // sees zero input and its neighbours alike, so neither the interpolation

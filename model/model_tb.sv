@@ -1,9 +1,13 @@
 // ============================================================================
 // model_tb.sv -- one die of the model: calibration, ramp, sine
 // ============================================================================
-// Writes to +out=FILE the calibration length and one code a sample:
+// Runs +dies=N dies (default 1) of the file that the model reads, and
+// writes to +out=FILE, for each die, its calibration length and one code a
+// sample:
+//   die N
 //   cal_cycles N
-//   ramp LEVEL CODE     (levels from +levels=FILE, else a uniform ramp)
+//   ramp CODE           (levels from +levels=FILE, else +ramp_low to
+//                        +ramp_high in +ramp_step)
 //   sine CODE           (coherent sine, +sine_cycles in +sine_samples)
 // The input is driven just before each sampling edge, twice, so that the
 // model sees its slope there.
@@ -33,6 +37,7 @@ module model_tb;
   real sine_start;
   string out_path, levels_path;
   int  out_file;
+  int  dies;
 
   // 0 idle, 1 ramp, 2 sine
   int  mode;
@@ -90,6 +95,7 @@ module model_tb;
     string label;
 
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "no +out=FILE given");
+    if (!$value$plusargs("dies=%d", dies)) dies = 1;
     if (!$value$plusargs("ramp_low=%f", ramp_low)) ramp_low = -0.425;
     if (!$value$plusargs("ramp_high=%f", ramp_high)) ramp_high = 0.425;
     if (!$value$plusargs("ramp_step=%f", ramp_step)) ramp_step = 0.001;
@@ -110,51 +116,55 @@ module model_tb;
       end
       $fclose(file);
     end else begin
-      for (level = ramp_low; level <= ramp_high + 1e-9 && ramp_count < MaximumLevels; level += ramp_step) begin
-        ramp_level[ramp_count] = level;
-        ramp_count++;
-      end
+      count = $rtoi((ramp_high - ramp_low) / ramp_step + 1e-6) + 1;
+      if (count > MaximumLevels) $fatal(1, "ramp of %0d levels, at most %0d", count, MaximumLevels);
+      for (ramp_count = 0; ramp_count < count; ramp_count++)
+        ramp_level[ramp_count] = ramp_low + ramp_step * ramp_count;
     end
 
     out_file = $fopen(out_path, "w");
     if (out_file == 0) $fatal(1, "cannot open %s", out_path);
 
-    // Reset, then calibration
-    mode = 0;
-    ramp_value = 0.0;
-    rst_n = 1'b0;
-    repeat (ResetCycles) @(posedge clk);
-    #(Period / 4) rst_n = 1'b1;
-    cycles = 0;
-    while (!cal_done) begin
-      @(posedge clk);
-      cycles++;
-      if (cycles > 200) $fatal(1, "calibration never ended");
-    end
-    $fdisplay(out_file, "cal_cycles %0d", cycles);
+    for (int die = 1; die <= dies; die++) begin
+      $fdisplay(out_file, "die %0d", die);
 
-    // Ramp: each level is set in ph2 and taken at the next sampling edge
-    mode = 1;
-    for (int index = 0; index <= ramp_count + LatencyEdges; index++) begin
-      @(negedge clk);
-      #1;
-      if (index > LatencyEdges)
-        $fdisplay(out_file, "ramp %.6f %0d", ramp_level[index - 1 - LatencyEdges], code);
-      #(Period / 4 - 1.0);
-      if (index < ramp_count) ramp_value = ramp_level[index];
-    end
+      // Reset, then calibration; every reset after the first loads the next die
+      mode = 0;
+      ramp_value = 0.0;
+      rst_n = 1'b0;
+      repeat (ResetCycles) @(posedge clk);
+      #(Period / 4) rst_n = 1'b1;
+      cycles = 0;
+      while (!cal_done) begin
+        @(posedge clk);
+        cycles++;
+        if (cycles > 200) $fatal(1, "calibration never ended");
+      end
+      $fdisplay(out_file, "cal_cycles %0d", cycles);
 
-    // Coherent sine: sample n is taken at the nth sampling edge from sine_start
-    if (sine_samples > 0) begin
-    @(negedge clk);
-    #(Period / 4);
-    sine_start = $realtime + 3.0 * Period / 4.0;
-    mode = 2;
-    for (int index = 0; index < sine_samples + LatencyEdges; index++) begin
-      @(negedge clk);
-      #1;
-      if (index >= LatencyEdges) $fdisplay(out_file, "sine %0d", code);
-    end
+      // Ramp: each level is set in ph2 and taken at the next sampling edge
+      mode = 1;
+      for (int index = 0; index <= ramp_count + LatencyEdges; index++) begin
+        @(negedge clk);
+        #1;
+        if (index > LatencyEdges)
+          $fdisplay(out_file, "ramp %0d", code);
+        #(Period / 4 - 1.0);
+        if (index < ramp_count) ramp_value = ramp_level[index];
+      end
+
+      // Coherent sine: sample n is taken at the nth sampling edge from sine_start
+      if (sine_samples > 0) begin
+        @(negedge clk);
+        #(Period / 4);
+        sine_start = $realtime + 3.0 * Period / 4.0;
+        mode = 2;
+        for (int index = 0; index < sine_samples + LatencyEdges; index++) begin
+          @(negedge clk);
+          #1;
+          if (index >= LatencyEdges) $fdisplay(out_file, "sine %0d", code);
+        end
+      end
     end
 
     $fclose(out_file);
