@@ -64,9 +64,9 @@ MODEL_SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "laiflash_mode
 # ---------------------------------------------------------------- decks
 def seeded_header(corner, seed):
     """The corner's header with the kit's mismatch switched on and a seed."""
-    text = pathlib.Path(corner.header).read_text()
     if seed is None:
         return corner.header
+    text = pathlib.Path(corner.header).read_text()
     text, count = re.subn(r"\.param\s+MC_MM_SWITCH\s*=\s*0", ".param MC_MM_SWITCH=1", text)
     if count != 1:
         raise SystemExit("the corner header has no MC_MM_SWITCH line to switch on")
@@ -81,13 +81,15 @@ def seeded_header(corner, seed):
 def nominal_control(vdd, full=True):
     """Bisections without mismatch; without full, only those that the ramp's
     transitions need: offsets, memory and the trim step at the supply."""
+    # Without full, fewer trials keep the converter's addition within a
+    # CPU-minute; the brackets are then 3 mV wide at most, 0.06 LSB.
     control = Control(vdd)
-    control.bisect("before", (TAP - 0.024, TAP + 0.024), 10)
+    control.bisect("before", (TAP - 0.024, TAP + 0.024), 10 if full else 8)
     # memory: the first sample MEMORY_STEP above the level
-    control.bisect("above", (-0.016, 0.032), 10, reference="before", first_offset=MEMORY_STEP)
+    control.bisect("above", (-0.016, 0.032), 10 if full else 8, reference="before", first_offset=MEMORY_STEP)
     # trim step at the corner's supply and at the calibration supply
     control.force_trim(FORCED_CODE, vdd)
-    control.bisect("after", (-0.040, 0.040), 12, reference="before")
+    control.bisect("after", (-0.040, 0.040), 12 if full else 10, reference="before")
     if not full:
         return control
     control.set_supply(CALIBRATION_SUPPLY)
@@ -183,7 +185,7 @@ def noise_estimate(corner, gain):
     if not match:
         raise SystemExit("the noise deck reported no output noise")
     output = float(match.group(1))
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     sampling = numpy.sqrt(2 * BOLTZMANN * temperature / SAMPLING_CAPACITANCE)
     return float(numpy.hypot(output / gain, sampling)), output / gain, sampling
 
