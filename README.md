@@ -24,7 +24,7 @@ The circuits are hand-written SPICE in analog/, one block a file. The logic is s
 
 ## 2. Results
 
-The following table gives the figures measured so far. "Extracted" figures come from the slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, slice and slice_sag figures come from `signoff run signoff/laiflash.toml --out build/so_laiflash -j 8`, the slice_pair and layout figures from `signoff run signoff/slice.toml --out build/so_slice2 -j 1`, and the unit-deck figures from `make units` at tt (doc/results/units.md). The slice bench and slice_pair load the phases as the extracted slices that they leave out do. The model and the logic's bench and flow are not built yet.
+The following table gives the figures measured so far. "Extracted" figures come from the slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, slice and slice_sag figures come from `signoff run signoff/laiflash.toml --out build/so_laiflash -j 8`, the slice_pair and layout figures from `signoff run signoff/slice.toml --out build/so_slice2 -j 1`, and the unit-deck figures from `make units` at tt (doc/results/units.md). The slice bench and slice_pair load the phases as the extracted slices that they leave out do. "Model" figures come from the real-number model over 1000 dies, with its values taken by the model bench from its own single-slice decks on the extracted slice at the same corner (doc/model.md): `make yield` at ss_hot and ss_cold (doc/results/yield.md) and `signoff sim signoff/laiflash.toml model --corner C -j 1` at tt and ff_cold. The logic's bench and flow are not built yet.
 
 | Figure | Value | Limit | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -48,6 +48,10 @@ The following table gives the figures measured so far. "Extracted" figures come 
 | Reference settling at the end of ph2 (unmet, listed) | 4.38 mV | 2.5 mV | tt | schematic | frontend |
 | Preamplifier gain, time constant | 3.40, 54 ps | 250 ps | tt | schematic | preamp |
 | Preamplifier input noise, estimated from .noise | 0.56 mV rms | | tt | schematic | preamp |
+| Dies of 1000 with DNL and INL within 0.5 LSB after trim | 99.1% (99.5 at ss_cold, 99.6 at tt, 100 at ff_cold) | 99% | ss_hot | model | model |
+| SNDR that 99% of dies reach, 122.6 MHz full-scale sine (unmet at ss_hot and ss_cold, listed) | 22.67 dB (22.92 at ss_cold, 24.14 at tt, 24.94 at ff_cold) | 23 dB | ss_hot | model | model |
+| Yield with the trim found at 1.98 V, used at 1.62 V (reported) | 98.9% (99.2 at ss_cold) | | ss_hot | model | model |
+| Comparator noise, estimated from .noise and kT/C | 0.75 mV rms | | ss_hot | extracted | model |
 | Latch trim step and range at the latch input | 5.27 mV, 65.5 mV | | tt | schematic | strongarm |
 | Ladder resistance | 3.97 kohm | 4 kohm | tt | schematic | ladder |
 
@@ -81,11 +85,12 @@ The following table lists the other targets.
 | make core | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, slice_pair) |
 | make layout-abutment | checks eight stacked slices with the kit's KLayout deck |
 | make layout-picture | renders doc/slice_layout.png |
+| make yield | the model bench (slice decks and 1000 dies) at ss_hot and ss_cold; writes doc/results/yield.md |
 
-The targets yield and datasheet are not built yet and fail. doc/slice_layout.md describes the drawn slice and doc/design_review.rst the review findings with the runs that cover them.
+The target datasheet is not built yet and fails. doc/slice_layout.md describes the drawn slice and doc/design_review.rst the review findings with the runs that cover them.
 
 ## 5. Status
 
 The converter converts on the extracted slice at every corner with no missing code and calibrates in 33 cycles. The slice is drawn and passes DRC and LVS; its layout faults are planted, and the missing contact is caught. Calibration places each slice's coupling capacitors on its own taps through bootstrapped switches, as the specification describes, and the latches reset to a rail-independent level.
 
-The benches that leave slices out now load the phases as extracted slices do, 440 to 609 fF a phase in all against the 40 to 160 fF of gate estimates before. With these loads the clock generator's edges slow, and on the extracted slice the rows residual_offset (8.73 mV), residual_offset_cold (11.40 mV), residual_offset_sag (14.19 mV) and slice_decisions (1 miss at ss_hot and at ss_cold) are unmet, where the lighter loads had met the first and the last. A clock generator resized for the loads closed the latch's decision at ss_hot but left the taps unsettled and was taken out (doc/notes, converter transitions at the slow corners); resizing it without that cost is the next step. The converter's transitions at ss_hot, ss_cold and ff_cold stand outside the ramp's fine windows. The bootstrap's pass device still sees 2.71 V at ff_cold, since three drives that met the limit on the schematic each raised the offsets on the extracted slice. The real-number model, the logic's own bench and flow, and two of the planted faults are not built yet. Each of these is listed in signoff/pending with its reason.
+The benches that leave slices out now load the phases as extracted slices do, 440 to 609 fF a phase in all against the 40 to 160 fF of gate estimates before. With these loads the clock generator's edges slow, and on the extracted slice the rows residual_offset (8.73 mV), residual_offset_cold (11.40 mV), residual_offset_sag (14.19 mV) and slice_decisions (1 miss at ss_hot and at ss_cold) are unmet, where the lighter loads had met the first and the last. A clock generator resized for the loads closed the latch's decision at ss_hot but left the taps unsettled and was taken out (doc/notes, converter transitions at the slow corners); resizing it without that cost is the next step. The converter's transitions at ss_hot, ss_cold and ff_cold stand outside the ramp's fine windows. The bootstrap's pass device still sees 2.71 V at ff_cold, since three drives that met the limit on the schematic each raised the offsets on the extracted slice. The real-number model meets the yield row at every corner, but its SNDR falls to 22.67 dB at ss_hot and 22.92 dB at ss_cold, as a sample 0.2 V above the last raises a threshold by about 12 mV there (doc/notes, model SNDR). The planted trim polarity fault takes the model's yield at ss_hot to 0%. The logic's own bench and flow and the encoder's planted fault are not built yet. Each of these is listed in signoff/pending with its reason.
