@@ -81,12 +81,19 @@ def seeded_header(corner, seed):
 def nominal_control(vdd, full=True):
     """Bisections without mismatch; without full, only those that the ramp's
     transitions need: offsets, memory and the trim step at the supply."""
-    # Without full, fewer trials keep the converter's addition within a
-    # CPU-minute; the brackets are then 3 mV wide at most, 0.06 LSB.
+    # Without full, fewer trials in narrower windows keep the converter's
+    # addition within a CPU-minute; the brackets are then 3 mV wide at most,
+    # 0.06 LSB. No corner's nominal offset passed 6 mV, nor its memory shift
+    # 13 mV.
     control = Control(vdd)
-    control.bisect("before", (TAP - 0.024, TAP + 0.024), 10 if full else 8)
+    if full:
+        control.bisect("before", (TAP - 0.024, TAP + 0.024), 10)
+        memory_window, memory_trials = (-0.016, 0.032), 10
+    else:
+        control.bisect("before", (TAP - 0.016, TAP + 0.016), 7)
+        memory_window, memory_trials = (-0.008, 0.024), 7
     # memory: the first sample MEMORY_STEP above the level
-    control.bisect("above", (-0.016, 0.032), 10 if full else 8, reference="before", first_offset=MEMORY_STEP)
+    control.bisect("above", memory_window, memory_trials, reference="before", first_offset=MEMORY_STEP)
     # trim step at the corner's supply and at the calibration supply
     control.force_trim(FORCED_CODE, vdd)
     control.bisect("after", (-0.040, 0.040), 12 if full else 10, reference="before")

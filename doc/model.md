@@ -57,6 +57,17 @@ The SNDR row is unmet at both corners (doc/notes, model SNDR).
 
 The converter bench runs the same deck once without mismatch at its corner, and the model with those values converts the converter's own ramp without noise. model_error_lsb is the largest difference between the two sets of transitions.
 
+The converter bench takes about 25 CPU-minutes a corner, so this part was run alone (`python3 benches/converter.py --from-record FOLDER` through `signoff sim`, extracted slice), against the transistors' transitions that the last sign-off run's converter bench recorded at each corner. The following table gives the result.
+
+| Corner | model_error_lsb | Worst transition | Limit |
+|---|---|---|---|
+| tt | 0.150 | T5 | 0.2 |
+| ss_hot | 0.545 | T6 | 0.2 |
+| ss_cold | 0.545 | T5 | 0.2 |
+| ff_cold | 0.575 | T15 | 0.2 |
+
+At ss_hot, ss_cold and ff_cold the transistors' transitions stand outside the ramp's fine windows, bracketed 23 to 28 mV from their taps by the coarse levels, while the model's sit within a trim step of theirs. The model has no term for what moves the transistors' transitions there (doc/notes, converter transitions at the slow corners), so the row is unmet at those corners.
+
 ## 5. What the model leaves out
 
 The model takes one slice's values (T7) for every comparator, so the end slices' larger offsets are not in it. The systematic difference between what calibration and conversion see, about 2 mV at the end taps on the transistors, is not in it either: its offsets hold alike in both. Three seeds leave the offset sigmas uncertain: at 90% confidence the true sigma lies between 0.58 and 4.4 times the figure. The memory term lumps the preamplifier's residue and the latch's decision history into one share of the last sample's preamplifier output, measured at a single 0.2 V step.
