@@ -32,10 +32,11 @@ from measure.spectrum import sndr_db  # noqa: E402
 from measure.transitions import find_transitions  # noqa: E402
 
 # ---------------------------------------------------------------- bench values
-# Mismatch seeds of the slice deck. One seed costs about 15 CPU-seconds,
-# the deck without mismatch about 80, and the 1000 dies about 65 and 20
-# with the sagging rail. CI's budget would leave two seeds at most, which
-# give no sigma worth the name; three is the fewest that do.
+# Mismatch seeds of the slice deck. At tt one seed costs 22 CPU-seconds,
+# the deck without mismatch 132, the .noise run 2, and the 1000 dies 55
+# and 20 more with the sagging rail: 4.7 CPU-minutes in all, above the 2
+# that CI's budget aims at. Three seeds are kept: each one less saves 22 s,
+# and two would leave the sigma a single degree of freedom.
 SEEDS = (1, 2, 3)
 DIES = 1000
 DIE_SEED = 20261223

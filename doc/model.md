@@ -24,7 +24,7 @@ A die's values are one line a comparator in a text file named by +die=FILE, so o
 
 The model bench (benches/model.py, bench model) takes every value from its own runs of one single-slice deck (benches/model_deck.py) at the corner it is given. Slice 4 is simulated from the extracted layout with the ladder, bias and clock generator, the phases loaded as seven absent slices load them, and its interpolated latch on its own preamplifier. Each threshold is bisected in a .control loop that alters DC sources between transients, so one mismatch sample holds through the trials. A threshold trial samples twice and judges the second sample, so the latch follows a decision at the same level as on a slow ramp.
 
-The deck runs once without mismatch and once for each of three mismatch seeds. The following table gives the values that the model bench measured at the yield row's corners (`make yield`, extracted slice, doc/results/yield.md).
+The deck runs once without mismatch and once for each of three mismatch seeds. At tt the whole bench took 280 CPU-seconds on one thread (`signoff sim signoff/laiflash.toml model --corner tt -j 1`): 132 for the deck without mismatch, 22 a seed, 2 for the .noise run, and 75 for the model's two runs over the 1000 dies. The following table gives the values that the model bench measured at the yield row's corners (`make yield`, extracted slice, doc/results/yield.md).
 
 | Value | ss_hot | ss_cold |
 |---|---|---|
