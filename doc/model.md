@@ -57,7 +57,7 @@ The SNDR row is unmet at both corners (doc/notes, model SNDR).
 
 The converter bench runs the same deck once without mismatch at its corner, and the model with those values converts the converter's own ramp without noise. model_error_lsb is the largest difference between the two sets of transitions.
 
-The converter bench takes about 25 CPU-minutes a corner, so this part was run alone (`python3 benches/converter.py --from-record FOLDER` through `signoff sim`, extracted slice), against the transistors' transitions that the last sign-off run's converter bench recorded at each corner. The following table gives the result.
+The converter bench takes about 25 CPU-minutes a corner, so this part was run alone (`python3 benches/converter.py --from-record FOLDER` through `signoff sim`, extracted slice), against the transistors' transitions that the last sign-off run's converter bench recorded at each corner. This part took 47 to 65 CPU-seconds a corner (65 at ff_cold). The following table gives the result.
 
 | Corner | model_error_lsb | Worst transition | Limit |
 |---|---|---|---|
