@@ -26,10 +26,11 @@ MC_CORNERS      ?= ss_hot ss_cold
 MC_SEEDS        ?= 8
 SLICE_SEEDS     ?= $(SAMPLES)
 MC_SLICE        ?= slice.ss_hot
+YIELD_CORNERS   ?= ss_hot ss_cold
 
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results flow
+.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results yield-results flow
 
 all: logic test
 
@@ -70,6 +71,21 @@ mc-results:
 
 build/mc/%/.done:
 	$(call sim_run,mc,$(CONFIG),--samples $(if $(filter slice,$(word 1,$(subst ., ,$*))),$(SLICE_SEEDS),$(MC_SEEDS)))
+
+# ---------------------------------------------------------------- model yield
+# The model bench at the yield row's corners, each with its slice decks and
+# 1000 dies; a failed run is listed as missing in the results file, which
+# then fails the target.
+yield:
+	rm -rf build/yield
+	$(MAKE) --no-print-directory -j $(JOBS) $(YIELD_CORNERS:%=build/yield/model.%/.done)
+	$(MAKE) --no-print-directory yield-results
+
+yield-results:
+	$(PYTHON) -m measure.cli yield --output doc/results/yield.md build/yield/*/
+
+build/yield/%/.done:
+	$(call sim_run,yield,$(CONFIG))
 
 # ---------------------------------------------------------------- crossings
 # Every unit deck at every crossing of the specification's ranges.
@@ -155,6 +171,3 @@ flow:
 	rm -rf build/flow
 	$(PYTHON) flow/flow.py build/flow
 
-# ---------------------------------------------------------------- not built yet
-yield:
-	@echo "make $@: not built yet; see signoff/pending"; exit 1
