@@ -21,7 +21,7 @@ transient itself.
 from benches.bench import (  # noqa: E402
     CLOCK_EDGE, COMMON_MODE, IBIAS, LSB, REFERENCE_OHMS, SOLVER, SOURCE_OHMS, VREFN, VREFP,
     load_lines)
-from benches.slice import ABSENT_SLICE_LOAD
+from benches.slice import PHASE_LOAD
 
 # ---------------------------------------------------------------- deck values
 PERIOD = 4e-9
@@ -38,7 +38,7 @@ SECOND_LEVEL_TIME = CLOCK_DELAY + CLOCK_EDGE / 2 + 0.75 * PERIOD
 # The seven absent slices' sampling capacitors load the input, as in the
 # frontend deck.
 INPUT_LOAD = 400e-15
-ABSENT_SCALE = 7 / 6
+ABSENT_SLICES = 7
 # near ph1e's fall in the first cycle; the input moves only within 0.8 ns
 # of it, which covers the sampling instant at every corner
 SAMPLE_ESTIMATE = CLOCK_DELAY + CLOCK_EDGE / 2 + 2.9e-9
@@ -50,8 +50,8 @@ def slice_lines():
     def trims(prefix):
         return " ".join([f"{prefix}p{b}" for b in range(TRIM_BITS)] + [f"{prefix}n{b}" for b in range(TRIM_BITS)])
 
-    loads = "\n".join(f"cabsent{index} {net} {other} {value * ABSENT_SCALE:.3e}"
-                      for index, (net, other, value) in enumerate(ABSENT_SLICE_LOAD))
+    loads = (f".include {PHASE_LOAD}\n"
+             f"xabsent ph1sb ph1cb ph1eb ph2r ph2rb lclk 0 phase_load slices={ABSENT_SLICES}")
     trim_sources = "\n".join(
         f"v{prefix}{side}{b} {prefix}{side}{b} 0 dc 0"
         for prefix in ("dt", "it") for side in ("p", "n") for b in range(TRIM_BITS))
@@ -69,7 +69,7 @@ xslice vinp vinn tap7 tap9 outp outn outp outn
 * trim bits
 {trim_sources}
 
-* absent slices: the phase loads of seven, scaled from six
+* absent slices: the phase loads of seven and the trunk
 {loads}
 cinputp vinp 0 {INPUT_LOAD:.3e}
 cinputn vinn 0 {INPUT_LOAD:.3e}
