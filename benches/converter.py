@@ -41,6 +41,9 @@ from benches.model import Parameters, compile_model, die_lines, run_model  # noq
 
 # ---------------------------------------------------------------- ramp
 RESET_CYCLES = 3
+# Time steps of at most 40 ps cost a tenth less CPU than 20 ps; at tt every
+# printed figure but power (7.0317 against 7.0302 mW) came out the same.
+MAXIMUM_STEP = "40p"
 RAMP_START_CYCLE = 42
 # 0.05 LSB steps place a transition to 0.025 LSB, against the 0.2 LSB of
 # the model's agreement row; one coarse level between windows still shows
@@ -120,7 +123,7 @@ set wr_singlescale
 set wr_vecnames
 save supply bias_supply clk rst_n cal_done code0 code1 code2 code3 vrefp vrefn i(vdd) i(vrefp) i(vrefn) i(vbias_supply)
 {chr(10).join(watch_saves)}
-tran 5p {stop:.6e} 0 20p
+tran 5p {stop:.6e} 0 {MAXIMUM_STEP}
 wrdata record.txt clk rst_n cal_done code0 code1 code2 code3 v(supply) i(vdd) vrefp i(vrefp) vrefn i(vrefn) v(bias_supply) i(vbias_supply)
 {chr(10).join(watch_lines)}
 .endc

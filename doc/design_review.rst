@@ -15,7 +15,8 @@ first transistor runs and are kept here with the plan's, because each changed
 the circuit. Cases 20 to 24 come from a second review round on the offset
 chain, the drawn slice and the CI budget. Cases 25 to 42 are the items of the
 second round of work on the schematic and the drawn slice, with the runs that
-cover them, failures included. Design failures are described in doc/notes.
+cover them, failures included. Cases 43 to 49 come from the model, the logic's
+bench and flow, and the datasheet. Design failures are described in doc/notes.
 
 A figure marked "extracted" comes from a run on the slice drawn by
 layout/slice.tcl and extracted by signoff; "schematic" means the transistor
@@ -42,7 +43,7 @@ part that is not built yet; each such part is listed in signoff/pending.
      - The slice has no ports for its own preamplifier outputs, so slice k+1 cannot reach slice k's interpolated latch.
      - high
      - Slice ports outp, outn; the top wires slice k+1's outputs to slice k's outp_next, outn_next and a dummy C/2 pair to preamplifier 1.
-     - Converter ramp shows T2 to T14. LVS of the drawn slice is pending.
+     - Converter ramp shows T2 to T14; LVS of the drawn slice in CI (signoff/slice.toml).
    * - 2
      - cal falls at clk_dig after a zero-input sample, so the first codes after cal_done are mid-scale, and a runt on the switch phases can short the input to a tap.
      - high
@@ -57,7 +58,7 @@ part that is not built yet; each such part is listed in signoff/pending.
      - Gain mismatch between neighbouring preamplifiers moves the interpolated thresholds, about 1 mV sigma, which calibration cannot see.
      - medium
      - Budgeted; reported for the interpolated latches alone.
-     - Slice bench prints residual_interpolated_mv. The model's yield is pending.
+     - Slice bench prints residual_interpolated_mv. The model draws each preamplifier's gain from the spread of its slice deck's seeds and gives the interpolated comparators the error of their neighbours' gains; model bench in CI (rows yield and sndr).
    * - 5
      - A ramp of 8 samples a code resolves transitions to 0.125 LSB only, too coarse for the 0.2 LSB agreement row.
      - high
@@ -77,7 +78,7 @@ part that is not built yet; each such part is listed in signoff/pending.
      - Untrimmed yield is already near 99.4%, so a smaller trim unit cannot fail the model rows.
      - high
      - The model-moving fault is swapped trim polarity.
-     - Pending (fault and model not built yet).
+     - tests/faults/trim_polarity.patch swaps the trim polarity in strongarm.spice and layout/slice.tcl alike; the model bench's slice deck then measures a negative step and the yield falls from 99.1% to 0% at ss_hot (one run on a patched copy); [[fault]] on the yield row in CI.
    * - 9
      - Gain times coupling is about 2.2, so offset before trim is about 6 mV sigma and a 1 mV trim step covers too little.
      - medium
@@ -102,12 +103,12 @@ part that is not built yet; each such part is listed in signoff/pending.
      - No figure of the model depends on input frequency, so tracking delay that grows with level, or incomplete reset after a large step, escapes the SNDR row.
      - high
      - The frontend deck measures tracking delay against input level and the reset memory after a 0.2 V step at each corner (delay spread under 0.4 ps, memory under 1 mV at ss).
-     - Frontend unit deck. Carrying both figures into the model is pending.
+     - Frontend unit deck. The model bench's slice deck measures the tracking delay against level and the memory of the last sample at each corner, and the model carries both; with them the SNDR of 99% of dies falls from 24.88 to 22.70 dB at ss_hot (model-sndr note), so the sndr row is unmet at ss_hot and ss_cold, listed.
    * - 14
      - Trim found at 1.98 V is never checked after the rail sags to 1.62 V, where the trim step is smaller.
      - high
      - A slice run that calibrates at 1.98 V, holds the trim and measures at slow, 1.62 V and 85 C, kept as the project's own row residual_offset_sag. The latch inputs now reset to a rail-independent level from the bias block and the preamplifier gain rose by a fifth, so the trim step follows the rail by 18% instead of 58%.
-     - slice_sag bench in CI: 4.77 mV worst on the schematic, 2.18 to 7.26 mV on the extracted slice (4 of 10 seeds above 6 mV, listed in signoff/pending). Carrying the drift into the model's yield is pending.
+     - slice_sag bench in CI: 4.77 mV worst on the schematic; on the extracted slice with the extracted phase loads 4.93 to 14.19 mV (9 of 10 seeds above 6 mV, listed in signoff/pending). The model bench's slice deck measures offset and step at 1.98 V and at the corner's supply, and prints yield_sag_pct (98.9% at ss_hot, 99.2% at ss_cold, `make yield`, model).
    * - 15
      - In calibration, each left plate sat on its own tap; the high tap's weak gate let the reset's charge divide unlike the low one's, up to 16 mV at the end slices.
      - high
@@ -248,3 +249,38 @@ part that is not built yet; each such part is listed in signoff/pending.
      - medium
      - A clock generator resized for the extracted loads (closing edges three times stronger, ph2 feedback shortened) closed the switch ordering and the 1 mV decision at ss_hot, but left the plates 44 to 57 mV from their taps at the end of ph2 and moved T11 to T13 at tt, so it was taken out. The probed causes are the odd taps' recovery (about 0.58 ns), the latch side's memory of the last decision and the preamplifier's memory of the last sample (converter-transitions-ss note). Unmet, listed.
      - Converter bench in CI prints transition_error_max_lsb; `make corners`.
+   * - 43
+     - Five benches typed out the absent slices' phase loads by hand, each scaled to its own slice count, so a new load figure had to be copied five times.
+     - low
+     - One subcircuit, benches/phase_load.spice, carries one extracted slice's load on each phase and between neighbouring phases with a slice-count parameter and the trunk; the clkgen, decision and frontend decks, slice_pair, the slice bench and the model's slice deck instance it. The clkgen deck's figures at tt are unchanged; the other decks' loads move by 0.5 fF at most.
+     - `signoff sim signoff/laiflash.toml clkgen --corner tt`; slice_pair and the slice bench in CI.
+   * - 44
+     - The logic's reset release failed its removal check at the slow corner (-0.20 ns), and the step counter's path missed setup by 0.02 ns, with every port given the same arbitrary budget.
+     - medium
+     - The ports are budgeted as the converter drives them (rst_n released a quarter period before clk_dig rises; the thermometer bits arrive between 2.0 and 2.5 ns). The chip must release rst_n in step with the clock; a reset synchronizer is not built (logic-reset-release note).
+     - Flow bench in CI (rows flow_violations, setup_slack, hold_slack).
+   * - 45
+     - The model's slice deck first read the latch outputs before the SR latch had settled at the slow corners, and so read the previous decision.
+     - medium
+     - The outputs are read 2.7 ns after the clock's rise, and each threshold trial samples twice and judges the second sample (model document, section 2).
+     - Model bench in CI.
+   * - 46
+     - A sample 0.2 V above the last raises T7 by 12.3 mV at ss_hot, so the SNDR of 99% of the model's dies is 22.67 dB at ss_hot and 22.92 dB at ss_cold against 23 dB.
+     - high
+     - None yet: the memory lies in the preamplifier's residue and the latch's last decision, the same causes that move the converter's transitions at the slow corners (case 42). Unmet, listed.
+     - Model bench in CI (row sndr); `make yield`.
+   * - 47
+     - The model agrees with the transistors within 0.150 LSB at tt, but 0.545 to 0.575 LSB at ss_hot, ss_cold and ff_cold, where the transistors' transitions lie outside the ramp's fine windows.
+     - medium
+     - None yet: the model has no term for what moves the transistors' transitions at those corners (case 42). Unmet, listed.
+     - Converter bench in CI prints model_error_lsb (row model_agreement).
+   * - 48
+     - The logic bench runs against a behavioural comparator array in the bench, not against the real-number model.
+     - low
+     - The bench forces every bubble between the array and the logic; the real-number model has no such point yet. Listed.
+     - Logic bench in CI (rows logic_failures, encoder_bubble, logic_reset); encoder fault caught.
+   * - 49
+     - With the model, the flow and the logic bench, CI would exceed its 240 CPU-minutes.
+     - medium
+     - The slice bench and the converter bench step at most 40 ps instead of 20 ps. The slice bench takes a fifth fewer time points, and its offsets on two seeds at ss_hot moved by 0.03 mV at most; the converter at tt took 23.7 instead of 26.4 CPU-minutes with every printed figure the same but power (7.0317 against 7.0302 mW, extracted slice).
+     - CI wall and CPU time.
