@@ -207,7 +207,7 @@ part that is not built yet; each such part is listed in signoff/pending.
    * - 34
      - make mc ran only the slice bench, and no command counted clean transistor dies.
      - medium
-     - make mc runs the converter over 8 seeds at ss_hot and ss_cold and the slice bench over its seeds, and measure/cli.py writes doc/results/mc.md. On the final extracted slice only the converter part over 2 seeds at each corner was run: 5 of the 6 runs (nominal and two seeds at ss_hot and ss_cold) have no missing code, seed 2 at ss_cold has 2; every run calibrates in 33 cycles. The 8-seed run was not made. Listed.
+     - make mc runs the converter over 8 seeds at ss_hot and ss_cold and the slice bench over its seeds, and measure/cli.py writes doc/results/mc.md. On the present drawing (source 868d35c, extracted slice) all 18 converter runs, nominal and 8 seeds at ss_hot and at ss_cold, have no missing code and calibrate in 33 cycles; DNL is 0.41 to 0.56 LSB and INL 0.57 to 0.59 LSB, set by the transitions outside the fine windows (case 42). The slice bench's 20 seeds at ss_hot are in the same results file.
      - `make mc` (outside CI).
    * - 35
      - The converter's early-code check took the first five recorded levels to lie below T1, and counted a correct code as an error on a seed whose T1 sat at -358.9 mV.

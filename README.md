@@ -39,7 +39,7 @@ The following table gives the figures measured so far. "Extracted" figures come 
 | Residual offset after trim, 10 seeds (own row, unmet: 3 above) | 2.95 to 11.40 mV | 6 mV | ss_cold | extracted | slice |
 | Residual offset at 1.62 V after a trim at 1.98 V, 10 seeds (own row, unmet: 9 above) | 4.93 to 14.19 mV | 6 mV | ss_hot | extracted | slice_sag |
 | Trim step referred to the input, mean of the seeds | 1.02 mV (0.88 at ss_cold) | 2 mV | ss_hot | extracted | slice |
-| Converter dies with missing codes, nominal and 2 seeds a corner, on an earlier drawing (make mc, converter part) | 1 of 6 (seed 2 at ss_cold: 2 codes) | 0 | ss_hot, ss_cold | extracted | converter |
+| Converter dies with missing codes, nominal and 8 seeds a corner (make mc, source 868d35c) | 0 of 18 | 0 | ss_hot, ss_cold | extracted | converter |
 | Decisions missed by two slices at zero trim, 0.25 LSB from T1 to T3 (unmet at ss_hot and ss_cold) | 0, 1, 1, 0 of 45 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | slice_pair |
 | Slice DRC errors, LVS | 0, match | 0, match | | drawn | signoff/slice.toml |
 | Slice area | 14,321 um2 (86.3 x 165.9 um) | reported | | drawn | signoff/slice.toml |
