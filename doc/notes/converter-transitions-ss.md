@@ -147,3 +147,26 @@ The following table gives each transition's distance from the tap that the bench
 | T15 | -3.7 | -23.5 | +27.5 | +3.8 | -23.5 |
 
 ff_cold, which stood within its windows on the drawing before these two changes, now places every transition above its window, which points at a common shift of the whole converter at that corner rather than at one comparator. Its cause was not found in this round.
+
+## 9. Attempt 4: the 44 mV of variant 4, and a resize that meets the clock checks
+### 9.1 The 44 mV was a misread
+A probed copy of the frontend deck with variant 4 (section 3) at tt read the left plates 30 ps before ph2r's 90% fall (17.248 ns). At that instant ph2rb had already risen to 0.43 V, since variant 4 turns the pmos halves off 47 to 63 ps before ph2r falls at tt, ss_hot and ff_cold (clkgen deck, reference skew -48.9, -62.6, +13.6 and -46.9 ps at tt, ss_hot, ss_cold, ff_cold). Its edge, and ph2r pushed to 1.87 V through the 0.13 pF between the lines, kicked the high plate 51 mV above its tap. At 17.19 ns, before either edge, the plates stood within 1.4 mV of their taps. The figure was real at the read instant but measured the turn-off kick, not the settling.
+
+### 9.2 Variant 9g
+Variant 4 with these changes: xr3 4/16 and xr6 30/50, so that ph2rb rises 7 to 24 ps after ph2r falls; two inverters (1.68/3.36, 4/8) ahead of xr5 and of xr3 each; the ph2 delay chain ends in a pass gate in place of its last two inverters, so that ph1e keeps its length; two inverters taken from the ph1 end delay, so that the input switches open 1.02 to 1.04 ns after clk falls at ss, ahead of the slice_pair deck's level change (with them, an over-range level reached the left plates after the resets were off and T1 missed cycle 2 at ss_cold, as with main's clock generator); xs1 and xc1 10/16, xs2 and xc2 12/24, xs3 and xc3 18/60 for a faster opening edge.
+
+The following table gives main's clock generator against variant 9g (schematic clock generator, extracted phase loads; slice_pair on the extracted slices). Commands: `signoff sim CONFIG clkgen --corner C`, `frontend`, `decision`, and `signoff sim SLICECONFIG slice_pair --corner C -j 1`, with configurations under build/var that take the variant's netlist.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| ph2rb rise to input switches close (ps), main / 9g | -10.9 / 58.0 | 38.7 / 84.2 | -198.2 / 73.7 | -68.9 / 24.4 |
+| ph2rb rise after ph2r fall (ps), main / 9g | 204 / 7.5 | 233 / 11.7 | 478 / 24.3 | 214 / 16.0 |
+| Input switches close after the resets start (ps), main / 9g | 89.9 / 36.2 | 117.1 / 54.2 | 103.6 / 41.4 | 66.2 / 18.0 |
+| ph1e width (ps), 9g | 1687 | 1503 | 1545 | 1794 |
+| Decision window (ps), 9g | 337 | 529 | 475 | 235 |
+| Decision margin of 1 mV (ps), 9g | 137.5 | 261.4 | 232.7 | 92.2 |
+| reference_settle_mv, main / 9g | 4.38 / 0.82 | 7.03 (section 7) / 0.87 | not run / 3.26 | not run / 1.74 |
+| slice_pair misses, main / 9g | not rerun / 0 | 0 / 0 | 1 / 0 | not rerun / 0 |
+| Clock generator power (uW), main / 9g | 2759 / 3650 | 2252 / 2967 | 2227 / 2906 | 3327 / 4416 |
+
+At ss_cold the frontend deck's read falls on ph2r's fall onset (a 35 mV bump of ph2r and a 28 mV dip of ph2rb); 130 ps earlier the plates stood within 0.7 mV of their taps. The tracking delay reads -8 to -31 ps (spread 1.1 to 1.7 ps) with the faster ph1eb, since the deck reads the plate inside ph1eb's kick. The slice bench over four seeds was not run, and variant 9g is not in the clock generator yet.
