@@ -403,7 +403,7 @@ def write(runs, rows, pending, output, plots, root, command):
             lines += ["The power row counts the analog macro's supply, references and bias, with the logic's "
                       "inputs loaded by their pin capacitances. The stock flow's estimate for the logic at typical "
                       "and 250 MHz, with the flow's default switching activity, comes beside it (flow bench, "
-                      f"{flow_log.parent.relative_to(root)}).", ""]
+                      f"{macro.folder}/spec/flow/tt).", ""]
             lines += _table(("Part", "Power (mW)", "Source"), [
                 ("Analog macro, converting", power_rows[0].value, power_rows[0].source),
                 ("Logic, stock flow estimate", number_text(logic_power), "flow"),

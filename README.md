@@ -24,7 +24,7 @@ The circuits are hand-written SPICE in analog/, one block a file. The logic is s
 
 ## 2. Results
 
-The following table gives the figures measured so far. "Extracted" figures come from the slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, slice and slice_sag figures come from `signoff run signoff/laiflash.toml --out build/so_laiflash -j 8`, the slice_pair and layout figures from `signoff run signoff/slice.toml --out build/so_slice2 -j 1`, and the unit-deck figures from `make units` at tt (doc/results/units.md). The slice bench and slice_pair load the phases as the extracted slices that they leave out do. "Model" figures come from the real-number model over 1000 dies, with its values taken by the model bench from its own single-slice decks on the extracted slice at the same corner (doc/model.md): `make yield` at ss_hot and ss_cold (doc/results/yield.md) and `signoff sim signoff/laiflash.toml model --corner C -j 1` at tt and ff_cold. The logic's bench and flow are not built yet.
+The following table gives the figures measured so far. "Extracted" figures come from the slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, slice, slice_sag, model, logic and flow figures come from the clean-clone CI run of 58bfeed (`.ci/run`, which runs `signoff run` on signoff/laiflash.toml and signoff/slice.toml), the slice_pair and layout figures from the same run, and the unit-deck figures from `make units` at tt (doc/results/units.md). The slice bench and slice_pair load the phases as the extracted slices that they leave out do. "Model" figures come from the real-number model over 1000 dies, with its values taken by the model bench from its own single-slice decks on the extracted slice at the same corner (doc/model.md): the model bench of the same CI run at every corner; doc/results/yield.md holds an earlier `make yield` at ss_hot and ss_cold. Logic figures come from the RTL in Icarus, and flow figures from the logic routed by the stock OpenROAD flow.
 
 | Figure | Value | Limit | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -34,13 +34,13 @@ The following table gives the figures measured so far. "Extracted" figures come 
 | Largest transition error against the ideal taps, INL, DNL | 0.155, 0.155, 0.060 LSB | | tt | extracted | converter |
 | Transitions outside the ramp's 0.1 LSB windows (unmet, listed) | T1 to T6 and T9 to T14 at ss_hot; T1, T3 to T5 and T9 to T15 at ss_cold; all fifteen at ff_cold; INL 0.59 LSB by coarse bracketing | | ss_hot, ss_cold, ff_cold | extracted | converter |
 | Missing codes at 400 MS/s (stretch) | 0 | 0 | tt | extracted | converter400 |
-| Residual offset after trim, 20 seeds (unmet: 8 seeds above) | 2.30 to 8.73 mV | 6 mV | ss_hot | extracted | slice |
-| Offset before trim, worst of 20 seeds (reported) | 23.98 mV | | ss_hot | extracted | slice |
-| Residual offset after trim, 10 seeds (own row, unmet: 3 above) | 2.95 to 11.40 mV | 6 mV | ss_cold | extracted | slice |
-| Residual offset at 1.62 V after a trim at 1.98 V, 10 seeds (own row, unmet: 9 above) | 4.93 to 14.19 mV | 6 mV | ss_hot | extracted | slice_sag |
+| Residual offset after trim, 20 seeds (unmet: 7 seeds above) | 2.31 to 8.74 mV | 6 mV | ss_hot | extracted | slice |
+| Offset before trim, worst of 20 seeds (reported) | 23.99 mV | | ss_hot | extracted | slice |
+| Residual offset after trim, 10 seeds (own row, unmet: 3 above) | 2.98 to 11.39 mV | 6 mV | ss_cold | extracted | slice |
+| Residual offset at 1.62 V after a trim at 1.98 V, 10 seeds (own row, unmet: 9 above) | 4.92 to 14.19 mV | 6 mV | ss_hot | extracted | slice_sag |
 | Trim step referred to the input, mean of the seeds | 1.02 mV (0.88 at ss_cold) | 2 mV | ss_hot | extracted | slice |
 | Converter dies with missing codes, nominal and 8 seeds a corner (make mc, source 868d35c) | 0 of 18 | 0 | ss_hot, ss_cold | extracted | converter |
-| Decisions missed by two slices at zero trim, 0.25 LSB from T1 to T3 (unmet at ss_hot and ss_cold) | 0, 1, 1, 0 of 45 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | slice_pair |
+| Decisions missed by two slices at zero trim, 0.25 LSB from T1 to T3 (unmet at ss_cold) | 0, 0, 1, 0 of 45 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | slice_pair |
 | Slice DRC errors, LVS | 0, match | 0, match | | drawn | signoff/slice.toml |
 | Slice area | 14,321 um2 (86.3 x 165.9 um) | reported | | drawn | signoff/slice.toml |
 | Latch decision of 1 mV before ph2r falls (margin; unmet at ss_hot, where the latch decides against its input, listed) | 67 ps | above 0 | tt | schematic | decision |
@@ -48,10 +48,11 @@ The following table gives the figures measured so far. "Extracted" figures come 
 | Reference settling at the end of ph2 (unmet, listed) | 4.38 mV | 2.5 mV | tt | schematic | frontend |
 | Preamplifier gain, time constant | 3.40, 54 ps | 250 ps | tt | schematic | preamp |
 | Preamplifier input noise, estimated from .noise | 0.56 mV rms | | tt | schematic | preamp |
-| Dies of 1000 with DNL and INL within 0.5 LSB after trim | 99.1% (99.5 at ss_cold, 99.6 at tt, 100 at ff_cold) | 99% | ss_hot | model | model |
-| SNDR that 99% of dies reach, 122.6 MHz full-scale sine (unmet at ss_hot and ss_cold, listed) | 22.67 dB (22.92 at ss_cold, 24.14 at tt, 24.94 at ff_cold) | 23 dB | ss_hot | model | model |
-| Yield with the trim found at 1.98 V, used at 1.62 V (reported) | 98.9% (99.2 at ss_cold) | | ss_hot | model | model |
+| Dies of 1000 with DNL and INL within 0.5 LSB after trim | 99.0% (99.5 at ss_cold, 99.5 at tt, 100 at ff_cold) | 99% | ss_hot | model | model |
+| SNDR that 99% of dies reach, 122.6 MHz full-scale sine (unmet at ss_hot and ss_cold, listed) | 22.66 dB (22.91 at ss_cold, 24.17 at tt, 24.94 at ff_cold) | 23 dB | ss_hot | model | model |
+| Yield with the trim found at 1.98 V, used at 1.62 V (reported) | 99.0% (99.3 at ss_cold) | | ss_hot | model | model |
 | Comparator noise, estimated from .noise and kT/C | 0.75 mV rms | | ss_hot | extracted | model |
+| Largest difference of the model's ramp transitions from the transistors' (unmet at ss_hot, ss_cold, ff_cold, listed) | 0.150 LSB (0.545 at ss_hot and ss_cold, 0.575 at ff_cold) | 0.2 LSB | tt | model and extracted | converter |
 | Latch trim step and range at the latch input | 5.27 mV, 65.5 mV | | tt | schematic | strongarm |
 | Ladder resistance | 3.97 kohm | 4 kohm | tt | schematic | ladder |
 | Logic bench failed checks | 0 | 0 | | RTL | logic |
@@ -102,4 +103,4 @@ doc/slice_layout.md describes the drawn slice and doc/design_review.rst the revi
 
 The converter converts on the extracted slice at every corner with no missing code and calibrates in 33 cycles. The slice is drawn and passes DRC and LVS; its layout faults are planted, and the missing contact is caught. Calibration places each slice's coupling capacitors on its own taps through bootstrapped switches, as the specification describes, and the latches reset to a rail-independent level.
 
-The benches that leave slices out now load the phases as extracted slices do, 440 to 609 fF a phase in all against the 40 to 160 fF of gate estimates before. With these loads the clock generator's edges slow, and on the extracted slice the rows residual_offset (8.73 mV), residual_offset_cold (11.40 mV), residual_offset_sag (14.19 mV) and slice_decisions (1 miss at ss_hot and at ss_cold) are unmet, where the lighter loads had met the first and the last. A clock generator resized for the loads closed the latch's decision at ss_hot but left the taps unsettled and was taken out (doc/notes, converter transitions at the slow corners); resizing it without that cost is the next step. The converter's transitions at ss_hot, ss_cold and ff_cold stand outside the ramp's fine windows. The bootstrap's pass device still sees 2.71 V at ff_cold, since three drives that met the limit on the schematic each raised the offsets on the extracted slice. The real-number model meets the yield row at every corner, but its SNDR falls to 22.67 dB at ss_hot and 22.92 dB at ss_cold, as a sample 0.2 V above the last raises a threshold by about 12 mV there (doc/notes, model SNDR). The planted trim polarity fault takes the model's yield at ss_hot to 0%. The logic's own bench and flow and the encoder's planted fault are not built yet. Each of these is listed in signoff/pending with its reason.
+The benches that leave slices out load the phases as extracted slices do, 440 to 609 fF a phase in all, from one subcircuit (benches/phase_load.spice). With these loads the clock generator's edges slow, and on the extracted slice the rows residual_offset (8.74 mV, 7 of 20 seeds above 6 mV), residual_offset_cold (11.39 mV), residual_offset_sag (14.19 mV) and slice_decisions (1 miss at ss_cold) are unmet. A clock generator resized for the loads (variant 9g) meets the switch ordering, the 1 mV decision, the reference settling at tt and ss_hot and slice_pair at every corner in the unit decks, but it has not been run on the slice bench or the converter, so it is not in the clock generator yet (doc/notes, converter transitions at the slow corners, section 9). The converter's transitions at ss_hot, ss_cold and ff_cold stand outside the ramp's fine windows, which also sets model_agreement (0.150 LSB at tt, 0.545 to 0.575 LSB at the other corners). make mc found no missing code in 18 converter runs, nominal and 8 seeds at ss_hot and ss_cold. The bootstrap's pass device still sees 2.67 V at ff_cold in the frontend deck. The real-number model meets the yield row at every corner (99.0% at ss_hot), but its SNDR is 22.66 dB at ss_hot and 22.91 dB at ss_cold, as a sample 0.2 V above the last raises a threshold by about 12 mV there (doc/notes, model SNDR). Both planted faults of the macro are caught (trim polarity by the yield row, the encoder's bubble term by encoder_bubble). The logic bench, its reset test and the stock flow meet their rows; the logic bench still runs against a behavioural comparator array. CI took 272.8 CPU-minutes, over its 240. Each of these is listed in signoff/pending with its reason.
