@@ -283,4 +283,4 @@ part that is not built yet; each such part is listed in signoff/pending.
      - With the model, the flow and the logic bench, CI would exceed its 240 CPU-minutes.
      - medium
      - The slice bench and the converter bench step at most 40 ps instead of 20 ps. The slice bench takes a fifth fewer time points, and its offsets on two seeds at ss_hot moved by 0.03 mV at most; the converter at tt took 23.7 instead of 26.4 CPU-minutes with every printed figure the same but power (7.0317 against 7.0302 mW, extracted slice).
-     - CI wall and CPU time.
+     - Clean-clone CI of 58bfeed: 40.4 minutes of wall time and 272.8 CPU-minutes on 8 cores, over the 240 CPU-minutes. Unmet, listed (ci_cpu_budget).
