@@ -29,6 +29,7 @@ from benches.bench import (  # noqa: E402
     differential_sources, input_lines, load_lines, logic_lines, run_ngspice,
     supply_lines, trim_nets)
 from measure.calibration import calibration_cycles  # noqa: E402
+from measure.cli import read_transitions as read_transition_table  # noqa: E402
 from measure.codes import check_codes  # noqa: E402
 from measure.linearity import linearity  # noqa: E402
 from measure.power import mean_power  # noqa: E402
@@ -156,10 +157,13 @@ def model_agreement(corner, levels, measured):
 
 def read_transitions(folder):
     """Transitions T1..T15 of an earlier run, from its transitions.txt."""
-    rows = numpy.loadtxt(pathlib.Path(folder) / "transitions.txt", ndmin=2)
-    if rows.shape != (COMPARATORS, 3) or not numpy.array_equal(rows[:, 0], numpy.arange(1, COMPARATORS + 1)):
+    try:
+        measured, _ = read_transition_table(pathlib.Path(folder) / "transitions.txt")
+    except ValueError as error:
+        raise SystemExit(f"{folder}: transitions.txt is not a table of T1 to T15 ({error})")
+    if len(measured) != COMPARATORS:
         raise SystemExit(f"{folder}: transitions.txt is not a table of T1 to T15")
-    return rows[:, 1]
+    return numpy.array(measured)
 
 
 def main():
