@@ -15,10 +15,13 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.bench import LOGIC_SOURCES  # noqa: E402
+
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 FLAGS = ["-g2012", "-Wall", "-Wno-timescale"]
-LOGIC = [ROOT / "rtl" / name for name in ("calibration.sv", "encoder.sv", "laiflash_logic.sv")]
 BENCH = ROOT / "benches" / "logic"
 
 # top module, its bench files, the figures it must print
@@ -62,7 +65,7 @@ def main():
     results = {}
     for top, sources, names in RUNS:
         compiled = directory / f"{top}.vvp"
-        run([IVERILOG, *FLAGS, "-s", top, "-o", str(compiled), *map(str, sources), *map(str, LOGIC)],
+        run([IVERILOG, *FLAGS, "-s", top, "-o", str(compiled), *map(str, sources), *map(str, LOGIC_SOURCES)],
             directory / f"{top}.compile.log")
         # keep_going lets a failed check end in the count, not in $fatal
         text = run([VVP, "-N", str(compiled), "+keep_going"], directory / f"{top}.log")
