@@ -21,6 +21,18 @@ xmon   gate phb  top  top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xmcas  gate vdd  mid  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ cascode: gate swings above vdd
 xmoff  mid  phb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ switch off within 50 ps
 xcb    top  bot  sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17  $ 80 fF: 85% boost into 14 fF of gate load
+* wire estimates
+cwire_gate gate vss 4f
+cwire_top  top  vss 4f
+cwire_bot  bot  vss 4f
+
+* wire estimates
+* Compact drawing targets: sampling plates 6 fF, left plates 10 fF.
+cwire_inp inp vss 6f
+cwire_inn inn vss 6f
+cwire_lp  lp  vss 10f
+cwire_ln  ln  vss 10f
+
 .ends frontend_bootstrap
 
 * ---------------------------------------------------------------- front end
