@@ -25,16 +25,16 @@ xcdp0 dp outp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ 20 fF: four times the 
 xcdp1 dp outp sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
 xcdn0 dn outn sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
 xcdn1 dn outn sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08  $ same
-xmdp dp ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ low threshold: the level sits 0.3 V below vdd
-xmdn dn ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
+xmdp dp ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ low threshold, level 0.3 V below vdd; twice the first cut's width cut the memory from 0.041 to 0.035 at ss_hot
+xmdn dn ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 
 * interpolated coupling, C/2 from each neighbour
 xcip1 ip outp      sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
 xcip2 ip outp_next sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
 xcin1 in outn      sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
 xcin2 in outn_next sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ 10 fF
-xmip ip ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as direct
-xmin in ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
+xmip ip ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same as direct
+xmin in ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 
 * latches
 xdirect dp dn lclk dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3 d vdd vss strongarm

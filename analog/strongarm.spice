@@ -3,10 +3,10 @@
 * ============================================================================
 * A tp unit raises the threshold (out = 1 needs more inp - inn), a tn unit
 * lowers it. Code 0 (all bits low) turns every trim capacitor off. With the
-* inputs reset to vlatch, the strongarm deck gives a step at the latch
-* input of 4.6 to 5.2 mV at 1.62 V and 5.4 to 6.4 mV at 1.98 V over the
-* corners (17 to 23% apart); the slice bench gives 1.41 to 1.43 mV
-* referred to the slice input at ss, 2.08 mV at tt and 3.05 mV at ff_cold.
+* inputs reset to vlatch and the compact drawing's wire estimates, the
+* model's slice deck gives a step referred to the slice input of 1.67 mV
+* at ss_hot and 1.27 mV at ss_cold (1.80 and 1.91 mV at 1.98 V), so the
+* range at the smallest step is 19 mV (schematic, model bench, 3 seeds).
 .subckt strongarm inp inn lclk tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 out vdd vss
 
 * Input pair and tail
@@ -17,8 +17,8 @@ xinput_n integrate_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=
 * Integration node load
 * Always-on MOS capacitors set the trim unit's share of the node and cut
 * the cross-coupled pull-downs' share of the offset.
-xload_p vss integrate_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the trim step with the unit
-xload_n vss integrate_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xload_p
+xload_p vss integrate_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the first cut's: the unit's share of the node against the 8 fF of wiring
+xload_n vss integrate_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xload_p
 
 * Cross-coupled latch
 * Low-threshold devices: standard pfet_01v8 barely conducts at ss, -20 C, 1.62 V,
@@ -38,29 +38,29 @@ xprecharge_integrate_n integrate_n lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l
 * Gate on the integration node; a bit at 1 pulls the channel to 0 V and turns the unit on.
 xtrim_driver_pulldown_p0 trim_p0 tp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 1 unit at 0 V
 xtrim_driver_pullup_p0 trim_p0 tp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_p0 trim_p0 integrate_p trim_p0 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ one unit, 0.64 um: 21 mV input-referred range at ss_hot
+xtrim_p0 trim_p0 integrate_p trim_p0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=4.36 ps=4.36 $ one unit: 1.27 mV at ss_cold, where 2 um gave 1.30
 xtrim_driver_pulldown_p1 trim_p1 tp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 2 units at 0 V
 xtrim_driver_pullup_p1 trim_p1 tp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_p1 trim_p1 integrate_p trim_p1 vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 nf=2 ad=0.2784 as=0.2784 pd=2.79 ps=2.79 $ 2 units as fingers
+xtrim_p1 trim_p1 integrate_p trim_p1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.6525 as=0.6525 pd=6.539 ps=6.539 $ 2 units as fingers
 xtrim_driver_pulldown_p2 trim_p2 tp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 4 units at 0 V
 xtrim_driver_pullup_p2 trim_p2 tp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_p2 trim_p2 integrate_p trim_p2 vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 nf=4 ad=0.464 as=0.464 pd=4.65 ps=4.65 $ 4 units as fingers
+xtrim_p2 trim_p2 integrate_p trim_p2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=1.087 as=1.087 pd=10.9 ps=10.9 $ 4 units as fingers
 xtrim_driver_pulldown_p3 trim_p3 tp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 8 units at 0 V
 xtrim_driver_pullup_p3 trim_p3 tp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_p3 trim_p3 integrate_p trim_p3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 nf=8 ad=0.8352 as=0.8352 pd=8.37 ps=8.37 $ 8 units as fingers
+xtrim_p3 trim_p3 integrate_p trim_p3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=1.957 as=1.957 pd=19.62 ps=19.62 $ 8 units as fingers
 * Trim, n side
 xtrim_driver_pulldown_n0 trim_n0 tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 1 unit at 0 V
 xtrim_driver_pullup_n0 trim_n0 tn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_n0 trim_n0 integrate_n trim_n0 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ one unit, 0.64 um: 21 mV input-referred range at ss_hot
+xtrim_n0 trim_n0 integrate_n trim_n0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=4.36 ps=4.36 $ one unit: 1.27 mV at ss_cold, where 2 um gave 1.30
 xtrim_driver_pulldown_n1 trim_n1 tn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 2 units at 0 V
 xtrim_driver_pullup_n1 trim_n1 tn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_n1 trim_n1 integrate_n trim_n1 vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 nf=2 ad=0.2784 as=0.2784 pd=2.79 ps=2.79 $ 2 units as fingers
+xtrim_n1 trim_n1 integrate_n trim_n1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.6525 as=0.6525 pd=6.539 ps=6.539 $ 2 units as fingers
 xtrim_driver_pulldown_n2 trim_n2 tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 4 units at 0 V
 xtrim_driver_pullup_n2 trim_n2 tn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_n2 trim_n2 integrate_n trim_n2 vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 nf=4 ad=0.464 as=0.464 pd=4.65 ps=4.65 $ 4 units as fingers
+xtrim_n2 trim_n2 integrate_n trim_n2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=1.087 as=1.087 pd=10.9 ps=10.9 $ 4 units as fingers
 xtrim_driver_pulldown_n3 trim_n3 tn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds 8 units at 0 V
 xtrim_driver_pullup_n3 trim_n3 tn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; static when off
-xtrim_n3 trim_n3 integrate_n trim_n3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.15 nf=8 ad=0.8352 as=0.8352 pd=8.37 ps=8.37 $ 8 units as fingers
+xtrim_n3 trim_n3 integrate_n trim_n3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=1.957 as=1.957 pd=19.62 ps=19.62 $ 8 units as fingers
 
 * Output buffers
 * The SR latch's gate load depends on the held state and gave up to 30 mV of
