@@ -55,9 +55,9 @@ xmpc y   c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.2
 .ends clkgen_oai21
 
 * Always-on pass gate: a non-inverting stage with an inverter's delay.
-.subckt clkgen_passgate a y vdd vss
-xmn a vdd y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmp a vss y vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.subckt clkgen_passgate a y vdd vss wn=0.84 wp=1.68
+xmn a vdd y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmp a vss y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clkgen_passgate
 
 * Transparent while en is high; holds through feedback otherwise.
@@ -71,7 +71,7 @@ xmpf q  en  x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 .ends clkgen_latch
 
 * ---------------------------------------------------------------- generator
-.subckt clkgen clk cal ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig vdd vss
+.subckt clkgen clk cal ph1s ph1c ph1e ph2 ph2b lclkb clk_dig vdd vss
 
 * input buffer
 xib1 clk   clkb  vdd vss clkgen_inverter wn=1 wp=2
@@ -86,18 +86,18 @@ xib2 clkb  clki  vdd vss clkgen_inverter wn=1 wp=2
 xdl1 clkb clkd1 vdd vss clkgen_inverter
 xdl2 clkd1 clkd2 vdd vss clkgen_inverter
 xdl3 clkd2 clkd3 vdd vss clkgen_inverter
-xdl4 clkd3 clkbd vdd vss clkgen_inverter
+xdl4 clkd3 clkbd vdd vss clkgen_inverter wn=1 wp=2  $ drives xno1 and xse
 
 * non-overlap core
 * ph2 waits for ph1ei, which opens the input switches three stages later;
 * ph2r rises five stages after ph2x, 110 ps (ff_cold) to 200 ps (ss_hot)
 * after the input switches open.
-xno1 clkbd ph2fb ph1x vdd vss clkgen_nor2 wn=0.84 wp=3.36
+xno1 clkbd ph2e ph1x vdd vss clkgen_nor2 wn=0.84 wp=3.36
 xno2 clki ph1ei ph2x vdd vss clkgen_nor2 wn=0.84 wp=3.36
 
 * ph1e and ph1
-xe1 ph1x  ph1xb  vdd vss clkgen_inverter wn=1.68 wp=3.36  $ drives xe2
-xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=3.36 wp=6.72  $ fan-out 6 into xe3 and the ph1s, ph1c, ph2 and lclk gates
+xe1 ph1x  ph1xb  vdd vss clkgen_inverter wn=2.5 wp=5  $ drives xe2 and xe3
+xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=3 wp=6  $ the ph1s, ph1c, ph2 and lclk gates
 
 * ph2
 xg1 ph2x  ph2xb  vdd vss clkgen_inverter wn=1 wp=2
@@ -112,15 +112,16 @@ xw4 ph2w3 ph2w4  vdd vss clkgen_inverter
 xw5 ph2w4 ph2w5  vdd vss clkgen_inverter
 xw6 ph2w5 ph2w6  vdd vss clkgen_inverter
 xw9 ph2w6 ph2w7  vdd vss clkgen_inverter
-xw10 ph2w7 ph2del vdd vss clkgen_inverter
-xw7 ph2x ph2del ph2en vdd vss clkgen_nor2 wn=1.68 wp=6.72
-xw8 ph2en ph2e   vdd vss clkgen_inverter wn=1.68 wp=3.36
+xw10 ph2w7 ph2w8 vdd vss clkgen_inverter
+xw11 ph2w8 ph2w9 vdd vss clkgen_inverter
+xw12 ph2w9 ph2del vdd vss clkgen_inverter
+xw7 ph2x ph2del ph2en vdd vss clkgen_nor2 wn=2.5 wp=10
+xw8 ph2en ph2e   vdd vss clkgen_inverter wn=2.5 wp=5
 
-* ph2 feedback: sets the gap from ph2r's fall to ph1e
-* Two inverters, 138 ps (ff_cold) to 284 ps (ss_cold) from ph2r's fall to
-* ph1e's rise; the input switches close inside it (see ph1s).
-xh1 ph2e  ph2f1  vdd vss clkgen_inverter
-xh2 ph2f1 ph2fb  vdd vss clkgen_inverter
+* ph2 feedback: ph1 waits for ph2e
+* No inverters between: the buffered reference gates now fall fast, and
+* the gap from their fall to the input switches' closing needs no more
+* than xno1 and the ph1 drivers.
 
 * cal retiming
 xcal cal ph2i ph2ib calq calqb vdd vss clkgen_latch
@@ -131,39 +132,33 @@ xcal cal ph2i ph2ib calq calqb vdd vss clkgen_latch
 * the input switches kicked the preamplifier gates through Cs near the end
 * of the reset, and an over-range sample was still on the preamplifier
 * output when ph1e fell. ph1ei, not ph1xe, holds them closed past ph1e.
-xse clkbd ph2e ph1xe vdd vss clkgen_nor2 wn=0.84 wp=3.36
-xs1 ph1xe ph1ei calqb ph1sn vdd vss clkgen_oai21 wn=6 wp=6  $ series pull-up, twice the nand's width
-xs2 ph1sn ph1s   vdd vss clkgen_inverter wn=1.68 wp=3.36
-xs3 ph1s  ph1sb  vdd vss clkgen_inverter wn=4 wp=8
+xse clkbd ph2e ph1xe vdd vss clkgen_nor2 wn=2 wp=8
+xs1 ph1xe ph1ei calqb ph1sn vdd vss clkgen_oai21 wn=8 wp=12  $ series pull-up, twice the nand's width
+xs2 ph1sn ph1s   vdd vss clkgen_inverter wn=7 wp=20  $ trunk
 
 * ph1c = (ph1x early or ph1) and cal
 * The same gates as ph1s, so that the calibration switches close and open
 * with the input switches.
-xc1 ph1xe ph1ei calq ph1cn vdd vss clkgen_oai21 wn=6 wp=6
-xc2 ph1cn ph1c   vdd vss clkgen_inverter wn=1.68 wp=3.36
-xc3 ph1c  ph1cb  vdd vss clkgen_inverter wn=4 wp=8
+xc1 ph1xe ph1ei calq ph1cn vdd vss clkgen_oai21 wn=8 wp=12
+xc2 ph1cn ph1c   vdd vss clkgen_inverter wn=7 wp=20  $ trunk
 
 * ph2r = ph2 extended
 * ph2r and ph2rb come from complementary gates at equal depth (the pass
 * gate stands in for xw8), so that both halves of each reference gate
 * turn off together. The second inputs are tied, and keep the load and
 * delay of the gates that once took cal.
-xr4 ph2en ph2enp vdd vss clkgen_passgate
-xr3 ph2enp vss ph2rbx vdd vss clkgen_nor2 wn=1.68 wp=6.72
-xr5 ph2e vdd ph2rx vdd vss clkgen_nand2 wn=3.36 wp=3.36
-xr6 ph2rbx ph2rb vdd vss clkgen_inverter wn=5 wp=10
-xr7 ph2rx  ph2r  vdd vss clkgen_inverter wn=5 wp=10
+xr4 ph2en ph2enp vdd vss clkgen_passgate wn=3 wp=6
+xr3 ph2enp ph2 vdd vss clkgen_inverter wn=7 wp=20  $ trunk
+xr5 ph2e ph2b vdd vss clkgen_inverter wn=7 wp=20  $ trunk
 
 * ph1e drivers
-xe3 ph1ei ph1eb  vdd vss clkgen_inverter wn=8 wp=16  $ ph1eb rises in 311 to 564 ps (10 to 90%) into the extracted loads, 84 to 144 ps into the first-cut loads it was sized for
-xe4 ph1eb ph1e   vdd vss clkgen_inverter wn=2 wp=4
+xe3 ph1xb ph1e   vdd vss clkgen_inverter wn=7 wp=20  $ trunk, beside xe2 at its depth
 
 * lclk: high from ph2's fall until ph1e rises
 * The latches precharge while the latch-side resets are still closed, so
 * the precharge edge kicked onto their inputs is not stored.
-xl3 ph2x ph1ei clkb lclkp vdd vss clkgen_nor3 wn=0.84 wp=6
-xl4 lclkp lclkb  vdd vss clkgen_inverter wn=3 wp=6
-xl5 lclkb lclk   vdd vss clkgen_inverter wn=8 wp=16
+xl3 ph2x ph1ei clkb lclkp vdd vss clkgen_nor3 wn=1.5 wp=14
+xl4 lclkp lclkb  vdd vss clkgen_inverter wn=7 wp=20  $ trunk
 
 * clk_dig, rising at clk's fall
 xk1 clkb  clkdb  vdd vss clkgen_inverter wn=0.84 wp=1.68

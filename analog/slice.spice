@@ -6,13 +6,18 @@
 * C/2 pairs, so its threshold lies halfway between the two direct ones.
 * Latch-side plates reset to vlatch until ph1e falls and so store the
 * preamplifier's own offset. vlatch does not follow the rail, so neither
-* does the latches' input level and with it the trim step.
+* does the latches' input level and with it the trim step. The trunk
+* brings the true phases; the slice's own buffers invert them onto its
+* gates.
 
 .subckt slice vinp vinn refp refn outp outn outp_next outn_next
-+ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn vlatch
++ ph1s ph1c ph1e ph2 ph2b lclkb vbn vlatch
 + dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3
 + itp0 itp1 itp2 itp3 itn0 itn1 itn2 itn3
 + d i vdd vss
+
+* phase buffers
+xbuffers ph1s ph1c ph1e ph2 ph2b lclkb ph1sb ph1cb ph1eb ph2rb ph2r lclk vdd vss phase_buffers
 
 * front end and preamplifier
 xfront vinp vinn refp refn gp gn ph1sb ph1cb ph1eb ph2r ph2rb vdd vss frontend

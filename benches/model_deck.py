@@ -51,7 +51,7 @@ def slice_lines():
         return " ".join([f"{prefix}p{b}" for b in range(TRIM_BITS)] + [f"{prefix}n{b}" for b in range(TRIM_BITS)])
 
     loads = (f".include {PHASE_LOAD}\n"
-             f"xabsent ph1sb ph1cb ph1eb ph2r ph2rb lclk 0 phase_load slices={ABSENT_SLICES}")
+             f"xabsent ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices={ABSENT_SLICES} present=1")
     trim_sources = "\n".join(
         f"v{prefix}{side}{b} {prefix}{side}{b} 0 dc 0"
         for prefix in ("dt", "it") for side in ("p", "n") for b in range(TRIM_BITS))
@@ -59,12 +59,12 @@ def slice_lines():
 * shared blocks
 xladder vrefp vrefn tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 vcm 0 ladder
 xbias ibias vbn vlatch supply 0 bias
-xclock clk cal ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig supply 0 clkgen
+xclock clk cal ph1s ph1c ph1e ph2 ph2b lclkb clk_dig supply 0 clkgen
 vcal cal 0 dc 0
 
 * slice 4; its interpolated latch takes both halves from its own preamplifier
 xslice vinp vinn tap7 tap9 outp outn outp outn
-+ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn vlatch {trims("dt")} {trims("it")} t7 t8 supply 0 slice
++ ph1s ph1c ph1e ph2 ph2b lclkb vbn vlatch {trims("dt")} {trims("it")} t7 t8 supply 0 slice
 
 * trim bits
 {trim_sources}
@@ -154,9 +154,9 @@ let interpolated = v(t8)[last]
 let direct_input = v(xslice.dp) - v(xslice.dn)
 let interpolated_input = v(xslice.ip) - v(xslice.in)
 let preamplifier_output = v(outp) - v(outn)
-meas tran latch_direct find direct_input when v(lclk)=$half rise={rise}
-meas tran latch_interpolated find interpolated_input when v(lclk)=$half rise={rise}
-meas tran preamplifier find preamplifier_output when v(lclk)=$half rise={rise}
+meas tran latch_direct find direct_input when v(xslice.lclk)=$half rise={rise}
+meas tran latch_interpolated find interpolated_input when v(xslice.lclk)=$half rise={rise}
+meas tran preamplifier find preamplifier_output when v(xslice.lclk)=$half rise={rise}
 echo "trial {label} $trial_value $first_value $&direct $&interpolated $&latch_direct $&latch_interpolated $&preamplifier"
 """)
 
@@ -218,7 +218,7 @@ alter vrate dc = {rate}
 alter vcentre dc = {SAMPLE_ESTIMATE * 1e9:.4f}
 destroy all
 tran 5p {SAMPLE_ESTIMATE + 1.2e-9:.4e} 0 10p
-meas tran sample_time when v(ph1eb)=$half rise=1
+meas tran sample_time when v(xslice.ph1eb)=$half rise=1
 meas tran source_p find v(vinp_source) at=sample_time
 meas tran plate_p find v(xslice.xfront_lp) at=sample_time
 meas tran source_n find v(vinn_source) at=sample_time
@@ -239,7 +239,7 @@ def deck(header, netlist, vdd, control):
 {load_lines()}
 {SOLVER}
 .control
-save t7 t8 lclk level outp outn xslice.dp xslice.dn xslice.ip xslice.in vinp vinn xslice.xfront_lp xslice.xfront_ln ph1eb vinp_source vinn_source
+save t7 t8 xslice.lclk level outp outn xslice.dp xslice.dn xslice.ip xslice.in vinp vinn xslice.xfront_lp xslice.xfront_ln xslice.ph1eb vinp_source vinn_source
 {control.text()}
 .endc
 .end

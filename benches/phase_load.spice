@@ -1,31 +1,32 @@
 * ============================================================================
-* phase_load.spice -- clock phase load of extracted slices left out
+* phase_load.spice -- phase trunk load of slices left out
 * ============================================================================
-* A bench that leaves slices out of the array loads their phases with one
-* instance of this, slices set to the number left out. Each figure is one
-* extracted slice's wiring and gates on its phase, driven one edge at a time
-* (tt, and within 1 fF at ss_hot); the pairs of neighbouring phase lines
-* stay couplings, since ph2r and ph2rb switch together in opposite
-* directions. The trunk's 30 fF a phase is added once.
+* A bench that leaves slices out of the array loads the trunk with one
+* instance of this: slices is the number left out, present the number of
+* slices simulated, whose own buffers load the trunk themselves. Each
+* absent slice puts its buffer's input and its share of the trunk's
+* wiring on each line; its local phases are driven by its own buffers and
+* load the clock generator no more.
+*
+* The buffer inputs are the charge that one phase_buffers inverter takes
+* from the trunk over a full swing, with one slice's gates and 25 fF of
+* wiring on its output (tt). The wiring is an estimate until the compact
+* slice is drawn and extracted: 60 um of metal 2 a slice at 0.3 um width,
+* 0.3 fF of area, 4.5 fF of fringe, 6 fF of sidewall to the two
+* neighbouring trunk lines at 0.3 um, counted to ground, and 1 fF for the
+* stub to the buffer's gate.
 
-.subckt phase_load ph1sb ph1cb ph1eb ph2r ph2rb lclk vss slices=8 trunk=30f
+.subckt phase_load ph1s ph1c ph1e ph2 ph2b lclkb vss slices=7 present=1
+.param trunk=12f
+.param input_ph1s=14.7f input_ph1c=14.7f input_ph1e=17.3f
+.param input_ph2=11.6f input_ph2b=11.1f input_lclkb=19.6f
 
-* to ground
-cph1sb  ph1sb vss {trunk + slices * 41.75f}
-cph1cb  ph1cb vss {trunk + slices * 30.75f}
-cph1eb  ph1eb vss {trunk + slices * 38.875f}  $ the plate equalizer's gate included
-cph2r   ph2r  vss {trunk + slices * 13.625f}
-cph2rb  ph2rb vss {trunk + slices * 10.25f}
-clclk   lclk  vss {trunk + slices * 55.75f}
-
-* between phase lines
-cph2r_ph2rb  ph2r  ph2rb {slices * 16.625f}
-cph1eb_ph2r  ph1eb ph2r  {slices * 16.75f}
-cph1cb_ph1eb ph1cb ph1eb {slices * 16.75f}
-cph1cb_ph1sb ph1cb ph1sb {slices * 17.375f}
-clclk_ph2rb  lclk  ph2rb {slices * 16.625f}
-cph1cb_ph2rb ph1cb ph2rb {slices * 4.75f}
-cph1sb_ph2r  ph1sb ph2r  {slices * 4.375f}
-cph1sb_ph2rb ph1sb ph2rb {slices * 4f}
+* buffer inputs and trunk wiring
+cph1s  ph1s  vss {slices*(input_ph1s + trunk) + present*trunk}
+cph1c  ph1c  vss {slices*(input_ph1c + trunk) + present*trunk}
+cph1e  ph1e  vss {slices*(input_ph1e + trunk) + present*trunk}
+cph2   ph2   vss {slices*(input_ph2 + trunk) + present*trunk}
+cph2b  ph2b  vss {slices*(input_ph2b + trunk) + present*trunk}
+clclkb lclkb vss {slices*(input_lclkb + trunk) + present*trunk}
 
 .ends phase_load

@@ -70,13 +70,13 @@ rinn vinn_source vinn 50
 * ---------------------------------------------------------------- macro part
 xladder vrefp vrefn tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 vcm 0 ladder
 xbias ibias vbn vlatch supply 0 bias
-xclock clk low ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig supply 0 clkgen
+xclock clk low ph1s ph1c ph1e ph2 ph2b lclkb clk_dig supply 0 clkgen
 xslice1 vinp vinn tap1 tap15 outp1 outn1 outp2 outn2
-+ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn vlatch
++ ph1s ph1c ph1e ph2 ph2b lclkb vbn vlatch
 + low low low low low low low low low low low low low low low low
 + t1 t2 supply 0 slice
 xslice2 vinp vinn tap3 tap13 outp2 outn2 0 0
-+ ph1sb ph1cb ph1eb ph2r ph2rb lclk vbn vlatch
++ ph1s ph1c ph1e ph2 ph2b lclkb vbn vlatch
 + low low low low low low low low low low low low low low low low
 + t3 t4 supply 0 slice
 
@@ -85,6 +85,9 @@ xdummyp dummy_p outp1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 xdummyn dummy_n outn1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 xmdummyp dummy_p ph1eb vlatch supply sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmdummyn dummy_n ph1eb vlatch supply sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdummy_bn ph1eb ph1e 0 0 sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmdummy_bp ph1eb ph1e supply supply sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+cph1eb ph1eb 0 3f
 cdummyp dummy_p 0 5f
 cdummyn dummy_n 0 5f
 
@@ -94,7 +97,7 @@ cdummyn dummy_n 0 5f
 * logic's D pins on the thermometer outputs and the clock tree's root on
 * clk_dig.
 .include benches/phase_load.spice
-xabsent ph1sb ph1cb ph1eb ph2r ph2rb lclk 0 phase_load slices=6
+xabsent ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices=6 present=2
 cload1 t1 0 1.98f
 cload2 t2 0 1.98f
 cload3 t3 0 1.98f

@@ -2,8 +2,9 @@ decision window unit bench
 * ============================================================================
 * decision.sp -- latch decision on 1 mV against ph2r's fall
 * ============================================================================
-* The clock generator fires one StrongARM latch through the slice's direct
-* coupling capacitors and its lvt resets to the bias block's vlatch. The far plates stand for the
+* The clock generator, through one slice's phase buffers, fires one
+* StrongARM latch through the slice's direct coupling capacitors and its
+* lvt resets to the bias block's vlatch. The far plates stand for the
 * preamplifier outputs: in ph2 they split by a difference whose sign
 * alternates each cycle, scaled so that the latch inputs differ by 1 mV.
 * The latch has decided when its sense nodes differ by vdd/2; the margin
@@ -15,16 +16,36 @@ vdd vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rclock clock_source clk 50
 vcal cal 0 0
-xclock clk cal ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig vdd 0 clkgen
+xclock clk cal ph1s ph1c ph1e ph2 ph2b lclkb clk_dig vdd 0 clkgen
 iref vdd ibias 20u
 xbias ibias vbn vlatch vdd 0 bias
 .include analog/strongarm.spice
+.include analog/phase_buffers.spice
 
-* array loads
-* Eight extracted slices and the trunk.
+* this slice's phase buffers
+* ph2r and lclk are read here, at the slice's own gates.
+xbuffers ph1s ph1c ph1e ph2 ph2b lclkb ph1sb ph1cb ph1eb ph2rb ph2r lclk vdd 0 phase_buffers
+
+* the rest of the slice on its local phases
+* The slice's second latch and its other resets as devices; the front
+* end's gates as the charge one schematic slice takes (tt); 25 fF of
+* wiring on each phase.
+xsecond vlatch vlatch lclk 0 0 0 0 0 0 0 0 second_out vdd 0 strongarm
+xmip vlatch ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmin vlatch ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmsp vdd ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsn vdd ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmeq vdd ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cwlclk  lclk  0 25f
+cwph1eb ph1eb 0 25f
+cph1sb  ph1sb 0 36.5f
+cph1cb  ph1cb 0 36.5f
+cph2r   ph2r  0 28.5f
+cph2rb  ph2rb 0 29.2f
+
+* the other seven slices and the trunk
 .include benches/phase_load.spice
-xarray ph1sb ph1cb ph1eb ph2r ph2rb lclk 0 phase_load slices=8
-cl3 ph1e  0 10f
+xarray ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices=7 present=1
 cl8 clk_dig 0 10f
 
 * preamplifier outputs

@@ -14,16 +14,32 @@ vdd vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rclock clock_source clk 50
 vcal cal 0 0
-xclock clk cal ph1sb ph1cb ph1e ph1eb ph2r ph2rb lclk clk_dig vdd 0 clkgen
+xclock clk cal ph1s ph1c ph1e ph2 ph2b lclkb clk_dig vdd 0 clkgen
 iref vdd ibias 20u
 xbias ibias vbn vlatch vdd 0 bias
 .include analog/frontend.spice
 .include analog/preamp.spice
+.include analog/phase_buffers.spice
 
 * one front end at one level
 * The other seven slices' sampling capacitors load the input, the ladder's
-* decoupling the tap.
-.subckt tracking_cell lp gp ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd vss level=0.8
+* decoupling the tap. Each cell stands for one slice: its own phase
+* buffers drive the front end, the slice's other gates (latches and
+* latch-side resets, as one schematic slice takes them at tt) and 25 fF of
+* wiring on each local phase.
+.subckt tracking_cell lp gp ph1s ph1c ph1e ph2 ph2b lclkb vbn vdd vss level=0.8
+xbuffers ph1s ph1c ph1e ph2 ph2b lclkb ph1sb ph1cb ph1eb ph2rb ph2r lclk vdd vss phase_buffers
+cwph1sb ph1sb vss 25f
+cwph1cb ph1cb vss 25f
+cwph1eb ph1eb vss 25f
+cwph2r  ph2r  vss 25f
+cwph2rb ph2rb vss 25f
+cwlclk  lclk  vss 45.7f
+xmdp vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdn vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmip vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmin vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+vlatch_cell vlatch_cell vss 1.3
 .param away={level > 0.7 ? level - 0.2 : level + 0.2}
 * The ramp spans 10.5 to 11.4 ns, centred on 10.95 ns, so that it covers the
 * sampling instant at every corner: 10.90 ns at ff_cold, 11.24 ns at ss_cold.
@@ -44,13 +60,13 @@ elp lp vss xfront.lp vss 1
 etap tap_copy vss tap vss 1
 .ends tracking_cell
 
-xlow  lp_low  gp_low  ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=0.6
-xmid  lp_mid  gp_mid  ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=0.8
-xhigh lp_high gp_high ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=1.0
+xlow  lp_low  gp_low  ph1s ph1c ph1e ph2 ph2b lclkb vbn vdd 0 tracking_cell level=0.6
+xmid  lp_mid  gp_mid  ph1s ph1c ph1e ph2 ph2b lclkb vbn vdd 0 tracking_cell level=0.8
+xhigh lp_high gp_high ph1s ph1c ph1e ph2 ph2b lclkb vbn vdd 0 tracking_cell level=1.0
 
-* phase-line loads of the five other slices
+* trunk load of the five other slices
 .include benches/phase_load.spice
-xothers ph1sb ph1cb ph1eb ph2r ph2rb lclk 0 phase_load slices=5
+xothers ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices=5 present=3
 
 .control
 set num_threads=1
@@ -58,13 +74,13 @@ tran 2p 20n
 meas tran supply find v(vdd) at=1n
 let hv = supply/2
 let early = 0.9*supply
-meas tran t_ph2_end when v(ph2r)=early fall=1 td=15n
+meas tran t_ph2_end when v(xmid.ph2r)=early fall=1 td=15n
 let after_time = t_ph2_end + 60e-12
 meas tran after_low  find v(xlow.xfront.lp)  at=$&after_time
 meas tran after_mid  find v(xmid.xfront.lp)  at=$&after_time
 meas tran after_high find v(xhigh.xfront.lp) at=$&after_time
-meas tran t_reset when v(ph1eb)=hv rise=1 td=17n
-meas tran t_sample when v(ph1eb)=hv rise=1 td=10n
+meas tran t_reset when v(xmid.ph1eb)=hv rise=1 td=17n
+meas tran t_sample when v(xmid.ph1eb)=hv rise=1 td=10n
 meas tran sampled_low  find v(xlow.xfront.lp)  at=t_sample
 meas tran sampled_mid  find v(xmid.xfront.lp)  at=t_sample
 meas tran sampled_high find v(xhigh.xfront.lp) at=t_sample
