@@ -8,6 +8,7 @@ from measure.comparator import WorstOffset, comparator_offset, comparator_thresh
 from measure.linearity import LinearityReport, linearity
 from measure.power import mean_power
 from measure.records import read_record
+from measure.sampling import input_change_margin
 from measure.spectrum import sndr_db
 from measure.transitions import (TransitionReport, early_code_errors, find_transitions,
                                  ideal_transitions, quantize)
@@ -25,6 +26,7 @@ __all__ = [
     "early_code_errors",
     "find_transitions",
     "ideal_transitions",
+    "input_change_margin",
     "linearity",
     "mean_power",
     "quantize",
