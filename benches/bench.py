@@ -8,6 +8,10 @@ import pathlib
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from measure.sampling import input_change_margin  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # ---------------------------------------------------------------- bench values
@@ -60,12 +64,23 @@ class Timing:
         return self.rise(cycle) + self.period / 2
 
     def input_change(self, cycle):
-        # mid ph2 of the cycle before, while every input switch is open
-        return self.rise(cycle) - self.period / 4
+        # Centred on the clock's rise, while every input switch is open: the
+        # switches open 0.54 (ff_cold) to 1.06 ns (ss_cold) after clk falls
+        # and close again 0.76 to 1.53 ns after it rises (clkgen deck).
+        return self.rise(cycle) - INPUT_EDGE / 2
 
     def before_load(self, cycle):
         """A quarter period before clk_dig's rise that ends the cycle."""
         return self.fall(cycle) + 0.75 * self.period
+
+
+def report_input_margin(time, switch_gates, changes, edge, threshold):
+    """Print the input-change margin; a change on or near a switch edge fails the bench."""
+    margin = input_change_margin(time, switch_gates, changes, edge, threshold)
+    print(f"input_change_margin_ps = {margin * 1e12:.1f}")
+    if margin <= 0:
+        raise SystemExit(f"the input changes {-margin * 1e12:.1f} ps inside an input switch's "
+                         "sampling hold or closed time")
 
 
 def pwl(points):
@@ -73,7 +88,7 @@ def pwl(points):
 
 
 def differential_sources(timing, first_cycle, levels, initial):
-    """Input PWL pair: level n is held from mid ph2 before cycle first + n."""
+    """Input PWL pair: level n is held from the clock rise that starts cycle first + n."""
     positive = [(0.0, COMMON_MODE + initial / 2)]
     negative = [(0.0, COMMON_MODE - initial / 2)]
     previous = initial

@@ -25,9 +25,9 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches.bench import (  # noqa: E402
-    COMPARATORS, LSB, ROOT, SOLVER, Corner, Timing, build_logic,
+    COMPARATORS, INPUT_EDGE, LSB, ROOT, SOLVER, Corner, Timing, build_logic,
     differential_sources, input_lines, load_lines, logic_lines, run_ngspice,
-    supply_lines, trim_nets)
+    report_input_margin, supply_lines, trim_nets)
 from measure.calibration import calibration_cycles  # noqa: E402
 from measure.cli import read_transitions as read_transition_table  # noqa: E402
 from measure.codes import check_codes  # noqa: E402
@@ -68,7 +68,11 @@ EARLY_SAMPLES = 5
 LATENCY_CYCLES = 2
 
 RECORD_NAMES = ["time", "clk", "rst_n", "cal_done", "code0", "code1", "code2", "code3",
-                "vdd", "idd", "vrefp", "irefp", "vrefn", "irefn", "bias_supply", "ibias"]
+                "vdd", "idd", "vrefp", "irefp", "vrefn", "irefn", "bias_supply", "ibias",
+                "ph1sb_first", "ph1sb_last"]
+
+# The input switches' gates at both ends of the phase trunk.
+SWITCH_GATES = ["xdut.xslice1.ph1sb", "xdut.xslice8.ph1sb"]
 
 
 def ramp_levels():
@@ -122,10 +126,10 @@ def write_deck(corner, rate, vvp, levels, timing, devices=None):
 .control
 set wr_singlescale
 set wr_vecnames
-save supply bias_supply clk rst_n cal_done code0 code1 code2 code3 vrefp vrefn i(vdd) i(vrefp) i(vrefn) i(vbias_supply)
+save supply bias_supply clk rst_n cal_done code0 code1 code2 code3 vrefp vrefn i(vdd) i(vrefp) i(vrefn) i(vbias_supply) {" ".join(SWITCH_GATES)}
 {chr(10).join(watch_saves)}
 tran 5p {stop:.6e} 0 {MAXIMUM_STEP}
-wrdata record.txt clk rst_n cal_done code0 code1 code2 code3 v(supply) i(vdd) vrefp i(vrefp) vrefn i(vrefn) v(bias_supply) i(vbias_supply)
+wrdata record.txt clk rst_n cal_done code0 code1 code2 code3 v(supply) i(vdd) vrefp i(vrefp) vrefn i(vrefn) v(bias_supply) i(vbias_supply) {" ".join(f"v({gate})" for gate in SWITCH_GATES)}
 {chr(10).join(watch_lines)}
 .endc
 .end
@@ -193,6 +197,11 @@ def main():
                          single_scale=True, vector_names=True)
     time = record["time"]
     threshold = corner.vdd / 2
+
+    # input changes against the switches' own edges
+    changes = [timing.input_change(RAMP_START_CYCLE + index) for index in range(len(levels))]
+    report_input_margin(time, [record["ph1sb_first"], record["ph1sb_last"]], changes,
+                        INPUT_EDGE, threshold)
 
     # calibration
     cycles = calibration_cycles(time, record["rst_n"], record["cal_done"], record["clk"], threshold)

@@ -23,7 +23,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches.bench import (  # noqa: E402
     COMMON_MODE, COMPARATORS, ROOT, SOLVER, SOURCE_OHMS, Corner, Timing,
-    compile_design, cosim_lines, load_lines, run_ngspice, supply_lines, trim_outputs)
+    compile_design, cosim_lines, load_lines, report_input_margin, run_ngspice, supply_lines,
+    trim_outputs)
 from measure.comparator import worst_offset  # noqa: E402
 from measure.records import read_record  # noqa: E402
 
@@ -48,6 +49,10 @@ MAXIMUM_STEP = "40p"
 # Slices 3 to 8, which this bench leaves out, load the phases as
 # extracted slices do.
 ABSENT_SLICES = 6
+
+# The input switches' gates of both slices; the DAC's level moves with the
+# search logic's clock, so its changes are read from the record.
+SWITCH_GATES = ["xslice1.ph1sb", "xslice2.ph1sb"]
 PHASE_LOAD = ROOT / "benches" / "phase_load.spice"
 
 
@@ -119,6 +124,18 @@ bsupply supply 0 v={calibrate_at} - ({calibrate_at} - {vdd})*v(sag_level)
 """
 
 
+def level_changes(time, difference, after):
+    """Start times of the DAC's level changes after a time, and the longest change."""
+    # Held levels are exact in the record; the DAC's bits ramp in 50 ps.
+    moving = numpy.abs(numpy.diff(difference)) > 1e-7
+    starts = numpy.flatnonzero(moving & ~numpy.concatenate(([False], moving[:-1])))
+    ends = numpy.flatnonzero(moving & ~numpy.concatenate((moving[1:], [False]))) + 1
+    keep = time[starts] > after
+    if not keep.any():
+        raise SystemExit("the record shows no level change of the search")
+    return time[starts][keep], float(numpy.max(time[ends][keep] - time[starts][keep]))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--calibrate-at", type=float, default=None,
@@ -147,9 +164,9 @@ def main():
 .control
 set wr_singlescale
 set wr_vecnames
-save done cal_done tap1 tap3 tap13 tap15 {saved_trims}
+save done cal_done tap1 tap3 tap13 tap15 difference {" ".join(SWITCH_GATES)} {saved_trims}
 tran 5p {stop:.6e} 0 {MAXIMUM_STEP}
-wrdata record.txt done cal_done tap1 tap3 tap13 tap15 {saved_trims}
+wrdata record.txt done cal_done tap1 tap3 tap13 tap15 difference {" ".join(f"v({gate})" for gate in SWITCH_GATES)} {saved_trims}
 .endc
 .end
 """
@@ -166,7 +183,8 @@ wrdata record.txt done cal_done tap1 tap3 tap13 tap15 {saved_trims}
     if missing:
         raise SystemExit(f"the search reported no threshold for {missing}")
 
-    names = ["time", "done", "cal_done", "tap1", "tap3", "tap13", "tap15"]
+    names = ["time", "done", "cal_done", "tap1", "tap3", "tap13", "tap15", "difference",
+             "ph1sb_first", "ph1sb_second"]
     for k in MEASURED:
         positive_bits, negative_bits = trim_bits(k)
         names += positive_bits + negative_bits
@@ -174,6 +192,11 @@ wrdata record.txt done cal_done tap1 tap3 tap13 tap15 {saved_trims}
     half = corner.vdd / 2
     if record["done"][-1] < half:
         raise SystemExit("the search did not finish")
+
+    # input changes against the switches' own edges
+    changes, edge = level_changes(record["time"], record["difference"], release)
+    report_input_margin(record["time"], [record["ph1sb_first"], record["ph1sb_second"]],
+                        changes, edge, half)
 
     # Offsets count from the thresholds that the taps really set: the
     # reference sources' 20 ohm shrink full scale by 1%, a gain error that

@@ -25,7 +25,7 @@ vclock clock_source 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rclock clock_source clk 50
 
 * ---------------------------------------------------------------- input
-* Level k is set in mid ph2 before cycle k (clk rise at 0.55 + 4k ns), with
+* Level k is set across the clock rise that starts cycle k (0.55 + 4k ns), with
 * 100 ps edges through 50 ohm a side. The list is scaled by 0.99, the ladder's
 * share of the references behind their 20 ohm.
 .param scale = 0.99
@@ -47,21 +47,21 @@ rclock clock_source clk 50
 .param l15 = {-0.3625*scale}
 vinput difference 0 pwl(
 + 0 {l0}
-+ 3.55n {l0} 3.65n {l1}
-+ 7.55n {l1} 7.65n {l2}
-+ 11.55n {l2} 11.65n {l3}
-+ 15.55n {l3} 15.65n {l4}
-+ 19.55n {l4} 19.65n {l5}
-+ 23.55n {l5} 23.65n {l6}
-+ 27.55n {l6} 27.65n {l7}
-+ 31.55n {l7} 31.65n {l8}
-+ 35.55n {l8} 35.65n {l9}
-+ 39.55n {l9} 39.65n {l10}
-+ 43.55n {l10} 43.65n {l11}
-+ 47.55n {l11} 47.65n {l12}
-+ 51.55n {l12} 51.65n {l13}
-+ 55.55n {l13} 55.65n {l14}
-+ 59.55n {l14} 59.65n {l15})
++ 4.50n {l0} 4.60n {l1}
++ 8.50n {l1} 8.60n {l2}
++ 12.50n {l2} 12.60n {l3}
++ 16.50n {l3} 16.60n {l4}
++ 20.50n {l4} 20.60n {l5}
++ 24.50n {l5} 24.60n {l6}
++ 28.50n {l6} 28.60n {l7}
++ 32.50n {l7} 32.60n {l8}
++ 36.50n {l8} 36.60n {l9}
++ 40.50n {l9} 40.60n {l10}
++ 44.50n {l10} 44.60n {l11}
++ 48.50n {l11} 48.60n {l12}
++ 52.50n {l12} 52.60n {l13}
++ 56.50n {l13} 56.60n {l14}
++ 60.50n {l14} 60.60n {l15})
 einp vinp_source 0 vol = {0.8} + v(difference)/2
 einn vinn_source 0 vol = {0.8} - v(difference)/2
 rinp vinp_source vinp 50
@@ -108,11 +108,48 @@ cclock clk_dig 0 2.4f
 
 .control
 set num_threads=1
-save t1 t2 t3 clk supply
+save t1 t2 t3 clk supply xslice1.ph1sb xslice2.ph1sb
 * The run stops a quarter nanosecond past the last read: on the extracted
 * slice at tt a stop at 68 ns, on a clock edge, failed with a time step
 * too small at the reference source.
 tran 5p 68.25n 0 20p
+
+* ---------------------------------------------------------------- input changes
+* Each level change must fall 0.2 ns or more after the input switches of
+* both slices opened and end before either closes again.
+let half = v(supply)[0]/2
+let margin = 1
+let cycle = 1
+while cycle < 16
+  let change = 0.5e-9 + 4e-9*cycle
+  let window = change - 4e-9
+  let change_end = change + 0.1e-9
+  foreach gate xslice1.ph1sb xslice2.ph1sb
+    let opened = -1
+    let closed = -1
+    meas tran opened when v($gate)=half rise=1 td=$&window
+    meas tran closed when v($gate)=half fall=1 td=$&change
+    if opened < 0 or closed < 0 or opened > change
+      echo "error: input switch edges not found around cycle $&cycle"
+      quit 1
+    end
+    let after_sampling = change - opened - 0.2e-9
+    let before_closing = closed - change_end
+    if after_sampling < margin
+      let margin = after_sampling
+    end
+    if before_closing < margin
+      let margin = before_closing
+    end
+  end
+  let cycle = cycle + 1
+end
+let margin_ps = margin*1e12
+echo "input_change_margin_ps = $&margin_ps"
+if margin le 0
+  echo "error: a level changes inside an input switch's sampling hold or closed time"
+  quit 1
+end
 
 * ---------------------------------------------------------------- decisions
 * The sample of cycle k is decided at clk's rise that starts cycle k+1 and
@@ -138,7 +175,6 @@ let thresholds = vector(3)
 let thresholds[0] = -0.35
 let thresholds[1] = -0.30
 let thresholds[2] = -0.25
-let half = v(supply)[0]/2
 let errors = 0
 let reads = 0
 let cycle = 1
