@@ -2,32 +2,28 @@
 * clkgen.spice -- two-phase non-overlapping clock generator
 * ============================================================================
 * From the 250 MHz bench clock: ph1 while clk is high, ph2 while it is
-* low, with non-overlap gaps set by the feedback chains below. ph1 ends
-* four inverters after clk falls; ph1e falls 0.38 ns (ff_cold) to 0.72 ns
-* (ss_cold) after clk and lasts 1.43 ns (ss_hot) to 1.75 ns (ff_cold), and
-* it falls before the input switches open (104 ps at ff_cold, 218 ps at
-* ss_cold in the clkgen deck). The input switches take ph1sb, the
-* calibration switches ph1cb; both close right after the reference gates
-* have opened (92 ps at ff_cold, 200 ps at ss_cold). lclk fires the latches
-* at ph2's fall and falls when ph1e rises; the reference gates (ph2r) stay
-* closed for a decision window after lclk rises (187 ps at ff_cold, 409 ps
-* at ss_cold), and clk_dig rises with clk's fall. cal is retimed by a latch
-* open during ph2, so that ph1s = ph1 and not cal and ph1c = ph1 and cal
-* change only inside ph2. ph2r ignores cal: in calibration the reference
-* gates switch exactly as in conversion.
+* low, with non-overlap gaps set by the gates below. The outputs are the
+* trunk's true phases (ph1s, ph1c, ph1e, ph2 and its complement ph2b, and
+* lclkb); each slice's own buffers invert them onto its gates, so the last
+* stages here drive eight buffer inputs and the trunk's wiring. Figures
+* below are the clkgen deck's at the slice's gates (schematic, trunk
+* estimate), ff_cold to ss_hot or ss_cold. ph1e lasts 1.30 ns (ss_hot) to
+* 1.66 ns (ff_cold); the resets are off 79 to 163 ps before the input
+* switches open, which is 0.54 to 1.06 ns after clk falls. The input
+* switches take ph1s, the calibration switches ph1c; both close 112 to
+* 234 ps after the reference gates have opened, and 13 to 47 ps after the
+* resets start. lclk fires the latches at ph2's fall and falls when ph1e
+* rises; the reference gates stay closed for a decision window of 287 ps
+* (ff_cold) to 603 ps (ss_hot) after lclk rises, and clk_dig rises with
+* clk's fall. cal is retimed by a latch open during ph2, so that ph1s = ph1
+* and not cal and ph1c = ph1 and cal change only inside ph2. ph2 ignores
+* cal: in calibration the reference gates switch exactly as in conversion.
 
 * ---------------------------------------------------------------- gates
 .subckt clkgen_inverter a y vdd vss wn=0.42 wp=0.84
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clkgen_inverter
-
-.subckt clkgen_nand2 a b y vdd vss wn=0.84 wp=0.84
-xmna y  a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends clkgen_nand2
 
 .subckt clkgen_nor3 a b c y vdd vss wn=0.42 wp=2.52
 xmna y  a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -90,9 +86,9 @@ xdl4 clkd3 clkbd vdd vss clkgen_inverter wn=1 wp=2  $ drives xno1 and xse
 
 * non-overlap core
 * ph2 waits for ph1ei, which opens the input switches three stages later;
-* ph2r rises five stages after ph2x, 110 ps (ff_cold) to 200 ps (ss_hot)
-* after the input switches open.
-xno1 clkbd ph2e ph1x vdd vss clkgen_nor2 wn=0.84 wp=3.36
+* the reference gates close 194 ps (ff_cold) to 344 ps (ss_hot) after the
+* input switches open.
+xno1 clkbd ph2e ph1x vdd vss clkgen_nor2 wn=0.84 wp=6
 xno2 clki ph1ei ph2x vdd vss clkgen_nor2 wn=0.84 wp=3.36
 
 * ph1e and ph1
@@ -112,9 +108,7 @@ xw4 ph2w3 ph2w4  vdd vss clkgen_inverter
 xw5 ph2w4 ph2w5  vdd vss clkgen_inverter
 xw6 ph2w5 ph2w6  vdd vss clkgen_inverter
 xw9 ph2w6 ph2w7  vdd vss clkgen_inverter
-xw10 ph2w7 ph2w8 vdd vss clkgen_inverter
-xw11 ph2w8 ph2w9 vdd vss clkgen_inverter
-xw12 ph2w9 ph2del vdd vss clkgen_inverter
+xw10 ph2w7 ph2del vdd vss clkgen_inverter
 xw7 ph2x ph2del ph2en vdd vss clkgen_nor2 wn=2.5 wp=10
 xw8 ph2en ph2e   vdd vss clkgen_inverter wn=2.5 wp=5
 
@@ -127,38 +121,37 @@ xw8 ph2en ph2e   vdd vss clkgen_inverter wn=2.5 wp=5
 xcal cal ph2i ph2ib calq calqb vdd vss clkgen_latch
 
 * ph1s = (ph1x early or ph1) and not cal
-* ph1xe rises with ph2e's fall, ahead of the ph2 feedback, so ph1sb falls
-* 14 to 28 ps before ph1eb rather than 97 to 185 ps after it. Closed late,
+* ph1xe rises with ph2e's fall, as ph1x does, and xse and xs1 are sized
+* so that the switches close 13 to 47 ps after the resets start. Closed late,
 * the input switches kicked the preamplifier gates through Cs near the end
 * of the reset, and an over-range sample was still on the preamplifier
 * output when ph1e fell. ph1ei, not ph1xe, holds them closed past ph1e.
-xse clkbd ph2e ph1xe vdd vss clkgen_nor2 wn=2 wp=8
-xs1 ph1xe ph1ei calqb ph1sn vdd vss clkgen_oai21 wn=8 wp=12  $ series pull-up, twice the nand's width
-xs2 ph1sn ph1s   vdd vss clkgen_inverter wn=7 wp=20  $ trunk
+xse clkbd ph2e ph1xe vdd vss clkgen_nor2 wn=2 wp=8  $ drives xs1 and xc1
+xs1 ph1xe ph1ei calqb ph1sn vdd vss clkgen_oai21 wn=8 wp=12  $ series pull-up: opens the switches 80 ps sooner at ss than 6
+xs2 ph1sn ph1s   vdd vss clkgen_inverter wn=7 wp=20  $ trunk: 0.21 to 0.25 pF; slower trunk edges pushed the slices' past 115 ps at ss_hot
 
 * ph1c = (ph1x early or ph1) and cal
 * The same gates as ph1s, so that the calibration switches close and open
 * with the input switches.
 xc1 ph1xe ph1ei calq ph1cn vdd vss clkgen_oai21 wn=8 wp=12
-xc2 ph1cn ph1c   vdd vss clkgen_inverter wn=7 wp=20  $ trunk
+xc2 ph1cn ph1c   vdd vss clkgen_inverter wn=7 wp=20  $ trunk: 0.21 to 0.25 pF; slower trunk edges pushed the slices' past 115 ps at ss_hot
 
-* ph2r = ph2 extended
-* ph2r and ph2rb come from complementary gates at equal depth (the pass
-* gate stands in for xw8), so that both halves of each reference gate
-* turn off together. The second inputs are tied, and keep the load and
-* delay of the gates that once took cal.
-xr4 ph2en ph2enp vdd vss clkgen_passgate wn=3 wp=6
-xr3 ph2enp ph2 vdd vss clkgen_inverter wn=7 wp=20  $ trunk
-xr5 ph2e ph2b vdd vss clkgen_inverter wn=7 wp=20  $ trunk
+* ph2 and ph2b = ph2 extended, and its complement
+* Two trunk inverters at equal depth (the pass gate stands in for xw8),
+* so that both halves of each reference gate turn off together: ph2rb
+* rises 19 ps before (ff_cold) to 17 ps after (ss_cold) ph2r falls.
+xr4 ph2en ph2enp vdd vss clkgen_passgate wn=3 wp=6  $ sets that skew
+xr3 ph2enp ph2 vdd vss clkgen_inverter wn=7 wp=20  $ trunk: 0.21 to 0.25 pF; slower trunk edges pushed the slices' past 115 ps at ss_hot
+xr5 ph2e ph2b vdd vss clkgen_inverter wn=7 wp=20  $ trunk: 0.21 to 0.25 pF; slower trunk edges pushed the slices' past 115 ps at ss_hot
 
-* ph1e drivers
-xe3 ph1xb ph1e   vdd vss clkgen_inverter wn=7 wp=20  $ trunk, beside xe2 at its depth
+* ph1e driver
+xe3 ph1xb ph1e   vdd vss clkgen_inverter wn=7 wp=20  $ trunk, beside xe2 at the depth of the old ph1eb driver
 
 * lclk: high from ph2's fall until ph1e rises
 * The latches precharge while the latch-side resets are still closed, so
 * the precharge edge kicked onto their inputs is not stored.
 xl3 ph2x ph1ei clkb lclkp vdd vss clkgen_nor3 wn=1.5 wp=14
-xl4 lclkp lclkb  vdd vss clkgen_inverter wn=7 wp=20  $ trunk
+xl4 lclkp lclkb  vdd vss clkgen_inverter wn=7 wp=20  $ trunk: 0.21 to 0.25 pF; slower trunk edges pushed the slices' past 115 ps at ss_hot
 
 * clk_dig, rising at clk's fall
 xk1 clkb  clkdb  vdd vss clkgen_inverter wn=0.84 wp=1.68
