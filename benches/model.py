@@ -158,6 +158,19 @@ def trials(log, label):
     return numpy.array(rows)
 
 
+def input_margin(log):
+    """Smallest margin of the two-sample trials' level change against the
+    input switch's edges; none found, or none positive, fails the bench."""
+    margins = [float(value) for value in re.findall(r"^margin (\S+)$", log, re.MULTILINE)]
+    if not margins:
+        raise SystemExit("the slice deck reported no input-change margin")
+    margin = min(margins)
+    if margin <= 0:
+        raise SystemExit(f"the slice deck's level changes {-margin * 1e12:.1f} ps inside "
+                         "the input switch's sampling hold or closed time")
+    return margin
+
+
 def slope(levels, values):
     if numpy.ptp(levels) <= 0:
         raise SystemExit("the trials span no input range to fit a gain")
@@ -208,6 +221,7 @@ class Parameters:
         nominal_log = run_deck(corner, "slice_nominal", seeded_header(corner, None),
                                nominal_control(corner.vdd, full))
         found = results(nominal_log, [f"{name}_{latch}" for name in names for latch in latches])
+        self.input_margin = input_margin(nominal_log)
         self.systematic = {latch: found[f"before_{latch}"] - TAP for latch in latches}
         self.step = {latch: (found[f"after_{latch}"] - found[f"before_{latch}"]) / FORCED_CODE
                      for latch in latches}
@@ -264,6 +278,7 @@ class Parameters:
             print(f"trim_step_{latch}_mv = {self.step[latch] * 1e3:.4f}")
             print(f"trim_step_{latch}_198_mv = {self.step_high[latch] * 1e3:.4f}")
             print(f"offset_shift_{latch}_198_mv = {self.shift_high[latch] * 1e3:.3f}")
+        print(f"input_change_margin_ps = {self.input_margin * 1e12:.1f}")
         print(f"gain_latch = {self.gain:.4f}")
         print(f"gain_preamplifier = {self.preamplifier_gain:.4f}")
         print(f"gain_sigma_pct = {self.gain_sigma * 100:.3f}")

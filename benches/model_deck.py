@@ -18,6 +18,8 @@ whose re-parse of the deck cost 0.7 s a trial against 0.8 s for the
 transient itself.
 """
 
+import pathlib
+
 from benches.bench import (  # noqa: E402
     CLOCK_EDGE, COMMON_MODE, IBIAS, LSB, REFERENCE_OHMS, SOLVER, SOURCE_OHMS, VREFN, VREFP,
     load_lines)
@@ -33,8 +35,11 @@ TAP = -1 * LSB
 # earlier read gave the previous decision.
 ONE_SAMPLE_STOP = CLOCK_DELAY + CLOCK_EDGE / 2 + PERIOD + 2.7e-9
 TWO_SAMPLE_STOP = ONE_SAMPLE_STOP + PERIOD
-# the first level of a two-sample trial gives way in mid ph2 of its cycle
-SECOND_LEVEL_TIME = CLOCK_DELAY + CLOCK_EDGE / 2 + 0.75 * PERIOD
+# The first level of a two-sample trial gives way across the clock rise
+# that starts the second cycle, while every input switch is open.
+SECOND_LEVEL_TIME = CLOCK_DELAY + CLOCK_EDGE / 2 + PERIOD
+LEVEL_EDGE = 100e-12
+HOLD_AFTER_SAMPLING = 0.2e-9
 # The seven absent slices' sampling capacitors load the input, as in the
 # frontend deck.
 INPUT_LOAD = 400e-15
@@ -104,7 +109,7 @@ vlevel level 0 dc {TAP}
 vfirst first 0 dc {TAP}
 vrate rate 0 dc 0
 vcentre centre 0 dc 0
-vswitch switch 0 pwl(0 1 {SECOND_LEVEL_TIME - 50e-12:.4e} 1 {SECOND_LEVEL_TIME + 50e-12:.4e} 0)
+vswitch switch 0 pwl(0 1 {SECOND_LEVEL_TIME - LEVEL_EDGE / 2:.4e} 1 {SECOND_LEVEL_TIME + LEVEL_EDGE / 2:.4e} 0)
 vclockns clockns 0 pwl(0 0 20n 20)
 
 * input through the source impedance
@@ -158,6 +163,28 @@ meas tran latch_direct find direct_input when v(xslice.lclk)=$half rise={rise}
 meas tran latch_interpolated find interpolated_input when v(xslice.lclk)=$half rise={rise}
 meas tran preamplifier find preamplifier_output when v(xslice.lclk)=$half rise={rise}
 echo "trial {label} $trial_value $first_value $&direct $&interpolated $&latch_direct $&latch_interpolated $&preamplifier"
+""")
+        if rise == 3:
+            self.input_margin()
+
+    def input_margin(self):
+        """The level change against the input switch's own edges: 0.2 ns or
+        more after it opened, and over before it closes again."""
+        change = SECOND_LEVEL_TIME - LEVEL_EDGE / 2
+        self.add(f"""
+let opened = -1
+let closed = -1
+meas tran opened when v(xslice.ph1sb)=$half rise=1 td={change - PERIOD:.4e}
+meas tran closed when v(xslice.ph1sb)=$half fall=1 td={change:.4e}
+let margin = {change - HOLD_AFTER_SAMPLING:.4e} - opened
+let closing_margin = closed - {change + LEVEL_EDGE:.4e}
+if closing_margin < margin
+  let margin = closing_margin
+end
+if opened < 0 or closed < 0
+  let margin = -1
+end
+echo "margin $&margin"
 """)
 
     def bisect(self, name, window, trials, reference=None, stop=TWO_SAMPLE_STOP, first_offset=0.0):
@@ -220,9 +247,9 @@ destroy all
 tran 5p {SAMPLE_ESTIMATE + 1.2e-9:.4e} 0 10p
 meas tran sample_time when v(xslice.ph1eb)=$half rise=1
 meas tran source_p find v(vinp_source) at=sample_time
-meas tran plate_p find v(xslice.xfront_lp) at=sample_time
+meas tran plate_p find v(LEFT_PLATE_P) at=sample_time
 meas tran source_n find v(vinn_source) at=sample_time
-meas tran plate_n find v(xslice.xfront_ln) at=sample_time
+meas tran plate_n find v(LEFT_PLATE_N) at=sample_time
 echo "tracking {name} $&source_p $&plate_p $&source_n $&plate_n"
 alter vrate dc = 0""")
 
@@ -230,7 +257,17 @@ alter vrate dc = 0""")
         return "\n".join(self.lines)
 
 
+def left_plates(netlist):
+    """The left plates' node names: flattened in an extracted slice, through
+    the front end's instance in the schematic."""
+    if "xfront_lp" in pathlib.Path(netlist).read_text():
+        return "xslice.xfront_lp", "xslice.xfront_ln"
+    return "xslice.xfront.lp", "xslice.xfront.ln"
+
+
 def deck(header, netlist, vdd, control):
+    plate_p, plate_n = left_plates(netlist)
+    text = control.text().replace("LEFT_PLATE_P", plate_p).replace("LEFT_PLATE_N", plate_n)
     return f"""model slice deck
 .include {header}
 .include {netlist}
@@ -239,8 +276,8 @@ def deck(header, netlist, vdd, control):
 {load_lines()}
 {SOLVER}
 .control
-save t7 t8 xslice.lclk level outp outn xslice.dp xslice.dn xslice.ip xslice.in vinp vinn xslice.xfront_lp xslice.xfront_ln xslice.ph1eb vinp_source vinn_source
-{control.text()}
+save t7 t8 xslice.lclk xslice.ph1sb level outp outn xslice.dp xslice.dn xslice.ip xslice.in vinp vinn {plate_p} {plate_n} xslice.ph1eb vinp_source vinn_source
+{text}
 .endc
 .end
 """
