@@ -250,7 +250,7 @@ def main():
         report_devices(voltages)
         with open(corner.directory / "device_voltages.txt", "w") as table:
             for voltage in sorted(voltages, key=lambda v: -v.largest):
-                table.write(f"{voltage.device} {voltage.vgs:.4f} {voltage.vgd:.4f} {voltage.vds:.4f}\n")
+                table.write(voltage.line() + "\n")
 
     # The model runs at 250 MS/s alone.
     if arguments.rate == 250e6:

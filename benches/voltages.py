@@ -5,8 +5,11 @@
 
 The deck's own .control block is replaced: every device terminal node is
 saved, the deck's first transient runs, and ngspice's own maxima give each
-device's largest |Vgs|, |Vgd| and |Vds|. With --junctions, the reset pfets'
-drain-to-well forward bias and junction current are printed as well.
+device's largest |Vgs|, |Vgd|, |Vds|, |Vgb| where no channel is formed,
+|Vsb| and |Vdb|, and each well junction's reverse and forward bias. The
+bootstrapped switches' devices are also reported on their own. With
+--junctions, the reset pfets' drain-to-well forward bias and junction
+current are printed as well.
 """
 
 import argparse
@@ -18,8 +21,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches.bench import ROOT, Corner, run_ngspice  # noqa: E402
 from measure.voltages import (  # noqa: E402
-    DEVICE_LIMIT, flatten, measure_lines, read_deck, read_device_voltages,
-    read_junctions, reset_pfets, save_lines, worst_device)
+    DEVICE_LIMIT, flatten, inside, measure_lines, read_deck, read_device_voltages,
+    read_junctions, read_wells, reset_pfets, save_lines, worst_device)
+
+BOOTSTRAP = "frontend_bootstrap"
 
 
 def deck_body(path):
@@ -48,17 +53,43 @@ def deck_body(path):
     return body, transient
 
 
-def report_devices(voltages):
+def report_devices(voltages, prefix="device"):
     worst = worst_device(voltages)
-    print(f"device_voltage_max_v = {worst.largest:.3f}")
-    print(f"device_voltage_worst = {worst.device}")
-    print(f"device_voltage_worst_pair = {worst.pair}")
-    print(f"devices_over_limit = {sum(v.largest > DEVICE_LIMIT for v in voltages)}")
-    print(f"devices_checked = {len(voltages)}")
+    print(f"{prefix}_voltage_max_v = {worst.largest:.3f}")
+    print(f"{prefix}_voltage_worst = {worst.device}")
+    print(f"{prefix}_voltage_worst_pair = {worst.pair}")
+    print(f"{prefix}s_over_limit = {sum(v.largest > DEVICE_LIMIT for v in voltages)}")
+    print(f"{prefix}s_checked = {len(voltages)}")
 
 
-def report(voltages, junctions):
+def report_wells(wells, prefix="well"):
+    """The largest reverse and forward bias of the well junctions. A well
+    junction is no oxide: its reverse bias is counted against the oxide
+    limit only to name the wells that exceed it."""
+    reverse = max(wells, key=lambda well: well.reverse)
+    forward = max(wells, key=lambda well: well.forward)
+    print(f"{prefix}_reverse_max_v = {reverse.reverse:.3f}")
+    print(f"{prefix}_reverse_worst = {reverse.well}")
+    print(f"{prefix}_forward_max_v = {forward.forward:.3f}")
+    print(f"{prefix}_forward_worst = {forward.well}")
+    print(f"{prefix}s_over_limit = {sum(well.reverse > DEVICE_LIMIT for well in wells)}")
+    print(f"{prefix}s_checked = {len(wells)}")
+
+
+def report_bootstraps(devices, voltages, wells):
+    """The bootstrapped switches' devices and wells alone; a deck without
+    them fails, since this check is what make voltages is run for."""
+    names = set(inside(devices, BOOTSTRAP))
+    if not names:
+        raise SystemExit(f"no {BOOTSTRAP} device in the deck")
+    report_devices([v for v in voltages if v.device in names], "bootstrap_device")
+    bulks = {device.bulk for device in devices if device.name in names}
+    report_wells([well for well in wells if well.well in bulks], "bootstrap_well")
+
+
+def report(voltages, junctions, wells):
     report_devices(voltages)
+    report_wells(wells)
     if junctions:
         forward = max(junctions, key=lambda junction: junction.forward)
         current = max(junctions, key=lambda junction: junction.current)
@@ -109,11 +140,19 @@ def main():
     path.write_text(deck)
     log = run_ngspice(corner.directory, path)
     voltages = read_device_voltages(log, devices)
+    wells = read_wells(log, devices)
     found = read_junctions(log, junctions) if junctions else []
-    report(voltages, found)
+    report(voltages, found, wells)
+    if any(BOOTSTRAP in device.cells for device in devices):
+        report_bootstraps(devices, voltages, wells)
     with open(corner.directory / "device_voltages.txt", "w") as table:
+        table.write("# device vgs vgd vds vgb vsb vdb (largest magnitudes, V; vgb where no channel is formed)\n")
         for voltage in sorted(voltages, key=lambda v: -v.largest):
-            table.write(f"{voltage.device} {voltage.vgs:.4f} {voltage.vgd:.4f} {voltage.vds:.4f}\n")
+            table.write(voltage.line() + "\n")
+    with open(corner.directory / "well_junctions.txt", "w") as table:
+        table.write("# well outer reverse forward (largest, V)\n")
+        for well in sorted(wells, key=lambda w: -w.reverse):
+            table.write(f"{well.well} {well.outer} {well.reverse:.4f} {well.forward:.4f}\n")
 
 
 if __name__ == "__main__":

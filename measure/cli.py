@@ -39,7 +39,11 @@ YIELD_FIGURES = {
               "trim_step_direct_mv", "trim_step_direct_198_mv", "memory", "noise_mv_rms"],
 }
 VOLTAGE_FIGURES = {
-    "frontend_voltages": ["device_voltage_max_v", "device_voltage_worst", "device_voltage_worst_pair",
+    "frontend_voltages": ["bootstrap_device_voltage_max_v", "bootstrap_device_voltage_worst",
+                          "bootstrap_device_voltage_worst_pair", "bootstrap_devices_over_limit",
+                          "bootstrap_devices_checked", "bootstrap_well_reverse_max_v",
+                          "bootstrap_well_reverse_worst", "bootstrap_well_forward_max_v",
+                          "device_voltage_max_v", "device_voltage_worst", "device_voltage_worst_pair",
                           "devices_over_limit", "devices_checked"],
     "converter_voltages": ["device_voltage_max_v", "device_voltage_worst", "device_voltage_worst_pair",
                            "devices_over_limit", "devices_checked", "missing_codes"],
@@ -207,6 +211,10 @@ def write_results(options, figures_by_bench, seeds):
               "The file is rewritten by every run and is not edited by hand.", ""]
     if failed:
         header += [f"{failed} runs lack their first figure and are listed as missing.", ""]
+    if options.command == "voltages":
+        absent = [bench for bench in figures_by_bench if not any(run.bench == bench for run in known)]
+        if absent:
+            header += [f"Not rerun: {', '.join(absent)}; their figures are not in this file.", ""]
     pathlib.Path(options.output).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(options.output).write_text("\n".join(header + body))
     print(f"{options.output}: {len(known)} runs, {failed} without figures")

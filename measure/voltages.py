@@ -19,6 +19,22 @@ THIN_OXIDE = (
 KIT_PREFIX = "sky130_fd_pr__"
 GROUND = ("0", "gnd")
 DEVICE_LIMIT = 1.98
+# The channel counts as formed only where the gate leads its nearer end by
+# more than the device's highest threshold over the corners (architecture,
+# section 4); elsewhere the gate-bulk pair is judged too. hvt has no
+# measured figure and takes one above pfet_01v8's.
+THRESHOLD = {
+    "sky130_fd_pr__nfet_01v8": 0.60,
+    "sky130_fd_pr__nfet_01v8_lvt": 0.50,
+    "sky130_fd_pr__pfet_01v8": 1.03,
+    "sky130_fd_pr__pfet_01v8_lvt": 0.52,
+    "sky130_fd_pr__pfet_01v8_hvt": 1.20,
+}
+# An nfet whose bulk is not ground sits in an isolated pwell inside a deep
+# nwell, which is tied to this net.
+DEEP_NWELL = "vdd"
+# Pairs of one device, in the order of its log line.
+PAIRS = ("vgs", "vgd", "vds", "vgb", "vsb", "vdb")
 
 
 class Device(NamedTuple):
@@ -30,6 +46,12 @@ class Device(NamedTuple):
     gate: str
     source: str
     bulk: str
+    cells: tuple = ()
+
+    @property
+    def nodes(self):
+        """Drain, gate, source and bulk."""
+        return (self.drain, self.gate, self.source, self.bulk)
 
     @property
     def is_pfet(self):
@@ -42,21 +64,41 @@ class Device(NamedTuple):
 
 
 class DeviceVoltage(NamedTuple):
-    """Largest |Vgs|, |Vgd| and |Vds| of one device over a run."""
+    """Largest |Vgs|, |Vgd|, |Vds|, |Vgb| while no channel is formed, |Vsb|
+    and |Vdb| of one device over a run."""
 
     device: str
     vgs: float
     vgd: float
     vds: float
+    vgb: float = 0.0
+    vsb: float = 0.0
+    vdb: float = 0.0
 
     @property
     def largest(self):
-        return max(self.vgs, self.vgd, self.vds)
+        return max(getattr(self, pair) for pair in PAIRS)
 
     @property
     def pair(self):
-        values = {"vgs": self.vgs, "vgd": self.vgd, "vds": self.vds}
-        return max(values, key=values.get)
+        """The pair that carries the largest voltage; the first wins a tie."""
+        return max(PAIRS, key=lambda pair: getattr(self, pair))
+
+    def line(self):
+        """The device's row of device_voltages.txt."""
+        return " ".join([self.device] + [f"{getattr(self, pair):.4f}" for pair in PAIRS])
+
+
+class Well(NamedTuple):
+    """Largest reverse and forward bias of one well junction over a run.
+
+    An nwell (a pfet's bulk) faces the substrate; an isolated pwell (an
+    nfet's bulk that is not ground) faces its deep nwell."""
+
+    well: str
+    outer: str
+    reverse: float
+    forward: float
 
 
 class Junction(NamedTuple):
@@ -173,6 +215,7 @@ def flatten(text):
 
     Node names follow ngspice: a subcircuit's own node n inside instance
     x1 of instance xtop is xtop.x1.n, and ports take the parent's node.
+    Each device carries the subcircuits that enclose it, outermost first.
     Capacitors, resistors and other kit devices are left out. Raises
     ValueError on an instance of a subcircuit that is neither defined nor
     a kit device, on a transistor without four nodes, or when no
@@ -181,14 +224,14 @@ def flatten(text):
     subcircuits, top = parse_netlist(text)
     devices = []
 
-    def visit(instances, prefix, mapping):
+    def visit(instances, prefix, mapping, cells):
         for name, nodes, subcircuit in instances:
             path = prefix + name
             flat = [mapping(node) for node in nodes]
             if subcircuit in THIN_OXIDE:
                 if len(flat) != 4:
                     raise ValueError(f"{path}: a transistor needs four nodes, got {len(flat)}")
-                devices.append(Device(path, subcircuit, *flat))
+                devices.append(Device(path, subcircuit, *flat, cells))
             elif subcircuit in subcircuits:
                 ports, body = subcircuits[subcircuit]
                 if len(ports) != len(flat):
@@ -198,11 +241,12 @@ def flatten(text):
                 visit(body, inner,
                       lambda node, binding=binding, inner=inner:
                       binding[node] if node in binding else
-                      ("0" if node in GROUND else inner + node))
+                      ("0" if node in GROUND else inner + node),
+                      cells + (subcircuit,))
             elif not subcircuit.startswith(KIT_PREFIX):
                 raise ValueError(f"{path}: subcircuit {subcircuit} is not defined")
 
-    visit(top, "", lambda node: "0" if node in GROUND else node)
+    visit(top, "", lambda node: "0" if node in GROUND else node, ())
     if not devices:
         raise ValueError("no thin-oxide transistor in the netlist")
     return devices
@@ -213,9 +257,23 @@ def _voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
+def wells(devices):
+    """The distinct well junctions of the devices, as Well records with no
+    figures: every pfet's nwell against the substrate, and every isolated
+    pwell (an nfet's bulk other than ground) against the deep nwell."""
+    found = {}
+    for device in devices:
+        if device.is_pfet:
+            found.setdefault(device.bulk, Well(device.bulk, "0", 0.0, 0.0))
+        elif device.bulk != "0":
+            found.setdefault(device.bulk, Well(device.bulk, DEEP_NWELL, 0.0, 0.0))
+    return sorted(found.values())
+
+
 def saved_nodes(devices):
     """The distinct non-ground nodes that the devices' terminals touch."""
-    nodes = {node for device in devices for node in device[2:] if node != "0"}
+    nodes = {node for device in devices for node in device.nodes if node != "0"}
+    nodes |= {well.outer for well in wells(devices) if well.outer != "0"}
     return sorted(nodes)
 
 
@@ -228,18 +286,44 @@ def save_lines(devices, junctions=(), per_line=20):
     return [f"save {' '.join(items[i:i + per_line])}" for i in range(0, len(items), per_line)]
 
 
+def _channel_formed(device):
+    """ngspice expression, 1 where the device's channel is formed."""
+    drain, gate, source = (_voltage(node) for node in device.nodes[:3])
+    if device.is_pfet:
+        ends = (f"({source} - {gate})", f"({drain} - {gate})")
+    else:
+        ends = (f"({gate} - {source})", f"({gate} - {drain})")
+    return " or ".join(f"({end} gt {THRESHOLD[device.model]})" for end in ends)
+
+
 def measure_lines(devices, junctions=()):
-    """ngspice control lines that echo each device's largest |Vgs|, |Vgd|
-    and |Vds|, and for each named pfet its largest drain-to-bulk forward
-    bias and junction current, after a transient."""
+    """ngspice control lines that echo, after a transient, each device's
+    largest |Vgs|, |Vgd|, |Vds|, |Vgb| where no channel is formed, |Vsb|
+    and |Vdb|; each well junction's largest reverse and forward bias; and
+    for each named pfet its largest drain-to-bulk forward bias and
+    junction current."""
     lines = []
     for device in devices:
-        drain, gate, source = (_voltage(node) for node in device[2:5])
+        drain, gate, source, bulk = (_voltage(node) for node in device.nodes)
         lines += [
             f"let device_gs = vecmax(abs({gate} - {source}))",
             f"let device_gd = vecmax(abs({gate} - {drain}))",
             f"let device_ds = vecmax(abs({drain} - {source}))",
-            f'echo "device_voltage {device.name} $&device_gs $&device_gd $&device_ds"',
+            f"let device_formed = {_channel_formed(device)}",
+            f"let device_gb = vecmax(abs({gate} - {bulk}) * (1 - device_formed))",
+            f"let device_sb = vecmax(abs({source} - {bulk}))",
+            f"let device_db = vecmax(abs({drain} - {bulk}))",
+            f'echo "device_voltage {device.name} $&device_gs $&device_gd $&device_ds'
+            ' $&device_gb $&device_sb $&device_db"',
+        ]
+    for well in wells(devices):
+        inner, outer = _voltage(well.well), _voltage(well.outer)
+        lines += [
+            f"let well_reverse = vecmax({outer} - {inner})" if well.outer != "0" else
+            f"let well_reverse = vecmax({inner} - 0)",
+            f"let well_forward = vecmax({inner} - {outer})" if well.outer != "0" else
+            f"let well_forward = vecmax(0 - {inner})",
+            f'echo "well {well.well} {well.outer} $&well_reverse $&well_forward"',
         ]
     by_name = {device.name: device for device in devices}
     for name in junctions:
@@ -283,7 +367,7 @@ def read_device_voltages(log, devices):
     """
     names = {device.name for device in devices}
     found = {}
-    for tokens, line in _tagged_lines(log, "device_voltage", 5, "device"):
+    for tokens, line in _tagged_lines(log, "device_voltage", 2 + len(PAIRS), "device"):
         if tokens[1] not in names:
             raise ValueError(f"unknown device {tokens[1]}")
         found[tokens[1]] = DeviceVoltage(tokens[1], *(_number(token, line) for token in tokens[2:]))
@@ -291,6 +375,22 @@ def read_device_voltages(log, devices):
     if missing:
         raise ValueError(f"{len(missing)} devices have no voltages, first {missing[0]}")
     return [found[device.name] for device in devices]
+
+
+def read_wells(log, devices):
+    """Well record with figures for every well junction of the devices.
+
+    Raises ValueError when a well has no line or a line is garbled."""
+    expected = {well.well: well for well in wells(devices)}
+    found = {}
+    for tokens, line in _tagged_lines(log, "well", 5, "well"):
+        if tokens[1] not in expected:
+            raise ValueError(f"unknown well {tokens[1]}")
+        found[tokens[1]] = Well(tokens[1], tokens[2], _number(tokens[3], line), _number(tokens[4], line))
+    missing = sorted(set(expected) - set(found))
+    if missing:
+        raise ValueError(f"{len(missing)} wells have no figures, first {missing[0]}")
+    return [found[name] for name in sorted(expected)]
 
 
 def read_junctions(log, names):
@@ -309,6 +409,11 @@ def worst_device(voltages):
     if not voltages:
         raise ValueError("no device voltages")
     return max(voltages, key=lambda voltage: voltage.largest)
+
+
+def inside(devices, subcircuit):
+    """Names of the devices that lie inside an instance of subcircuit."""
+    return [device.name for device in devices if subcircuit in device.cells]
 
 
 def reset_pfets(devices, gate_net="ph1eb", outside=("xclock",)):

@@ -98,3 +98,13 @@ def test_netlist_source_tells_extracted_from_schematic(tmp_path):
     assert netlist_source([two]) == "on the schematic"
     assert "some runs" in netlist_source([two, one])
     assert "some runs" in netlist_source([one, two])
+
+
+def test_voltages_names_the_benches_not_rerun(tmp_path):
+    make_run(tmp_path, "frontend_voltages", "tt",
+             "bootstrap_device_voltage_max_v = 1.85\ndevice_voltage_max_v = 1.9\n")
+    output = tmp_path / "voltages.md"
+    assert main(["voltages", "--output", str(output), str(tmp_path)]) == 0
+    text = output.read_text()
+    assert "Not rerun: converter_voltages, overrange_junctions;" in text
+    assert "| tt | 1.85 |" in text

@@ -4,8 +4,9 @@
 
 import pytest
 
-from measure.voltages import (DeviceVoltage, flatten, measure_lines, read_deck,
-                              read_device_voltages, read_junctions, reset_pfets, save_lines,
+from measure.voltages import (DEEP_NWELL, PAIRS, THIN_OXIDE, THRESHOLD, DeviceVoltage, Well, flatten,
+                              inside, measure_lines, read_deck, read_device_voltages,
+                              read_junctions, read_wells, reset_pfets, save_lines, wells,
                               worst_device)
 
 NETLIST = """
@@ -32,8 +33,10 @@ def test_flatten_names_nodes_as_ngspice():
     devices = {device.name: device for device in flatten(NETLIST)}
     assert sorted(devices) == ["xtop.xone.xmn", "xtop.xone.xmp", "xtop.xreset",
                                "xtop.xtwo.xmn", "xtop.xtwo.xmp"]
-    assert devices["xtop.xone.xmn"][2:] == ("xtop.mid", "in", "0", "0")
-    assert devices["xtop.xtwo.xmp"][2:] == ("out", "xtop.mid", "supply", "supply")
+    assert devices["xtop.xone.xmn"].nodes == ("xtop.mid", "in", "0", "0")
+    assert devices["xtop.xtwo.xmp"].nodes == ("out", "xtop.mid", "supply", "supply")
+    assert devices["xtop.xtwo.xmp"].cells == ("pair", "inverter")
+    assert devices["xtop.xreset"].cells == ("pair",)
     assert devices["xtop.xtwo.xmp"].internal == "m.xtop.xtwo.xmp.msky130_fd_pr__pfet_01v8"
     assert reset_pfets(list(devices.values())) == ["xtop.xreset"]
 
@@ -63,8 +66,80 @@ def test_control_lines_cover_every_node_and_device():
     assert any(line.startswith('echo "junction xtop.xreset') for line in lines)
 
 
+def test_every_pair_and_well_is_measured():
+    devices = {device.name: device for device in flatten(NETLIST)}
+    lines = measure_lines([devices["xtop.xone.xmp"]])
+    # pfet: the channel is formed where source or drain leads the gate
+    assert ("let device_formed = ((v(supply) - v(in)) gt 1.03)"
+            " or ((v(xtop.mid) - v(in)) gt 1.03)") in lines
+    assert "let device_gb = vecmax(abs(v(in) - v(supply)) * (1 - device_formed))" in lines
+    assert "let device_sb = vecmax(abs(v(supply) - v(supply)))" in lines
+    assert "let device_db = vecmax(abs(v(xtop.mid) - v(supply)))" in lines
+    assert "let well_reverse = vecmax(v(supply) - 0)" in lines
+    assert "let well_forward = vecmax(0 - v(supply))" in lines
+    # nfet on the substrate: the gate leads source or drain
+    lines = measure_lines([devices["xtop.xone.xmn"]])
+    assert ("let device_formed = ((v(in) - 0) gt 0.6)"
+            " or ((v(in) - v(xtop.mid)) gt 0.6)") in lines
+    assert not any(line.startswith("let well") for line in lines)
+
+
+def test_every_thin_oxide_model_has_a_threshold():
+    assert set(THRESHOLD) == set(THIN_OXIDE)
+
+
+ISOLATED = """
+.subckt cascode g d s top
+xn d g s s sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp d g top top sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xq s g top top sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends cascode
+xa g d s t cascode
+xb g d s2 t2 cascode
+"""
+
+
+def test_wells_are_distinct_and_face_their_outer_junction():
+    devices = flatten(ISOLATED)
+    found = wells(devices)
+    assert found == sorted([Well("s", DEEP_NWELL, 0.0, 0.0), Well("t", "0", 0.0, 0.0),
+                            Well("s2", DEEP_NWELL, 0.0, 0.0), Well("t2", "0", 0.0, 0.0)])
+    lines = measure_lines(devices)
+    assert f"let well_reverse = vecmax(v({DEEP_NWELL}) - v(s))" in lines
+    assert f"let well_forward = vecmax(v(s) - v({DEEP_NWELL}))" in lines
+    assert sum(line.startswith('echo "well ') for line in lines) == 4
+    saves = " ".join(save_lines(devices))
+    assert f"v({DEEP_NWELL})" in saves
+
+
+def test_read_wells():
+    devices = flatten(ISOLATED)
+    log = "\n".join(["well s vdd 1.2 0.01", "well s2 vdd 1.1 0.0",
+                     "well t 0 3.05 -0.1", "well t2 0 2.9 0.0"])
+    found = {well.well: well for well in read_wells(log, devices)}
+    assert found["t"].reverse == pytest.approx(3.05)
+    assert found["s"].outer == "vdd"
+    with pytest.raises(ValueError, match="no figures"):
+        read_wells("well t 0 3.05 0.0\n", devices)
+    with pytest.raises(ValueError):
+        read_wells(log + "\nwell t 0 nan 0.0", devices)
+    with pytest.raises(ValueError):
+        read_wells(log + "\nwell elsewhere 0 1 0", devices)
+
+
+def test_inside_names_the_devices_of_one_subcircuit():
+    devices = flatten(NETLIST)
+    assert inside(devices, "inverter") == ["xtop.xone.xmn", "xtop.xone.xmp",
+                                           "xtop.xtwo.xmn", "xtop.xtwo.xmp"]
+    assert inside(devices, "absent") == []
+
+
 def log_for(values):
-    return "\n".join(f"device_voltage {name} {gs} {gd} {ds}" for name, gs, gd, ds in values)
+    lines = []
+    for name, *figures in values:
+        figures = list(figures) + [0.0] * (len(PAIRS) - len(figures))
+        lines.append(" ".join(["device_voltage", name] + [str(f) for f in figures]))
+    return "\n".join(lines)
 
 
 def test_read_and_pick_worst_in_both_orders():
@@ -81,6 +156,18 @@ def test_read_and_pick_worst_in_both_orders():
         assert worst.pair == "vgd"
 
 
+@pytest.mark.parametrize("index, pair", [(3, "vgb"), (4, "vsb"), (5, "vdb")])
+def test_bulk_pairs_can_be_the_worst(index, pair):
+    devices = flatten(NETLIST)
+    names = [device.name for device in devices]
+    values = [[name, 1.0, 1.1, 1.2, 0.5, 0.5, 0.5] for name in names]
+    values[2][1 + index] = 2.3
+    for order in (values, values[::-1]):
+        worst = worst_device(read_device_voltages(log_for(order), devices))
+        assert (worst.device, worst.pair) == (names[2], pair)
+        assert worst.largest == pytest.approx(2.3)
+
+
 def test_missing_or_garbled_log_fails():
     devices = flatten(NETLIST)
     names = [device.name for device in devices]
@@ -90,6 +177,8 @@ def test_missing_or_garbled_log_fails():
         read_device_voltages(log_for([(name, 1, "nan", 1) for name in names]), devices)
     with pytest.raises(ValueError):
         read_device_voltages("device_voltage xtop.xreset 1 2\n", devices)
+    with pytest.raises(ValueError, match="garbled"):
+        read_device_voltages("device_voltage xtop.xreset 1 2 3\n", devices)
     with pytest.raises(ValueError):
         worst_device([])
 
@@ -116,3 +205,6 @@ def test_read_deck_inlines_project_files_only(tmp_path):
 
 def test_device_voltage_pair():
     assert DeviceVoltage("x", 0.5, 0.4, 1.9).pair == "vds"
+    assert DeviceVoltage("x", 0.5, 0.4, 1.9, 0.1, 2.0, 0.3).pair == "vsb"
+    assert DeviceVoltage("x", 1.0, 1.0, 1.0, 1.0, 1.0, 1.0).pair == "vgs"
+    assert DeviceVoltage("x", 0.5, 0.4, 1.9, 0.1, 2.0, 0.3).line() == "x 0.5000 0.4000 1.9000 0.1000 2.0000 0.3000"
