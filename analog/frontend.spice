@@ -7,40 +7,43 @@
 * ph1cb replaces ph1sb and the left plates stay on their own taps.
 
 * ---------------------------------------------------------------- bootstrap
-* Constant gate drive near vdd for the input switch; the gate reaches
-* vdd + vin, about 3 V, so the pull-down of the gate is cascoded. xmon's
-* gate is driven by phb itself: a gate left floating there was pulled
-* below ground when the phase fell, and at ss_cold the boost cap then
-* stayed discharged.
-.subckt frontend_bootstrap vin vout phb vdd vss
-xmsw   vout gate vin  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 250 ohm at ss_cold, tau 15 ps with Cs
-xmbot  bot  gate vin  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lifts the boost cap onto vin
-xmcb   bot  phb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ bottom plate to ground when off
-xmct   top  gate vdd  top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ recharges the boost cap to vdd; well on top
-xmon   gate phb  top  top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ passes the boosted top plate to the gate
-xmcas  gate vdd  mid  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ cascode: gate swings above vdd
-xmoff  mid  phb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ switch off within 50 ps
-xcb    top  bot  sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17  $ 80 fF: 85% boost into 14 fF of gate load
+* Constant gate drive near vdd for the input switch (Abo and Gray). The
+* gate and the top plate reach vdd + vin; the pass device's gate sits on
+* the bottom plate while on, so every device sees the boost, not
+* vdd + vin. ph pulls the pass gate down at turn-on; if it rises before
+* phb falls, the bottom plate is still grounded and takes the charge.
+.subckt frontend_bootstrap vin vout ph phb vdd vss
+* switch and bottom plate
+xmsw    vout gate vin  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 250 ohm at ss_cold, tau 15 ps with Cs
+xmbot   bot  gate vin  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lifts the boost cap onto vin
+xmcb    bot  phb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ bottom plate to ground when off
+* boost capacitor and its charge
+xmct    top  gate vdd  top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ recharges the boost cap to vdd; well on top
+xcb     top  bot  sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9    $ 100 fF: at 80 fF the tracking delay reached 40.7 ps at ss_hot
+* pass device and its gate
+xmon    gate pass_gate top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ passes the boosted top plate to the gate; well on top
+xmkick  pass_gate ph   bot  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ turn-on: overrides xmhold while the gate is low
+xmfollow pass_gate gate bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on: pass gate follows vin; minimum, it only holds
+xmhold  pass_gate gate top  top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off: pass gate on the top plate; well on top
+* gate discharge
+* The cascode's drain sits on the gate, up to vdd + vin: its own pwell,
+* isolated by a deep nwell at vdd and tied to mid, keeps that junction
+* within the rail.
+xmcas   gate vdd  mid  mid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ cascode: gate swings above vdd
+xmoff   mid  phb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ switch off within 50 ps
 * wire estimates
-cwire_gate gate vss 4f
-cwire_top  top  vss 4f
-cwire_bot  bot  vss 4f
-
-* wire estimates
-* Compact drawing targets: sampling plates 6 fF, left plates 10 fF.
-cwire_inp inp vss 6f
-cwire_inn inn vss 6f
-cwire_lp  lp  vss 10f
-cwire_ln  ln  vss 10f
-
+cwire_gate      gate      vss 4f
+cwire_top       top       vss 4f
+cwire_bot       bot       vss 4f
+cwire_pass_gate pass_gate vss 2f
 .ends frontend_bootstrap
 
 * ---------------------------------------------------------------- front end
-.subckt frontend vinp vinn refp refn inp inn ph1sb ph1cb ph1eb ph2r ph2rb vdd vss
+.subckt frontend vinp vinn refp refn inp inn ph1s ph1sb ph1c ph1cb ph1eb ph2r ph2rb vdd vss
 
 * input switches
-xbsp vinp lp ph1sb vdd vss frontend_bootstrap
-xbsn vinn ln ph1sb vdd vss frontend_bootstrap
+xbsp vinp lp ph1s ph1sb vdd vss frontend_bootstrap
+xbsn vinn ln ph1s ph1sb vdd vss frontend_bootstrap
 
 * reference switches
 * lvt transmission gates: the taps lie at 0.6 to 1.0 V, where standard-Vt
@@ -56,8 +59,8 @@ xmrpn ln ph2rb refn vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.
 * same at a slice's low and high tap and the reset's charge at ph1e divides
 * alike on both sides. A transmission gate here, weaker at the high tap,
 * gave up to 16 mV of offset at the end slices that conversion does not have.
-xbcp refp lp ph1cb vdd vss frontend_bootstrap
-xbcn refn ln ph1cb vdd vss frontend_bootstrap
+xbcp refp lp ph1c ph1cb vdd vss frontend_bootstrap
+xbcn refn ln ph1c ph1cb vdd vss frontend_bootstrap
 
 * sampling capacitors
 * Top plates face the preamplifier gates, which float; the bottom plates'
@@ -88,5 +91,12 @@ xmsn inn ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 * same preamplifier offset as before. Its channel charge lifts both
 * plates alike by 20 to 30 mV at the sampling instant.
 xmeq inp ph1eb inn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ size of the resets: over-range memory 21 to 13 mV at the latch (probed slice_pair, first-cut phase loads)
+
+* wire estimates
+* Compact drawing targets: sampling plates 6 fF, left plates 10 fF.
+cwire_inp inp vss 6f
+cwire_inn inn vss 6f
+cwire_lp  lp  vss 10f
+cwire_ln  ln  vss 10f
 
 .ends frontend

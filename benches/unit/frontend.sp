@@ -20,10 +20,18 @@ xbias ibias vbn vlatch vdd 0 bias
 .include analog/frontend.spice
 .include analog/preamp.spice
 
+* true phases for the bootstraps' turn-on
+* The slice carries ph1s and ph1c; here each is one inverter after the
+* clock generator's complement, the late order for the turn-on.
+xph1s ph1sb ph1s vdd 0 clkgen_inverter wn=0.84 wp=1.68
+xph1c ph1cb ph1c vdd 0 clkgen_inverter wn=0.84 wp=1.68
+cwire_ph1s ph1s 0 10f
+cwire_ph1c ph1c 0 10f
+
 * one front end at one level
 * The other seven slices' sampling capacitors load the input, the ladder's
 * decoupling the tap.
-.subckt tracking_cell lp gp ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd vss level=0.8
+.subckt tracking_cell lp gp ph1s ph1sb ph1c ph1cb ph1eb ph2r ph2rb vbn vdd vss level=0.8
 .param away={level > 0.7 ? level - 0.2 : level + 0.2}
 * The ramp spans 10.5 to 11.4 ns, centred on 10.95 ns, so that it covers the
 * sampling instant at every corner: 10.90 ns at ff_cold, 11.24 ns at ss_cold.
@@ -34,7 +42,7 @@ rtap tap_source tap 1k
 vother other_source vss 0.8
 rother other_source vinn 50
 rothertap other_source othertap 1k
-xfront vinp vinn tap othertap gp gn ph1sb ph1cb ph1eb ph2r ph2rb vdd vss frontend
+xfront vinp vinn tap othertap gp gn ph1s ph1sb ph1c ph1cb ph1eb ph2r ph2rb vdd vss frontend
 xpre gp gn outp outn vbn vdd vss preamp
 cinput vinp vss 400f
 cothers vinn vss 400f
@@ -44,9 +52,9 @@ elp lp vss xfront.lp vss 1
 etap tap_copy vss tap vss 1
 .ends tracking_cell
 
-xlow  lp_low  gp_low  ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=0.6
-xmid  lp_mid  gp_mid  ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=0.8
-xhigh lp_high gp_high ph1sb ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=1.0
+xlow  lp_low  gp_low  ph1s ph1sb ph1c ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=0.6
+xmid  lp_mid  gp_mid  ph1s ph1sb ph1c ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=0.8
+xhigh lp_high gp_high ph1s ph1sb ph1c ph1cb ph1eb ph2r ph2rb vbn vdd 0 tracking_cell level=1.0
 
 * phase-line loads of the five other slices
 .include benches/phase_load.spice
