@@ -151,3 +151,45 @@ The residual offset is 1.48 to 6.89 mV: seed 2 misses the 6 mV limit, its T3 at 
 
 ### 7.8 Outcome
 Both drives meet the oxide limit inside the bootstrap on the schematic at tt, ss_hot and ss_cold, and the tracking budget and the reset memory of the first cut everywhere without the stand-in. On the extracted slice neither holds: the first raises the residual offset from 1.78 to 3.47 mV to 2.62 to 5.72 mV over four seeds, the second to 1.48 to 6.89 mV with one seed over the limit, and both miss one more slice_pair decision than the first cut. The first cut's bootstrap was therefore restored in the schematic and the layout script, and the oxide overstress of xmon (2.71 V at ff_cold) stays open. The next steps are to find the second drive's systematic offset at T3 in a probed slice bench, and to separate the drawing's share of the cycle 4 miss by drawing the first cut with the taller front end.
+
+## 8. Fourth attempt: Abo and Gray, on the schematic with the compact wire estimates
+### 8.1 Attempt
+The pass device xmon keeps its place (top plate to the switch gate, well on top); its gate is a node of its own, pass_gate. Three devices drive it, and the true phase ph becomes a port of frontend_bootstrap (ph1s for the input switches, ph1c for the calibration switches, both new ports of frontend).
+
+| Device | Type, w/l (um) | Connection | Role |
+|---|---|---|---|
+| xmkick | nfet_01v8 1/0.15 | pass_gate to the bottom plate, gate ph | turn-on: pulls pass_gate down against xmhold |
+| xmfollow | nfet_01v8 0.42/0.15 | pass_gate to the bottom plate, gate on the switch gate | on: pass_gate at vin, so xmon sees the boost, not vdd + vin |
+| xmhold | pfet_01v8 0.42/0.15, well on top | pass_gate to the top plate, gate on the switch gate | off: pass_gate on the top plate, so xmon is off |
+
+The cascode xmcas moves into its own pwell, isolated by a deep nwell at vdd and tied to mid, and the boost capacitor grows from 80 to 100 fF. The left plates' and sampling plates' wire estimates, which sat inside frontend_bootstrap on nodes of its own, move to frontend, where lp, ln, inp and inn are. The frontend deck makes ph1s and ph1c with one inverter each from the clock generator's ph1sb and ph1cb, so that its true phase rises after ph1sb falls; the slice's order is the reverse (ph1sb is the local inverse of ph1s). A copy of the deck with the slice's order (ph1s as the trunk, a local inverter making the cells' ph1sb and ph1cb) was run beside it and is called the lead-order deck below.
+
+### 8.2 Causes found on the way
+- The device check judged |Vgs|, |Vgd| and |Vds| only. Judged on every pair, the first cut's cascode xmcas has its drain junction on the switch gate: 2.42 V to the substrate at tt and 2.45 V at ff_cold. In its own pwell tied to mid the junction sees gate less mid, 1.84 V at tt.
+- With the true phase late, xmkick dumps pass_gate's charge into the bottom plate after xmcb has let go: the bottom plate rises 0.19 V while the switch gate is still at ground, and the top plate stands vdd + 0.14 V above the gate (2.12 V at ff_cold on xmct, xmon and xmhold). The same charge leaves the boost capacitor, and with 80 fF the tracking delay at ss_hot reached 40.7 ps at 1.0 V (39.6 ps in the lead-order deck). 100 fF brings it to 39.0 ps. A narrower pass device (1.5 um) and kick (0.64 um) gained 0.3 ps and raised the reset memory from 0.27 to 0.37 mV; a longer xmhold (0.5 um) left pass_gate below the top plate after turn-off, so that xmon drained the boost capacitor in the off phase (44 ps at 0.6 V). Neither was kept.
+- The calibration switches' xmcb and xmoff see ph1cb itself, which the deck's phase couplings lift to 2.02 V at tt and 2.23 V at ff_cold while it should stand at vdd (the first cut's deck shows the same 2.23 V). The lead-order deck, whose ph1cb comes from a local inverter, keeps them within vdd.
+
+### 8.3 Results
+The following table gives the frontend deck's figures of the first cut (the wire estimates in frontend, as here) and of this bootstrap (`signoff sim signoff/laiflash.toml frontend --corner C`, schematic; lead order from the same deck with the slice's phase order). Delay at 0.6 / 0.8 / 1.0 V, spread, reference settling and reset memory.
+
+| Corner | First cut | This bootstrap | Lead-order deck |
+|---|---|---|---|
+| tt | 24.4 / 24.5 / 24.7 ps, 0.23 ps, 2.43 mV, 0.019 mV | 26.0 / 26.1 / 26.2 ps, 0.16 ps, 2.43 mV, 0.016 mV | 26.0 / 26.0 / 26.1 ps, 0.14 ps, 2.44 mV, 0.015 mV |
+| ss_hot | 35.1 / 35.8 / 36.6 ps, 1.53 ps, 4.63 mV, 0.087 mV | 38.2 / 38.5 / 39.0 ps, 0.86 ps, 4.63 mV, 0.267 mV | 37.1 / 37.6 / 38.1 ps, 1.03 ps, 5.03 mV, 0.257 mV |
+| ss_cold | 25.6 / 25.8 / 26.1 ps, 0.48 ps, 3.63 mV, 0.063 mV | 27.2 / 27.4 / 27.6 ps, 0.33 ps, 3.62 mV, 0.249 mV | 26.9 / 27.1 / 27.2 ps, 0.31 ps, 5.14 mV, 0.223 mV |
+| ff_cold | 19.6 / 19.6 / 19.6 ps, 0.06 ps, 0.63 mV, 0.007 mV | 21.3 / 21.3 / 21.3 ps, 0.07 ps, 0.63 mV, 0.006 mV | 21.5 / 21.4 / 21.4 ps, 0.07 ps, 0.62 mV, 0.006 mV |
+
+The tracking budget (40 ps, 15 ps of spread) holds at every corner, ss_hot with 1.0 ps to spare; reference settling is unchanged in the deck (the lead-order deck's ph1sb comes two inverters later, so its switches open later and its settling is not comparable). The reset memory at the slow corners rises from 0.06 to 0.09 mV to 0.25 to 0.27 mV, within the 2 mV of a threshold shift but a step that the slice deck has to confirm.
+
+The following table gives the largest voltage of any pair inside the four bootstraps of each cell, input and calibration switches apart, and the top-plate wells' largest reverse bias (`make voltages VOLTAGE_RUNS="frontend_voltages.tt frontend_voltages.ss_hot frontend_voltages.ss_cold frontend_voltages.ff_cold" JOBS=2`, schematic; lead order through a copy of voltages/voltages.toml naming the lead-order deck).
+
+| Corner | Input switches | Calibration switches | Top-plate well | Lead order: input / calibration |
+|---|---|---|---|---|
+| tt | 1.937 V, xmct vgd | 2.018 V, xmcb vgs (ph1cb) | 2.50 V | 1.850 / 1.804 V |
+| ss_hot | 1.744 V, xmct vgd | 1.807 V, xmoff vgd | 2.40 V | 1.689 / 1.625 V |
+| ss_cold | 1.766 V, xmct vgd | 1.796 V, xmoff vgd | 2.42 V | 1.666 / 1.624 V |
+| ff_cold | 2.121 V, xmct vgd | 2.230 V, xmcb vgs (ph1cb) | 2.55 V | 2.008 / 1.983 V |
+
+The first cut's 2.53 to 2.67 V on xmon (gate to source) is gone: xmon now sees at most 1.94 V at tt. The top-plate nwell faces the substrate with up to vin + vdd, 2.55 V at ff_cold; it is a reverse-biased well junction, not an oxide, and is judged against the kit's junction rating (its 5 V devices use the same nwell at 5.5 V; the model's nwell breakdown is 16.8 V), with no forward bias at any corner (its forward figure is below -1.1 V). The isolated pwells of xmcas stand at most vdd below their deep nwell (2.02 V at ff_cold, vdd plus the phase edge), also with no forward bias.
+
+At ff_cold, where vdd is itself 1.98 V, edge overshoot remains: in the deck 96 of 120 bootstrap devices pass 1.98 V at some instant, 42 of them 2.0 V. The worst are the calibration switches' xmcb and xmoff at 2.23 V, from ph1cb lifted 0.25 V above vdd by the deck's phase couplings, and the input switches' xmct, xmon and xmhold at 2.12 V, from the late true phase lifting the bottom plate (8.2). In the lead-order deck 30 devices pass 2.0 V, the worst xmct at 2.008 V: at turn-on the switch gate is kicked 17 mV below ground through xmoff's and xmcas's overlap as ph1sb falls, while the top plate stands 10 mV above vdd.
