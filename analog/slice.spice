@@ -20,7 +20,7 @@
 xbuffers ph1s ph1c ph1e ph2 ph2b lclkb ph1sb ph1cb ph1eb ph2rb ph2r lclk vdd vss phase_buffers
 
 * front end and preamplifier
-xfront vinp vinn refp refn gp gn ph1sb ph1cb ph1eb ph2r ph2rb vdd vss frontend
+xfront vinp vinn refp refn gp gn ph1s ph1sb ph1c ph1cb ph1eb ph2r ph2rb vdd vss frontend
 xpre gp gn outp outn vbn vdd vss preamp
 
 * direct coupling, C

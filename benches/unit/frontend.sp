@@ -35,10 +35,10 @@ cwph1eb ph1eb vss 25f
 cwph2r  ph2r  vss 25f
 cwph2rb ph2rb vss 25f
 cwlclk  lclk  vss 45.7f
-xmdp vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmdn vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmip vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmin vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdp vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmip vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmin vlatch_cell ph1eb vlatch_cell vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 vlatch_cell vlatch_cell vss 1.3
 .param away={level > 0.7 ? level - 0.2 : level + 0.2}
 * The ramp spans 10.5 to 11.4 ns, centred on 10.95 ns, so that it covers the
@@ -50,7 +50,7 @@ rtap tap_source tap 1k
 vother other_source vss 0.8
 rother other_source vinn 50
 rothertap other_source othertap 1k
-xfront vinp vinn tap othertap gp gn ph1sb ph1cb ph1eb ph2r ph2rb vdd vss frontend
+xfront vinp vinn tap othertap gp gn ph1s ph1sb ph1c ph1cb ph1eb ph2r ph2rb vdd vss frontend
 xpre gp gn outp outn vbn vdd vss preamp
 cinput vinp vss 400f
 cothers vinn vss 400f
