@@ -318,13 +318,15 @@ def source_commit(inputs, root=ROOT, made=None):
     return earlier[0] if earlier else matching[0][0]
 
 
-def read_run(name, folder, root=ROOT):
-    """A report folder with its configuration, signoff/NAME.toml."""
+def read_run(name, folder, root=ROOT, configurations=None):
+    """A report folder with its configuration, signoff/NAME.toml under
+    configurations (the project's root unless given)."""
     folder = pathlib.Path(folder)
+    configurations = pathlib.Path(configurations or root)
     report = read_report(folder)
     if report["name"] != name:
         raise DatasheetError(f"{folder}/report.json: a run of {report['name']}, not of {name}")
-    configuration = read_configuration(pathlib.Path(root) / "signoff" / f"{name}.toml", root)
+    configuration = read_configuration(configurations / "signoff" / f"{name}.toml", configurations)
     inputs = report.get("inputs") if isinstance(report.get("inputs"), dict) else {}
     # signoff leaves its .signoff mark when the run starts
     made = min((folder / name).stat().st_mtime for name in (".signoff", "report.json")
@@ -540,11 +542,14 @@ def main(arguments=None):
                         help="datasheet to write; an empty string writes none")
     parser.add_argument("--plots", default="doc/datasheet", help="folder of the datasheet's plots")
     parser.add_argument("--root", default=str(ROOT), help="the project's root")
+    parser.add_argument("--configurations", default=None, metavar="FOLDER",
+                        help="folder whose signoff/NAME.toml the runs were made with (default the root)")
     options = parser.parse_args(arguments)
     root = pathlib.Path(options.root)
 
     try:
-        runs = [read_run(name, root / getattr(options, name), root) for name in CONFIGURATIONS]
+        runs = [read_run(name, root / getattr(options, name), root, options.configurations)
+                for name in CONFIGURATIONS]
         pending = read_pending(root / options.pending)
         rows = collect(runs, pending, root)
     except DatasheetError as error:
@@ -568,6 +573,8 @@ def _command_line(options):
     for name in CONFIGURATIONS:
         if getattr(options, name) != DEFAULT_FOLDERS[name]:
             words += [f"--{name}", getattr(options, name)]
+    if options.configurations:
+        words += ["--configurations", options.configurations]
     return shlex.join(words)
 
 

@@ -109,7 +109,7 @@ def test_included_limits_are_merged():
     laiflash = read_configuration(CASE / "signoff" / "laiflash.toml", CASE)
     assert [corner["name"] for corner in laiflash["corner"]] == ["tt", "ss_hot"]
     assert len(laiflash["spec"]) == 6
-    assert len(laiflash["bench"]) == 5
+    assert len(laiflash["bench"]) == 6
 
 
 # ---------------------------------------------------------------- command
@@ -165,6 +165,7 @@ def test_garbled_values_are_refused(tmp_path):
 def test_document_names_its_command_runs_and_leaves_absent_plots_out(tmp_path, capsys):
     output = tmp_path / "doc" / "datasheet.md"
     arguments = ["--laiflash", str(CASE / "runs" / "laiflash"), "--slice", str(CASE / "runs" / "slice"),
+                 "--configurations", str(CASE),
                  "--output", str(output), "--plots", str(tmp_path / "doc" / "datasheet")]
     assert main(arguments) == 0
     head = output.read_text().splitlines()[2]

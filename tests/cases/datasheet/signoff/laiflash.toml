@@ -34,3 +34,8 @@ no_corners = "a logic bench"
 [[bench]]
 name    = "flow"
 command = "python3 benches/flow.py"
+
+[[bench]]
+name    = "slice"
+command = "python3 benches/slice.py"
+cell    = ["ladder", "slice"]
