@@ -96,13 +96,15 @@ def nominal_control(vdd, full=True):
     # memory: the first sample MEMORY_STEP above the level
     control.bisect("above", memory_window, memory_trials, reference="before", first_offset=MEMORY_STEP)
     # trim step at the corner's supply and at the calibration supply
+    # The forced code moves the threshold by up to 55 mV (ff_cold, 1.98 V)
+    # with the 1.5 um unit, so the windows span 72 mV a side.
     control.force_trim(FORCED_CODE, vdd)
-    control.bisect("after", (-0.040, 0.040), 12 if full else 10, reference="before")
+    control.bisect("after", (-0.072, 0.072), 13 if full else 11, reference="before")
     if not full:
         return control
     control.set_supply(CALIBRATION_SUPPLY)
     control.force_trim(FORCED_CODE, CALIBRATION_SUPPLY)
-    control.bisect("after_high", (-0.040, 0.040), 12, reference="before")
+    control.bisect("after_high", (-0.072, 0.072), 13, reference="before")
     control.force_trim(0, CALIBRATION_SUPPLY)
     control.bisect("before_high", (-0.012, 0.012), 10, reference="before")
     control.set_supply(vdd)
