@@ -1,0 +1,368 @@
+# ============================================================================
+# slice_compact.tcl -- compact slice drawing, latch block drawn
+# ============================================================================
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
+# Writes build/layout/slice.gds.
+#
+# Each device sits at its own coordinate and each wire is an explicit
+# segment. The p half lies left of the slice's axis (x = 0); the n half is
+# the same drawing mirrored, with the n nets. Layers: metal 1 for the
+# supply rails over their taps, metal 2 for vertical stubs from terminals,
+# metal 3 for horizontal tracks, metal 4 for the full-height trunks in the
+# channel on the axis, the column spines and the capacitor plates. All
+# units are microns.
+
+# ---------------------------------------------------------------- drawing
+set grid 0.005
+set mirror 0
+set names {}
+
+proc g {v} { return [format %.3f [expr {round($v / $::grid) * $::grid}]] }
+proc mx {x} { expr {$::mirror ? -($x) : $x} }
+
+# a rectangle in slice coordinates, mirrored in the n half
+proc rect {layer x1 y1 x2 y2} {
+    set a [mx $x1]; set b [mx $x2]
+    box values [g [expr {min($a, $b)}]]um [g [expr {min($y1, $y2)}]]um \
+        [g [expr {max($a, $b)}]]um [g [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# net name of the half being drawn: p names in the p half, n names mirrored
+proc n {name} {
+    if {!$::mirror} { return $name }
+    foreach {from to} {_p _n _n _p tp tn tn tp dp dn dn dp ip in in ip gp gn gn gp lp ln ln lp
+        outp outn outn outp xbsp xbsn xbsn xbsp xbcp xbcn xbcn xbcp refp refn refn refp
+        vinp vinn vinn vinp set_ reset_ reset_ set_ out_bar out out out_bar} {
+        if {[string first $from $name] >= 0} { return [string map [list $from $to] $name] }
+    }
+    return $name
+}
+
+# ---------------------------------------------------------------- devices
+# One generated cell per parameter set; each use places its origin at (x, y).
+proc place {device name params x y {orientation 0}} {
+    set key "$device $params"
+    if {![info exists ::generated($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::$device ${name} {*}[dict merge [sky130::${device}_defaults] $params]
+        set ::generated($key) [instance list celldef $name]
+        select cell $name
+        delete
+    }
+    getcell $::generated($key) $orientation child 0 0 parent [g $x]um [g $y]um
+    identify $name
+    select clear
+}
+
+# A single-finger fet with its diffusion from yb to yb + w, centred at xc.
+# Gate contact below the diffusion, or above with flip. Records the pins
+# NAME.s (outer strip in the p half), NAME.d (inner strip) and NAME.g.
+proc fet {name device w l xc yb {flip 0}} {
+    set name [n $name]
+    set pfet [string match *pfet* $device]
+    set offset [expr {$pfet ? 0.18 : 0.155}]
+    set gap [expr {$pfet ? 0.205 : 0.16}]
+    set y [expr {$flip ? $yb + $w / 2.0 + $offset : $yb + $w / 2.0 - $offset}]
+    place sky130_fd_pr__$device $name [list w $w l $l nf 1 guard 0 topc 0 botc 1] \
+        [mx $xc] $y [expr {$flip ? "v" : "0"}]
+    set sd [expr {$l / 2.0 + 0.145}]
+    set yt [expr {$yb + $w}]
+    set ::pin($name.s) [list sd [expr {$xc - $sd}] $yb $yt]
+    set ::pin($name.d) [list sd [expr {$xc + $sd}] $yb $yt]
+    set gy [expr {$flip ? $yt + $gap + 0.115 : $yb - $gap - 0.115}]
+    set ::pin($name.g) [list gate $xc $gy $gy]
+}
+
+# MIM unit of side a centred at (xc, yc); the n half's units are mirror
+# images. Pins NAME.top (metal 4 over the plate) and NAME.bot (metal 4
+# strip beside it, outer side in the p half).
+proc mim {name side xc yc} {
+    set name [n $name]
+    place sky130_fd_pr__cap_mim_m3_1 $name [list w $side l $side] [mx $xc] $yc \
+        [expr {$::mirror ? "0" : "h"}]
+}
+
+# ---------------------------------------------------------------- wires
+proc m1 {x1 y1 x2 y2} { rect m1 $x1 $y1 $x2 $y2 }
+proc m2v {x y1 y2} { rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
+proc m3h {y x1 x2} { rect m3 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.17}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.17}] }
+proc m4v {x y1 y2 {w 0.3}} { rect m4 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
+proc m4h {y x1 x2 {w 0.3}} { rect m4 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
+
+# via 1 with its metals stretched along y (on a strip) or x (on a gate pad)
+proc via1 {x y {along y}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$along eq "y"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+proc via2 {x y} {
+    set a [mx $x]
+    box values [g [expr {$a - 0.14}]]um [g [expr {$y - 0.14}]]um [g [expr {$a + 0.14}]]um [g [expr {$y + 0.14}]]um
+    sky130::via2_draw
+}
+proc via3 {x y} {
+    set a [mx $x]
+    box values [g [expr {$a - 0.16}]]um [g [expr {$y - 0.16}]]um [g [expr {$a + 0.16}]]um [g [expr {$y + 0.16}]]um
+    sky130::via3_draw
+}
+# metal 2 to metal 4 at one point
+proc stack {x y} {
+    via2 $x $y; via3 $x $y
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.21}] [expr {$x + 0.3}] [expr {$y + 0.21}]
+}
+
+# A pin's stub to height y: via 1 at the strip's end nearest y (or on the
+# gate pad), metal 2 to y, via 2 onto the track there.
+proc stub {pinname y {end via2}} {
+    lassign $::pin([n $pinname]) kind x y1 y2
+    if {$kind eq "gate"} {
+        via1 $x $y1 x
+        set from $y1
+    } elseif {$y > $y2} {
+        set from [expr {$y2 - 0.13}]
+        via1 $x $from
+    } else {
+        set from [expr {$y1 + 0.13}]
+        via1 $x $from
+    }
+    m2v $x [expr {min($from, $y) - 0.16}] [expr {max($from, $y) + 0.16}]
+    if {$end eq "via2"} { via2 $x $y }
+    if {$end eq "stack"} { stack $x $y }
+}
+proc pinx {pinname} { lindex $::pin([n $pinname]) 1 }
+
+# A track: metal 3 at height y over the x values given, with the stubs of
+# the pins listed; extra x values only widen it.
+proc track {y pins {xs {}}} {
+    foreach p $pins { stub $p $y; lappend xs [pinx $p] }
+    m3h $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# A source strip tied to a rail at height y on metal 1.
+proc tie {pinname y} {
+    lassign $::pin([n $pinname]) kind x y1 y2
+    if {$y > $y2} { m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y } else { m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y2 }
+}
+
+# ---------------------------------------------------------------- rails
+# Supply rail centred at y from x1 to x2: tap diffusion, contacts and metal 1.
+proc rail {kind x1 x2 y} {
+    if {$kind eq "vss"} { set diff psd; set contact psc } else { set diff nsd; set contact nsc }
+    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    # a rail that ends on the axis continues in the other half
+    set e [expr {$x2 == 0 ? 0 : 1}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12 * $e}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04 * $e}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2 * $e}] [expr {$y + 0.085}]
+    rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+proc label_at {name layer x y} {
+    set a [mx $x]
+    box values [g [expr {$a - 0.05}]]um [g [expr {$y - 0.05}]]um [g [expr {$a + 0.05}]]um [g [expr {$y + 0.05}]]um
+    label $name c $layer
+}
+
+# ---------------------------------------------------------------- floorplan
+# Channel on the axis: metal 4 trunks over the full height.
+array set trunk {
+    vss 0 ph1eb -0.7 lclk 0.7 ph1sb -1.4 ph1cb 1.4 ph2r -2.1 ph2rb 2.1
+    vdd -2.8 vlatch 2.8 vbn -3.5
+}
+set half 17.5          ;# half width of the slice; vinp, vinn at its edges
+
+# the trunk's x, given so that the mirrored drawing lands on it
+proc tx {name} { mx $::trunk($name) }
+# a track's connection to a trunk
+proc trunk_tap {name y} { via3 [tx $name] $y }
+
+# supply rail from x1 to the axis, joined to its trunk in the channel
+proc axis_rail {kind x1 y} {
+    rail $kind $x1 0 $y
+    set x [tx $kind]
+    via1 $x $y; stack $x $y
+}
+
+# ---------------------------------------------------------------- latch
+# One half of a StrongARM latch from y0 up; px names the instance.
+# Core: row A (tail, input, pull-down), trim row T beside row B
+# (precharges, pull-up); logic above (buffer, driver, NAND, trim drivers).
+proc latch_half {px y0} {
+    set yA [expr {$y0 + 1.8}]
+    set yT [expr {$yA + 6.75}]
+    set yB [expr {$yA + 8.2}]
+    set s0 [expr {$y0 + 0.95}]
+    # row A
+    fet ${px}_xtail_p nfet_01v8 3 0.15 -0.6 $yA
+    fet ${px}_xinput_p nfet_01v8 4 0.15 -1.8 $yA
+    fet ${px}_xcross_pulldown_p nfet_01v8_lvt 3 0.15 -3.1 $yA
+    axis_rail vss -17.0 [expr {$yA + 4.5}]
+    tie ${px}_xtail_p.d [expr {$yA + 4.3}]
+    # row B: gates on top, rail below
+    fet ${px}_xprecharge_integrate_p pfet_01v8 0.42 0.15 -0.6 $yB 1
+    fet ${px}_xprecharge_sense_p pfet_01v8 0.42 0.15 -1.8 $yB 1
+    fet ${px}_xcross_pullup_p pfet_01v8_lvt 1 0.35 -3.1 $yB 1
+    axis_rail vdd -3.75 [expr {$yB - 0.6}]
+    rect nwell -4.15 [expr {$yB - 1.0}] 0 [expr {$yB + 1.8}]
+    foreach d {xprecharge_integrate_p xprecharge_sense_p xcross_pullup_p} { tie ${px}_$d.d [expr {$yB - 0.4}] }
+    # trim row: units of 0.64 um, bit k with 2^k fingers, gates on two straps
+    set x -4.6
+    foreach bit {0 1 2 3} nf {1 2 4 8} {
+        set width [expr {$nf * 0.48 + 0.25}]
+        set c [expr {$x - $width / 2.0}]
+        place sky130_fd_pr__nfet_01v8 [n ${px}_xtrim_p$bit] [list w 0.64 l 0.15 nf $nf guard 0 topc 1 botc 1] \
+            [mx $c] [expr {$yT + 0.32}]
+        set strips($bit) {}
+        for {set i 0} {$i <= $nf} {incr i} {
+            set sx [expr {$c + ($i - $nf / 2.0) * 0.48}]
+            lappend strips($bit) $sx
+            via1 $sx [expr {$yT + 0.32}]
+        }
+        set x [expr {$x - $width - 0.4}]
+    }
+    # load: two fingers of 1.5 um
+    foreach k {0 1} xc {-14.9 -16.1} {
+        fet ${px}_xload_p$k nfet_01v8 1.5 0.3 $xc $yT
+        tie ${px}_xload_p$k.s [expr {$yT + 2.0}]
+        tie ${px}_xload_p$k.d [expr {$yT + 2.0}]
+    }
+    m1 -4.39 [expr {$yT - 0.39}] -16.3 [expr {$yT - 0.16}]
+    m1 -4.39 [expr {$yT + 0.8}] [expr {$x + 0.4}] [expr {$yT + 1.03}]
+    m1 -4.39 [expr {$yT - 0.39}] -4.16 [expr {$yT + 1.03}]
+    rail vss -17.0 -4.6 [expr {$yT + 2.0}]
+    m1 -17.0 [expr {$yA + 4.5}] -16.7 [expr {$yT + 2.0}]
+    # integrate node
+    set yi [expr {$yA + 5.95}]
+    via1 -4.275 [expr {$yT - 0.275}] x
+    m2v -4.275 [expr {$yi - 0.16}] [expr {$yT - 0.1}]
+    via2 -4.275 $yi
+    track $yi [list ${px}_xinput_p.s ${px}_xcross_pulldown_p.d ${px}_xprecharge_integrate_p.s] {-4.275}
+    # tail, joined across the axis
+    track [expr {$yA + 5.25}] [list ${px}_xtail_p.s ${px}_xinput_p.d] {0}
+    # sense node, out to the buffer's column spine
+    set ys [expr {$yA + 6.65}]
+    track $ys [list ${px}_xcross_pulldown_p.s ${px}_xcross_pullup_p.s ${px}_xprecharge_sense_p.s] {-5.5}
+    via3 -5.5 $ys
+    # gates: lclk to its trunk, cross-coupled gates on a spine at x = -4.15
+    stub ${px}_xtail_p.g $s0
+    m3h $s0 -0.6 [tx lclk]
+    trunk_tap lclk $s0
+    set s3 [expr {$yB + 2.0}]
+    stub ${px}_xprecharge_integrate_p.g $s3
+    stub ${px}_xprecharge_sense_p.g $s3
+    m3h $s3 -1.8 [tx lclk]
+    trunk_tap lclk $s3
+    stub ${px}_xcross_pulldown_p.g $s0
+    m3h $s0 -3.1 -4.15
+    stub ${px}_xcross_pullup_p.g $s3
+    m3h $s3 -3.1 -4.15
+    via3 -4.15 $s0
+    via3 -4.15 $s3
+    m4v -4.15 [expr {$s0 - 0.2}] [expr {$s3 + 0.2}]
+    # trim tracks, bits 0 and 2 low, 1 and 3 high, each to its spine
+    foreach bit {0 1 2 3} spine {-6.2 -7.6 -9.05 -10.4} level {0 1 0 1} {
+        set yt [expr {$yT + 2.7 + 0.7 * $level}]
+        foreach sx $strips($bit) { m2v $sx [expr {$yT + 0.2}] [expr {$yt + 0.16}]; via2 $sx $yt }
+        m3h $yt [tcl::mathfunc::min {*}$strips($bit) $spine] [tcl::mathfunc::max {*}$strips($bit) $spine]
+        via3 $spine $yt
+        set trim_low($bit) $yt
+    }
+    # ---- logic
+    set yL [expr {$yB + 3.2}]
+    set sC [expr {$yL + 0.4}]
+    set yC [expr {$yL + 1.2}]
+    set yD [expr {$yC + 7.8}]
+    set sD [expr {$yD + 2.3}]
+    set columns {-5.5 -6.9 -8.3 -9.7 -11.1 -12.5 -13.9 -15.3}
+    lassign $columns L1 L2 L3 L4 L5 L6 L7 L8
+    fet ${px}_xbuffer_pulldown_p nfet_01v8 0.42 0.15 $L1 $yC
+    fet ${px}_xdrive_pulldown_p nfet_01v8 0.6 0.15 $L2 $yC
+    fet ${px}_xset_pulldown_input nfet_01v8 0.84 0.15 $L3 $yC
+    fet ${px}_xset_pulldown_feedback nfet_01v8 0.84 0.15 $L4 $yC
+    fet ${px}_xbuffer_pullup_p pfet_01v8_lvt 0.6 0.35 $L1 $yD 1
+    fet ${px}_xdrive_pullup_p pfet_01v8 1 0.15 $L2 $yD 1
+    fet ${px}_xset_pullup_input pfet_01v8 1.5 0.15 $L3 $yD 1
+    fet ${px}_xset_pullup_feedback pfet_01v8 1.5 0.15 $L4 $yD 1
+    foreach bit {0 1 2 3} L [list $L5 $L6 $L7 $L8] {
+        fet ${px}_xtrim_driver_pulldown_p$bit nfet_01v8 0.42 0.15 $L $yC
+        fet ${px}_xtrim_driver_pullup_p$bit pfet_01v8 0.42 0.15 $L $yD 1
+    }
+    axis_rail vss -15.9 [expr {$yC + 1.35}]
+    axis_rail vdd -15.9 [expr {$yD - 0.6}]
+    rect nwell 0 [expr {$yD - 1.0}] -16.3 [expr {$yD + 2.0}]
+    foreach d {xbuffer_pulldown_p xdrive_pulldown_p xset_pulldown_input
+        xtrim_driver_pulldown_p0 xtrim_driver_pulldown_p1 xtrim_driver_pulldown_p2 xtrim_driver_pulldown_p3} {
+        tie ${px}_$d.d [expr {$yC + 1.15}]
+    }
+    foreach d {xbuffer_pullup_p xdrive_pullup_p xset_pullup_input xset_pullup_feedback
+        xtrim_driver_pullup_p0 xtrim_driver_pullup_p1 xtrim_driver_pullup_p2 xtrim_driver_pullup_p3} {
+        tie ${px}_$d.d [expr {$yD - 0.4}]
+    }
+    # column spines: gates of the n row below, of the p row above
+    set nrow {xbuffer_pulldown_p xdrive_pulldown_p xset_pulldown_input xset_pulldown_feedback
+        xtrim_driver_pulldown_p0 xtrim_driver_pulldown_p1 xtrim_driver_pulldown_p2 xtrim_driver_pulldown_p3}
+    set prow {xbuffer_pullup_p xdrive_pullup_p xset_pullup_input xset_pullup_feedback
+        xtrim_driver_pullup_p0 xtrim_driver_pullup_p1 xtrim_driver_pullup_p2 xtrim_driver_pullup_p3}
+    foreach a $nrow b $prow L $columns {
+        stub ${px}_$a.g $sC stack
+        stub ${px}_$b.g $sD stack
+        m4v $L [expr {$sC - 0.2}] [expr {$sD + 0.2}]
+    }
+    # the buffer's spine reaches down to the sense track
+    m4v $L1 [expr {$ys - 0.2}] $sC
+    # middle band
+    set lv [lmap k {0 1 2 3 4 5 6} {expr {$yC + 2.1 + 0.7 * $k}}]
+    track [lindex $lv 0] [list ${px}_xbuffer_pulldown_p.s ${px}_xbuffer_pullup_p.s] [list $L2]
+    via3 $L2 [lindex $lv 0]
+    track [lindex $lv 0] [list ${px}_xset_pulldown_input.s ${px}_xset_pulldown_feedback.d]
+    track [lindex $lv 1] [list ${px}_xdrive_pulldown_p.s ${px}_xdrive_pullup_p.s] [list $L3]
+    via3 $L3 [lindex $lv 1]
+    track [lindex $lv 2] [list ${px}_xset_pulldown_feedback.s ${px}_xset_pullup_input.s ${px}_xset_pullup_feedback.s]
+    set out_x [pinx ${px}_xset_pulldown_feedback.s]
+    # trim nets: the spine from the trim row to the drivers
+    foreach bit {0 1 2 3} spine {-6.2 -7.6 -9.05 -10.4} level {4 3 1 0} {
+        set y [lindex $lv $level]
+        track $y [list ${px}_xtrim_driver_pulldown_p$bit.s ${px}_xtrim_driver_pullup_p$bit.s] [list $spine]
+        via3 $spine $y
+        m4v $spine [expr {$trim_low($bit) - 0.2}] [expr {$y + 0.2}]
+    }
+    return [list [lindex $lv 5] [lindex $lv 6] $out_x $L4 [lindex $lv 2] $y0 $sD]
+}
+
+# A whole latch: both halves, the cross-coupled and SR nets across the
+# axis, and the port labels.
+proc latch {px y0 input output prefix} {
+    foreach m {0 1} {
+        set ::mirror $m
+        set info [latch_half $px $y0]
+    }
+    set ::mirror 0
+    lassign $info c1 c2 out_x L4 out_y
+    set yA [expr {$y0 + 1.8}]
+    # sense nodes to the other half's gate spine
+    m3h [expr {$yA + 3.8}] -4.15 3.32
+    via3 -4.15 [expr {$yA + 3.8}]
+    via2 3.32 [expr {$yA + 3.8}]
+    m3h [expr {$yA + 3.1}] 4.15 -3.32
+    via3 4.15 [expr {$yA + 3.1}]
+    via2 -3.32 [expr {$yA + 3.1}]
+    # out and out_bar to the other half's feedback gates
+    foreach sign {1 -1} y [list $c1 $c2] {
+        set x [expr {$sign * $out_x}]
+        m2v $x $out_y [expr {$y + 0.16}]
+        via2 $x $y
+        m3h $y $x [expr {-$sign * $L4}]
+        via3 [expr {-$sign * $L4}] $y
+    }
+    label_at $output m3 $out_x $out_y
+    foreach bit {0 1 2 3} L {-11.1 -12.5 -13.9 -15.3} {
+        label_at ${prefix}tp$bit m4 $L [expr {$y0 + 14}]
+        label_at ${prefix}tn$bit m4 [expr {-$L}] [expr {$y0 + 14}]
+    }
+}
