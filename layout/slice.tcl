@@ -38,7 +38,7 @@ proc rect {layer x1 y1 x2 y2} {
 # net name of the half being drawn: p names in the p half, n names mirrored
 proc n {name} {
     if {!$::mirror} { return $name }
-    foreach {from to} {_p _n _n _p tp tn tn tp dp dn dn dp ip in in ip gp gn gn gp lp ln ln lp
+    foreach {from to} {outp_next outn_next outn_next outp_next _p _n _n _p tp tn tn tp dp dn dn dp ip in in ip gp gn gn gp lp ln ln lp
         outp outn outn outp xbsp xbsn xbsn xbsp xbcp xbcn xbcn xbcp refp refn refn refp
         vinp vinn vinn vinp set_ reset_ reset_ set_ out_bar out out out_bar} {
         if {[string first $from $name] >= 0} { return [string map [list $from $to] $name] }
@@ -185,6 +185,8 @@ set pairs {lclk 0.7 ph1eb 3.5 ph1sb 4.2 ph1cb 4.9 ph2r 5.6 ph2rb 6.3
 set singles {vss 0 vdd -1.4 vbn 1.4 ph1e -2.1 ph2 2.1 ph2b -2.8 lclkb 2.8
     vinp -18.7 vinn 18.7}
 set full {vss vdd vbn ph1e ph2 ph2b lclkb vinp vinn vlatch ph1c ph1s}
+# heights at which full-height pairs cross the slice to join their lines
+set joins {vlatch 0.5 ph1c 1.2 ph1s 1.9}
 
 # the line of net name in the half being drawn, in drawing coordinates
 proc line_x {name} {
@@ -216,11 +218,14 @@ proc draw_lines {height} {
         if {[lsearch $::full $name] >= 0} {
             set y1 0; set y2 $height
         } elseif {[info exists ::used($name)]} {
-            set y1 [expr {[tcl::mathfunc::min {*}$::used($name)] - 0.3}]
-            set y2 [expr {[tcl::mathfunc::max {*}$::used($name)] + 0.3}]
+            set y1 [expr {[tcl::mathfunc::min {*}$::used($name)] - 0.45}]
+            set y2 [expr {[tcl::mathfunc::max {*}$::used($name)] + 0.45}]
         } else { continue }
         if {[dict exists $::pairs $name]} {
             m4v -$x $y1 $y2; m4v $x $y1 $y2
+            # the pair joined across the slice at its lower end
+            set yj [expr {[dict exists $::joins $name] ? [dict get $::joins $name] : $y1 + 0.45}]
+            m3h $yj -$x $x; via3 -$x $yj; via3 $x $yj
             set x -$x
         } else { m4v $x $y1 $y2 }
         # ports on their lines
@@ -412,14 +417,92 @@ proc latch {px y0 input output prefix} {
     }
 }
 
+# ---------------------------------------------------------------- coupling
+# One half of the coupling block from Y up, below the direct latch at yd:
+# row 1 the direct pair (bottom plates on outp), row 2 the interpolating
+# pair (outp, outp_next), the latch-side resets beside the channel.
+# dp rises at x = -4.6 to the direct latch; ip leaves under row 2 and
+# rises at x = -15.95, beside the vlatch line, to the interpolated latch
+# at yi.
+proc coupling_half {Y yd yi} {
+    # units keep 1.34 um from any other metal 3 (capm.11)
+    set xb -8.0
+    set xo -13.1
+    set r2 [expr {$Y + 4.0}]
+    set r1 [expr {$Y + 7.7}]
+    mim xcdp1 2.08 $xb $r1
+    mim xcdp0 2.08 $xo $r1
+    mim xcip1 2.09 $xb $r2
+    mim xcip2 2.09 $xo $r2
+    # latch-side resets, gates on top
+    fet xmdp pfet_01v8_lvt 3 0.35 -1.2 [expr {$Y + 1.6}] 1
+    fet xmip pfet_01v8_lvt 3 0.35 -2.6 [expr {$Y + 1.6}] 1
+    rect nwell -3.6 [expr {$Y + 1.1}] 0 [expr {$Y + 6.75}]
+    axis_rail vdd -3.4 [expr {$Y + 6.3}]
+    set yg [expr {$Y + 5.5}]
+    stub xmdp.g $yg
+    stub xmip.g $yg
+    to_line ph1eb $yg -1.2
+    # vlatch on metal 1 to its outer line
+    set yv [expr {$Y + 0.75}]
+    tie xmdp.s $yv
+    tie xmip.s $yv
+    m1 -1.635 [expr {$yv - 0.2}] -16.6 [expr {$yv + 0.2}]
+    via1 -16.6 $yv; stack -16.6 $yv
+    tap vlatch $yv
+    # dp: reset drain, riser, strap over row 1, latch input
+    set yd1 [expr {$Y + 1.1}]
+    set ys [expr {$yd - 0.3}]
+    stub xmdp.d $yd1
+    m3h $yd1 [pinx xmdp.d] -4.6
+    via3 -4.6 $yd1
+    m4v -4.6 [expr {$yd1 - 0.165}] [expr {$ys + 0.15}]
+    foreach xc [list $xb $xo] {
+        m4v [expr {$xc + 0.73}] [expr {$r1 + 0.72}] [expr {$ys + 0.15}] 0.6
+    }
+    m4h $ys [expr {$xo + 0.43}] -4.45
+    via3 -4.6 $ys
+    stub ${::latch_direct}_xinput_p.g $ys
+    m3h $ys -1.8 -4.6
+    # ip: reset drain, strap under row 2, outer riser, latch input
+    set yi1 [expr {$Y + 0.4}]
+    set yr [expr {$yi - 0.3}]
+    stub xmip.d $yi1
+    m3h $yi1 [pinx xmip.d] -4.3
+    via3 -4.3 $yi1
+    foreach xc [list $xb $xo] {
+        m4v [expr {$xc + 0.73}] [expr {$yi1 - 0.15}] [expr {$r2 - 0.72}] 0.6
+    }
+    m4h $yi1 -15.95 -4.135
+    m4v -15.95 [expr {$yi1 - 0.15}] [expr {$yr + 0.15}]
+    via3 -15.95 $yr
+    stub ${::latch_interp}_xinput_p.g $yr
+    m3h $yr -1.8 -15.95
+    # outp: bottom-plate strips of xcip1, xcdp1, xcdp0 joined on metal 4,
+    # down to metal 3 under the ip strap
+    set sb [expr {$xb - 1.71}]
+    set so [expr {$xo - 1.71}]
+    set yj [expr {$r2 + 1.85}]
+    m4v $sb [expr {$Y + 1.2}] [expr {$r1 - 1.0}] 0.48
+    m4h $yj $so $sb
+    m4v $so [expr {$yj - 0.15}] [expr {$r1 - 1.0}] 0.48
+    via3 $sb [expr {$Y + 1.2}]
+    label_at [n outp] m4 $sb [expr {$r2 + 1.85}]
+    label_at [n outp_next] m4 $so $r2
+}
+
 # ---------------------------------------------------------------- slice
 set y_direct 60.0
 set y_interp 87.0
 set height 115.0
 
+set y_coupling 49.5
+set latch_direct xdirect
+set latch_interp xinterp
 proc slice {} {
     latch xdirect $::y_direct dp d d
     latch xinterp $::y_interp ip i i
+    foreach m {0 1} { set ::mirror $m; coupling_half $::y_coupling $::y_direct $::y_interp }
     set ::mirror 0; set ::xoff 0
 }
 
@@ -439,7 +522,7 @@ if {[catch {
         puts "Magic DRC: [drc list count total]"
         foreach {why boxes} [drc listall why] {
             puts "  $why ([llength $boxes])"
-            foreach b [lrange $boxes 0 7] { puts "    [lmap v $b {format %.3f [expr {$v * 0.005}]}]" }
+            foreach b [lrange $boxes 0 [expr {[info exists ::env(SLICE_DRC_ALL)] ? 1000 : 7}]] { puts "    [lmap v $b {format %.3f [expr {$v * 0.005}]}]" }
         }
     }
 } problem]} {
