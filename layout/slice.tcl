@@ -491,18 +491,70 @@ proc coupling_half {Y yd yi} {
     label_at [n outp_next] m4 $so $r2
 }
 
+# ---------------------------------------------------------------- preamplifier
+# Tail on the axis, drawn once; input pair beside it, load resistors
+# outside, outp rising to the coupling block at Y + 14.6 on metal 3.
+proc preamp_tail {Y} {
+    set ::mirror 0
+    set yc [expr {$Y + 5.0}]
+    place sky130_fd_pr__nfet_01v8 xpre_xmt [list w 2 l 0.5 nf 15 guard 0 topc 1 botc 0] 0 [expr {$yc + 0.155}]
+    # gate strap to vbn
+    m1 -5.76 [expr {$yc + 1.16}] 5.76 [expr {$yc + 1.39}]
+    set yg [expr {$yc + 1.275}]
+    via1 1.4 $yg x; stack 1.4 $yg
+    tap vbn $yg
+    # strips: even ones the tail, odd ones vss
+    for {set j 0} {$j <= 15} {incr j} {
+        set x [expr {($j - 7.5) * 0.79}]
+        if {$j % 2} {
+            m1 [expr {$x - 0.115}] [expr {$Y + 3.3}] [expr {$x + 0.115}] [expr {$yc - 0.8}]
+        } else {
+            via1 $x [expr {$yc + 0.75}]
+            m2v $x [expr {$yc + 0.6}] [expr {$Y + 7.56}]
+            via2 $x [expr {$Y + 7.4}]
+        }
+    }
+    foreach m {0 1} { set ::mirror $m; axis_rail vss -6.3 [expr {$Y + 3.3}] }
+    set ::mirror 0
+}
+proc preamp_half {Y} {
+    fet xpre_xm1 nfet_01v8 4 0.15 -7.4 [expr {$Y + 3.0}]
+    # tail track across the axis
+    stub xpre_xm1.d [expr {$Y + 7.4}]
+    m3h [expr {$Y + 7.4}] [pinx xpre_xm1.d] 0
+    # outp: drain to the riser at the resistor's column
+    set xr -9.71
+    stub xpre_xm1.s [expr {$Y + 8.2}]
+    m3h [expr {$Y + 8.2}] [pinx xpre_xm1.s] $xr
+    rect m3 [expr {$xr - 0.2}] [expr {$Y + 8.0}] [expr {$xr + 0.2}] [expr {$Y + 16.0}]
+    # load resistor, foot on outp at the top, head on vdd at the bottom
+    place sky130_fd_pr__res_high_po_0p69 [n xpre_xrp] {l 10.2 guard 0} [mx $xr] [expr {$Y + 7.6}]
+    set yt [expr {$Y + 13.7}]
+    via1 $xr $yt; via2 $xr $yt
+    rect m3 [expr {$xr - 0.2}] [expr {$yt - 0.2}] [expr {$xr + 0.2}] [expr {$yt + 0.2}]
+    set yh [expr {$Y + 1.0}]
+    via1 $xr $yh; via2 $xr $yh
+    m3h $yh $xr [expr {-$::xoff}]
+    if {!$::mirror} { tap vdd $yh }
+    # input gate down to the sampling plates
+    stub xpre_xm1.g [expr {$Y + 0.4}]
+}
+
 # ---------------------------------------------------------------- slice
 set y_direct 60.0
 set y_interp 87.0
 set height 115.0
 
 set y_coupling 49.5
+set y_preamp 34.9
 set latch_direct xdirect
 set latch_interp xinterp
 proc slice {} {
     latch xdirect $::y_direct dp d d
     latch xinterp $::y_interp ip i i
     foreach m {0 1} { set ::mirror $m; coupling_half $::y_coupling $::y_direct $::y_interp }
+    preamp_tail $::y_preamp
+    foreach m {0 1} { set ::mirror $m; preamp_half $::y_preamp }
     set ::mirror 0; set ::xoff 0
 }
 
