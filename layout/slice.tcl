@@ -537,7 +537,58 @@ proc preamp_half {Y} {
     m3h $yh $xr [expr {-$::xoff}]
     if {!$::mirror} { tap vdd $yh }
     # input gate down to the sampling plates
-    stub xpre_xm1.g [expr {$Y + 0.4}]
+    stub xpre_xm1.g [expr {$Y + 0.3}]
+}
+
+# ---------------------------------------------------------------- sampling
+# Below the preamplifier at P: five sampling units a side in two columns
+# (top plates on gp, strips on lp), the reset to vdd and, on the axis,
+# the plate equalizer.
+proc sampling_half {P} {
+    set ci -9.0
+    set co -14.1
+    set rt [expr {$P - 2.3}]
+    set units [list [list $ci $rt] [list $ci [expr {$rt - 3.7}]] [list $ci [expr {$rt - 7.4}]] \
+        [list $co $rt] [list $co [expr {$rt - 3.7}]]]
+    set k 0
+    foreach u $units {
+        lassign $u xc yc
+        mim xcsp$k 2.08 $xc $yc
+        incr k
+    }
+    # gp: column straps over the top plates, joined above, to the gate
+    foreach xc [list $ci $co] bottom [list [expr {$rt - 7.4}] [expr {$rt - 3.7}]] {
+        m4v [expr {$xc + 0.73}] [expr {$bottom - 0.5}] [expr {$P + 0.45}] 0.6
+    }
+    m4h [expr {$P + 0.3}] [expr {$co + 0.43}] -7.25
+    via3 -7.4 [expr {$P + 0.3}]
+    # lp: strip straps joined under the bottom row
+    set yl [expr {$rt - 7.4 - 1.6}]
+    m4v [expr {$ci - 1.71}] [expr {$yl - 0.24}] [expr {$rt + 1.0}] 0.48
+    m4v [expr {$co - 1.71}] [expr {$yl - 0.24}] [expr {$rt + 1.0}] 0.48
+    m4h $yl [expr {$co - 1.95}] [expr {$ci - 1.47}] 0.48
+    # reset to vdd and the gp track to the equalizer
+    set yb [expr {$P - 3.8}]
+    fet xmsp pfet_01v8 3 0.15 -2.0 $yb
+    set yg [expr {$P + 0.3}]
+    m3h $yg -7.4 -1.0
+    via2 -1.0 $yg
+    rect m2 -1.0 [expr {$yg - 0.13}] -0.22 [expr {$yg + 0.13}]
+    stub xmsp.d $yg
+    stub xmsp.s [expr {$P + 1.0}]
+    rect nwell -2.9 [expr {$P - 5.35}] [expr {-$::xoff}] [expr {$P - 0.4}]
+    axis_rail vdd -2.7 [expr {$P - 4.9}]
+    set yp [expr {$P - 5.6}]
+    stub xmsp.g $yp
+    to_line ph1eb $yp 0
+    return $yl
+}
+proc equalizer {P} {
+    set ::mirror 0
+    fet xfront_xmeq pfet_01v8 3 0.15 0 [expr {$P - 3.8}]
+    stub xfront_xmeq.s [expr {$P + 0.3}] none
+    stub xfront_xmeq.d [expr {$P + 0.3}] none
+    stub xfront_xmeq.g [expr {$P - 5.6}]
 }
 
 # ---------------------------------------------------------------- slice
@@ -555,6 +606,8 @@ proc slice {} {
     foreach m {0 1} { set ::mirror $m; coupling_half $::y_coupling $::y_direct $::y_interp }
     preamp_tail $::y_preamp
     foreach m {0 1} { set ::mirror $m; preamp_half $::y_preamp }
+    foreach m {0 1} { set ::mirror $m; sampling_half $::y_preamp }
+    equalizer $::y_preamp
     set ::mirror 0; set ::xoff 0
 }
 
