@@ -38,9 +38,10 @@ proc rect {layer x1 y1 x2 y2} {
 # net name of the half being drawn: p names in the p half, n names mirrored
 proc n {name} {
     if {!$::mirror} { return $name }
-    foreach {from to} {outp_next outn_next outn_next outp_next _p _n _n _p tp tn tn tp dp dn dn dp ip in in ip gp gn gn gp lp ln ln lp
-        outp outn outn outp xbsp xbsn xbsn xbsp xbcp xbcn xbcn xbcp refp refn refn refp
-        vinp vinn vinn vinp set_ reset_ reset_ set_ out_bar out out out_bar} {
+    foreach {from to} {outp_next outn_next outn_next outp_next vinp vinn vinn vinp
+        refp refn refn refp outp outn outn outp xbsp xbsn xbsn xbsp xbcp xbcn xbcn xbcp
+        _p _n _n _p tp tn tn tp dp dn dn dp ip in in ip gp gn gn gp lp ln ln lp
+        set_ reset_ reset_ set_ out_bar out out out_bar} {
         if {[string first $from $name] >= 0} { return [string map [list $from $to] $name] }
     }
     return $name
@@ -591,13 +592,110 @@ proc equalizer {P} {
     stub xfront_xmeq.g [expr {$P - 5.6}]
 }
 
-# ---------------------------------------------------------------- slice
-set y_direct 60.0
-set y_interp 87.0
-set height 115.0
+# ---------------------------------------------------------------- bootstrap
+# One bootstrapped switch from B up (Abo and Gray): a band of source and
+# drain tracks, one row of devices with their gates on top (the three
+# pfets in a well of their own on top), a band of gate tracks, and the
+# boost capacitor above. which is s (input, from vinp) or c (calibration,
+# from refp; this block also holds the reference switches).
+proc bootstrap_half {B which} {
+    set px xfront_xb${which}p
+    set ph [expr {$which eq "s" ? "ph1s" : "ph1c"}]
+    set phb [expr {$which eq "s" ? "ph1sb" : "ph1cb"}]
+    set top [expr {$B + 9.8}]
+    foreach {d device w x} {
+        xmsw nfet_01v8_lvt 3 -15.2  xmbot nfet_01v8_lvt 1 -14.1  xmcb nfet_01v8 1 -13.0
+        xmkick nfet_01v8 1 -11.9  xmfollow nfet_01v8 0.42 -10.8  xmoff nfet_01v8 1 -9.7
+        xmcas nfet_01v8 1 -8.6  xmhold pfet_01v8 0.42 -7.0  xmon pfet_01v8 2 -5.9
+        xmct pfet_01v8 1 -4.8
+    } { fet ${px}_$d $device $w 0.15 $x [expr {$top - $w}] 1 }
+    # well on top, and its tap
+    rect nwell -7.75 [expr {$B + 7.3}] -3.1 [expr {$B + 10.6}]
+    rail vdd -3.9 -3.3 [expr {$B + 8.5}]
+    # substrate rail and the vss ties
+    rail vss -16.0 -8.2 [expr {$B + 0.3}]
+    m1 -8.2 [expr {$B + 0.1}] [expr {-$::xoff}] [expr {$B + 0.5}]
+    via1 0 [expr {$B + 0.3}]; stack 0 [expr {$B + 0.3}]
+    tap vss [expr {$B + 0.3}]
+    tie ${px}_xmcb.s [expr {$B + 0.3}]
+    tie ${px}_xmoff.s [expr {$B + 0.3}]
+    # source and drain tracks
+    set rb [expr {$which eq "c"}]
+    set t(vin) [expr {$B + 1.0}]
+    set t(lp) [expr {$B + 1.7}]
+    set t(bot) [expr {$B + 2.4}]
+    set t(pass) [expr {$B + 3.1}]
+    set t(mid) [expr {$B + 3.8}]
+    set t(gate) [expr {$B + 4.5}]
+    set t(top) [expr {$B + 5.2}]
+    set t(vdd) [expr {$B + 5.9}]
+    track $t(vin) [list ${px}_xmsw.s ${px}_xmbot.s] [expr {$rb ? {-15.42 -1.22} : {-15.42}}]
+    track $t(lp) [list ${px}_xmsw.d] [expr {$rb ? {-15.95 -0.58} : {-15.95}}]
+    track $t(bot) [list ${px}_xmbot.d ${px}_xmcb.d ${px}_xmkick.s ${px}_xmfollow.s] {-14.75}
+    track $t(pass) [list ${px}_xmkick.d ${px}_xmfollow.d ${px}_xmhold.d] {-12.45}
+    track $t(mid) [list ${px}_xmoff.d ${px}_xmcas.s]
+    track $t(gate) [list ${px}_xmcas.d ${px}_xmon.d] {-8.1}
+    track $t(top) [list ${px}_xmct.d ${px}_xmon.s ${px}_xmhold.s] {-10.27 -3.6}
+    track $t(vdd) [list ${px}_xmct.s] [list [line_x vdd]]
+    tap vdd $t(vdd)
+    via1 -3.6 [expr {$B + 8.5}]
+    m2v -3.6 [expr {$t(top) - 0.16}] [expr {$B + 8.66}]
+    via2 -3.6 $t(top)
+    if {$which eq "s"} { to_line [n vinp] $t(vin) -15.42 } else { label_at [n refp] m3 -12.0 $t(vin) }
+    via3 -15.95 $t(lp)
+    # gate tracks
+    set u(gate) [expr {$B + 10.8}]
+    set u(phb) [expr {$B + 11.5}]
+    set u(ph) [expr {$B + 12.2}]
+    set u(vdd) [expr {$B + 12.9}]
+    set u(pass) [expr {$B + 13.6}]
+    set u(ph2r) [expr {$B + 14.3}]
+    set u(ph2rb) [expr {$B + 15.0}]
+    track $u(gate) [list ${px}_xmsw.g ${px}_xmbot.g ${px}_xmfollow.g ${px}_xmhold.g ${px}_xmct.g] {-8.1}
+    track $u(phb) [list ${px}_xmcb.g ${px}_xmoff.g]
+    to_line $phb $u(phb) -9.7
+    track $u(ph) [list ${px}_xmkick.g]
+    to_line $ph $u(ph) -11.9
+    track $u(vdd) [list ${px}_xmcas.g]
+    to_line vdd $u(vdd) -8.6
+    track $u(pass) [list ${px}_xmon.g] {-12.45}
+    # risers: gate and pass_gate between the bands, top and bot to the capacitor
+    foreach {x a b} [list -8.1 $t(gate) $u(gate) -12.45 $t(pass) $u(pass)] {
+        via3 $x $a; via3 $x $b; m4v $x [expr {$a - 0.165}] [expr {$b + 0.165}]
+    }
+    set yc [expr {$B + 19.6}]
+    mim ${px}_xcb 6.17 -11.0 $yc
+    via3 -10.27 $t(top); m4v -10.27 [expr {$t(top) - 0.165}] [expr {$yc - 2.5}] 0.6
+    via3 -14.75 $t(bot); m4v -14.75 [expr {$t(bot) - 0.165}] [expr {$yc - 3.0}] 0.48
+    # reference switches in the calibration block, their own well on vdd
+    if {$which eq "c"} {
+        fet xfront_xmrnp nfet_01v8_lvt 1.96 0.15 -2.3 [expr {$top - 1.96}] 1
+        fet xfront_xmrpp pfet_01v8_lvt 2.52 0.35 -0.9 [expr {$top - 2.52}] 1
+        rect nwell -1.55 [expr {$B + 6.9}] [expr {-$::xoff}] [expr {$B + 11.1}]
+        rail vdd -1.3 [expr {-$::xoff}] [expr {$B + 10.7}]
+        stub xfront_xmrnp.s $t(vin); stub xfront_xmrpp.s $t(vin)
+        stub xfront_xmrnp.d $t(lp); stub xfront_xmrpp.d $t(lp)
+        stub xfront_xmrnp.g $u(ph2r)
+        to_line ph2r $u(ph2r) -2.3
+        stub xfront_xmrpp.g $u(ph2rb)
+        to_line ph2rb $u(ph2rb) -0.9
+        if {!$::mirror} {
+            set y [expr {$B + 10.7}]
+            via1 -1.4 $y; stack -1.4 $y
+            tap vdd $y
+        }
+    }
+}
 
-set y_coupling 49.5
-set y_preamp 34.9
+# ---------------------------------------------------------------- slice
+set y_bootstrap 10.0
+set y_calibration 33.2
+set y_preamp 68.2
+set y_coupling [expr {$y_preamp + 14.6}]
+set y_direct [expr {$y_coupling + 10.0}]
+set y_interp [expr {$y_direct + 27.0}]
+set height [expr {$y_interp + 26.5}]
+
 set latch_direct xdirect
 set latch_interp xinterp
 proc slice {} {
@@ -608,6 +706,13 @@ proc slice {} {
     foreach m {0 1} { set ::mirror $m; preamp_half $::y_preamp }
     foreach m {0 1} { set ::mirror $m; sampling_half $::y_preamp }
     equalizer $::y_preamp
+    foreach m {0 1} {
+        set ::mirror $m
+        bootstrap_half $::y_bootstrap s
+        bootstrap_half $::y_calibration c
+        # lp from both switches up to the sampling strips
+        m4v -15.95 [expr {$::y_bootstrap + 1.5}] [expr {$::y_preamp - 11.3}]
+    }
     set ::mirror 0; set ::xoff 0
 }
 
