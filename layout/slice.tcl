@@ -187,7 +187,8 @@ set singles {vss 0 vdd -1.4 vbn 1.4 ph1e -2.1 ph2 2.1 ph2b -2.8 lclkb 2.8
     vinp -18.7 vinn 18.7}
 set full {vss vdd vbn ph1e ph2 ph2b lclkb vinp vinn vlatch ph1c ph1s}
 # heights at which full-height pairs cross the slice to join their lines
-set joins {vlatch 0.5 ph1c 1.2 ph1s 1.9}
+set joins {vlatch 0.5 ph1c 1.2 ph1s 1.9
+    ph1sb 17.0 ph1cb 17.7 ph2r 18.4 ph2rb 19.1 ph1eb 19.8 lclk 20.5}
 
 # the line of net name in the half being drawn, in drawing coordinates
 proc line_x {name} {
@@ -687,10 +688,108 @@ proc bootstrap_half {B which} {
     }
 }
 
+# ---------------------------------------------------------------- phase buffers
+# Three strips of two inverters at the slice's bottom edge, one a half,
+# each under its trunk input: gates on a metal 1 strap to the input line
+# (or down to the join of ph1s, ph1c), rails above the devices, the
+# output on metal 3 to its own line of the local pair. Fingers: nfets two,
+# pfets four or six.
+proc buffer_half {y0 input output wn nfn wp nfp} {
+    set xn -5.2
+    set xp -9.5
+    set yn [expr {$y0 + 0.8}]
+    set yp [expr {$y0 + 0.845}]
+    set yg [expr {$y0 + 0.515}]
+    # gate contacts on both sides of every finger; the lower row is strapped
+    place sky130_fd_pr__nfet_01v8 [n xbuffers_$output]_n [list w $wn l 0.15 nf $nfn guard 0 topc 1 botc 1] \
+        [mx $xn] [expr {$yn + $wn / 2.0}]
+    place sky130_fd_pr__pfet_01v8 [n xbuffers_$output]_p [list w $wp l 0.15 nf $nfp guard 0 topc 1 botc 1] \
+        [mx $xp] [expr {$yp + $wp / 2.0}]
+    # gate straps over both rows of contacts
+    foreach {xc nf w yb gap} [list $xn $nfn $wn $yn 0.285 $xp $nfp $wp $yp 0.33] {
+        set a [expr {$xc - $nf * 0.24 + 0.24 - 0.165}]
+        set b [expr {$xc + $nf * 0.24 - 0.24 + 0.165}]
+        set y [expr {$yb + $w + $gap}]
+        m1 $a [expr {$y - 0.13}] $b [expr {$y + 0.13}]
+        # fingers alternate their contact between the rows: join the rows
+        if {$xc == $xp} {
+            set x [expr {$xc - $nf * 0.24 - 0.56}]
+            m1 $x [expr {$y - 0.13}] $a [expr {$y + 0.13}]
+            m1 $x [expr {$yg - 0.13}] [expr {$x + 0.23}] [expr {$y + 0.13}]
+        } else {
+            set x [expr {$xc + $nf * 0.24 + 0.33}]
+            m1 $b [expr {$y - 0.13}] [expr {$x + 0.23}] [expr {$y + 0.13}]
+            m1 $x [expr {$yg - 0.13}] [expr {$x + 0.23}] [expr {$y + 0.13}]
+        }
+    }
+    # rails: vss to the axis line, vdd to its line on metal 3 at y0 + 2.6
+    set yr [expr {$y0 + 0.845 + max($wn, $wp) + 0.95}]
+    rail vss [expr {$xn - 0.9}] [expr {-$::xoff}] $yr
+    via1 0 $yr; stack 0 $yr
+    tap vss $yr
+    rail vdd [expr {$xp - $nfp * 0.24 - 0.1}] [expr {$xp + $nfp * 0.24 + 0.1}] $yr
+    set xs [expr {$xp - ($nfp / 2) * 0.48}]
+    via1 $xs $yr
+    m2v $xs [expr {$y0 + 2.44}] [expr {$yr + 0.16}]
+    via2 $xs [expr {$y0 + 2.6}]
+    to_line vdd [expr {$y0 + 2.6}] $xs
+    # strips: sources up to the rails, drains up to the output track
+    set yo [expr {$yr + 0.7}]
+    set drains {}
+    foreach {xc nf w yb} [list $xn $nfn $wn $yn $xp $nfp $wp $yp] {
+        for {set j 0} {$j <= $nf} {incr j} {
+            set x [expr {$xc + ($j - $nf / 2.0) * 0.48}]
+            set yv [expr {round(($yb + $w / 2.0) * 100) / 100.0}]
+            via1 $x $yv
+            if {$j % 2} {
+                m2v $x [expr {$yv - 0.16}] [expr {$yo + 0.16}]
+                via2 $x $yo
+                lappend drains $x
+            } elseif {$x != $xs} {
+                m2v $x [expr {$yv - 0.16}] [expr {$yr + 0.16}]
+                via1 $x $yr
+            } else {
+                m2v $x [expr {$yv - 0.16}] [expr {$yr + 0.16}]
+            }
+        }
+    }
+    to_line $output $yo [tcl::mathfunc::min {*}$drains]
+    m3h $yo [tcl::mathfunc::min {*}$drains] [tcl::mathfunc::max {*}$drains]
+    # gates on one strap to the input
+    set xo [expr {$xp - $nfp * 0.24 - 0.56}]
+    if {$input eq "ph1s" || $input eq "ph1c"} {
+        set xi -3.4
+        m1 $xo [expr {$yg - 0.13}] $xi [expr {$yg + 0.13}]
+        via1 $xi $yg x
+        set yj [dict get $::joins $input]
+        m2v $xi [expr {$yj - 0.16}] $yg
+        via2 $xi $yj
+    } else {
+        set xi [line_x $input]
+        m1 $xo [expr {$yg - 0.13}] $xi [expr {$yg + 0.13}]
+        via1 $xi $yg x; stack $xi $yg
+        tap $input $yg
+    }
+}
+proc buffers {} {
+    foreach m {0 1} y0 {2.6 2.6} input {ph1s ph1c} output {ph1sb ph1cb} wn {1.5 1.5} wp {1.5 1.5} {
+        set ::mirror $m; buffer_half $y0 $input $output $wn 2 $wp 6
+    }
+    foreach m {0 1} input {ph2b ph2} output {ph2r ph2rb} wn {1.25 1.4} {
+        set ::mirror $m; buffer_half 7.1 $input $output $wn 2 1.625 4
+    }
+    foreach m {0 1} input {ph1e lclkb} output {ph1eb lclk} wp {1.665 2} {
+        set ::mirror $m; buffer_half 11.8 $input $output 2 2 $wp 6
+    }
+    # one well a side for the six pfets
+    foreach m {0 1} { set ::mirror $m; rect nwell -11.3 2.9 -7.7 16.1 }
+    set ::mirror 0
+}
+
 # ---------------------------------------------------------------- slice
-set y_bootstrap 10.0
-set y_calibration 33.2
-set y_preamp 68.2
+set y_bootstrap 21.0
+set y_calibration 44.2
+set y_preamp 79.2
 set y_coupling [expr {$y_preamp + 14.6}]
 set y_direct [expr {$y_coupling + 10.0}]
 set y_interp [expr {$y_direct + 27.0}]
@@ -706,6 +805,7 @@ proc slice {} {
     foreach m {0 1} { set ::mirror $m; preamp_half $::y_preamp }
     foreach m {0 1} { set ::mirror $m; sampling_half $::y_preamp }
     equalizer $::y_preamp
+    buffers
     foreach m {0 1} {
         set ::mirror $m
         bootstrap_half $::y_bootstrap s
