@@ -5,7 +5,8 @@
 
 Sums every capacitor that touches a net (to ground and to other nets) in
 Magic's extracted netlist, in fF. With no net named, prints the critical
-nets of the drawn slice and the netlist's total.
+nets of the drawn slice against their wiring budgets, each twin's
+difference against 0.5 fF, and the netlist's total.
 """
 
 import sys
@@ -29,7 +30,29 @@ CRITICAL = [
     ("xfront_xbcp_gate", "xfront_xbcn_gate"),
     ("xfront_xbcp_top", "xfront_xbcn_top"),
     ("xfront_xbcp_bot", "xfront_xbcn_bot"),
+    ("ph1sb", None),
+    ("ph1cb", None),
+    ("ph1eb", None),
+    ("ph2r", None),
+    ("ph2rb", None),
+    ("lclk", None),
 ]
+
+# Wiring budgets of the compact slice (architecture, section 9.3), in fF.
+BUDGET = {
+    "xdirect_integrate_p": 8.0, "xdirect_integrate_n": 8.0,
+    "xinterp_integrate_p": 8.0, "xinterp_integrate_n": 8.0,
+    "outp": 8.0, "outn": 8.0,
+    "ph1sb": 25.0, "ph1cb": 25.0, "ph1eb": 25.0, "ph2r": 25.0, "ph2rb": 25.0, "lclk": 25.0,
+}
+TWIN_BUDGET = 0.5
+
+
+def verdict(value: float, budget: float | None, what: str = "budget") -> str:
+    """A figure against its budget: empty when it has none."""
+    if budget is None:
+        return ""
+    return f"  {what} {budget:4.1f} {'met' if value <= budget else 'over'}"
 
 
 def read_capacitors(text: str) -> list[tuple[str, str, float]]:
@@ -67,12 +90,16 @@ def main(argv: list[str]) -> int:
         for name in (first, second):
             if name is not None and name not in nodes:
                 raise SystemExit(f"{argv[1]}: no net {name}")
+        budgets = BUDGET if len(argv) == 2 else {}
         if second is None:
-            print(f"{first:22s} {net_femtofarads(capacitors, first):7.2f} fF")
+            a = net_femtofarads(capacitors, first)
+            print(f"{first:22s} {a:7.2f} fF{verdict(a, budgets.get(first))}")
         else:
             a = net_femtofarads(capacitors, first)
             b = net_femtofarads(capacitors, second)
-            print(f"{first:22s} {a:7.2f} fF   {second:22s} {b:7.2f} fF   difference {abs(a - b):5.2f} fF")
+            twin = verdict(abs(a - b), TWIN_BUDGET if budgets is BUDGET else None, "twins")
+            print(f"{first:22s} {a:7.2f} fF   {second:22s} {b:7.2f} fF   difference {abs(a - b):5.2f} fF"
+                  f"{twin}{verdict(max(a, b), budgets.get(first))}")
     if len(argv) == 2:
         print(f"{'all nets':22s} {total_femtofarads(capacitors):7.1f} fF")
     return 0

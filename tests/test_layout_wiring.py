@@ -51,3 +51,33 @@ def test_garbled_card_fails():
 def test_netlist_without_capacitors_fails():
     with pytest.raises(ValueError, match="no capacitor"):
         wiring.read_capacitors("* empty\n.subckt slice a\n.ends\n")
+
+
+def test_verdict_against_budget():
+    assert wiring.verdict(7.9, 8.0) == "  budget  8.0 met"
+    assert wiring.verdict(8.1, 8.0) == "  budget  8.0 over"
+    assert wiring.verdict(8.1, None) == ""
+
+
+def test_critical_nets_judged_against_budgets(tmp_path, capsys, monkeypatch):
+    path = tmp_path / "slice.spice"
+    path.write_text(NETLIST)
+    monkeypatch.setattr(wiring, "CRITICAL", [("a", "b"), ("b", None)])
+    monkeypatch.setattr(wiring, "BUDGET", {"a": 5.0, "b": 5.0})
+    wiring.main(["wiring.py", str(path)])
+    lines = capsys.readouterr().out.splitlines()
+    assert "twins  0.5 over" in lines[0] and "budget  5.0 over" in lines[0]
+    assert lines[1].endswith("budget  5.0 over")
+
+
+def test_named_nets_carry_no_budget(tmp_path, capsys, monkeypatch):
+    path = tmp_path / "slice.spice"
+    path.write_text(NETLIST)
+    monkeypatch.setattr(wiring, "BUDGET", {"a": 1.0})
+    wiring.main(["wiring.py", str(path), "a"])
+    assert "budget" not in capsys.readouterr().out
+
+
+def test_every_budget_names_a_critical_net():
+    nets = {name for pair in wiring.CRITICAL for name in pair if name is not None}
+    assert set(wiring.BUDGET) <= nets
