@@ -188,7 +188,7 @@ set singles {vss 0 vdd -1.4 vbn 1.4 ph1e -2.1 ph2 2.1 ph2b -2.8 lclkb 2.8
 set full {vss vdd vbn ph1e ph2 ph2b lclkb vinp vinn vlatch ph1c ph1s}
 # heights at which full-height pairs cross the slice to join their lines
 set joins {vlatch 0.5 ph1c 1.2 ph1s 1.9
-    ph1sb 17.0 ph1cb 17.7 ph2r 18.4 ph2rb 19.1 ph1eb 19.8 lclk 20.5}
+    ph1sb 17.0 ph1cb 17.7 ph2r 18.4 ph2rb 19.1 ph1eb 19.8}
 
 # the line of net name in the half being drawn, in drawing coordinates
 proc line_x {name} {
@@ -724,7 +724,7 @@ proc buffer_half {y0 input output wn nfn wp nfp} {
     }
     # rails: vss to the axis line, vdd to its line on metal 3 at y0 + 2.6
     set yr [expr {$y0 + 0.845 + max($wn, $wp) + 0.95}]
-    rail vss [expr {$xn - 0.9}] [expr {-$::xoff}] $yr
+    rail vss [expr {$xn - 0.9}] 0.35 $yr
     via1 0 $yr; stack 0 $yr
     tap vss $yr
     rail vdd [expr {$xp - $nfp * 0.24 - 0.1}] [expr {$xp + $nfp * 0.24 + 0.1}] $yr
@@ -778,11 +778,15 @@ proc buffers {} {
     foreach m {0 1} input {ph2b ph2} output {ph2r ph2rb} wn {1.25 1.4} {
         set ::mirror $m; buffer_half 7.1 $input $output $wn 2 1.625 4
     }
-    foreach m {0 1} input {ph1e lclkb} output {ph1eb lclk} wp {1.665 2} {
-        set ::mirror $m; buffer_half 11.8 $input $output 2 2 $wp 6
-    }
-    # one well a side for the six pfets
-    foreach m {0 1} { set ::mirror $m; rect nwell -11.3 2.9 -7.7 16.1 }
+    set ::mirror 0
+    buffer_half 11.8 ph1e ph1eb 2 2 1.665 6
+    # one well a side for the pfets
+    foreach m {0 1} { set ::mirror $m; rect nwell -11.3 2.9 -7.7 [expr {$m ? 11.95 : 16.1}] }
+    # lclk's inverter between the latches, where its load is
+    set ::mirror 1
+    set y [expr {$::y_direct + 26.3}]
+    buffer_half $y lclkb lclk 2 2 2 6
+    rect nwell -11.3 [expr {$::y_direct + 24.9}] -7.7 [expr {$y + 4.2}]
     set ::mirror 0
 }
 
@@ -792,7 +796,7 @@ set y_calibration 44.2
 set y_preamp 79.2
 set y_coupling [expr {$y_preamp + 14.6}]
 set y_direct [expr {$y_coupling + 10.0}]
-set y_interp [expr {$y_direct + 27.0}]
+set y_interp [expr {$y_direct + 31.8}]
 set height [expr {$y_interp + 26.5}]
 
 set latch_direct xdirect
