@@ -188,7 +188,7 @@ set singles {vss 0 vdd -1.4 vbn 1.4 ph1e -2.1 ph2 2.1 ph2b -2.8 lclkb 2.8
 set full {vss vdd vbn ph1e ph2 ph2b lclkb vinp vinn vlatch ph1c ph1s}
 # heights at which full-height pairs cross the slice to join their lines
 set joins {vlatch 0.5 ph1c 1.2 ph1s 1.9
-    ph1sb 17.0 ph1cb 17.7 ph2r 18.4 ph2rb 19.1 ph1eb 19.8}
+    ph1sb 12.5 ph1cb 13.2 ph2r 13.9 ph2rb 14.6}
 
 # the line of net name in the half being drawn, in drawing coordinates
 proc line_x {name} {
@@ -694,9 +694,7 @@ proc bootstrap_half {B which} {
 # (or down to the join of ph1s, ph1c), rails above the devices, the
 # output on metal 3 to its own line of the local pair. Fingers: nfets two,
 # pfets four or six.
-proc buffer_half {y0 input output wn nfn wp nfp} {
-    set xn -5.2
-    set xp -9.5
+proc buffer_half {y0 input output wn nfn wp nfp {xn -5.2} {xp -9.5}} {
     set yn [expr {$y0 + 0.8}]
     set yp [expr {$y0 + 0.845}]
     set yg [expr {$y0 + 0.515}]
@@ -766,7 +764,8 @@ proc buffer_half {y0 input output wn nfn wp nfp} {
         via2 $xi $yj
     } else {
         set xi [line_x $input]
-        m1 $xo [expr {$yg - 0.13}] $xi [expr {$yg + 0.13}]
+        set xe [expr {max($xi, $xn + $nfn * 0.24 + 0.56)}]
+        m1 $xo [expr {$yg - 0.13}] $xe [expr {$yg + 0.13}]
         via1 $xi $yg x; stack $xi $yg
         tap $input $yg
     }
@@ -778,10 +777,13 @@ proc buffers {} {
     foreach m {0 1} input {ph2b ph2} output {ph2r ph2rb} wn {1.25 1.4} {
         set ::mirror $m; buffer_half 7.1 $input $output $wn 2 1.625 4
     }
-    set ::mirror 0
-    buffer_half 11.8 ph1e ph1eb 2 2 1.665 6
     # one well a side for the pfets
-    foreach m {0 1} { set ::mirror $m; rect nwell -11.3 2.9 -7.7 [expr {$m ? 11.95 : 16.1}] }
+    foreach m {0 1} { set ::mirror $m; rect nwell -11.3 2.9 -7.7 11.95 }
+    # ph1eb's inverter in the free middle of the front end, between its loads
+    set ::mirror 0
+    set y [expr {$::y_preamp - 11.7}]
+    buffer_half $y ph1e ph1eb 2 2 1.665 6 -1.0 -4.1
+    rect nwell -6.09 [expr {$y + 0.2}] -2.11 [expr {$y + 4.2}]
     # lclk's inverter between the latches, where its load is
     set ::mirror 1
     set y [expr {$::y_direct + 26.3}]
@@ -791,9 +793,9 @@ proc buffers {} {
 }
 
 # ---------------------------------------------------------------- slice
-set y_bootstrap 21.0
-set y_calibration 44.2
-set y_preamp 79.2
+set y_bootstrap 15.5
+set y_calibration 38.7
+set y_preamp 73.7
 set y_coupling [expr {$y_preamp + 14.6}]
 set y_direct [expr {$y_coupling + 10.0}]
 set y_interp [expr {$y_direct + 31.8}]
