@@ -181,9 +181,9 @@ proc label_at {name layer x y} {
 # own; vss alone runs on the axis. Each line is drawn over the heights at
 # which it is used (lines), the full-height ones from edge to edge.
 set half 19.0          ;# half width of the slice
-set pairs {lclk 0.7 ph1eb 3.5 ph1sb 4.2 ph1cb 4.9 ph2r 5.6 ph2rb 6.3
+set pairs {lclk 0.7 ph1eb 3.7 ph1sb 3.7 ph1cb 4.7 ph2r 5.8 ph2rb 6.8
     vlatch 16.6 ph1c 17.3 ph1s 18.0}
-set singles {vss 0 vdd -1.4 vbn 1.4 ph1e -2.1 ph2 2.1 ph2b -2.8 lclkb 2.8
+set singles {vss 0 vdd -1.6 vbn 1.6 ph1e -2.3 ph2 2.3 ph2b -3.0 lclkb 3.0
     vinp -18.7 vinn 18.7}
 set full {vss vdd vbn ph1e ph2 ph2b lclkb vinp vinn vlatch ph1c ph1s}
 # heights at which full-height pairs cross the slice to join their lines
@@ -237,11 +237,14 @@ proc draw_lines {height} {
 
 # supply rail from x1 to the axis: vss taps the axis line, vdd its own
 # line once (the rail crosses the axis)
-proc axis_rail {kind x1 y} {
+proc axis_rail {kind x1 y {dx 0}} {
     rail $kind $x1 [expr {-$::xoff}] $y
     if {$kind eq "vss" || !$::mirror} {
         set x [line_x $kind]
-        via1 $x $y; stack $x $y
+        set xv [expr {$x + $dx}]
+        via1 $xv $y; via2 $xv $y
+        rect m3 [expr {min($x, $xv) - 0.3}] [expr {$y - 0.21}] [expr {max($x, $xv) + 0.3}] [expr {$y + 0.21}]
+        via3 $x $y
     }
 }
 
@@ -470,12 +473,12 @@ proc coupling_half {Y yd yi} {
     set yi1 [expr {$Y + 0.4}]
     set yr [expr {$yi - 0.3}]
     stub xmip.d $yi1
-    m3h $yi1 [pinx xmip.d] -4.3
-    via3 -4.3 $yi1
+    m3h $yi1 [pinx xmip.d] -4.35
+    via3 -4.35 $yi1
     foreach xc [list $xb $xo] {
         m4v [expr {$xc + 0.73}] [expr {$yi1 - 0.15}] [expr {$r2 - 0.72}] 0.6
     }
-    m4h $yi1 -15.95 -4.135
+    m4h $yi1 -15.95 -4.185
     m4v -15.95 [expr {$yi1 - 0.15}] [expr {$yr + 0.15}]
     via3 -15.95 $yr
     stub ${::latch_interp}_xinput_p.g $yr
@@ -503,7 +506,9 @@ proc preamp_tail {Y} {
     # gate strap to vbn
     m1 -5.76 [expr {$yc + 1.16}] 5.76 [expr {$yc + 1.39}]
     set yg [expr {$yc + 1.275}]
-    via1 1.4 $yg x; stack 1.4 $yg
+    # the via clears the strips on either side; the line is 0.1 um beside it
+    via1 1.5 $yg x; via2 1.5 $yg
+    rect m3 1.2 [expr {$yg - 0.17}] 1.95 [expr {$yg + 0.17}]
     tap vbn $yg
     # strips: even ones the tail, odd ones vss
     for {set j 0} {$j <= 15} {incr j} {
@@ -579,7 +584,7 @@ proc sampling_half {P} {
     stub xmsp.d $yg
     stub xmsp.s [expr {$P + 1.0}]
     rect nwell -2.9 [expr {$P - 5.35}] [expr {-$::xoff}] [expr {$P - 0.4}]
-    axis_rail vdd -2.7 [expr {$P - 4.9}]
+    axis_rail vdd -2.7 [expr {$P - 4.9}] 0.35
     set yp [expr {$P - 5.6}]
     stub xmsp.g $yp
     to_line ph1eb $yp 0
@@ -682,7 +687,9 @@ proc bootstrap_half {B which} {
         to_line ph2rb $u(ph2rb) -0.9
         if {!$::mirror} {
             set y [expr {$B + 10.7}]
-            via1 -1.4 $y; stack -1.4 $y
+            set x [line_x vdd]
+            m1 [expr {$x - 0.15}] [expr {$y - 0.2}] -1.3 [expr {$y + 0.2}]
+            via1 $x $y; stack $x $y
             tap vdd $y
         }
     }
