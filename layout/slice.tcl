@@ -181,9 +181,9 @@ proc label_at {name layer x y} {
 # own; vss alone runs on the axis. Each line is drawn over the heights at
 # which it is used (lines), the full-height ones from edge to edge.
 set half 19.0          ;# half width of the slice
-set pairs {lclk 0.7 ph1eb 3.7 ph1sb 3.7 ph1cb 4.7 ph2r 5.8 ph2rb 6.8
+set pairs {vss 0.7 ph1eb 3.7 ph1sb 3.7 ph1cb 4.7 ph2r 5.8 ph2rb 6.8
     vlatch 16.6 ph1c 17.3 ph1s 18.0}
-set singles {vss 0 vdd -1.6 vbn 1.6 ph1e -2.3 ph2 2.3 ph2b -3.0 lclkb 3.0
+set singles {lclk 0 vdd -1.6 vbn 1.6 ph1e -2.3 ph2 2.3 ph2b -3.0 lclkb 3.0
     vinp -18.7 vinn 18.7}
 set full {vss vdd vbn ph1e ph2 ph2b lclkb vinp vinn vlatch ph1c ph1s}
 # heights at which full-height pairs cross the slice to join their lines
@@ -226,8 +226,11 @@ proc draw_lines {height} {
         if {[dict exists $::pairs $name]} {
             m4v -$x $y1 $y2; m4v $x $y1 $y2
             # the pair joined across the slice at its lower end
-            set yj [expr {[dict exists $::joins $name] ? [dict get $::joins $name] : $y1 + 0.45}]
-            m3h $yj -$x $x; via3 -$x $yj; via3 $x $yj
+            # vss is joined by every rail that crosses the axis
+            if {$name ne "vss"} {
+                set yj [expr {[dict exists $::joins $name] ? [dict get $::joins $name] : $y1 + 0.45}]
+                m3h $yj -$x $x; via3 -$x $yj; via3 $x $yj
+            }
             set x -$x
         } else { m4v $x $y1 $y2 }
         # ports on their lines
@@ -261,7 +264,7 @@ proc latch_half {px y0} {
     fet ${px}_xtail_p nfet_01v8 3 0.15 -0.6 $yA
     fet ${px}_xinput_p nfet_01v8 4 0.15 -1.8 $yA
     fet ${px}_xcross_pulldown_p nfet_01v8_lvt 3 0.15 -3.1 $yA
-    axis_rail vss -17.0 [expr {$yA + 4.5}]
+    axis_rail vss -17.0 [expr {$yA + 4.5}] 0.45
     tie ${px}_xtail_p.d [expr {$yA + 4.3}]
     # row B: gates on top, rail below
     fet ${px}_xprecharge_integrate_p pfet_01v8 0.42 0.15 -0.6 $yB 1
@@ -533,7 +536,7 @@ proc preamp_half {Y} {
     set xr -9.71
     stub xpre_xm1.s [expr {$Y + 8.2}]
     m3h [expr {$Y + 8.2}] [pinx xpre_xm1.s] $xr
-    rect m3 [expr {$xr - 0.2}] [expr {$Y + 8.0}] [expr {$xr + 0.2}] [expr {$Y + 16.0}]
+    rect m3 [expr {$xr - 0.15}] [expr {$Y + 8.0}] [expr {$xr + 0.15}] [expr {$Y + 16.0}]
     # load resistor, foot on outp at the top, head on vdd at the bottom
     place sky130_fd_pr__res_high_po_0p69 [n xpre_xrp] {l 10.2 guard 0} [mx $xr] [expr {$Y + 7.6}]
     set yt [expr {$Y + 13.7}]
@@ -621,8 +624,10 @@ proc bootstrap_half {B which} {
     # substrate rail and the vss ties
     rail vss -16.0 -8.2 [expr {$B + 0.3}]
     m1 -8.2 [expr {$B + 0.1}] [expr {-$::xoff}] [expr {$B + 0.5}]
-    via1 0 [expr {$B + 0.3}]; stack 0 [expr {$B + 0.3}]
+    set x [line_x vss]
+    via1 $x [expr {$B + 0.3}]; via2 $x [expr {$B + 0.3}]
     tap vss [expr {$B + 0.3}]
+    rect m3 [expr {$x - 0.3}] [expr {$B + 0.09}] [expr {$x + 0.3}] [expr {$B + 0.51}]
     tie ${px}_xmcb.s [expr {$B + 0.3}]
     tie ${px}_xmoff.s [expr {$B + 0.3}]
     # source and drain tracks
@@ -730,8 +735,17 @@ proc buffer_half {y0 input output wn nfn wp nfp {xn -5.2} {xp -9.5}} {
     # rails: vss to the axis line, vdd to its line on metal 3 at y0 + 2.6
     set yr [expr {$y0 + 0.845 + max($wn, $wp) + 0.95}]
     rail vss [expr {$xn - 0.9}] 0.35 $yr
-    via1 0 $yr; stack 0 $yr
+    # the tap's via 2 sits on a source strip's via 1 when one is near
+    set x [line_x vss]
+    set xv $x
+    foreach j {0 2} {
+        set sx [expr {$xn + ($j - 1) * 0.48}]
+        if {abs($sx - $x) < 0.5} { set xv $sx }
+    }
+    if {$xv == $x} { via1 $x $yr }
+    via2 $xv $yr
     tap vss $yr
+    rect m3 [expr {min($x, $xv) - 0.3}] [expr {$yr - 0.21}] [expr {max($x, $xv) + 0.3}] [expr {$yr + 0.21}]
     rail vdd [expr {$xp - $nfp * 0.24 - 0.1}] [expr {$xp + $nfp * 0.24 + 0.1}] $yr
     set xs [expr {$xp - ($nfp / 2) * 0.48}]
     via1 $xs $yr
@@ -805,7 +819,7 @@ set y_calibration 38.7
 set y_preamp 73.7
 set y_coupling [expr {$y_preamp + 14.6}]
 set y_direct [expr {$y_coupling + 10.0}]
-set y_interp [expr {$y_direct + 31.8}]
+set y_interp [expr {$y_direct + 32.6}]
 set height [expr {$y_interp + 26.5}]
 
 set latch_direct xdirect
