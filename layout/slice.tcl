@@ -491,9 +491,9 @@ proc coupling_half {Y yd yi} {
     set sb [expr {$xb - 1.71}]
     set so [expr {$xo - 1.71}]
     set yj [expr {$r2 + 1.85}]
-    m4v $sb [expr {$Y + 1.2}] [expr {$r1 - 1.0}] 0.48
+    m4v $sb [expr {$Y + 1.2}] [expr {$r1 - 1.0}] 0.3
     m4h $yj $so $sb
-    m4v $so [expr {$yj - 0.15}] [expr {$r1 - 1.0}] 0.48
+    m4v $so [expr {$yj - 0.15}] [expr {$r1 - 1.0}] 0.3
     via3 $sb [expr {$Y + 1.2}]
     label_at [n outp] m4 $sb [expr {$r2 + 1.85}]
     label_at [n outp_next] m4 $so $r2
@@ -528,7 +528,7 @@ proc preamp_tail {Y} {
     set ::mirror 0
 }
 proc preamp_half {Y} {
-    fet xpre_xm1 nfet_01v8 4 0.15 -7.4 [expr {$Y + 3.0}]
+    fet xpre_xm1 nfet_01v8 4 0.15 -8.3 [expr {$Y + 3.0}]
     # tail track across the axis
     stub xpre_xm1.d [expr {$Y + 7.4}]
     m3h [expr {$Y + 7.4}] [pinx xpre_xm1.d] 0
@@ -570,8 +570,8 @@ proc sampling_half {P} {
     foreach xc [list $ci $co] bottom [list [expr {$rt - 7.4}] [expr {$rt - 3.7}]] {
         m4v [expr {$xc + 0.73}] [expr {$bottom - 0.5}] [expr {$P + 0.45}] 0.6
     }
-    m4h [expr {$P + 0.3}] [expr {$co + 0.43}] -7.25
-    via3 -7.4 [expr {$P + 0.3}]
+    m4h [expr {$P + 0.3}] [expr {$co + 0.43}] -7.97
+    via3 -8.3 [expr {$P + 0.3}]
     # lp: strip straps joined under the bottom row
     set yl [expr {$rt - 7.4 - 1.6}]
     m4v [expr {$ci - 1.71}] [expr {$yl - 0.24}] [expr {$rt + 1.0}] 0.48
@@ -581,7 +581,7 @@ proc sampling_half {P} {
     set yb [expr {$P - 3.8}]
     fet xmsp pfet_01v8 3 0.15 -2.0 $yb
     set yg [expr {$P + 0.3}]
-    m3h $yg -7.4 -1.0
+    m3h $yg -8.3 -1.0
     via2 -1.0 $yg
     rect m2 -1.0 [expr {$yg - 0.13}] -0.22 [expr {$yg + 0.13}]
     stub xmsp.d $yg
