@@ -13,19 +13,24 @@
 # channels, the column spines and the capacitor plates. All units are
 # microns.
 #
-# Channels. A net that both halves tap runs on the axis (vss) or as a
+# Channels. A net that both halves tap runs on the axis (lclk) or as a
 # mirrored pair of lines, one a half, joined where they end. The central
-# channel holds the phases and the supplies; the outer channels at the
+# channel holds the phases, vss, vdd and vbn; the outer channels at the
 # slice's sides hold the inputs, the true switch phases and vlatch.
+#
+# Floorplan, from the bottom edge: the joins of the outer pairs, four
+# phase buffers, the input and the calibration bootstrap of each half
+# (reference switches in the second), ph1eb's buffer, the sampling
+# capacitors with their resets and the equalizer, the preamplifier, the
+# coupling capacitors with the latch-side resets, the direct latch, lclk's
+# buffer and the interpolated latch.
 
 # ---------------------------------------------------------------- drawing
 set grid 0.005
 set mirror 0
-set names {}
 
 proc g {v} { return [format %.3f [expr {round($v / $::grid) * $::grid}]] }
-set xoff 0
-proc mx {x} { set x [expr {$x + $::xoff}]; expr {$::mirror ? -($x) : $x} }
+proc mx {x} { expr {$::mirror ? -($x) : $x} }
 
 # a rectangle in slice coordinates, mirrored in the n half
 proc rect {layer x1 y1 x2 y2} {
@@ -178,9 +183,8 @@ proc label_at {name layer x y} {
 
 # ---------------------------------------------------------------- channels
 # Lines of metal 4: a pair's x is its p half's line, a single's x is its
-# own; vss alone runs on the axis. Each line is drawn over the heights at
+# own; lclk alone runs on the axis. Each line is drawn over the heights at
 # which it is used (lines), the full-height ones from edge to edge.
-set half 19.0          ;# half width of the slice
 set pairs {vss 0.7 ph1eb 3.7 ph1sb 3.7 ph1cb 4.7 ph2r 5.8 ph2rb 6.8
     vlatch 16.6 ph1c 17.3 ph1s 18.0}
 set singles {lclk 0 vdd -1.6 vbn 1.6 ph1e -2.3 ph2 2.3 ph2b -3.0 lclkb 3.0
@@ -198,7 +202,7 @@ proc line_x {name} {
         set x [dict get $::singles $name]
         if {$::mirror} { set x [expr {-$x}] }
     }
-    expr {$x - $::xoff}
+    return $x
 }
 # a track's connection to its line; returns the line's x
 proc tap {name y} {
@@ -215,7 +219,7 @@ proc to_line {name y x} {
 }
 # the lines, each over the heights tapped (full-height ones edge to edge)
 proc draw_lines {height} {
-    set ::mirror 0; set ::xoff 0
+    set ::mirror 0
     foreach {name x} [concat $::pairs $::singles] {
         if {[lsearch $::full $name] >= 0} {
             set y1 0; set y2 $height
@@ -241,7 +245,7 @@ proc draw_lines {height} {
 # supply rail from x1 to the axis: vss taps the axis line, vdd its own
 # line once (the rail crosses the axis)
 proc axis_rail {kind x1 y {dx 0}} {
-    rail $kind $x1 [expr {-$::xoff}] $y
+    rail $kind $x1 0 $y
     if {$kind eq "vss" || !$::mirror} {
         set x [line_x $kind]
         set xv [expr {$x + $dx}]
@@ -544,7 +548,7 @@ proc preamp_half {Y} {
     rect m3 [expr {$xr - 0.2}] [expr {$yt - 0.2}] [expr {$xr + 0.2}] [expr {$yt + 0.2}]
     set yh [expr {$Y + 1.0}]
     via1 $xr $yh; via2 $xr $yh
-    m3h $yh $xr [expr {-$::xoff}]
+    m3h $yh $xr 0
     if {!$::mirror} { tap vdd $yh }
     # input gate down to the sampling plates
     stub xpre_xm1.g [expr {$Y + 0.3}]
@@ -586,7 +590,7 @@ proc sampling_half {P} {
     rect m2 -1.0 [expr {$yg - 0.13}] -0.22 [expr {$yg + 0.13}]
     stub xmsp.d $yg
     stub xmsp.s [expr {$P + 1.0}]
-    rect nwell -2.9 [expr {$P - 5.35}] [expr {-$::xoff}] [expr {$P - 0.4}]
+    rect nwell -2.9 [expr {$P - 5.35}] 0 [expr {$P - 0.4}]
     axis_rail vdd -2.7 [expr {$P - 4.9}] 0.35
     set yp [expr {$P - 5.6}]
     stub xmsp.g $yp
@@ -623,7 +627,7 @@ proc bootstrap_half {B which} {
     rail vdd -3.9 -3.3 [expr {$B + 8.5}]
     # substrate rail and the vss ties
     rail vss -16.0 -8.2 [expr {$B + 0.3}]
-    m1 -8.2 [expr {$B + 0.1}] [expr {-$::xoff}] [expr {$B + 0.5}]
+    m1 -8.2 [expr {$B + 0.1}] 0 [expr {$B + 0.5}]
     set x [line_x vss]
     via1 $x [expr {$B + 0.3}]; via2 $x [expr {$B + 0.3}]
     tap vss [expr {$B + 0.3}]
@@ -682,8 +686,8 @@ proc bootstrap_half {B which} {
     if {$which eq "c"} {
         fet xfront_xmrnp nfet_01v8_lvt 1.96 0.15 -2.3 [expr {$top - 1.96}] 1
         fet xfront_xmrpp pfet_01v8_lvt 2.52 0.35 -0.9 [expr {$top - 2.52}] 1
-        rect nwell -1.55 [expr {$B + 6.9}] [expr {-$::xoff}] [expr {$B + 11.1}]
-        rail vdd -1.3 [expr {-$::xoff}] [expr {$B + 10.7}]
+        rect nwell -1.55 [expr {$B + 6.9}] 0 [expr {$B + 11.1}]
+        rail vdd -1.3 0 [expr {$B + 10.7}]
         stub xfront_xmrnp.s $t(vin); stub xfront_xmrpp.s $t(vin)
         stub xfront_xmrnp.d $t(lp); stub xfront_xmrpp.d $t(lp)
         stub xfront_xmrnp.g $u(ph2r)
@@ -840,7 +844,7 @@ proc slice {} {
         # lp from both switches up to the sampling strips
         m4v -15.95 [expr {$::y_bootstrap + 1.5}] [expr {$::y_preamp - 11.3}]
     }
-    set ::mirror 0; set ::xoff 0
+    set ::mirror 0
 }
 
 # A failed drawing must fail the make target.
