@@ -31,11 +31,6 @@ xmhold  pass_gate gate top  top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as
 * within the rail.
 xmcas   gate vdd  mid  mid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ cascode: gate swings above vdd
 xmoff   mid  phb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ switch off within 50 ps
-* wire estimates
-cwire_gate      gate      vss 4f
-cwire_top       top       vss 4f
-cwire_bot       bot       vss 4f
-cwire_pass_gate pass_gate vss 2f
 .ends frontend_bootstrap
 
 * ---------------------------------------------------------------- front end
@@ -91,12 +86,5 @@ xmsn inn ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 * same preamplifier offset as before. Its channel charge lifts both
 * plates alike by 20 to 30 mV at the sampling instant.
 xmeq inp ph1eb inn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ size of the resets: over-range memory 21 to 13 mV at the latch (probed slice_pair, first-cut phase loads)
-
-* wire estimates
-* Compact drawing targets: sampling plates 6 fF, left plates 10 fF.
-cwire_inp inp vss 6f
-cwire_inn inn vss 6f
-cwire_lp  lp  vss 10f
-cwire_ln  ln  vss 10f
 
 .ends frontend

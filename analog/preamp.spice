@@ -21,8 +21,4 @@ xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=15 ad=4.35 as=4.35 pd
 xrp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=10.2  $ 5.3 kohm: gain times coupling 2.5 to 3.4
 xrn vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=10.2  $ same
 
-* wire estimates
-* Compact drawing targets; the outputs' own is at the slice level.
-cwire_tail tail vss 6f
-
 .ends preamp

@@ -45,21 +45,5 @@ xmin in ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 
 xdirect dp dn lclk dtp0 dtp1 dtp2 dtp3 dtn0 dtn1 dtn2 dtn3 d vdd vss strongarm
 xinterp ip in lclk itp0 itp1 itp2 itp3 itn0 itn1 itn2 itn3 i vdd vss strongarm
 
-* wire estimates
-* Compact drawing targets of the slice: preamplifier outputs 8 fF, latch
-* inputs 5 fF, each phase 25 fF of wiring a slice.
-cwire_outp  outp  vss 8f
-cwire_outn  outn  vss 8f
-cwire_dp    dp    vss 5f
-cwire_dn    dn    vss 5f
-cwire_ip    ip    vss 5f
-cwire_in    in    vss 5f
-cwire_ph1sb ph1sb vss 25f
-cwire_ph1cb ph1cb vss 25f
-cwire_ph1eb ph1eb vss 25f
-cwire_ph2r  ph2r  vss 25f
-cwire_ph2rb ph2rb vss 25f
-cwire_lclk  lclk  vss 25f
-
 .ends slice
 

@@ -84,13 +84,5 @@ xreset_pullup_input out_bar reset_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.
 xreset_pullup_feedback out_bar out vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xset_pullup_feedback
 xreset_pulldown_input reset_stack reset_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, twice minimum
 xreset_pulldown_feedback out_bar out reset_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, twice minimum
-* wire estimates
-* Compact drawing targets, until the slice is drawn again; extraction
-* then supplies the wiring and these go.
-cwire_integrate_p integrate_p vss 8f
-cwire_integrate_n integrate_n vss 8f
-cwire_sense_p     sense_p     vss 6f
-cwire_sense_n     sense_n     vss 6f
-cwire_tail        tail        vss 4f
 
 .ends strongarm
