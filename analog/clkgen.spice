@@ -92,8 +92,8 @@ xno1 clkbd ph2e ph1x vdd vss clkgen_nor2 wn=0.84 wp=6
 xno2 clki ph1ei ph2x vdd vss clkgen_nor2 wn=0.84 wp=3.36
 
 * ph1e and ph1
-xe1 ph1x  ph1xb  vdd vss clkgen_inverter wn=2.5 wp=5  $ drives xe2 and xe3
-xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=3 wp=6  $ the ph1s, ph1c, ph2 and lclk gates
+xe1 ph1x  ph1xb  vdd vss clkgen_inverter wn=4 wp=8  $ drives xe2 and xe3
+xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=6 wp=12  $ the ph1s, ph1c, ph2 and lclk gates
 
 * ph2
 xg1 ph2x  ph2xb  vdd vss clkgen_inverter wn=1 wp=2
@@ -150,7 +150,7 @@ xe3 ph1xb ph1e   vdd vss clkgen_inverter wn=7 wp=20  $ trunk, beside xe2 at the 
 * lclk: high from ph2's fall until ph1e rises
 * The latches precharge while the latch-side resets are still closed, so
 * the precharge edge kicked onto their inputs is not stored.
-xl3 ph2x ph1ei clkb lclkp vdd vss clkgen_nor3 wn=1.5 wp=14
+xl3 ph2x ph1ei clkb lclkp vdd vss clkgen_nor3 wn=4 wp=14
 xl4 lclkp lclkb  vdd vss clkgen_inverter wn=7 wp=20  $ trunk: 0.21 to 0.25 pF; slower trunk edges pushed the slices' past 115 ps at ss_hot
 
 * clk_dig, rising at clk's fall
