@@ -7,14 +7,14 @@
 * lclkb); each slice's own buffers invert them onto its gates, so the last
 * stages here drive eight buffer inputs and the trunk's wiring. Figures
 * below are the clkgen deck's at the slice's gates (schematic, trunk
-* estimate), ff_cold to ss_hot or ss_cold. ph1e lasts 1.30 ns (ss_hot) to
-* 1.66 ns (ff_cold); the resets are off 79 to 163 ps before the input
-* switches open, which is 0.54 to 1.06 ns after clk falls. The input
+* estimate), ff_cold to ss_hot or ss_cold. ph1e lasts 1.45 ns (ss_hot) to
+* 1.74 ns (ff_cold); the resets are off 48 to 126 ps before the input
+* switches open, which is 0.55 to 1.09 ns after clk falls. The input
 * switches take ph1s, the calibration switches ph1c; both close 112 to
-* 234 ps after the reference gates have opened, and 13 to 47 ps after the
+* 230 ps after the reference gates have opened, and 34 to 75 ps after the
 * resets start. lclk fires the latches at ph2's fall and falls when ph1e
-* rises; the reference gates stay closed for a decision window of 287 ps
-* (ff_cold) to 603 ps (ss_hot) after lclk rises, and clk_dig rises with
+* rises; the reference gates stay closed for a decision window of 240 ps
+* (ff_cold) to 494 ps (ss_hot) after lclk rises, and clk_dig rises with
 * clk's fall. cal is retimed by a latch open during ph2, so that ph1s = ph1
 * and not cal and ph1c = ph1 and cal change only inside ph2. ph2 ignores
 * cal: in calibration the reference gates switch exactly as in conversion.
@@ -86,14 +86,14 @@ xdl4 clkd3 clkbd vdd vss clkgen_inverter wn=1 wp=2  $ drives xno1 and xse
 
 * non-overlap core
 * ph2 waits for ph1ei, which opens the input switches three stages later;
-* the reference gates close 194 ps (ff_cold) to 344 ps (ss_hot) after the
+* the reference gates close 204 ps (ff_cold) to 364 ps (ss_cold) after the
 * input switches open.
 xno1 clkbd ph2e ph1x vdd vss clkgen_nor2 wn=0.84 wp=6
 xno2 clki ph1ei ph2x vdd vss clkgen_nor2 wn=0.84 wp=3.36
 
 * ph1e and ph1
 xe1 ph1x  ph1xb  vdd vss clkgen_inverter wn=4 wp=8  $ drives xe2 and xe3
-xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=6 wp=12  $ the ph1s, ph1c, ph2 and lclk gates
+xe2 ph1xb ph1ei  vdd vss clkgen_inverter wn=6 wp=12  $ the ph1s, ph1c, ph2 and lclk gates, 0.1 pF
 
 * ph2
 xg1 ph2x  ph2xb  vdd vss clkgen_inverter wn=1 wp=2
@@ -122,7 +122,7 @@ xcal cal ph2i ph2ib calq calqb vdd vss clkgen_latch
 
 * ph1s = (ph1x early or ph1) and not cal
 * ph1xe rises with ph2e's fall, as ph1x does, and xse and xs1 are sized
-* so that the switches close 13 to 47 ps after the resets start. Closed late,
+* so that the switches close 34 to 75 ps after the resets start. Closed late,
 * the input switches kicked the preamplifier gates through Cs near the end
 * of the reset, and an over-range sample was still on the preamplifier
 * output when ph1e fell. ph1ei, not ph1xe, holds them closed past ph1e.
@@ -139,7 +139,7 @@ xc2 ph1cn ph1c   vdd vss clkgen_inverter wn=7 wp=20  $ trunk: 0.21 to 0.25 pF; s
 * ph2 and ph2b = ph2 extended, and its complement
 * Two trunk inverters at equal depth (the pass gate stands in for xw8),
 * so that both halves of each reference gate turn off together: ph2rb
-* rises 19 ps before (ff_cold) to 17 ps after (ss_cold) ph2r falls.
+* rises 22 ps before (ff_cold) to 12 ps after (ss_cold) ph2r falls.
 xr4 ph2en ph2enp vdd vss clkgen_passgate wn=3 wp=6  $ sets that skew
 xr3 ph2enp ph2 vdd vss clkgen_inverter wn=7 wp=20  $ trunk: 0.21 to 0.25 pF; slower trunk edges pushed the slices' past 115 ps at ss_hot
 xr5 ph2e ph2b vdd vss clkgen_inverter wn=7 wp=20  $ trunk: 0.21 to 0.25 pF; slower trunk edges pushed the slices' past 115 ps at ss_hot
@@ -150,7 +150,7 @@ xe3 ph1xb ph1e   vdd vss clkgen_inverter wn=7 wp=20  $ trunk, beside xe2 at the 
 * lclk: high from ph2's fall until ph1e rises
 * The latches precharge while the latch-side resets are still closed, so
 * the precharge edge kicked onto their inputs is not stored.
-xl3 ph2x ph1ei clkb lclkp vdd vss clkgen_nor3 wn=4 wp=14
+xl3 ph2x ph1ei clkb lclkp vdd vss clkgen_nor3 wn=4 wp=14  $ pull-down into xl4: lclk falls 181 ps after the resets start at ss_cold, 356 ps at 1.5
 xl4 lclkp lclkb  vdd vss clkgen_inverter wn=7 wp=20  $ trunk: 0.21 to 0.25 pF; slower trunk edges pushed the slices' past 115 ps at ss_hot
 
 * clk_dig, rising at clk's fall
