@@ -55,6 +55,11 @@ COARSE_STEP = 0.8 * LSB
 RAMP_LOW = -0.425
 RAMP_HIGH = 0.425
 
+# The stretch rate judges missing codes alone, on half-LSB steps: 35
+# levels against the 94 of the windowed ramp. A code narrower than half an
+# LSB may then read as missing, never the reverse.
+MISSING_CODE_STEP = 0.5 * LSB
+
 # The 20 ohm reference sources and the 4 kohm ladder shrink full scale by
 # 1%, so the fine windows centre on the taps that the bench really makes.
 LADDER_SCALE = 4000 / (4000 + 2 * 20)
@@ -92,6 +97,12 @@ def ramp_levels():
         level += COARSE_STEP
     levels.append(RAMP_HIGH)
     return numpy.array(levels)
+
+
+def missing_code_levels():
+    """Half-LSB staircase over full scale: every code twice, no fine windows."""
+    count = int(round((RAMP_HIGH - RAMP_LOW) / MISSING_CODE_STEP)) + 1
+    return numpy.linspace(RAMP_LOW, RAMP_HIGH, count)
 
 
 def macro_ports():
@@ -181,7 +192,8 @@ def main():
 
     corner = Corner()
     timing = Timing(arguments.rate)
-    levels = ramp_levels()
+    located = arguments.rate == 250e6
+    levels = ramp_levels() if located else missing_code_levels()
     if arguments.from_record:
         model_agreement(corner, levels, read_transitions(arguments.from_record))
         return
@@ -240,13 +252,14 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"samples = {int(recorded.sum())}")
     print(f"early_code_errors = {early_errors}")
-    if found.any():
+    # Transitions and linearity come from the windowed ramp alone.
+    if located and found.any():
         error = numpy.max(numpy.abs(measured[found] - ideal[found])) / LSB
         print(f"transition_error_max_lsb = {error:.4f}")
         residual = numpy.abs(measured[found] - ideal[found] * LADDER_SCALE)
         print(f"residual_offset_max_mv = {numpy.max(residual) * 1e3:.3f}")
         print(f"residual_offset_worst = {int(numpy.flatnonzero(found)[numpy.argmax(residual)]) + 1}")
-    if found.all():
+    if located and found.all():
         result = linearity(measured, LSB, reference="ideal")
         print(f"dnl_max_lsb = {result.worst_dnl:.4f}")
         print(f"inl_max_lsb = {result.worst_inl:.4f}")
@@ -262,7 +275,7 @@ def main():
                 table.write(voltage.line() + "\n")
 
     # The model runs at 250 MS/s alone.
-    if arguments.rate == 250e6:
+    if located:
         model_agreement(corner, levels, measured)
 
 
