@@ -13,7 +13,7 @@
 # channels, the column spines and the capacitor plates. All units are
 # microns.
 #
-# Channels. A net that both halves tap runs on the axis (lclk) or as a
+# Channels. A net that both halves tap runs on the axis (ph1cb, lclk) or as a
 # mirrored pair of lines, one a half, joined where they end. The central
 # channel holds the phases, vss, vdd and vbn; the outer channels at the
 # slice's sides hold the inputs, the true switch phases and vlatch.
@@ -183,16 +183,16 @@ proc label_at {name layer x y} {
 
 # ---------------------------------------------------------------- channels
 # Lines of metal 4: a pair's x is its p half's line, a single's x is its
-# own; lclk alone runs on the axis. Each line is drawn over the heights at
+# own; ph1cb and lclk run on the axis. Each line is drawn over the heights at
 # which it is used (lines), the full-height ones from edge to edge.
-set pairs {vss 0.7 ph1eb 3.7 ph1sb 3.7 ph1cb 4.7 ph2r 5.8 ph2rb 6.8
+set pairs {vss 0.7 ph1eb 3.7 ph1sb 3.7 ph2r 5.8 ph2rb 6.8
     vlatch 16.6 ph1c 17.3 ph1s 18.0}
-set singles {lclk 0 vdd -1.6 vbn 1.6 ph1e -2.3 ph2 2.3 ph2b -3.0 lclkb 3.0
+set singles {lclk 0 ph1cb 0 vdd -1.6 vbn 1.6 ph1e -2.3 ph2 2.3 ph2b -3.0 lclkb 3.0
     vinp -18.7 vinn 18.7}
 set full {vss vdd vbn ph1e ph2 ph2b lclkb vinp vinn vlatch ph1c ph1s}
 # heights at which full-height pairs cross the slice to join their lines
 set joins {vlatch 0.5 ph1c 1.2 ph1s 1.9
-    ph1sb 12.5 ph1cb 13.2 ph2r 13.9 ph2rb 14.6}
+    ph1sb 13.2 ph2r 13.9 ph2rb 14.6}
 
 # the line of net name in the half being drawn, in drawing coordinates
 proc line_x {name} {

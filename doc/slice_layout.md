@@ -12,9 +12,9 @@ The p half lies left of the slice's axis and the n half is its mirror image. Met
 
 | Channel | Lines (x in um, p side; pairs at -x and +x) |
 |---|---|
-| Axis | lclk 0 (between the latches only) |
+| Axis | ph1cb 0 (bottom edge to the calibration bootstraps), lclk 0 (between the latches) |
 | Central, full height | vss pair 0.7, vdd -1.6, vbn 1.6, ph1e -2.3, ph2 2.3, ph2b -3.0, lclkb 3.0 |
-| Central, local pairs | ph1eb 3.7 (front-end resets to coupling block), ph1sb 3.7, ph1cb 4.7, ph2r 5.8, ph2rb 6.8 (bottom edge to the bootstraps) |
+| Central, local pairs | ph1eb 3.7 (front-end resets to coupling block), ph1sb 3.7, ph2r 5.8, ph2rb 6.8 (bottom edge to the bootstraps) |
 | Outer, full height | vlatch 16.6, ph1c 17.3, ph1s 18.0, vinp -18.7 and vinn 18.7 |
 
 The blocks, from the bottom edge, are given in the following table.
@@ -86,10 +86,10 @@ The following table gives each local phase's wiring against its 25 fF budget.
 
 | Phase | ph1sb | ph1cb | ph1eb | ph2r | ph2rb | lclk |
 |---|---|---|---|---|---|---|
-| Wiring | 21.60 fF | 27.39 fF | 20.63 fF | 24.83 fF | 24.70 fF | 22.29 fF |
-| Met | yes | no | yes | yes | yes | yes |
+| Wiring | 20.13 fF | 23.02 fF | 20.63 fF | 22.53 fF | 24.73 fF | 22.29 fF |
+| Met | yes | yes | yes | yes | yes | yes |
 
-Every twin lies within 0.5 fF. The integration nodes miss their budget by 2.5 fF: about 4 fF of each goes to ground, mostly on the two gate straps of the trim row (the generator alternates a finger's gate contact between the two sides), and 4.9 fF to the trim units' own nets, the sense node and the tail beside it. ph1cb misses by 2.4 fF, most of it to its neighbour lines ph2r and ph1sb. The gain from the slice input to the latch input has not been simulated on this drawing.
+Every twin lies within 0.5 fF. The integration nodes miss their budget by 2.5 fF: about 4 fF of each goes to ground, mostly on the two gate straps of the trim row (the generator alternates a finger's gate contact between the two sides), and 4.9 fF to the trim units' own nets, the sense node and the tail beside it. ph1cb, as a pair between ph1sb and ph2r, carried 27.4 fF, most of it to those neighbours; on the axis it carries 23.0 fF. The gain from the slice input to the latch input has not been simulated on this drawing.
 
 ## 6. Decisions of two extracted slices
 
