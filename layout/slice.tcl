@@ -184,7 +184,8 @@ proc label_at {name layer x y} {
 # ---------------------------------------------------------------- channels
 # Lines of metal 4: a pair's x is its p half's line, a single's x is its
 # own; ph1cb and lclk run on the axis. Each line is drawn over the heights at
-# which it is used (lines), the full-height ones from edge to edge.
+# which it is used, the full-height ones from edge to edge, so lines of one
+# x and disjoint heights (ph1sb below, ph1eb above) share a place.
 set pairs {vss 0.7 ph1eb 3.7 ph1sb 3.7 ph2r 5.8 ph2rb 6.8
     vlatch 16.6 ph1c 17.3 ph1s 18.0}
 set singles {lclk 0 ph1cb 0 vdd -1.6 vbn 1.6 ph1e -2.3 ph2 2.3 ph2b -3.0 lclkb 3.0
@@ -242,8 +243,8 @@ proc draw_lines {height} {
     }
 }
 
-# supply rail from x1 to the axis: vss taps the axis line, vdd its own
-# line once (the rail crosses the axis)
+# supply rail from x1 to the axis: vss taps its half's line, vdd its single
+# line once (the rail crosses the axis); dx moves the lower vias aside
 proc axis_rail {kind x1 y {dx 0}} {
     rail $kind $x1 0 $y
     if {$kind eq "vss" || !$::mirror} {
@@ -855,6 +856,11 @@ if {[catch {
     draw_lines $height
     file mkdir build/layout
     gds write build/layout/slice.gds
+    select top cell
+    lassign [lmap v [box values] {expr {$v * $grid}}] x1 y1 x2 y2
+    select clear
+    puts [format "slice: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+        [expr {($x2 - $x1) * ($y2 - $y1)}]]
     if {[info exists ::env(SLICE_DRC)]} {
         drc on
         select top cell

@@ -73,13 +73,13 @@ The following table gives the wiring capacitance of the critical nets against th
 | Interpolated latch integration nodes | 10.53 fF | 10.51 fF | 0.02 fF | 8 fF | no | yes |
 | Sense nodes, both latches | 11.42 fF | 11.66 fF | 0.24 fF | none | | yes |
 | Sampling plates gp, gn | 8.90 fF | 8.89 fF | 0.01 fF | none | | yes |
-| Left plates xfront_lp, xfront_ln | 27.17 fF | 27.09 fF | 0.08 fF | none | | yes |
+| Left plates xfront_lp, xfront_ln | 27.15 fF | 27.07 fF | 0.08 fF | none | | yes |
 | Preamplifier outputs outp, outn | 7.96 fF | 7.96 fF | 0.00 fF | 8 fF | yes | yes |
 | Direct latch inputs dp, dn | 5.94 fF | 5.94 fF | 0.00 fF | none | | yes |
 | Interpolated latch inputs ip, in | 13.72 fF | 13.87 fF | 0.15 fF | none | | yes |
-| Bootstrap gates, input and calibration | 7.99, 7.96 fF | 7.99, 7.96 fF | 0.00 fF | none | | yes |
-| Bootstrap top plates, input and calibration | 13.53, 13.32 fF | 13.53, 13.32 fF | 0.00 fF | none | | yes |
-| Bootstrap bottom plates, input and calibration | 14.12, 13.86 fF | 14.12, 13.86 fF | 0.00 fF | none | | yes |
+| Bootstrap gates, input and calibration | 7.94, 7.91 fF | 7.94, 7.91 fF | 0.00 fF | none | | yes |
+| Bootstrap top plates, input and calibration | 13.47, 13.27 fF | 13.47, 13.27 fF | 0.00 fF | none | | yes |
+| Bootstrap bottom plates, input and calibration | 14.11, 13.86 fF | 14.11, 13.86 fF | 0.00 fF | none | | yes |
 | Preamplifier tail; latch tails | 9.98; 5.40, 5.40 fF | | | none | | |
 
 The following table gives each local phase's wiring against its 25 fF budget.
