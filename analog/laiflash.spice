@@ -72,8 +72,8 @@ xslice8 vinp vinn tap15 tap1 outp8 outn8 vss vss
 * end dummies
 xdummyp dummy_p outp1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ C/2 that slice 0 would hang on preamplifier 1
 xdummyn dummy_n outn1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09  $ same
-xmdummyp dummy_p ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ resets as a latch input would
-xmdummyn dummy_n ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
+xmdummyp dummy_p ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ resets as a latch input would
+xmdummyn dummy_n ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 * The slices' ph1eb is local, so the dummy resets take their own ph1eb,
 * sized to their two gates as the slice's ph1eb buffer is to its load.
 xmdummy_bn ph1eb ph1e vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ reset edge with the slices'

@@ -81,8 +81,8 @@ xslice2 vinp vinn tap3 tap13 outp2 outn2 0 0
 * end dummy on preamplifier 1
 xdummyp dummy_p outp1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 xdummyn dummy_n outn1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-xmdummyp dummy_p ph1eb vlatch supply sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmdummyn dummy_n ph1eb vlatch supply sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdummyp dummy_p ph1eb vlatch supply sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdummyn dummy_n ph1eb vlatch supply sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmdummy_bn ph1eb ph1e 0 0 sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xmdummy_bp ph1eb ph1e supply supply sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 cph1eb ph1eb 0 3f

@@ -31,8 +31,8 @@ xbuffers ph1s ph1c ph1e ph2 ph2b lclkb ph1sb ph1cb ph1eb ph2rb ph2r lclk vdd 0 p
 * end's gates as the charge one schematic slice takes (tt); 25 fF of
 * wiring on each phase.
 xsecond vlatch vlatch lclk 0 0 0 0 0 0 0 0 second_out vdd 0 strongarm
-xmip vlatch ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmin vlatch ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmip vlatch ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmin vlatch ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmsp vdd ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmsn vdd ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmeq vdd ph1eb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -61,8 +61,8 @@ bfarn farn 0 v = {vdd} - 0.3 - 0.5*v(envelope)*v(sign)*v(drive)
 * slice coupling and resets
 xcdp dp farp sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xcdn dn farn sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xmdp dp ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmdn dn ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdp dp ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn dn ph1eb vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cwdp dp 0 1f
 cwdn dn 0 1f
 

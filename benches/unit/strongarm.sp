@@ -25,8 +25,8 @@ breset reset_bar 0 v = v(vdd_bench)*v(reset_unit)
 * The level comes from the bias block, as in the slice.
 iref vdd_bench ibias 20u
 xbias ibias vbn reset_level vdd_bench 0 bias
-xreset_p inp reset_bar reset_level vdd_bench sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xreset_n inn reset_bar reset_level vdd_bench sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xreset_p inp reset_bar reset_level vdd_bench sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_n inn reset_bar reset_level vdd_bench sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Input controls
 * Cycle one decides on prior; later cycles on difference plus overdrive times sign.
