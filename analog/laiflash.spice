@@ -83,16 +83,16 @@ cdummyp dummy_p vss 5f  $ latch input estimate
 cdummyn dummy_n vss 5f  $ same
 
 * wire estimates
-* Phase trunks run across the eight slices, 480 um of metal 2 each at the
-* compact slice's 60 um pitch: 12 fF a slice, an estimate until the new
-* drawing is extracted (benches/phase_load.spice gives the breakdown).
-cwph1s  ph1s  vss 96f
-cwph1c  ph1c  vss 96f
-cwph1e  ph1e  vss 96f
-cwph2   ph2   vss 96f
-cwph2b  ph2b  vss 96f
-cwlclkb lclkb vss 96f
-cwvinp  vinp  vss 30f
-cwvinn  vinn  vss 30f
+* The trunks and the inputs run through the extracted slices, which carry
+* their own wiring; these are the feeds from the clock generator and the
+* macro's pins to the column, about 50 um of metal 2 each.
+cwph1s  ph1s  vss 5f
+cwph1c  ph1c  vss 5f
+cwph1e  ph1e  vss 5f
+cwph2   ph2   vss 5f
+cwph2b  ph2b  vss 5f
+cwlclkb lclkb vss 5f
+cwvinp  vinp  vss 5f
+cwvinn  vinn  vss 5f
 
 .ends laiflash

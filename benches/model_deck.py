@@ -56,7 +56,7 @@ def slice_lines():
         return " ".join([f"{prefix}p{b}" for b in range(TRIM_BITS)] + [f"{prefix}n{b}" for b in range(TRIM_BITS)])
 
     loads = (f".include {PHASE_LOAD}\n"
-             f"xabsent ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices={ABSENT_SLICES} present=1")
+             f"xabsent ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices={ABSENT_SLICES}")
     trim_sources = "\n".join(
         f"v{prefix}{side}{b} {prefix}{side}{b} 0 dc 0"
         for prefix in ("dt", "it") for side in ("p", "n") for b in range(TRIM_BITS))

@@ -91,7 +91,7 @@ cdummyn dummy_n 0 5f
 
 * absent slices
 .include {PHASE_LOAD}
-xabsent ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices={ABSENT_SLICES} present=2
+xabsent ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices={ABSENT_SLICES}
 
 * thermometer inputs of the absent comparators
 {chr(10).join(f"vtie{k} t{k} 0 0" for k in range(5, COMPARATORS + 1))}

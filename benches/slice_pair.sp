@@ -97,7 +97,7 @@ cdummyn dummy_n 0 5f
 * logic's D pins on the thermometer outputs and the clock tree's root on
 * clk_dig.
 .include benches/phase_load.spice
-xabsent ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices=6 present=2
+xabsent ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices=6
 cload1 t1 0 1.98f
 cload2 t2 0 1.98f
 cload3 t3 0 1.98f

@@ -16,7 +16,11 @@ the circuit. Cases 20 to 24 come from a second review round on the offset
 chain, the drawn slice and the CI budget. Cases 25 to 42 are the items of the
 second round of work on the schematic and the drawn slice, with the runs that
 cover them, failures included. Cases 43 to 49 come from the model, the logic's
-bench and flow, and the datasheet. Design failures are described in doc/notes.
+bench and flow, and the datasheet. Cases 50 to 56 come from a third review
+round on the extracted slice and the period, and cases 57 to 61 are the
+items of the work that settled the slice's devices on the schematic and drew
+it again compact, with the runs that cover them. Design failures are
+described in doc/notes.
 
 A figure marked "extracted" comes from a run on the slice drawn by
 layout/slice.tcl and extracted by signoff; "schematic" means the transistor
@@ -284,3 +288,63 @@ part that is not built yet; each such part is listed in signoff/pending.
      - medium
      - The slice bench and the converter bench step at most 40 ps instead of 20 ps. The slice bench takes a fifth fewer time points, and its offsets on two seeds at ss_hot moved by 0.03 mV at most; the converter at tt took 23.7 instead of 26.4 CPU-minutes with every printed figure the same but power (7.0317 against 7.0302 mW, extracted slice).
      - Clean-clone CI of 58bfeed: 40.4 minutes of wall time and 272.8 CPU-minutes on 8 cores, over the 240 CPU-minutes. Unmet, listed (ci_cpu_budget).
+   * - 50
+     - The first period budget was summed at ss_cold alone and asked for five reset time constants, which the measured gaps do not leave; the reset is worst at ss_hot, and 400 MS/s needs its own budget.
+     - high
+     - Not built yet: the period is re-budgeted with the fast ladder (architecture 9.2). The phase buffers in each slice take the phases' edges from 0.3 to 0.9 ns to 64 to 106 ps at the slice's own gates, the time that the budget hands to the reset. ph1e is 1.45 ns at ss_hot.
+     - Clock generator deck at every corner and crossing (schematic); the memory figure of the model bench in CI. Pending (reset_time_budget).
+   * - 51
+     - A 1 kohm ladder needs 62.5 ohm segments, which one res_high_po unit cannot make, and the benches hold the ladder's span as a constant 4000/4040.
+     - high
+     - Not built yet: segments of several units in parallel with dummies, and the scale read from the taps at the bench's operating point.
+     - Pending (reference_settling, ladder_scale_constant).
+   * - 52
+     - A clamp across the preamplifier outputs compresses them at an interpolated threshold and leaks the stored offsets into it.
+     - high
+     - No clamp is built; the outputs stay linear. The plate equalizer shorts the sampling plates during their reset only.
+     - Slice bench in CI (interpolated residual printed as residual_interpolated_mv).
+   * - 53
+     - A bootstrap whose pass pfet's gate follows the switch's gate conducts as a diode, and the first cut's pass pfet saw vin + vdd, 2.67 V at ff_cold.
+     - high
+     - The Abo and Gray arrangement for the input and calibration switches: the pass pfet's gate follows the bottom plate through an nfet, an nfet on the true phase pulls it down at turn-on, a pfet on the top plate's well holds it high while off, the discharge is cascoded and the cascode sits in its own pwell; boost capacitor 100 fF. Tracking 21 to 39 ps, spread under 1 ps; every terminal pair within 1.98 V at ss_hot and ss_cold, over it at ff_cold by edge overshoot (doc/notes, bootstrap oxide, section 8).
+     - Frontend deck and `make voltages` (frontend runs) at every corner, schematic; the converter at ff_cold was not rerun. Overshoot listed (bootstrap_oxide).
+   * - 54
+     - With 0.1 LSB steps and the model bracketed on the same levels, the agreement figure is a multiple of 0.1 LSB.
+     - medium
+     - Not built yet: the model's transitions from its own 0.005 LSB ramp.
+     - Pending (model_agreement).
+   * - 55
+     - The benches changed the input 1.0 ns after clk fell, at or near the sampling instant at ss, and at 400 MS/s on tt's sampling instant.
+     - medium
+     - Every stepping bench changes its input across the clock rise that starts the sampling cycle, while every input switch is open, and prints input_change_margin_ps from its own switch gates (ph1sb at the slices); a margin of zero or less fails the bench. The measurement is tested (measure/sampling.py).
+     - Converter, converter400, slice, slice_sag, slice_pair and model benches in CI; 650 to 980 ps on the schematic and extracted slices at tt, ss_hot, ss_cold and ff_cold.
+   * - 56
+     - Per-slice phase buffers of equal depth do not give equal delay, and the trunk's load was an estimate.
+     - medium
+     - One inverter a phase in each slice (analog/phase_buffers.spice), each ordering measured at the slice's own gates: reference gates open 112 to 230 ps before the input switches close, resets off 48 to 126 ps before they open, ph2r and ph2rb within 22 ps at turn-off; the absent slices' trunk load from the extraction (benches/phase_load.spice).
+     - Clock generator deck at every corner and crossing (schematic, doc/notes, phase buffers); slice_pair on the extracted slice in CI.
+   * - 57
+     - The slice's devices were sized for the first drawing's wire loads, which the compact drawing does not have.
+     - high
+     - Settled on the schematic with the compact drawing's targets as wire estimates, then drawn once: phase buffers, bootstrap, trim unit 1.5 um with a 1.5 um always-on load (doc/notes, trim unit for the compact integration node), latch-side resets 3 um (memory 0.041 to 0.035 at ss_hot).
+     - Model bench trials at ss_hot and ss_cold (schematic); slice bench in CI (extracted).
+   * - 58
+     - Every bench that steps its input must show that it does not sample its own edges.
+     - medium
+     - As case 55.
+     - As case 55.
+   * - 59
+     - The drawing was a router script with every net over 20 fF and the differential lines coupled.
+     - high
+     - layout/slice.tcl places each device at its coordinate and draws each wire as a segment, mirrored about the axis, on a floorplan with the trim units beside the integration nodes, the coupling capacitors between the preamplifier and the latches, and the phase buffers beside their loads; 5,953 um2 (doc/slice_layout.md).
+     - signoff/slice.toml in CI: DRC, LVS, extraction and slice_pair; `make layout-abutment`; layout/wiring.py.
+   * - 60
+     - The slice's rows and faults must be judged again on the new drawing.
+     - high
+     - slice_decisions, the residual rows and the converter rows are rerun on the extracted compact slice; the slice faults follow the new script.
+     - signoff run on both configurations in CI; figures in README section 2 and signoff/pending.
+   * - 61
+     - CI exceeded its 240 CPU-minutes.
+     - medium
+     - The stretch rate's converter judges missing codes on a half-LSB staircase (35 levels against 94). Not enough: the extracted slice bench still costs about 4 CPU-minutes a seed.
+     - Clean-clone CI, wall and CPU time in the closing record; pending (ci_cpu_budget).

@@ -37,7 +37,7 @@ ci i 0 2f
 
 * the other seven slices and the trunk
 .include benches/phase_load.spice
-xarray ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices=7 present=1
+xarray ph1s ph1c ph1e ph2 ph2b lclkb 0 phase_load slices=7
 
 .control
 set num_threads=1
