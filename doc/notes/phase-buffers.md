@@ -31,4 +31,5 @@ The fix closes ss_cold but not ss_hot: the part of the last decision left on the
 - The latch's decision of 1 mV at ss_hot and ss_rc_low (above); it goes with the latch-side resets, sized to their node by the memory figure.
 - ph1e at ss_hot is 1.45 ns, about 70 ps shorter than with the first clock generator.
 - The resets are off 48 ps before the input switches open at ff_cold, under the 50 ps of architecture section 9.2.
-- The input switches open 1.06 to 1.09 ns after clk falls at ss, after the benches' level change at 1.0 ns; slice_pair misses no decision, but the benches' own input-change margin belongs to the benches' timing.
+- The input switches open 1.06 to 1.09 ns after clk falls at ss. The benches now change their input across the clock rise, 0.65 ns or more clear of every switch edge (input_change_margin_ps in each bench).
+- With the latch-side resets at 3 um (trim unit note), the decision deck passes at ss_rc_low (latch input 2.27 mV) and still fails at ss_hot (`signoff sim signoff/laiflash.toml decision --corner ss_hot`, `signoff sim crossings/crossings.toml decision --corner ss_rc_low`, schematic).
