@@ -90,10 +90,10 @@ proc fet {name device w l xc yb {flip 0}} {
 # MIM unit of side a centred at (xc, yc); the n half's units are mirror
 # images. Pins NAME.top (metal 4 over the plate) and NAME.bot (metal 4
 # strip beside it, outer side in the p half).
-proc mim {name side xc yc} {
+proc mim {name side xc yc {orientation {}}} {
     set name [n $name]
-    place sky130_fd_pr__cap_mim_m3_1 $name [list w $side l $side] [mx $xc] $yc \
-        [expr {$::mirror ? "0" : "h"}]
+    if {$orientation eq ""} { set orientation [expr {$::mirror ? "0" : "h"}] }
+    place sky130_fd_pr__cap_mim_m3_1 $name [list w $side l $side] [mx $xc] $yc $orientation
 }
 
 # ---------------------------------------------------------------- wires
@@ -651,7 +651,7 @@ proc bootstrap_half {B which} {
     track $t(pass) [list ${px}_xmkick.d ${px}_xmfollow.d ${px}_xmhold.d] {-12.45}
     track $t(mid) [list ${px}_xmoff.d ${px}_xmcas.s]
     track $t(gate) [list ${px}_xmcas.d ${px}_xmon.d] {-8.1}
-    track $t(top) [list ${px}_xmct.d ${px}_xmon.s ${px}_xmhold.s] {-10.27 -3.6}
+    track $t(top) [list ${px}_xmct.d ${px}_xmon.s ${px}_xmhold.s] {-7.45 -3.6}
     track $t(vdd) [list ${px}_xmct.s] [list [line_x vdd]]
     tap vdd $t(vdd)
     via1 -3.6 [expr {$B + 8.5}]
@@ -679,10 +679,15 @@ proc bootstrap_half {B which} {
     foreach {x a b} [list -8.1 $t(gate) $u(gate) -12.45 $t(pass) $u(pass)] {
         via3 $x $a; via3 $x $b; m4v $x [expr {$a - 0.165}] [expr {$b + 0.165}]
     }
-    set yc [expr {$B + 19.6}]
-    mim ${px}_xcb 6.17 -11.0 $yc
-    via3 -10.27 $t(top); m4v -10.27 [expr {$t(top) - 0.165}] [expr {$yc - 2.5}] 0.6
-    via3 -14.75 $t(bot); m4v -14.75 [expr {$t(bot) - 0.165}] [expr {$yc - 3.0}] 0.48
+    # boost capacitor turned a quarter, its bottom strip below the plate,
+    # so that it fits between the lp riser and the ph2rb line; the top
+    # riser passes beside the strip and steps onto the plate above it
+    set yc [expr {$B + 18.6}]
+    set xc -11.9
+    mim ${px}_xcb 6.9 $xc $yc 90
+    via3 -7.45 $t(top); m4v -7.45 [expr {$t(top) - 0.165}] [expr {$yc - 2.3}]
+    m4h [expr {$yc - 2.65}] -8.9 -7.3 0.7
+    via3 -14.75 $t(bot); m4v -14.75 [expr {$t(bot) - 0.165}] [expr {$yc - 3.9}] 0.48
     # reference switches in the calibration block, their own well on vdd
     if {$which eq "c"} {
         fet xfront_xmrnp nfet_01v8_lvt 1.96 0.15 -2.3 [expr {$top - 1.96}] 1
@@ -819,8 +824,8 @@ proc buffers {} {
 }
 
 # ---------------------------------------------------------------- slice
-set y_bootstrap 15.5
-set y_calibration 38.7
+set y_bootstrap 15.25
+set y_calibration 38.6
 set y_preamp 73.7
 set y_coupling [expr {$y_preamp + 14.6}]
 set y_direct [expr {$y_coupling + 10.0}]
