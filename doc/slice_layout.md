@@ -23,7 +23,7 @@ The blocks, from the bottom edge, are given in the following table.
 |---|---|
 | Joins | vlatch, ph1c and ph1s pairs crossing the slice on metal 3 |
 | Phase buffers | ph1sb, ph1cb, ph2r and ph2rb: two strips of two inverters, each under its trunk input; then the joins of their pairs |
-| Input bootstraps | a band of source and drain tracks, one row of ten devices (the three pfets in their own well on the top plate), a band of gate tracks, the 6.17 um boost capacitor |
+| Input bootstraps | a band of source and drain tracks, one row of ten devices (the three pfets in their own well on the top plate), a band of gate tracks, the 6.9 um boost capacitor (100 fF) turned a quarter so that it fits between the lp riser and the ph2rb line, its top plate reached by a riser beside its bottom strip |
 | Calibration bootstraps | the same, with the reference nfet and pfet near the axis |
 | ph1eb buffer | in the free middle of the front end, between the plate resets and the coupling block it drives |
 | Sampling | five 2.08 um units a side in two columns beside the preamplifier's gate, the reset to vdd, the equalizer on the axis |
@@ -55,7 +55,7 @@ The ladder taps differ from slice to slice, so refp and refn are not trunks; the
 
 ## 5. Results
 
-The following table gives the drawn slice's checks: `signoff run` on the configuration pointed at the new schematic with `--only drc,lvs`, `signoff extract` on the same, and `make layout-abutment`.
+With the boost capacitors at 6.9 um (`signoff run signoff/slice.toml --only drc,lvs`), DRC gives 0 errors in both decks and eight abutted slices give 0 KLayout errors (`make layout-abutment`); LVS fails only on the four xmcas, whose isolated pwells are not drawn yet, so no extraction was made and the wiring figures of this section were not redone. The following table gives the checks of the drawing before that change: `signoff run` on the configuration pointed at the new schematic with `--only drc,lvs`, `signoff extract` on the same, and `make layout-abutment`.
 
 | Figure | Value |
 |---|---|
