@@ -188,7 +188,7 @@ proc label_at {name layer x y} {
 # x and disjoint heights (ph1sb below, ph1eb above) share a place.
 set pairs {vss 0.7 ph1eb 3.7 ph1sb 3.7 ph2r 5.8 ph2rb 6.8
     vlatch 16.6 ph1c 17.3 ph1s 18.0}
-set singles {lclk 0 ph1cb 0 vdd -1.6 vbn 1.6 ph1e -2.3 ph2 2.3 ph2b -3.0 lclkb 3.0
+set singles {lclk 0 ph1cb 0 vdd -1.6 lclkb 1.6 ph1e -2.3 ph2 2.3 ph2b -3.0 vbn 3.0
     vinp -18.7 vinn 18.7}
 set full {vss vdd vbn ph1e ph2 ph2b lclkb vinp vinn vlatch ph1c ph1s}
 # heights at which full-height pairs cross the slice to join their lines
@@ -475,8 +475,11 @@ proc coupling_half {Y yd yi} {
     }
     m4h $ys [expr {$xo + 0.43}] -4.45
     via3 -4.6 $ys
-    stub ${::latch_direct}_xinput_p.g $ys
-    m3h $ys -1.8 -4.6
+    # the via to metal 3 steps out, clear of the lclkb line at x = 1.6
+    stub ${::latch_direct}_xinput_p.g $ys none
+    rect m2 -2.23 [expr {$ys - 0.2}] -1.67 [expr {$ys + 0.2}]
+    via2 -2.1 $ys
+    m3h $ys -2.1 -4.6
     # ip: reset drain, strap under row 2, outer riser, latch input
     set yi1 [expr {$Y + 0.4}]
     set yr [expr {$yi - 0.3}]
@@ -489,8 +492,10 @@ proc coupling_half {Y yd yi} {
     m4h $yi1 -15.95 -4.185
     m4v -15.95 [expr {$yi1 - 0.15}] [expr {$yr + 0.15}]
     via3 -15.95 $yr
-    stub ${::latch_interp}_xinput_p.g $yr
-    m3h $yr -1.8 -15.95
+    stub ${::latch_interp}_xinput_p.g $yr none
+    rect m2 -2.23 [expr {$yr - 0.2}] -1.67 [expr {$yr + 0.2}]
+    via2 -2.1 $yr
+    m3h $yr -2.1 -15.95
     # outp: bottom-plate strips of xcip1, xcdp1, xcdp0 joined on metal 4,
     # down to metal 3 under the ip strap
     set sb [expr {$xb - 1.71}]
@@ -514,9 +519,9 @@ proc preamp_tail {Y} {
     # gate strap to vbn
     m1 -5.76 [expr {$yc + 1.16}] 5.76 [expr {$yc + 1.39}]
     set yg [expr {$yc + 1.275}]
-    # the via clears the strips on either side; the line is 0.1 um beside it
+    # the via sits between two strips, the track runs on to the line
     via1 1.5 $yg x; via2 1.5 $yg
-    rect m3 1.2 [expr {$yg - 0.17}] 1.95 [expr {$yg + 0.17}]
+    rect m3 1.2 [expr {$yg - 0.17}] [expr {[line_x vbn] + 0.3}] [expr {$yg + 0.17}]
     tap vbn $yg
     # strips: even ones the tail, odd ones vss
     for {set j 0} {$j <= 15} {incr j} {
@@ -815,6 +820,12 @@ proc buffers {} {
     set y [expr {$::y_direct + 26.3}]
     buffer_half $y lclkb lclk 2 2 2 6
     rect nwell -11.3 [expr {$::y_direct + 24.9}] -7.7 [expr {$y + 4.2}]
+    # a grounded track between it and the interpolated latch's inputs,
+    # which would otherwise see lclk on the n side alone
+    set ::mirror 0
+    set ys [expr {$::y_direct + 31.55}]
+    m3h $ys -15.3 15.3
+    foreach m {0 1} { set ::mirror $m; tap vss $ys }
     set ::mirror 0
 }
 
