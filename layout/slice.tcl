@@ -16,7 +16,7 @@
 # Channels. A net that both halves tap runs on the axis (ph1cb, lclk) or as a
 # mirrored pair of lines, one a half, joined where they end. The central
 # channel holds the phases, vss, vdd and vbn; the outer channels at the
-# slice's sides hold the inputs, the true switch phases and vlatch.
+# slice's sides hold the inputs, the true switch phases, lclkb and vlatch.
 #
 # Floorplan, from the bottom edge: the joins of the outer pairs, four
 # phase buffers, the input and the calibration bootstrap of each half
@@ -187,12 +187,12 @@ proc label_at {name layer x y} {
 # which it is used, the full-height ones from edge to edge, so lines of one
 # x and disjoint heights (ph1sb below, ph1eb above) share a place.
 set pairs {vss 0.7 ph1eb 3.7 ph1sb 3.7 ph2r 5.8 ph2rb 6.8
-    vlatch 16.6 ph1c 17.3 ph1s 18.0}
-set singles {lclk 0 ph1cb 0 vdd -1.6 lclkb 1.6 ph1e -2.3 ph2 2.3 ph2b -3.0 vbn 3.0
+    vlatch 16.6 ph1c 17.3 ph1s 18.0 lclkb 19.7}
+set singles {lclk 0 ph1cb 0 vdd -1.6 vbn 1.6 ph1e -2.3 ph2 2.3 ph2b -3.0
     vinp -18.7 vinn 18.7}
 set full {vss vdd vbn ph1e ph2 ph2b lclkb vinp vinn vlatch ph1c ph1s}
 # heights at which full-height pairs cross the slice to join their lines
-set joins {vlatch 0.5 ph1c 1.2 ph1s 1.9
+set joins {vlatch 0.5 ph1c 1.2 ph1s 1.9 lclkb top
     ph1sb 13.2 ph2r 13.9 ph2rb 14.6}
 
 # the line of net name in the half being drawn, in drawing coordinates
@@ -234,6 +234,7 @@ proc draw_lines {height} {
             # vss is joined by every rail that crosses the axis
             if {$name ne "vss"} {
                 set yj [expr {[dict exists $::joins $name] ? [dict get $::joins $name] : $y1 + 0.45}]
+            if {$yj eq "top"} { set yj [expr {$height - 0.4}] }
                 m3h $yj -$x $x; via3 -$x $yj; via3 $x $yj
             }
             set x -$x
@@ -475,7 +476,7 @@ proc coupling_half {Y yd yi} {
     }
     m4h $ys [expr {$xo + 0.43}] -4.45
     via3 -4.6 $ys
-    # the via to metal 3 steps out, clear of the lclkb line at x = 1.6
+    # the via to metal 3 steps out from under the line at x = 1.6
     stub ${::latch_direct}_xinput_p.g $ys none
     rect m2 -2.23 [expr {$ys - 0.2}] -1.67 [expr {$ys + 0.2}]
     via2 -2.1 $ys
@@ -521,7 +522,7 @@ proc preamp_tail {Y} {
     set yg [expr {$yc + 1.275}]
     # the via sits between two strips, the track runs on to the line
     via1 1.5 $yg x; via2 1.5 $yg
-    rect m3 1.2 [expr {$yg - 0.17}] [expr {[line_x vbn] + 0.3}] [expr {$yg + 0.17}]
+    rect m3 1.1 [expr {$yg - 0.17}] [expr {[line_x vbn] + 0.3}] [expr {$yg + 0.17}]
     tap vbn $yg
     # strips: even ones the tail, odd ones vss
     for {set j 0} {$j <= 15} {incr j} {
@@ -796,7 +797,7 @@ proc buffer_half {y0 input output wn nfn wp nfp {xn -5.2} {xp -9.5}} {
     } else {
         set xi [line_x $input]
         set xe [expr {max($xi, $xn + $nfn * 0.24 + 0.56)}]
-        m1 $xo [expr {$yg - 0.13}] $xe [expr {$yg + 0.13}]
+        m1 [expr {min($xo, $xi)}] [expr {$yg - 0.13}] $xe [expr {$yg + 0.13}]
         via1 $xi $yg x; stack $xi $yg
         tap $input $yg
     }
