@@ -13,9 +13,9 @@ The p half lies left of the slice's axis and the n half is its mirror image. Met
 | Channel | Lines (x in um, p side; pairs at -x and +x) |
 |---|---|
 | Axis | ph1cb 0 (bottom edge to the calibration bootstraps), lclk 0 (between the latches) |
-| Central, full height | vss pair 0.7, vdd -1.6, vbn 1.6, ph1e -2.3, ph2 2.3, ph2b -3.0, lclkb 3.0 |
+| Central, full height | vss pair 0.7, vdd -1.6, vbn 1.6, ph1e -2.3, ph2 2.3, ph2b -3.0 |
 | Central, local pairs | ph1eb 3.7 (front-end resets to coupling block), ph1sb 3.7, ph2r 5.8, ph2rb 6.8 (bottom edge to the bootstraps) |
-| Outer, full height | vlatch 16.6, ph1c 17.3, ph1s 18.0, vinp -18.7 and vinn 18.7 |
+| Outer, full height | vlatch 16.6, ph1c 17.3, ph1s 18.0, vinp -18.7 and vinn 18.7, lclkb 19.7 (joined along the top edge, away from the latch inputs) |
 
 The blocks, from the bottom edge, are given in the following table.
 
@@ -59,37 +59,37 @@ The following table gives the drawn slice's checks: `signoff run` on the configu
 
 | Figure | Value |
 |---|---|
-| Size | 37.8 x 157.4 um (5,953 um2, slice.area_um2) |
+| Size | 39.9 x 157.4 um (6,282 um2, slice.area_um2) |
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | DRC of eight abutted slices, KLayout deck | 0 errors |
 | LVS | match: netgen reports the circuits matching uniquely, 222 devices and 111 nets |
-| Wiring capacitance, all nets | 895 fF |
+| Wiring capacitance, all nets | 908 fF |
 
 The following table gives the wiring capacitance of the critical nets against their budgets (architecture, section 9.3), from `python3 layout/wiring.py build/extracted/slice.spice` after `signoff extract`; each figure sums every capacitor that touches the net, to ground and to other nets.
 
 | Nets | p side | n side | Difference | Budget | Load met | Twins met |
 |---|---|---|---|---|---|---|
-| Direct latch integration nodes | 10.54 fF | 10.52 fF | 0.02 fF | 8 fF | no | yes |
-| Interpolated latch integration nodes | 10.53 fF | 10.51 fF | 0.02 fF | 8 fF | no | yes |
-| Sense nodes, both latches | 11.42 fF | 11.66 fF | 0.24 fF | none | | yes |
-| Sampling plates gp, gn | 8.90 fF | 8.89 fF | 0.01 fF | none | | yes |
-| Left plates xfront_lp, xfront_ln | 27.15 fF | 27.07 fF | 0.08 fF | none | | yes |
-| Preamplifier outputs outp, outn | 7.96 fF | 7.96 fF | 0.00 fF | 8 fF | yes | yes |
-| Direct latch inputs dp, dn | 5.94 fF | 5.94 fF | 0.00 fF | none | | yes |
-| Interpolated latch inputs ip, in | 13.72 fF | 13.87 fF | 0.15 fF | none | | yes |
+| Direct latch integration nodes | 10.54 fF | 10.48 fF | 0.07 fF | 8 fF | no | yes |
+| Interpolated latch integration nodes | 10.53 fF | 10.47 fF | 0.07 fF | 8 fF | no | yes |
+| Sense nodes, both latches | 11.08, 11.12 fF | 11.52, 11.56 fF | 0.44 fF | none | | yes |
+| Sampling plates gp, gn | 8.90 fF | 8.86 fF | 0.04 fF | none | | yes |
+| Left plates xfront_lp, xfront_ln | 27.15 fF | 27.03 fF | 0.12 fF | none | | yes |
+| Preamplifier outputs outp, outn | 7.96 fF | 7.95 fF | 0.00 fF | 8 fF | yes | yes |
+| Direct latch inputs dp, dn | 5.93 fF | 5.81 fF | 0.12 fF | none | | yes |
+| Interpolated latch inputs ip, in | 14.46 fF | 14.42 fF | 0.04 fF | none | | yes |
 | Bootstrap gates, input and calibration | 7.94, 7.91 fF | 7.94, 7.91 fF | 0.00 fF | none | | yes |
 | Bootstrap top plates, input and calibration | 13.47, 13.27 fF | 13.47, 13.27 fF | 0.00 fF | none | | yes |
 | Bootstrap bottom plates, input and calibration | 14.11, 13.86 fF | 14.11, 13.86 fF | 0.00 fF | none | | yes |
-| Preamplifier tail; latch tails | 9.98; 5.40, 5.40 fF | | | none | | |
+| Preamplifier tail; latch tails | 9.93; 5.40, 5.40 fF | | | none | | |
 
 The following table gives each local phase's wiring against its 25 fF budget.
 
 | Phase | ph1sb | ph1cb | ph1eb | ph2r | ph2rb | lclk |
 |---|---|---|---|---|---|---|
-| Wiring | 20.13 fF | 23.02 fF | 20.63 fF | 22.53 fF | 24.73 fF | 22.29 fF |
+| Wiring | 19.32 fF | 22.94 fF | 19.45 fF | 22.38 fF | 24.66 fF | 22.79 fF |
 | Met | yes | yes | yes | yes | yes | yes |
 
-Every twin lies within 0.5 fF. The integration nodes miss their budget by 2.5 fF: about 4 fF of each goes to ground, mostly on the two gate straps of the trim row (the generator alternates a finger's gate contact between the two sides), and 4.9 fF to the trim units' own nets, the sense node and the tail beside it. ph1cb, as a pair between ph1sb and ph2r, carried 27.4 fF, most of it to those neighbours; on the axis it carries 23.0 fF. The gain from the slice input to the latch input has not been simulated on this drawing.
+Every twin lies within 0.5 fF. The integration nodes miss their budget by 2.5 fF: about 4 fF of each goes to ground, mostly on the two gate straps of the trim row (the generator alternates a finger's gate contact between the two sides), and 4.9 fF to the trim units' own nets, the sense node and the tail beside it. ph1cb, as a pair between ph1sb and ph2r, carried 27.4 fF, most of it to those neighbours; on the axis it carries 22.9 fF. lclk reaches ip and in alike (0.065 and 0.076 fF) behind a grounded track, and lclkb, which falls as the latches fire, runs at the slice's sides, clear of the latch inputs (0 fF to dp, dn and ip, 0.03 fF to in). The gain from the slice input to the latch input has not been simulated on this drawing.
 
 ## 6. Decisions of two extracted slices
 
