@@ -26,10 +26,10 @@ xmkick  pass_gate ph   bot  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xmfollow pass_gate gate bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on: pass gate follows vin; minimum, it only holds
 xmhold  pass_gate gate top  top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off: pass gate on the top plate; well on top
 * gate discharge
-* The cascode's drain sits on the gate, up to vdd + vin: its own pwell,
-* isolated by a deep nwell at vdd and tied to mid, keeps that junction
-* within the rail.
-xmcas   gate vdd  mid  mid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ cascode: gate swings above vdd
+* The cascode's drain junction sits on the gate, up to vdd + vin: 2.45 V
+* to the substrate at ff_cold. Its own pwell tied to mid would keep it
+* within the rail, but the drawing has no deep nwell yet.
+xmcas   gate vdd  mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ cascode: gate swings above vdd
 xmoff   mid  phb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ switch off within 50 ps
 .ends frontend_bootstrap
 

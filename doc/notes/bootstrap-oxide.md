@@ -162,7 +162,7 @@ The pass device xmon keeps its place (top plate to the switch gate, well on top)
 | xmfollow | nfet_01v8 0.42/0.15 | pass_gate to the bottom plate, gate on the switch gate | on: pass_gate at vin, so xmon sees the boost, not vdd + vin |
 | xmhold | pfet_01v8 0.42/0.15, well on top | pass_gate to the top plate, gate on the switch gate | off: pass_gate on the top plate, so xmon is off |
 
-The cascode xmcas moves into its own pwell, isolated by a deep nwell at vdd and tied to mid, and the boost capacitor grows from 80 to 100 fF. The left plates' and sampling plates' wire estimates, which sat inside frontend_bootstrap on nodes of its own, move to frontend, where lp, ln, inp and inn are. The frontend deck makes ph1s and ph1c with one inverter each from the clock generator's ph1sb and ph1cb, so that its true phase rises after ph1sb falls; the slice's order is the reverse (ph1sb is the local inverse of ph1s). A copy of the deck with the slice's order (ph1s as the trunk, a local inverter making the cells' ph1sb and ph1cb) was run beside it and is called the lead-order deck below.
+The cascode xmcas was to move into its own pwell, isolated by a deep nwell at vdd and tied to mid, and the boost capacitor grows from 80 to 100 fF. The compact drawing has no room yet for the deep nwell (Magic keeps any other nwell 4.5 um from it, and the top-plate wells sit beside xmcas), so xmcas stays on the substrate in the schematic and the drawing alike, and its drain junction's 2.45 V at ff_cold is listed. The left plates' and sampling plates' wire estimates, which sat inside frontend_bootstrap on nodes of its own, move to frontend, where lp, ln, inp and inn are. The frontend deck makes ph1s and ph1c with one inverter each from the clock generator's ph1sb and ph1cb, so that its true phase rises after ph1sb falls; the slice's order is the reverse (ph1sb is the local inverse of ph1s). A copy of the deck with the slice's order (ph1s as the trunk, a local inverter making the cells' ph1sb and ph1cb) was run beside it and is called the lead-order deck below.
 
 ### 8.2 Causes found on the way
 - The device check judged |Vgs|, |Vgd| and |Vds| only. Judged on every pair, the first cut's cascode xmcas has its drain junction on the switch gate: 2.42 V to the substrate at tt and 2.45 V at ff_cold. In its own pwell tied to mid the junction sees gate less mid, 1.84 V at tt.
