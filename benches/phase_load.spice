@@ -14,26 +14,25 @@
 * wiring on its output (tt). The wiring is one compact slice's extraction
 * (signoff run signoff/slice.toml, parasitics "c"): each line's capacitance
 * to every net but the other trunk lines, and the couplings between trunk
-* lines, which switch, kept as couplings.
+* lines, which switch, kept as couplings where above 1 fF.
 
 .subckt phase_load ph1s ph1c ph1e ph2 ph2b lclkb vss slices=7 present=0
 .param input_ph1s=14.7f input_ph1c=14.7f input_ph1e=17.3f
 .param input_ph2=11.6f input_ph2b=11.1f input_lclkb=19.6f
-.param wire_ph1s=41.9f wire_ph1c=43.8f wire_ph1e=22.5f
-.param wire_ph2=22.1f wire_ph2b=16.9f wire_lclkb=17.7f
-.param pair_ph1s_ph1c=34.3f pair_ph1e_ph2b=15.3f pair_ph2_lclkb=15.3f
+.param wire_ph1s=41.9f wire_ph1c=43.9f wire_ph1e=22.5f
+.param wire_ph2=29.6f wire_ph2b=16.6f wire_lclkb=46.3f
+.param pair_ph1s_ph1c=34.3f pair_ph1e_ph2b=15.3f
 
 * buffer inputs and wiring to fixed nets
 cph1s  ph1s  vss {slices*(input_ph1s + wire_ph1s) + present*(wire_ph1s + pair_ph1s_ph1c)}
 cph1c  ph1c  vss {slices*(input_ph1c + wire_ph1c) + present*(wire_ph1c + pair_ph1s_ph1c)}
 cph1e  ph1e  vss {slices*(input_ph1e + wire_ph1e) + present*(wire_ph1e + pair_ph1e_ph2b)}
-cph2   ph2   vss {slices*(input_ph2 + wire_ph2) + present*(wire_ph2 + pair_ph2_lclkb)}
+cph2   ph2   vss {slices*(input_ph2 + wire_ph2) + present*wire_ph2}
 cph2b  ph2b  vss {slices*(input_ph2b + wire_ph2b) + present*(wire_ph2b + pair_ph1e_ph2b)}
-clclkb lclkb vss {slices*(input_lclkb + wire_lclkb) + present*(wire_lclkb + pair_ph2_lclkb)}
+clclkb lclkb vss {slices*(input_lclkb + wire_lclkb) + present*wire_lclkb}
 
 * between trunk lines
 cph1s_ph1c  ph1s ph1c  {slices*pair_ph1s_ph1c}
 cph1e_ph2b  ph1e ph2b  {slices*pair_ph1e_ph2b}
-cph2_lclkb  ph2  lclkb {slices*pair_ph2_lclkb}
 
 .ends phase_load
