@@ -4,7 +4,7 @@ laiflash is a 4-bit, 250 MS/s flash ADC hard macro for SKY130 that trims its own
 
 ## 1. Design
 
-Eight comparator slices share one res_high_po reference ladder, one bias and one clock generator. Each slice holds a switched sampling-capacitor front end, one resistively loaded NMOS preamplifier and two StrongARM latches. The latch-side coupling capacitors interpolate between neighbouring preamplifiers, so eight preamplifiers give fifteen thresholds. Each latch carries a five-bit signed trim of binary-weighted nfet_01v8 MOS capacitors on its integration nodes. At reset release the logic runs fifteen binary searches in parallel while every comparator sees zero input, then encodes the thermometer code through Gray to binary.
+Eight comparator slices share one res_high_po reference ladder, one bias and one clock generator. Each slice holds a switched sampling-capacitor front end, one resistively loaded NMOS preamplifier and two StrongARM latches. The latch-side coupling capacitors interpolate between neighbouring preamplifiers, so eight preamplifiers give fifteen thresholds. Each latch carries a five-bit signed trim of binary-weighted nfet_01v8 MOS capacitors on its integration nodes. The clock generator drives a trunk of true phases through the column, and each slice buffers its own phases with one inverter a phase. The input and calibration switches are bootstrapped in the Abo and Gray arrangement, so that the boost pass device's gate follows the sampled signal. At reset release the logic runs fifteen binary searches in parallel while every comparator sees zero input, then encodes the thermometer code through Gray to binary.
 
 ```
  vinp,vinn --+-----------+---- ... ----+
@@ -16,7 +16,8 @@ Eight comparator slices share one res_high_po reference ladder, one bias and one
         | D1  I1 |  | D2  I2 |     | D8 (I8)|     D direct, I interpolated, (I8) end dummy
         +--------+  +--------+     +--------+
           t1 t2       t3 t4          t15
- clk - clkgen - ph1sb ph1cb ph1e ph2r lclk clk_dig     ibias - bias - vbn vlatch
+ clk - clkgen - ph1s ph1c ph1e ph2 ph2b lclkb clk_dig  ibias - bias - vbn vlatch
+                (trunk; each slice buffers its own phases)
           +------ logic (trim search, encoder) -- trim bits, cal, cal_done, code[3:0]
 ```
 
@@ -88,7 +89,7 @@ The following table lists the other targets.
 | make units | every unit deck at `CORNER` (tt by default); writes doc/results/units.md |
 | make crossings | every unit deck at the crossings in crossings/crossings.toml; writes doc/results/crossings.md |
 | make voltages | device voltages of the frontend deck at every corner and of one converter run at ff_cold, and the reset junctions with over-range inputs; writes doc/results/voltages.md |
-| make layout | draws the comparator slice into build/layout/slice.gds |
+| make layout | draws the comparator slice into build/layout/slice.gds from layout/slice.tcl, each device at its coordinate and each wire a segment |
 | make core | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, slice_pair) |
 | make layout-abutment | checks eight stacked slices with the kit's KLayout deck |
 | make layout-picture | renders doc/slice_layout.png |
