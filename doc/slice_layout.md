@@ -55,25 +55,25 @@ The ladder taps differ from slice to slice, so refp and refn are not trunks; the
 
 ## 5. Results
 
-With the boost capacitors at 6.9 um (`signoff run signoff/slice.toml --only drc,lvs`), DRC gives 0 errors in both decks and eight abutted slices give 0 KLayout errors (`make layout-abutment`); LVS fails only on the four xmcas, whose isolated pwells are not drawn yet, so no extraction was made and the wiring figures of this section were not redone. The following table gives the checks of the drawing before that change: `signoff run` on the configuration pointed at the new schematic with `--only drc,lvs`, `signoff extract` on the same, and `make layout-abutment`.
+The following table gives the drawn slice's checks, from `signoff run signoff/slice.toml` on commit a868276 (report in build/signoff/slice) and `make layout-abutment`. The four bootstrap cascodes xmcas sit on the substrate in the schematic and the drawing alike: the isolated pwells that would hold their drain junctions within the rail need a deep nwell, which Magic keeps 4.5 um from any other nwell, and the top-plate wells sit beside them (doc/notes, bootstrap oxide).
 
 | Figure | Value |
 |---|---|
 | Size | 39.9 x 157.4 um (6,282 um2, slice.area_um2) |
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | DRC of eight abutted slices, KLayout deck | 0 errors |
-| LVS | match: netgen reports the circuits matching uniquely, 222 devices and 111 nets |
-| Wiring capacitance, all nets | 908 fF |
+| LVS | match |
+| Wiring capacitance, all nets | 914.5 fF |
 
-The following table gives the wiring capacitance of the critical nets against their budgets (architecture, section 9.3), from `python3 layout/wiring.py build/extracted/slice.spice` after `signoff extract`; each figure sums every capacitor that touches the net, to ground and to other nets.
+The following table gives the wiring capacitance of the critical nets against their budgets (architecture, section 9.3), from `python3 layout/wiring.py build/signoff/slice/netlists/slice.spice` after the same run; each figure sums every capacitor that touches the net, to ground and to other nets.
 
 | Nets | p side | n side | Difference | Budget | Load met | Twins met |
 |---|---|---|---|---|---|---|
 | Direct latch integration nodes | 10.54 fF | 10.48 fF | 0.07 fF | 8 fF | no | yes |
 | Interpolated latch integration nodes | 10.53 fF | 10.47 fF | 0.07 fF | 8 fF | no | yes |
 | Sense nodes, both latches | 11.08, 11.12 fF | 11.52, 11.56 fF | 0.44 fF | none | | yes |
-| Sampling plates gp, gn | 8.90 fF | 8.86 fF | 0.04 fF | none | | yes |
-| Left plates xfront_lp, xfront_ln | 27.15 fF | 27.03 fF | 0.12 fF | none | | yes |
+| Sampling plates gp, gn | 8.89 fF | 8.84 fF | 0.04 fF | none | | yes |
+| Left plates xfront_lp, xfront_ln | 27.68 fF | 27.56 fF | 0.12 fF | none | | yes |
 | Preamplifier outputs outp, outn | 7.96 fF | 7.95 fF | 0.00 fF | 8 fF | yes | yes |
 | Direct latch inputs dp, dn | 5.93 fF | 5.81 fF | 0.12 fF | none | | yes |
 | Interpolated latch inputs ip, in | 14.46 fF | 14.42 fF | 0.04 fF | none | | yes |
@@ -86,34 +86,32 @@ The following table gives each local phase's wiring against its 25 fF budget.
 
 | Phase | ph1sb | ph1cb | ph1eb | ph2r | ph2rb | lclk |
 |---|---|---|---|---|---|---|
-| Wiring | 19.32 fF | 22.94 fF | 19.45 fF | 22.38 fF | 24.66 fF | 22.79 fF |
-| Met | yes | yes | yes | yes | yes | yes |
+| Wiring | 19.17 fF | 22.84 fF | 19.45 fF | 22.33 fF | 25.77 fF | 22.79 fF |
+| Met | yes | yes | yes | yes | no | yes |
 
 Every twin lies within 0.5 fF. The integration nodes miss their budget by 2.5 fF: about 4 fF of each goes to ground, mostly on the two gate straps of the trim row (the generator alternates a finger's gate contact between the two sides), and 4.9 fF to the trim units' own nets, the sense node and the tail beside it. ph1cb, as a pair between ph1sb and ph2r, carried 27.4 fF, most of it to those neighbours; on the axis it carries 22.9 fF. lclk reaches ip and in alike (0.065 and 0.076 fF) behind a grounded track, and lclkb, which falls as the latches fire, runs at the slice's sides, clear of the latch inputs (0 fF to dp, dn and ip, 0.03 fF to in). The gain from the slice input to the latch input has not been simulated on this drawing.
 
 ## 6. Decisions of two extracted slices
 
-The figures of this section belong to the previous, row-and-band drawing (86.3 x 165.9 um); slice_pair has not been run on the compact drawing yet, which needs the new schematic of section 1 merged first.
+The following table gives the row slice_decisions: the slice_pair bench simulates two extracted slices with the schematic ladder, bias and clock generator at zero trim, and counts the decisions of T1 (first slice, direct latch), T2 (first slice, interpolated latch) and T3 (second slice, direct latch) that miss the sign of levels 0.25 LSB either side of their thresholds, 45 decisions a corner. The six absent slices load the trunk as extracted slices do (benches/phase_load.spice). The figures come from `signoff run signoff/slice.toml` on commit a868276, without mismatch; the row's limit is 0. The bench prints the input-change margin from the slices' own switch gates.
 
-The following table gives the row slice_decisions: the slice_pair bench simulates two extracted slices with the schematic ladder, bias and clock generator at zero trim, and counts the decisions of T1 (first slice, direct latch), T2 (first slice, interpolated latch) and T3 (second slice, direct latch) that miss the sign of levels 0.25 LSB either side of their thresholds, 45 decisions a corner. The six absent slices load the phases as extracted slices do, with the couplings between phase lines kept. The figures come from `signoff run signoff/slice.toml --out build/so_slice2 -j 1` on the extracted layout, without mismatch; the row's limit is 0. The column "first-cut loads" gives the same run with the absent slices loaded by their gate estimates only (`signoff run signoff/slice.toml --out build/so_slice -j 2`).
-
-| Corner | Misses | Missed decisions (cycle, latch, level in V) | Misses, first-cut loads |
+| Corner | Misses | Missed decisions (cycle, latch, level in V) | Input-change margin |
 |---|---|---|---|
-| tt | 0 | | 0 |
-| ss_hot | 1 | 2 T1 -0.3375 | 0 |
-| ss_cold | 1 | 2 T1 -0.3375 | 0 |
-| ff_cold | 0 | | 0 |
+| tt | 0 | | 868 ps |
+| ss_hot | 0 | | 510 ps |
+| ss_cold | 0 | | 469 ps |
+| ff_cold | 4 | 2 T1 -0.3375, 8 T3 -0.2375, 11 T1 -0.3375, 13 T3 -0.2375 | 805 ps |
 
-The row is unmet at ss_hot and ss_cold. The miss is T1 at 12.5 mV above its threshold right after a level 12.5 mV below it; the same level after a level above it passes. With the first-cut loads the row was met at every corner: the equalizer that shorts gp to gn during their reset had closed the last miss there, after an over-range level (doc/notes, over-range memory), following the clock generator's sampling-phase change (doc/notes, extracted sampling memory) and a symmetric latch and coupling layout (doc/notes, extracted offset). A clock generator resized for the heavier loads met the row at ss_hot but missed at ss_cold and was taken out (doc/notes, converter transitions at the slow corners). Drawings of two other bootstrap gate drives, for the oxide limit, each added a miss at ss_hot and were taken out (doc/notes, bootstrap oxide).
+The row is unmet at ff_cold: the direct thresholds stand more than 12.5 mV above their taps there. The extraction shows the direct latch's inputs coupled to the complementary trunk lines as mirror images (dp to ph2b 0.30 fF, dn to ph2 0.26 fF), a differential kick at the start of ph2 that stays on the floating plates until the decision (doc/notes, decisions of the compact slice at ff_cold).
 
 ## 7. Planted faults
 
-The following table gives the layout's planted faults, each a patch in tests/faults listed in signoff/slice.toml, checked with `signoff extract` on the configuration of section 5.
+The following table gives the layout's planted faults, each a patch in tests/faults listed in signoff/slice.toml, from the same run.
 
 | Fault | Slip | Must fail | Result |
 |---|---|---|---|
-| interpolation_one_preamp | the interpolated latch's second C/2 pair on outp and outn instead of outp_next and outn_next, in the schematic and the drawing alike | spec:slice_decisions | LVS matches the patched schematic and Magic DRC is 0; the decisions are not run yet |
-| missing_contact | the via between the sampling plates' strap and the preamplifier's gate left out on the p side | lvs | caught: gp and the preamplifier gate unmatched (112 nets in the layout, 111 in the schematic) |
+| interpolation_one_preamp | the interpolated latch's second C/2 pair on outp and outn instead of outp_next and outn_next, in the schematic and the drawing alike | spec:slice_decisions | not judged: the clean slices already miss at ff_cold, so signoff counts no catch; listed in signoff/pending |
+| missing_contact | the via between the sampling plates' strap and the preamplifier's gate left out on the p side | lvs | caught by LVS |
 
 ## 8. Picture
 
