@@ -83,28 +83,28 @@ def nominal_control(vdd, full=True):
     """Bisections without mismatch; without full, only those that the ramp's
     transitions need: offsets, memory and the trim step at the supply."""
     # Without full, fewer trials in narrower windows keep the converter's
-    # addition within a CPU-minute; the brackets are then 3 mV wide at most,
-    # 0.06 LSB. No corner's nominal offset passed 6 mV, nor its memory shift
-    # 13 mV.
+    # addition within a CPU-minute; the brackets are then 0.25 mV wide at
+    # most. The compact drawing's direct offset passes 16 mV at ff_cold.
     control = Control(vdd)
     if full:
         control.bisect("before", (TAP - 0.024, TAP + 0.024), 10)
         memory_window, memory_trials = (-0.016, 0.032), 10
     else:
-        control.bisect("before", (TAP - 0.016, TAP + 0.016), 7)
+        control.bisect("before", (TAP - 0.032, TAP + 0.032), 8)
         memory_window, memory_trials = (-0.008, 0.024), 7
     # memory: the first sample MEMORY_STEP above the level
     control.bisect("above", memory_window, memory_trials, reference="before", first_offset=MEMORY_STEP)
     # trim step at the corner's supply and at the calibration supply
-    # The forced code moves the threshold by up to 55 mV (ff_cold, 1.98 V)
-    # with the 1.5 um unit, so the windows span 72 mV a side.
+    # The forced code moves the threshold by more than 72 mV at ff_cold
+    # with the 1.5 um unit on the compact drawing, so the windows span
+    # 120 mV a side.
     control.force_trim(FORCED_CODE, vdd)
-    control.bisect("after", (-0.072, 0.072), 13 if full else 11, reference="before")
+    control.bisect("after", (-0.120, 0.120), 14 if full else 12, reference="before")
     if not full:
         return control
     control.set_supply(CALIBRATION_SUPPLY)
     control.force_trim(FORCED_CODE, CALIBRATION_SUPPLY)
-    control.bisect("after_high", (-0.072, 0.072), 13, reference="before")
+    control.bisect("after_high", (-0.120, 0.120), 14, reference="before")
     control.force_trim(0, CALIBRATION_SUPPLY)
     control.bisect("before_high", (-0.012, 0.012), 10, reference="before")
     control.set_supply(vdd)
