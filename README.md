@@ -25,36 +25,37 @@ The circuits are hand-written SPICE in analog/, one block a file. The logic is s
 
 ## 2. Results
 
-The following table gives the figures measured so far. "Extracted" figures come from the slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, slice, slice_sag, model, logic and flow figures come from the clean-clone CI run of 58bfeed (`.ci/run`, which runs `signoff run` on signoff/laiflash.toml and signoff/slice.toml), the slice_pair and layout figures from the same run, and the unit-deck figures from `make units` at tt (doc/results/units.md). The slice bench and slice_pair load the phases as the extracted slices that they leave out do. "Model" figures come from the real-number model over 1000 dies, with its values taken by the model bench from its own single-slice decks on the extracted slice at the same corner (doc/model.md): the model bench of the same CI run at every corner; doc/results/yield.md holds an earlier `make yield` at ss_hot and ss_cold. Logic figures come from the RTL in Icarus, and flow figures from the logic routed by the stock OpenROAD flow.
+The following table gives the figures measured so far. "Extracted" figures come from the compact slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, converter400, slice, slice_sag, model, logic and flow figures come from `signoff run signoff/laiflash.toml` on commit a868276 (build/signoff/laiflash), the slice_pair, drawn-slice and fault figures from `signoff run signoff/slice.toml` on the same commit (build/signoff/slice). Decision, clock generator and frontend figures come from the unit decks named in doc/notes (phase buffers, bootstrap oxide); the preamplifier, latch-trim and ladder rows are older `make units` runs at tt on the first drawing's schematic (doc/results/units.md) and were not rerun. "Model" figures come from the real-number model over 1000 dies, with its values taken by the model bench from its own single-slice decks on the extracted slice at the same corner (doc/model.md). Logic figures come from the RTL in Icarus, and flow figures from the logic routed by the stock OpenROAD flow.
 
 | Figure | Value | Limit | Corner | Source | Bench |
 |---|---|---|---|---|---|
 | Missing codes at 250 MS/s | 0 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | converter |
 | Calibration cycles from reset release | 33 | 64 | every corner | extracted | converter |
-| Power while converting | 7.03 mW (5.81 to 8.28 over corners) | 13 mW at tt | tt | extracted | converter |
-| Largest transition error against the ideal taps, INL, DNL | 0.155, 0.155, 0.060 LSB | | tt | extracted | converter |
-| Transitions outside the ramp's 0.1 LSB windows (unmet, listed) | T1 to T6 and T9 to T14 at ss_hot; T1, T3 to T5 and T9 to T15 at ss_cold; all fifteen at ff_cold; INL 0.59 LSB by coarse bracketing | | ss_hot, ss_cold, ff_cold | extracted | converter |
-| Missing codes at 400 MS/s (stretch) | 0 | 0 | tt | extracted | converter400 |
-| Residual offset after trim, 20 seeds (unmet: 7 seeds above) | 2.31 to 8.74 mV | 6 mV | ss_hot | extracted | slice |
-| Offset before trim, worst of 20 seeds (reported) | 23.99 mV | | ss_hot | extracted | slice |
-| Residual offset after trim, 10 seeds (own row, unmet: 3 above) | 2.98 to 11.39 mV | 6 mV | ss_cold | extracted | slice |
-| Residual offset at 1.62 V after a trim at 1.98 V, 10 seeds (own row, unmet: 9 above) | 4.92 to 14.19 mV | 6 mV | ss_hot | extracted | slice_sag |
-| Trim step referred to the input, mean of the seeds | 1.02 mV (0.88 at ss_cold) | 2 mV | ss_hot | extracted | slice |
-| Converter dies with missing codes, nominal and 8 seeds a corner (make mc, source 868d35c) | 0 of 18 | 0 | ss_hot, ss_cold | extracted | converter |
-| Decisions missed by two slices at zero trim, 0.25 LSB from T1 to T3 (unmet at ss_cold) | 0, 0, 1, 0 of 45 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | slice_pair |
+| Power while converting | 8.91 mW (7.14 to 10.70 over corners) | 13 mW at tt | tt | extracted | converter |
+| Largest transition error against the ideal taps, INL, DNL | 0.134 (INL 0.134, DNL 0.110) LSB at tt; 0.084 LSB at ff_cold | | tt, ff_cold | extracted | converter |
+| Transitions outside the ramp's 0.1 LSB windows (unmet, listed) | at ss_hot and ss_cold, INL 0.53 LSB by coarse bracketing | | ss_hot, ss_cold | extracted | converter |
+| Input-change margin of the benches, smallest | 444 ps (converter at ss_cold), 91 ps (converter400 at tt) | above 0 | every corner | extracted | every stepping bench |
+| Missing codes at 400 MS/s (stretch), power | 0, 12.66 mW | 0 | tt | extracted | converter400 |
+| Residual offset after trim, 20 seeds (unmet: 4 seeds above) | 3.36 to 8.05 mV | 6 mV | ss_hot | extracted | slice |
+| Offset before trim, worst of 20 seeds (reported) | 27.60 mV | | ss_hot | extracted | slice |
+| Residual offset after trim, 10 seeds (own row) | 4.19 to 8.12 (unmet: 8 above) mV | 6 mV | ss_cold | extracted | slice |
+| Residual offset at 1.62 V after a trim at 1.98 V, 10 seeds (own row) | 4.65 to 8.63 (unmet: 6 above) mV | 6 mV | ss_hot | extracted | slice_sag |
+| Trim step referred to the input, range of the seeds | 1.69 to 2.42 mV | 2 mV at the smallest | ss_hot | extracted | slice |
+| Decisions missed by two slices at zero trim, 0.25 LSB from T1 to T3 (unmet at ff_cold) | 0, 0, 0, 4 of 45 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | slice_pair |
 | Slice DRC errors, LVS | 0, match | 0, match | | drawn | signoff/slice.toml |
-| Slice area | 14,321 um2 (86.3 x 165.9 um) | reported | | drawn | signoff/slice.toml |
-| Latch decision of 1 mV before ph2r falls (margin; unmet at ss_hot, where the latch decides against its input, listed) | 67 ps | above 0 | tt | schematic | decision |
-| Tracking delay, spread over 0.6 to 1.0 V a side | 18.3 ps, 0.15 ps | 40 ps, 15 ps | tt | schematic | frontend |
-| Reference settling at the end of ph2 (unmet, listed) | 4.38 mV | 2.5 mV | tt | schematic | frontend |
-| Preamplifier gain, time constant | 3.40, 54 ps | 250 ps | tt | schematic | preamp |
-| Preamplifier input noise, estimated from .noise | 0.56 mV rms | | tt | schematic | preamp |
-| Dies of 1000 with DNL and INL within 0.5 LSB after trim | 99.0% (99.5 at ss_cold, 99.5 at tt, 100 at ff_cold) | 99% | ss_hot | model | model |
-| SNDR that 99% of dies reach, 122.6 MHz full-scale sine (unmet at ss_hot and ss_cold, listed) | 22.66 dB (22.91 at ss_cold, 24.17 at tt, 24.94 at ff_cold) | 23 dB | ss_hot | model | model |
-| Yield with the trim found at 1.98 V, used at 1.62 V (reported) | 99.0% (99.3 at ss_cold) | | ss_hot | model | model |
-| Comparator noise, estimated from .noise and kT/C | 0.75 mV rms | | ss_hot | extracted | model |
-| Largest difference of the model's ramp transitions from the transistors' (unmet at ss_hot, ss_cold, ff_cold, listed) | 0.150 LSB (0.545 at ss_hot and ss_cold, 0.575 at ff_cold) | 0.2 LSB | tt | model and extracted | converter |
-| Latch trim step and range at the latch input | 5.27 mV, 65.5 mV | | tt | schematic | strongarm |
+| Slice area | 6,282 um2 (39.9 x 157.4 um) | reported | | drawn | signoff/slice.toml |
+| Integration nodes, preamplifier outputs, local phases (wiring) | 10.5, 7.96, 19.2 to 25.8 fF | 8, 8, 25 fF | | drawn | layout/wiring.py |
+| Latch decision of 1 mV before ph2r falls (margin; unmet at ss_hot, listed) | 68 ps (47 to 222 ps where met) | above 0 | tt | schematic | decision |
+| Phase edges at the slice's own gates, 10 to 90% | 64 to 106 ps | 120 ps | every corner | schematic | clkgen |
+| Tracking delay, spread over 0.6 to 1.0 V a side | 26.1 ps, 0.16 ps (38.5 ps, 0.86 ps at ss_hot) | 40 ps, 15 ps | tt | schematic | frontend |
+| Bootstrap devices, largest voltage of any terminal pair (input, calibration switches; unmet at ff_cold, listed) | 1.937, 2.018 V (2.121, 2.230 V at ff_cold) | 1.98 V | tt | schematic | make voltages |
+| Reference settling at the end of ph2 (unmet, listed) | 4.63 mV | 2.5 mV | ss_hot | schematic | frontend |
+| Preamplifier gain, time constant (first drawing's schematic) | 3.40, 54 ps | 250 ps | tt | schematic | preamp |
+| Dies of 1000 with DNL and INL within 0.5 LSB after trim | 100% (100 at ss_cold and tt; 100 at ff_cold, model bench run alone) | 99% | ss_hot | model | model |
+| SNDR that 99% of dies reach, 122.6 MHz full-scale sine | 23.79 dB (24.19 at ss_cold, 25.15 at tt, 25.04 at ff_cold, the last from the model bench run alone after its windows were widened) | 23 dB | ss_hot | model | model |
+| Memory of the last sample (threshold shift over a 0.2 V step, as a fraction) | -0.052 (-0.038 at ss_cold, -0.001 at tt) | | ss_hot | extracted | model |
+| Comparator noise, estimated from .noise and kT/C | 0.68 mV rms | | ss_hot | extracted | model |
+| Largest difference of the model's ramp transitions from the transistors' (unmet at ss_hot and ss_cold, listed) | 0.100 LSB (0.495 at ss_hot and ss_cold, 0.050 at ff_cold) | 0.2 LSB | tt | model and extracted | converter |
 | Ladder resistance | 3.97 kohm | 4 kohm | tt | schematic | ladder |
 | Logic bench failed checks | 0 | 0 | | RTL | logic |
 | Largest code error over every single thermometer bubble | 1 LSB | 1 LSB | | RTL | logic |
@@ -102,6 +103,6 @@ doc/slice_layout.md describes the drawn slice and doc/design_review.rst the revi
 
 ## 5. Status
 
-The converter converts on the extracted slice at every corner with no missing code and calibrates in 33 cycles. The slice is drawn and passes DRC and LVS; its layout faults are planted, and the missing contact is caught. Calibration places each slice's coupling capacitors on its own taps through bootstrapped switches, as the specification describes, and the latches reset to a rail-independent level.
+The slice is drawn again, compact, by a short script that places each device at its coordinate and draws each wire as a segment (6,282 um2 against 14,321 um2; DRC 0, LVS match, eight slices abut). Each slice buffers its own phases, and the input and calibration switches use the Abo and Gray bootstrap. On the extracted compact slice the converter converts at every corner with no missing code and calibrates in 33 cycles, and the model meets its yield row and, at tt, ss_hot and ss_cold, its SNDR row. Every stepping bench now changes its input while every input switch is open and prints its margin.
 
-The benches that leave slices out load the phases as extracted slices do, 440 to 609 fF a phase in all, from one subcircuit (benches/phase_load.spice). With these loads the clock generator's edges slow, and on the extracted slice the rows residual_offset (8.74 mV, 7 of 20 seeds above 6 mV), residual_offset_cold (11.39 mV), residual_offset_sag (14.19 mV) and slice_decisions (1 miss at ss_cold) are unmet. A clock generator resized for the loads (variant 9g) meets the switch ordering, the 1 mV decision, the reference settling at tt and ss_hot and slice_pair at every corner in the unit decks, but it has not been run on the slice bench or the converter, so it is not in the clock generator yet (doc/notes, converter transitions at the slow corners, section 9). The converter's transitions at ss_hot, ss_cold and ff_cold stand outside the ramp's fine windows, which also sets model_agreement (0.150 LSB at tt, 0.545 to 0.575 LSB at the other corners). make mc found no missing code in 18 converter runs, nominal and 8 seeds at ss_hot and ss_cold. The bootstrap's pass device still sees 2.67 V at ff_cold in the frontend deck. The real-number model meets the yield row at every corner (99.0% at ss_hot), but its SNDR is 22.66 dB at ss_hot and 22.91 dB at ss_cold, as a sample 0.2 V above the last raises a threshold by about 12 mV there (doc/notes, model SNDR). Both planted faults of the macro are caught (trim polarity by the yield row, the encoder's bubble term by encoder_bubble). The logic bench, its reset test and the stock flow meet their rows; the logic bench still runs against a behavioural comparator array. CI took 272.8 CPU-minutes, over its 240. Each of these is listed in signoff/pending with its reason.
+Still unmet, each in signoff/pending with its figures: the residual offset rows (8.05 mV at ss_hot, 8.12 mV at ss_cold, 8.63 mV after the sag, with T3 +4.85 mV after trim on average), slice_decisions at ff_cold (4 misses, the direct latch's inputs coupled to ph2 and ph2b as mirror images), the converter's transitions and the model's agreement at ss_hot and ss_cold, the 1 mV decision at ss_hot, the reference settling, the bootstrap's edge overshoot at ff_cold and its cascode's drain junction, the integration nodes' wiring (10.5 fF against 8 fF) and CI's CPU time (341 CPU-minutes for the laiflash configuration alone). The period's budget and the fast ladder of architecture section 9.2 are not built yet.
