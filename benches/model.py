@@ -10,7 +10,8 @@ each mismatch seed, for the offset sigma and the preamplifier gain spread.
 A .noise run gives the noise estimate. The model's parameters come from
 these runs alone. The model then calibrates each of 1000 dies and converts
 a ramp and a near-Nyquist coherent sine; the same dies are run again with
-the trim found at 1.98 V and used at the corner's supply.
+the trim found at 1.98 V and used at the corner's supply. The nominal die,
+without mismatch, converts the same sine alone.
 """
 
 import argparse
@@ -437,6 +438,11 @@ def main():
     print(f"sndr_worst_die = {index}")
     print(f"dnl_worst_lsb = {float(numpy.max(dnl)):.4f}")
     print(f"inl_worst_lsb = {float(numpy.max(inl)):.4f}")
+
+    # the nominal die: no mismatch, noise as in the population
+    nominal, = run_model(vvp, directory, "nominal", die_lines(parameters, None, mismatch=False), 1,
+                         parameters.plusargs() + [f"+seed={DIE_SEED}"])
+    print(f"sndr_nominal_db = {sndr_db(nominal[3], SINE_CYCLES):.3f}")
 
     # the sagging rail's dies convert the ramp alone
     sag_passed, _, _, _ = population(parameters, vvp, directory, sag=True)
