@@ -5,8 +5,9 @@
 
 The single-slice deck (benches/model_deck.py) runs once without mismatch,
 for the systematic offsets, the trim step at the corner's supply and at
-1.98 V, the memory of the last sample and the tracking delay, and once for
-each mismatch seed, for the offset sigma and the preamplifier gain spread.
+1.98 V, the memory of the last sample over steps of both signs and the
+tracking delay, and once for each mismatch seed, for the offset sigma and
+the preamplifier gain spread.
 A .noise run gives the noise estimate. The model's parameters come from
 these runs alone. The model then calibrates each of 1000 dies and converts
 a ramp and a near-Nyquist coherent sine; the same dies are run again with
@@ -28,6 +29,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches.bench import LSB, ROOT, Corner, run_ngspice  # noqa: E402
 from benches.model_deck import (  # noqa: E402
     TAP, Control, deck, noise_deck)
+from measure.memory import memory_fit  # noqa: E402
 from measure.population import die_linearity, low_percentile, worst_low, yield_percent  # noqa: E402
 from measure.spectrum import sndr_db  # noqa: E402
 from measure.transitions import find_transitions  # noqa: E402
@@ -43,7 +45,23 @@ DIES = 1000
 DIE_SEED = 20261223
 CALIBRATION_SUPPLY = 1.98
 FORCED_CODE = 15
-MEMORY_STEP = 0.2
+# Memory: the first sample this far above the level, then the threshold
+# bisected on T7's direct latch. T7 sits at -50 mV, so the four steps
+# within full scale reach -0.35 and +0.45 V; the near-Nyquist sine makes
+# steps of up to 0.75 V at the end taps, which -0.6 and +0.8 V stand for
+# with the first sample 0.25 and 0.35 V over range. The ramp's model needs
+# the first four alone.
+MEMORY_STEPS_RAMP = (-0.35, -0.1, 0.1, 0.45)
+MEMORY_STEPS = MEMORY_STEPS_RAMP + (-0.6, 0.8)
+MEMORY_TRIALS = 7
+# The windows hold a last decision's pull of up to 8 mV and 25 mV per
+# volt of step, and reach 4 mV the other way; the extracted slice gave
+# up to 5.4 mV and 16 mV per volt at ss_hot and ss_cold. A worst residual
+# above MEMORY_FIT_LIMIT leaves the fitted form unfit for the slice.
+MEMORY_DECISION_REACH = 0.008
+MEMORY_PLATES_REACH = 0.025
+MEMORY_MARGIN = 0.004
+MEMORY_FIT_LIMIT = 0.002
 RAMP_RATE = 0.2
 LADDER_SCALE = 4000 / (4000 + 2 * 20)
 BOLTZMANN = 1.380649e-23
@@ -89,12 +107,12 @@ def nominal_control(vdd, full=True):
     control = Control(vdd)
     if full:
         control.bisect("before", (TAP - 0.024, TAP + 0.024), 10)
-        memory_window, memory_trials = (-0.016, 0.032), 10
     else:
         control.bisect("before", (TAP - 0.032, TAP + 0.032), 8)
-        memory_window, memory_trials = (-0.008, 0.024), 7
-    # memory: the first sample MEMORY_STEP above the level
-    control.bisect("above", memory_window, memory_trials, reference="before", first_offset=MEMORY_STEP)
+    # memory: the first sample a step above the level, the direct latch alone
+    for step in (MEMORY_STEPS if full else MEMORY_STEPS_RAMP):
+        control.bisect(memory_name(step), memory_window(step), MEMORY_TRIALS, reference="before",
+                       first_offset=step, latches=("direct",))
     # trim step at the corner's supply and at the calibration supply
     # The forced code moves the threshold by more than 72 mV at ff_cold
     # with the 1.5 um unit on the compact drawing, so the windows span
@@ -115,6 +133,21 @@ def nominal_control(vdd, full=True):
         control.tracking(f"moving{index}", level, RAMP_RATE)
         control.tracking(f"still{index}", level, 0.0)
     return control
+
+
+def memory_name(step):
+    """Bisection name of a memory step: memory_m035 for -0.35 V."""
+    return f"memory_{'m' if step < 0 else 'p'}{round(abs(step) * 100):03d}"
+
+
+def memory_window(step):
+    """Window of the threshold after a first sample step above the level,
+    against the threshold after two equal samples. A last sample above
+    raises the threshold by the plates' pull and the last decision's, and
+    one below lowers it by the plates' pull; the threshold after two equal
+    samples may sit at either end of the last decision's pull."""
+    reach = MEMORY_DECISION_REACH + MEMORY_PLATES_REACH * abs(step)
+    return (-MEMORY_MARGIN, reach) if step > 0 else (-reach, MEMORY_MARGIN)
 
 
 def seed_control(vdd):
@@ -220,19 +253,27 @@ class Parameters:
 
     def __init__(self, corner, seeds=(), full=True):
         latches = ("direct", "interpolated")
-        names = ("before", "above", "after") + (("after_high", "before_high") if full else ())
+        names = ("before", "after") + (("after_high", "before_high") if full else ())
+        self.memory_steps = MEMORY_STEPS if full else MEMORY_STEPS_RAMP
+        memory_names = [f"{memory_name(step)}_direct" for step in self.memory_steps]
         nominal_log = run_deck(corner, "slice_nominal", seeded_header(corner, None),
                                nominal_control(corner.vdd, full))
-        found = results(nominal_log, [f"{name}_{latch}" for name in names for latch in latches])
+        found = results(nominal_log, [f"{name}_{latch}" for name in names for latch in latches] + memory_names)
         self.input_margin = input_margin(nominal_log)
         self.systematic = {latch: found[f"before_{latch}"] - TAP for latch in latches}
         self.step = {latch: (found[f"after_{latch}"] - found[f"before_{latch}"]) / FORCED_CODE
                      for latch in latches}
 
-        # memory: a last sample above the level lowers the threshold
-        self.saturation = MEMORY_STEP
-        shifts = [found[f"before_{latch}"] - found[f"above_{latch}"] for latch in latches]
-        self.memory = float(numpy.mean(shifts)) / (self.saturation * numpy.tanh(MEMORY_STEP / self.saturation))
+        # memory: the pull on the decision, the threshold's fall, at each step
+        self.memory_shifts = [found["before_direct"] - found[name] for name in memory_names]
+        try:
+            self.memory = memory_fit(self.memory_steps, self.memory_shifts)
+        except ValueError as error:
+            raise SystemExit(f"the memory fit failed: {error}")
+        if self.memory.worst > MEMORY_FIT_LIMIT:
+            raise SystemExit(f"the memory fit misses the {self.memory_steps[self.memory.worst_index]:+.2f} V "
+                             f"step by {self.memory.worst * 1e3:.2f} mV, more than "
+                             f"{MEMORY_FIT_LIMIT * 1e3:.1f} mV")
 
         # Gains from the trials' latch inputs and preamplifier outputs. The
         # latch input also carries the latch's kickback, which varies from
@@ -285,7 +326,15 @@ class Parameters:
         print(f"gain_latch = {self.gain:.4f}")
         print(f"gain_preamplifier = {self.preamplifier_gain:.4f}")
         print(f"gain_sigma_pct = {self.gain_sigma * 100:.3f}")
-        print(f"memory = {self.memory:.5f}")
+        for step, shift, fitted in zip(self.memory_steps, self.memory_shifts, self.memory.fitted):
+            name = memory_name(step)
+            print(f"{name}_step_v = {step:+.2f}")
+            print(f"{name}_shift_mv = {shift * 1e3:.3f}")
+            print(f"{name}_fit_mv = {fitted * 1e3:.3f}")
+        print(f"memory_plates = {self.memory.plates:.5f}")
+        print(f"memory_decision_mv = {self.memory.decision * 1e3:.3f}")
+        print(f"memory_reference_mv = {self.memory.reference * 1e3:.3f}")
+        print(f"memory_fit_worst_mv = {self.memory.worst * 1e3:.3f}")
         print(f"tracking_delay_ps = {self.delay_ps:.3f}")
         print(f"tracking_delay_slope_ps_per_v = {self.delay_slope_ps:.3f}")
         print(f"noise_mv_rms = {self.noise * 1e3:.4f}")
@@ -294,7 +343,7 @@ class Parameters:
 
     def plusargs(self):
         return [f"+delay_ps={self.delay_ps}", f"+delay_slope_ps={self.delay_slope_ps}",
-                f"+memory={self.memory}", f"+saturation={self.saturation}",
+                f"+memory_plates={self.memory.plates}", f"+memory_decision={self.memory.decision}",
                 f"+noise={self.noise}", f"+tap_scale={LADDER_SCALE}"]
 
 

@@ -48,6 +48,7 @@ ABSENT_SLICES = 7
 # of it, which covers the sampling instant at every corner
 SAMPLE_ESTIMATE = CLOCK_DELAY + CLOCK_EDGE / 2 + 2.9e-9
 TRIM_BITS = 4
+LATCHES = ("direct", "interpolated")
 
 
 def slice_lines():
@@ -187,16 +188,19 @@ end
 echo "margin $&margin"
 """)
 
-    def bisect(self, name, window, trials, reference=None, stop=TWO_SAMPLE_STOP, first_offset=0.0):
-        """Bisect the direct and interpolated thresholds together: each trial
-        sits mid the wider bracket, and each decision narrows every bracket
-        that holds its level. The window is absolute, or relative to each
-        latch's result of an earlier bisection named by reference. Trials
-        take two samples and judge the second: its latch then follows a
-        decision at first_offset from its level (zero: as on a slow ramp).
-        With one sample the latch follows its decision on the operating
-        point, which the trim itself tips."""
-        for latch in ("direct", "interpolated"):
+    def bisect(self, name, window, trials, reference=None, stop=TWO_SAMPLE_STOP, first_offset=0.0,
+               latches=LATCHES):
+        """Bisect the direct and interpolated thresholds together, or those
+        of latches alone: each trial sits mid the widest bracket, and each
+        decision narrows every bracket that holds its level. The window is
+        absolute, or relative to each latch's result of an earlier bisection
+        named by reference. Trials take two samples and judge the second:
+        its latch then follows a decision at first_offset from its level
+        (zero: as on a slow ramp). With one sample the latch follows its
+        decision on the operating point, which the trim itself tips."""
+        if tuple(latches) != LATCHES and (len(latches) != 1 or latches[0] not in LATCHES):
+            raise ValueError(f"latches: expected {LATCHES} or one of them, got {latches!r}")
+        for latch in latches:
             base = f"${reference}_{latch}_centre + " if reference else ""
             self.add(f"""
 let bound = {base}{window[0]}
@@ -204,22 +208,26 @@ set {name}_{latch}_low = $&bound
 let bound = {base}{window[1]}
 set {name}_{latch}_high = $&bound""")
             self.add(f'echo "window {name}_{latch} = ${name}_{latch}_low ${name}_{latch}_high"')
-        self.add(f"""
-repeat {trials}
+        self.add(f"repeat {trials}")
+        if len(latches) == 1:
+            self.add(f"  let trial_level = (${name}_{latches[0]}_low + ${name}_{latches[0]}_high)/2")
+        else:
+            self.add(f"""
   let direct_width = ${name}_direct_high - ${name}_direct_low
   let interpolated_width = ${name}_interpolated_high - ${name}_interpolated_low
   if direct_width >= interpolated_width
     let trial_level = (${name}_direct_low + ${name}_direct_high)/2
   else
     let trial_level = (${name}_interpolated_low + ${name}_interpolated_high)/2
-  end
+  end""")
+        self.add(f"""
   let first_level = trial_level + {first_offset}
   set trial_value = $&trial_level
   set first_value = $&first_level
   alter vlevel dc = $trial_value
   alter vfirst dc = $first_value""")
         self.trial(stop, name)
-        for latch in ("direct", "interpolated"):
+        for latch in latches:
             self.add(f"""
   if ($trial_value > ${name}_{latch}_low) & ($trial_value < ${name}_{latch}_high)
     if {latch} > $half
@@ -229,7 +237,7 @@ repeat {trials}
     end
   end""")
         self.add("end")
-        for latch in ("direct", "interpolated"):
+        for latch in latches:
             self.add(f"let centre = (${name}_{latch}_low + ${name}_{latch}_high)/2")
             self.add(f"set {name}_{latch}_centre = $&centre")
             self.add(f'echo "result {name}_{latch} = ${name}_{latch}_low ${name}_{latch}_high"')

@@ -34,9 +34,10 @@ CROSSING_FIGURES = {
                  "output_ps", "window_ps", "latch_input_mv"],
 }
 YIELD_FIGURES = {
-    "model": ["yield_pct", "sndr_db", "sndr_median_db", "sndr_worst_db", "yield_sag_pct",
+    "model": ["yield_pct", "sndr_db", "sndr_median_db", "sndr_worst_db", "sndr_nominal_db", "yield_sag_pct",
               "dnl_worst_lsb", "inl_worst_lsb", "offset_sigma_direct_mv", "offset_sigma_interpolated_mv",
-              "trim_step_direct_mv", "trim_step_direct_198_mv", "memory", "noise_mv_rms"],
+              "trim_step_direct_mv", "trim_step_direct_198_mv", "memory_plates", "memory_decision_mv",
+              "noise_mv_rms"],
 }
 VOLTAGE_FIGURES = {
     "frontend_voltages": ["bootstrap_device_voltage_max_v", "bootstrap_device_voltage_worst",

@@ -34,8 +34,8 @@ module laiflash_model (
   // ---------------------------------------------------------------- corner
   real delay_ps;          // tracking delay at the common mode
   real delay_slope_ps;    // its change per volt of one side's level
-  real memory;            // share of the last preamplifier output left at the decision
-  real saturation;        // preamplifier input range (V), tanh model
+  real memory_plates;     // pull of the step from the last sample, per volt
+  real memory_decision;   // pull of the comparator's own last decision of one (V)
   real noise_sigma;       // comparator noise (V rms), input-referred
   real tap_scale;         // ladder span against the ideal
   int  seed;
@@ -50,7 +50,6 @@ module laiflash_model (
   real interpolation [1:Comparators];
   real threshold     [1:Comparators];
   real threshold_cal [1:Comparators];
-  real residue       [1:Comparators];
 
   // ---------------------------------------------------------------- state
   real         last_p_time, last_p, previous_p_time, previous_p;
@@ -68,8 +67,8 @@ module laiflash_model (
   initial begin
     if (!$value$plusargs("delay_ps=%f", delay_ps)) delay_ps = 0.0;
     if (!$value$plusargs("delay_slope_ps=%f", delay_slope_ps)) delay_slope_ps = 0.0;
-    if (!$value$plusargs("memory=%f", memory)) memory = 0.0;
-    if (!$value$plusargs("saturation=%f", saturation)) saturation = 0.2;
+    if (!$value$plusargs("memory_plates=%f", memory_plates)) memory_plates = 0.0;
+    if (!$value$plusargs("memory_decision=%f", memory_decision)) memory_decision = 0.0;
     if (!$value$plusargs("noise=%f", noise_sigma)) noise_sigma = 0.0;
     if (!$value$plusargs("tap_scale=%f", tap_scale)) tap_scale = 1.0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
@@ -119,7 +118,6 @@ module laiflash_model (
     last_n = CommonMode;  previous_n = CommonMode;  last_n_time = 0.0;  previous_n_time = -1.0;
     sampled = 0.0;
     sampled_previous = 0.0;
-    for (int k = 1; k <= Comparators; k++) residue[k] = 0.0;
   end
 
   always @(vinp) begin
@@ -165,7 +163,8 @@ module laiflash_model (
 
   // Decisions at ph2's end (clk rises). In calibration every comparator
   // sees zero input and its neighbours alike, so neither the interpolation
-  // error nor the memory of a zero sample enters.
+  // error nor the plates' memory enters; its own last decision does.
+  // therm still holds the last decisions here, before this edge's update.
   // Loop indices are module variables: Icarus runs such loops about twice
   // as fast as ones over automatic variables.
   integer      index, nearest, lowest, highest;
@@ -180,7 +179,7 @@ module laiflash_model (
   always @(posedge clk) begin
     if (sampled_cal) begin
       for (index = 1; index <= Comparators; index = index + 1) begin
-        margin = -threshold_cal[index];
+        margin = memory_decision * therm[index-1] - threshold_cal[index];
         if (noise_sigma > 0.0 && margin < 8.0 * noise_sigma && margin > -8.0 * noise_sigma)
           margin = margin + noise_sigma * $dist_normal(seed, 0, 1000000) * 1e-6;
         decision[index-1] = margin > 0.0;
@@ -195,14 +194,10 @@ module laiflash_model (
       decision = '0;
       for (index = 1; index < lowest; index = index + 1) decision[index-1] = 1'b1;
 
-      // memory of the last sample in each preamplifier's output
-      if (memory != 0.0)
-        for (index = lowest - (lowest % 2 == 0); index <= highest + (highest % 2 == 0); index = index + 2)
-          residue[index] = memory * saturation * $tanh((sampled_previous - tap[index]) / saturation);
+      // memory: the step from the last sample and the last decision
       for (index = lowest; index <= highest; index = index + 1) begin
-        if (memory != 0.0 && index % 2 == 0)
-          residue[index] = 0.5 * (residue[index-1] + residue[index+1]);
-        margin = sampled + residue[index] - tap[index] - threshold[index];
+        margin = sampled + memory_plates * (sampled_previous - tap[index])
+               + memory_decision * therm[index-1] - tap[index] - threshold[index];
         if (noise_sigma > 0.0 && margin < 8.0 * noise_sigma && margin > -8.0 * noise_sigma)
           margin = margin + noise_sigma * $dist_normal(seed, 0, 1000000) * 1e-6;
         decision[index-1] = margin > 0.0;
