@@ -54,10 +54,12 @@ FORCED_CODE = 15
 MEMORY_STEPS_RAMP = (-0.35, -0.1, 0.1, 0.45)
 MEMORY_STEPS = MEMORY_STEPS_RAMP + (-0.6, 0.8)
 MEMORY_TRIALS = 7
+MEMORY_TRIALS_RAMP = 6
 # The windows hold a last decision's pull of up to 8 mV and 25 mV per
 # volt of step, and reach 4 mV the other way; the extracted slice gave
-# up to 5.4 mV and 16 mV per volt at ss_hot and ss_cold. A worst residual
-# above MEMORY_FIT_LIMIT leaves the fitted form unfit for the slice.
+# up to 4.9 mV and 14.4 mV per volt at ss_hot and ss_cold. A worst
+# residual above MEMORY_FIT_LIMIT leaves the fitted form unfit for the
+# slice.
 MEMORY_DECISION_REACH = 0.008
 MEMORY_PLATES_REACH = 0.025
 MEMORY_MARGIN = 0.004
@@ -102,8 +104,9 @@ def nominal_control(vdd, full=True):
     """Bisections without mismatch; without full, only those that the ramp's
     transitions need: offsets, memory and the trim step at the supply."""
     # Without full, fewer trials in narrower windows keep the converter's
-    # addition within a CPU-minute; the brackets are then 0.25 mV wide at
-    # most. The compact drawing's direct offset passes 16 mV at ff_cold.
+    # addition to 1.4 CPU-minutes at ss_hot; the offset and trim brackets
+    # are then 0.25 mV wide at most, the memory's 0.36 mV. The compact
+    # drawing's direct offset passes 16 mV at ff_cold.
     control = Control(vdd)
     if full:
         control.bisect("before", (TAP - 0.024, TAP + 0.024), 10)
@@ -111,7 +114,8 @@ def nominal_control(vdd, full=True):
         control.bisect("before", (TAP - 0.032, TAP + 0.032), 8)
     # memory: the first sample a step above the level, the direct latch alone
     for step in (MEMORY_STEPS if full else MEMORY_STEPS_RAMP):
-        control.bisect(memory_name(step), memory_window(step), MEMORY_TRIALS, reference="before",
+        control.bisect(memory_name(step), memory_window(step), MEMORY_TRIALS if full else MEMORY_TRIALS_RAMP,
+                       reference="before",
                        first_offset=step, latches=("direct",))
     # trim step at the corner's supply and at the calibration supply
     # The forced code moves the threshold by more than 72 mV at ff_cold
