@@ -256,6 +256,9 @@ class Parameters:
                           for latch in latches}
         self.shift_high = {latch: found[f"before_high_{latch}"] - found[f"before_{latch}"] for latch in latches}
         self.delay_ps, self.delay_slope_ps = tracking(nominal_log, RAMP_RATE)
+        # Without seeds the die is the nominal one: no sigma and no noise.
+        if not seeds:
+            return
 
         # mismatch seeds
         offsets = {latch: [] for latch in latches}
@@ -336,7 +339,8 @@ def ramp(levels=None):
     return RAMP_LOW + RAMP_STEP * numpy.arange(count)
 
 
-def run_model(vvp, directory, name, die_text, dies, plusargs, levels=None, sine=True):
+def run_model(vvp, directory, name, die_text, dies, plusargs, levels=None, sine=True,
+              sine_samples=SINE_SAMPLES, sine_cycles=SINE_CYCLES):
     """Dies through one model run; returns one record a die:
     (cal_cycles, ramp levels, ramp codes, sine codes)."""
     directory = directory.resolve()
@@ -345,7 +349,7 @@ def run_model(vvp, directory, name, die_text, dies, plusargs, levels=None, sine=
     die_path.write_text(die_text)
     arguments = ["vvp", "-n", str(vvp), f"+die={die_path}", f"+dies={dies}", f"+out={out_path}",
                  f"+ramp_low={RAMP_LOW}", f"+ramp_high={RAMP_HIGH}", f"+ramp_step={RAMP_STEP}",
-                 f"+sine_samples={SINE_SAMPLES if sine else 0}", f"+sine_cycles={SINE_CYCLES}",
+                 f"+sine_samples={sine_samples if sine else 0}", f"+sine_cycles={sine_cycles}",
                  f"+sine_amplitude={SINE_AMPLITUDE}", *plusargs]
     if levels is not None:
         levels_path = directory / f"{name}.levels"
@@ -355,7 +359,7 @@ def run_model(vvp, directory, name, die_text, dies, plusargs, levels=None, sine=
     if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
         sys.stdout.write(result.stdout[-2000:] + result.stderr[-2000:])
         raise SystemExit(f"the model failed on {name}")
-    return read_codes(out_path, dies, ramp(levels), SINE_SAMPLES if sine else 0)
+    return read_codes(out_path, dies, ramp(levels), sine_samples if sine else 0)
 
 
 def read_codes(path, dies, levels, sine_samples):

@@ -9,6 +9,9 @@
 //   ramp CODE           (levels from +levels=FILE, else +ramp_low to
 //                        +ramp_high in +ramp_step)
 //   sine CODE           (coherent sine, +sine_cycles in +sine_samples)
+//                       with +sine_phase radians at sine_start (default 0);
+//                       sine sample n takes the input driven half a period
+//                       before its sampling edge, at sine_start + (n - 1/2) Period
 // The input is driven just before each sampling edge, twice, so that the
 // model sees its slope there.
 
@@ -34,6 +37,7 @@ module model_tb;
   real ramp_low, ramp_high, ramp_step;
   int  sine_cycles, sine_samples;
   real sine_amplitude;
+  real sine_phase;
   real sine_start;
   string out_path, levels_path;
   int  out_file;
@@ -81,7 +85,7 @@ module model_tb;
     if (mode == 2)
       difference = sine_amplitude
                  * $sin(2.0 * 3.14159265358979 * sine_cycles / sine_samples
-                        * (now + 1.0 - sine_start) / Period);
+                        * (now + 1.0 - sine_start) / Period + sine_phase);
     else
       difference = ramp_value;
     vinp = CommonMode + difference / 2.0;
@@ -102,6 +106,7 @@ module model_tb;
     if (!$value$plusargs("sine_cycles=%d", sine_cycles)) sine_cycles = 509;
     if (!$value$plusargs("sine_samples=%d", sine_samples)) sine_samples = 1024;
     if (!$value$plusargs("sine_amplitude=%f", sine_amplitude)) sine_amplitude = 0.4;
+    if (!$value$plusargs("sine_phase=%f", sine_phase)) sine_phase = 0.0;
 
     // Ramp levels
     ramp_count = 0;
