@@ -27,10 +27,14 @@ MC_SEEDS        ?= 8
 SLICE_SEEDS     ?= $(SAMPLES)
 MC_SLICE        ?= slice.ss_hot
 YIELD_CORNERS   ?= ss_hot ss_cold
+SINE_CONFIG     := sine/sine.toml
+SINE_CORNERS    ?= ss_hot
+SINE_SEEDS      ?= 2
+SINE_RUN_CORES  ?= 3
 
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results yield-results flow
+.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results yield-results flow sine sine-results
 
 all: logic test
 
@@ -86,6 +90,22 @@ yield-results:
 
 build/yield/%/.done:
 	$(call sim_run,yield,$(CONFIG))
+
+# ---------------------------------------------------------------- transistor sine
+# The whole converter on a near-Nyquist sine at SINE_CORNERS, the nominal
+# die and SINE_SEEDS seeds each, one ngspice process a run; a failed run
+# is listed as missing in the results file, which then fails the target.
+sine:
+	rm -rf build/sine
+	$(MAKE) --no-print-directory -j $(JOBS) $(SINE_CORNERS:%=build/sine/sine.%/.done)
+	$(MAKE) --no-print-directory sine-results
+
+sine-results:
+	$(PYTHON) -m measure.cli sine --output doc/results/sine.md build/sine/*/
+
+build/sine/%/.done: RUN_CORES = $(SINE_RUN_CORES)
+build/sine/%/.done:
+	$(call sim_run,sine,$(SINE_CONFIG),--samples $(SINE_SEEDS))
 
 # ---------------------------------------------------------------- crossings
 # Every unit deck at every crossing of the specification's ranges.

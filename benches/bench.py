@@ -123,12 +123,13 @@ vreset {reset} 0 pwl(0 0 {release:.6e} 0 {release + CLOCK_EDGE:.6e} {vdd})
 """
 
 
-def input_lines(positive, negative):
+def input_lines(positive, negative, shape="pwl"):
+    """Input sources of the given shape (pwl, sin) with their arguments."""
     return f"""
 * input, through the source impedance
-vinp vinp_source 0 pwl({positive})
+vinp vinp_source 0 {shape}({positive})
 rinp vinp_source vinp {SOURCE_OHMS}
-vinn vinn_source 0 pwl({negative})
+vinn vinn_source 0 {shape}({negative})
 rinn vinn_source vinn {SOURCE_OHMS}
 """
 

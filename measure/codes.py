@@ -1,5 +1,5 @@
 # ============================================================================
-# codes.py -- missing and out-of-order codes from a ramp
+# codes.py -- missing, out-of-order and differing codes
 # ============================================================================
 
 from typing import NamedTuple
@@ -67,3 +67,17 @@ def check_codes(levels, codes, code_count=16):
 def count_missing_codes(levels, codes, code_count=16):
     """Count absent plus out-of-order codes; see check_codes for definitions."""
     return check_codes(levels, codes, code_count).missing
+
+
+def count_differing_codes(codes, reference, code_count=16):
+    """Count the samples whose code differs from a reference record's.
+
+    Both records hold one code a sample in the same order, integers
+    0..code_count-1. Raises ValueError on missing, empty, NaN-bearing,
+    non-integer or out-of-range input, or unequal lengths.
+    """
+    code_count = check_code_count(code_count)
+    codes = as_codes("codes", codes, code_count)
+    reference = as_codes("reference", reference, code_count)
+    same_length(codes=codes, reference=reference)
+    return int(numpy.count_nonzero(codes != reference))

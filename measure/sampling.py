@@ -1,5 +1,5 @@
 # ============================================================================
-# sampling.py -- input-change margin against the input switches' edges
+# sampling.py -- sampling instants and input-change margin
 # ============================================================================
 
 import numpy
@@ -69,3 +69,42 @@ def input_change_margin(time, switch_gates, changes, edge, threshold):
             margin = min(margin, closing[0] - change - edge)
         margins.append(margin)
     return float(min(margins))
+
+
+def sampling_instants(time, gate, threshold, starts, period):
+    """One sampling instant a cycle: the rising crossing of gate in each window.
+
+    Arguments:
+        time: sample times in seconds, non-decreasing.
+        gate: waveform whose rising edge samples the input (a slice's ph1eb,
+            which opens the bottom-plate resets), in volts.
+        threshold: crossing level in volts, normally vdd/2.
+        starts: start time of each cycle's window, in seconds.
+        period: window length in seconds; window n is [starts[n],
+            starts[n] + period).
+
+    Crossings are interpolated between samples (see rising_crossings).
+    Returns an array of one instant a window, in the order of starts.
+    Raises ValueError on missing or garbled input, a non-positive period,
+    or a window with no rising crossing or more than one (a gate that
+    rings across the threshold).
+    """
+    time = as_vector("time", time, minimum_length=2)
+    gate = as_vector("gate", gate, minimum_length=2)
+    same_length(time=time, gate=gate)
+    starts = as_vector("starts", starts)
+    if not numpy.isfinite(threshold):
+        raise ValueError(f"threshold: expected a number, got {threshold!r}")
+    if not numpy.isfinite(period) or period <= 0:
+        raise ValueError(f"period: expected a positive duration, got {period!r}")
+    edges = rising_crossings(time, gate, threshold)
+
+    # Exactly one edge a window
+    instants = []
+    for start in starts:
+        inside = edges[(edges >= start) & (edges < start + period)]
+        if inside.size != 1:
+            raise ValueError(f"gate: {inside.size} rising crossings in the window from {start:.4e} s, "
+                             "expected one")
+        instants.append(inside[0])
+    return numpy.array(instants)

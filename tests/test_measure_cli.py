@@ -108,3 +108,32 @@ def test_voltages_names_the_benches_not_rerun(tmp_path):
     text = output.read_text()
     assert "Not rerun: converter_voltages, overrange_junctions;" in text
     assert "| tt | 1.85 |" in text
+
+
+SINE_TEXT = ("sndr_db = {sndr}\nsndr_ideal_db = 25.1\ncodes_differing = 3\ncal_cycles = 33\nsamples = 64\n"
+             "model_sndr_db = 23.8\nmodel_codes_differing = 4\n")
+
+
+def test_sine_table_lists_nominal_and_seeds_in_order(tmp_path):
+    make_run(tmp_path, "sine", "ss_hot_sample_2", SINE_TEXT.format(sndr=22.88))
+    make_run(tmp_path, "sine", "ss_hot", SINE_TEXT.format(sndr=23.0))
+    make_run(tmp_path, "sine", "ss_hot_sample_1", SINE_TEXT.format(sndr=23.15))
+    output = tmp_path / "sine.md"
+    assert main(["sine", "--output", str(output), str(tmp_path)]) == 0
+    text = output.read_text()
+    rows = [text.index(f"| ss_hot | {seed} | {sndr} | 25.1 | 3 | 23.8 | 4 | 33 | 64 |")
+            for seed, sndr in (("none", 23), ("1", 23.15), ("2", 22.88))]
+    assert rows == sorted(rows)
+    assert "`make sine`" in text and "real-number model's nominal die" in text
+
+
+def test_sine_run_stopped_in_the_model_fails(tmp_path):
+    make_run(tmp_path, "sine", "ss_hot", SINE_TEXT.format(sndr=23.0))
+    make_run(tmp_path, "sine", "ss_hot_sample_1",
+             "sndr_db = 23.15\nsndr_ideal_db = 25.1\ncodes_differing = 3\ncal_cycles = 33\nsamples = 64\n"
+             "Traceback: the model failed on nominal\n")
+    output = tmp_path / "sine.md"
+    assert main(["sine", "--output", str(output), str(tmp_path)]) == 1
+    text = output.read_text()
+    assert "1 runs lack a figure" in text
+    assert "| ss_hot | 1 | 23.15 | 25.1 | 3 | missing | missing | 33 | 64 |" in text

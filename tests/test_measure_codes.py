@@ -1,11 +1,11 @@
 # ============================================================================
-# test_measure_codes.py -- missing and out-of-order codes
+# test_measure_codes.py -- missing, out-of-order and differing codes
 # ============================================================================
 
 import numpy
 import pytest
 
-from measure import check_codes, count_missing_codes, ideal_transitions, quantize
+from measure import check_codes, count_differing_codes, count_missing_codes, ideal_transitions, quantize
 
 
 def uneven_ramp():
@@ -119,3 +119,29 @@ def test_long_runs_of_equal_levels_keep_record_order():
 def test_bad_input_fails(levels, codes):
     with pytest.raises(ValueError):
         check_codes(levels, codes)
+
+
+# ---------------------------------------------------------------- differing codes
+def test_differing_codes_counted_in_both_orders():
+    codes = numpy.array([0, 3, 7, 8, 15, 15])
+    reference = numpy.array([0, 4, 7, 9, 15, 14])
+    assert count_differing_codes(codes, reference) == 3
+    assert count_differing_codes(reference, codes) == 3
+    assert count_differing_codes(codes, codes) == 0
+
+
+def test_differing_codes_read_ngspice_floats():
+    assert count_differing_codes([1.0000001, 2.0], [1, 3]) == 1
+
+
+@pytest.mark.parametrize("codes, reference", [
+    (None, [0]),
+    ([], []),
+    ([0, numpy.nan], [0, 1]),
+    ([0, 16], [0, 1]),
+    ([0, 1.5], [0, 1]),
+    ([0, 1, 2], [0, 1]),
+])
+def test_differing_codes_bad_input_fails(codes, reference):
+    with pytest.raises(ValueError):
+        count_differing_codes(codes, reference)

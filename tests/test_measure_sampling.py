@@ -1,11 +1,11 @@
 # ============================================================================
-# test_measure_sampling.py -- input-change margin against switch edges
+# test_measure_sampling.py -- sampling instants and input-change margin
 # ============================================================================
 
 import numpy
 import pytest
 
-from measure import input_change_margin
+from measure import input_change_margin, sampling_instants
 
 PERIOD = 4e-9
 EDGE = 100e-12
@@ -103,3 +103,50 @@ def test_unequal_lengths_fail():
     time, ph1sb = record([1e-9], [2.5e-9])
     with pytest.raises(ValueError, match="lengths differ"):
         input_change_margin(time, ph1sb[:-5], [1.5e-9], EDGE, 0.9)
+
+
+# ---------------------------------------------------------------- sampling instants
+def test_instants_one_a_window_at_the_threshold():
+    opens = [1.0e-9 + k * PERIOD + k * 10e-12 for k in range(4)]
+    closes = [2.5e-9 + k * PERIOD for k in range(4)]
+    time, ph1eb = record(opens, closes)
+    starts = [k * PERIOD for k in range(4)]
+    # The 20 ps edges centred on each opening cross 0.9 V at its centre
+    # and 1.35 V 5 ps after it.
+    assert sampling_instants(time, ph1eb, 0.9, starts, PERIOD) == pytest.approx(opens, abs=1e-12)
+    later = sampling_instants(time, ph1eb, 1.35, starts, PERIOD)
+    assert later == pytest.approx([t + 5e-12 for t in opens], abs=1e-12)
+
+
+def test_instants_follow_the_order_of_the_windows():
+    opens = [1.0e-9 + k * PERIOD for k in range(4)]
+    closes = [2.5e-9 + k * PERIOD for k in range(4)]
+    time, ph1eb = record(opens, closes)
+    starts = [3 * PERIOD, 1 * PERIOD]
+    assert sampling_instants(time, ph1eb, 0.9, starts, PERIOD) == pytest.approx([opens[3], opens[1]], abs=1e-12)
+
+
+def test_window_without_an_edge_fails():
+    time, ph1eb = record([1e-9], [2.5e-9])
+    with pytest.raises(ValueError, match="0 rising crossings"):
+        sampling_instants(time, ph1eb, 0.9, [PERIOD], PERIOD)
+
+
+def test_ringing_gate_fails():
+    time, ph1eb = record([1e-9, 1.3e-9], [1.2e-9, 2.5e-9])
+    with pytest.raises(ValueError, match="2 rising crossings"):
+        sampling_instants(time, ph1eb, 0.9, [0.0], PERIOD)
+
+
+@pytest.mark.parametrize("starts, period", [(None, PERIOD), ([numpy.nan], PERIOD), ([0.0], 0.0),
+                                            ([0.0], -PERIOD)])
+def test_missing_or_garbled_windows_fail(starts, period):
+    time, ph1eb = record([1e-9], [2.5e-9])
+    with pytest.raises(ValueError):
+        sampling_instants(time, ph1eb, 0.9, starts, period)
+
+
+def test_gate_of_another_length_fails():
+    time, ph1eb = record([1e-9], [2.5e-9])
+    with pytest.raises(ValueError, match="lengths differ"):
+        sampling_instants(time, ph1eb[:-3], 0.9, [0.0], PERIOD)
