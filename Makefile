@@ -93,8 +93,9 @@ build/yield/%/.done:
 
 # ---------------------------------------------------------------- transistor sine
 # The whole converter on a near-Nyquist sine at SINE_CORNERS, the nominal
-# die and SINE_SEEDS seeds each, one ngspice process a run; a failed run
-# is listed as missing in the results file, which then fails the target.
+# die and SINE_SEEDS seeds each, SINE_RUN_CORES runs of a corner and JOBS
+# corners at a time; a failed run is listed as missing in the results
+# file, which then fails the target.
 sine:
 	rm -rf build/sine
 	$(MAKE) --no-print-directory -j $(JOBS) $(SINE_CORNERS:%=build/sine/sine.%/.done)

@@ -97,7 +97,7 @@ The following table lists the other targets.
 | make datasheet | prints every row of the last sign-off runs (build/signoff/laiflash and build/signoff/slice, or `DATASHEET_LAIFLASH` and `DATASHEET_SLICE`) with its limit, corners, run and source, and writes doc/datasheet.md |
 | make logic-bench | the logic bench and the reset test in Icarus, as the logic row runs them, into build/logic/bench |
 | make yield | the model bench (slice decks and 1000 dies) at ss_hot and ss_cold; writes doc/results/yield.md |
-| make sine | the whole converter on a full-scale 121.09 MHz sine at ss_hot (`SINE_CORNERS`), the nominal die and `SINE_SEEDS` (2) fixed seeds, three ngspice processes at a time, with the model's nominal die on the same sine; about half an hour of CPU a run; writes doc/results/sine.md |
+| make sine | the whole converter on a full-scale 121.09 MHz sine at ss_hot (`SINE_CORNERS`), the nominal die and `SINE_SEEDS` (2) fixed seeds, three ngspice processes at a time, with the model's nominal die on the same sine; 24 CPU-minutes a run at ss_hot; writes doc/results/sine.md |
 | make flow | the logic through the stock OpenROAD flow (flow/flow.py, flow/config.mk) into build/flow, about 3 CPU-minutes on one core |
 
 doc/slice_layout.md describes the drawn slice and doc/design_review.rst the review findings with the runs that cover them.
