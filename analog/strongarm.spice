@@ -29,10 +29,16 @@ xcross_pullup_p sense_p sense_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 a
 xcross_pullup_n sense_n sense_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xcross_pullup_p
 
 * Precharge
+* The integration nodes must be back at vdd before the latch-side plates
+* float at the sampling instant: a node still rising then kicks its input
+* through the input device's gate-drain overlap by an amount set by the
+* last decision. At the minimum width the node was 0.3 V short at ss_hot
+* and the last decision moved the threshold by 4.9 mV; at 1.26 um it moves
+* it by 1.3 mV (model slice deck, extracted).
 xprecharge_sense_p sense_p lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; settles in 1.7 ns at ss
 xprecharge_sense_n sense_n lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; settles in 1.7 ns at ss
-xprecharge_integrate_p integrate_p lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; within 5 mV of vdd after 1.7 ns at ss
-xprecharge_integrate_n integrate_n lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; within 5 mV of vdd after 1.7 ns at ss
+xprecharge_integrate_p integrate_p lclk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ within 3 mV of vdd, either last decision, when the latch-side resets open at ss_hot
+xprecharge_integrate_n integrate_n lclk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches xprecharge_integrate_p
 
 * Trim, p side
 * Gate on the integration node; a bit at 1 pulls the channel to 0 V and turns the unit on.

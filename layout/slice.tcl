@@ -273,7 +273,7 @@ proc latch_half {px y0} {
     axis_rail vss -17.0 [expr {$yA + 4.5}] 0.45
     tie ${px}_xtail_p.d [expr {$yA + 4.3}]
     # row B: gates on top, rail below
-    fet ${px}_xprecharge_integrate_p pfet_01v8 0.42 0.15 -0.6 $yB 1
+    fet ${px}_xprecharge_integrate_p pfet_01v8 1.26 0.15 -0.6 $yB 1
     fet ${px}_xprecharge_sense_p pfet_01v8 0.42 0.15 -1.8 $yB 1
     fet ${px}_xcross_pullup_p pfet_01v8_lvt 1 0.35 -3.1 $yB 1
     axis_rail vdd -3.75 [expr {$yB - 0.6}]
