@@ -348,3 +348,8 @@ part that is not built yet; each such part is listed in signoff/pending.
      - medium
      - The stretch rate's converter judges missing codes on a half-LSB staircase (35 levels against 94). Not enough: the extracted slice bench still costs about 4 CPU-minutes a seed.
      - Clean-clone CI, wall and CPU time in the closing record; pending (ci_cpu_budget).
+   * - 62
+     - No transistor sine; the model's memory capped at one 0.2 V step.
+     - medium
+     - Model memory fitted to 0.8 V steps; integration-node precharge 1.26 um (doc/notes, memory of the last decision).
+     - make sine; model bench in CI.

@@ -55,7 +55,7 @@ The ladder taps differ from slice to slice, so refp and refn are not trunks; the
 
 ## 5. Results
 
-The following table gives the drawn slice's checks, from `signoff run signoff/slice.toml` on commit a868276 (report in build/signoff/slice) and `make layout-abutment`. The four bootstrap cascodes xmcas sit on the substrate in the schematic and the drawing alike: the isolated pwells that would hold their drain junctions within the rail need a deep nwell, which Magic keeps 4.5 um from any other nwell, and the top-plate wells sit beside them (doc/notes, bootstrap oxide).
+The following table gives the drawn slice's checks, from `signoff run signoff/slice.toml` on commit bf6e37f (report in build/signoff/slice) and `make layout-abutment`. The four bootstrap cascodes xmcas sit on the substrate in the schematic and the drawing alike: the isolated pwells that would hold their drain junctions within the rail need a deep nwell, which Magic keeps 4.5 um from any other nwell, and the top-plate wells sit beside them (doc/notes, bootstrap oxide).
 
 | Figure | Value |
 |---|---|
@@ -63,37 +63,37 @@ The following table gives the drawn slice's checks, from `signoff run signoff/sl
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | DRC of eight abutted slices, KLayout deck | 0 errors |
 | LVS | match |
-| Wiring capacitance, all nets | 914.5 fF |
+| Wiring capacitance, all nets | 915.5 fF |
 
 The following table gives the wiring capacitance of the critical nets against their budgets (architecture, section 9.3), from `python3 layout/wiring.py build/signoff/slice/netlists/slice.spice` after the same run; each figure sums every capacitor that touches the net, to ground and to other nets.
 
 | Nets | p side | n side | Difference | Budget | Load met | Twins met |
 |---|---|---|---|---|---|---|
-| Direct latch integration nodes | 10.54 fF | 10.48 fF | 0.07 fF | 8 fF | no | yes |
-| Interpolated latch integration nodes | 10.53 fF | 10.47 fF | 0.07 fF | 8 fF | no | yes |
+| Direct latch integration nodes | 10.78 fF | 10.71 fF | 0.07 fF | 8 fF | no | yes |
+| Interpolated latch integration nodes | 10.77 fF | 10.70 fF | 0.07 fF | 8 fF | no | yes |
 | Sense nodes, both latches | 11.08, 11.12 fF | 11.52, 11.56 fF | 0.44 fF | none | | yes |
 | Sampling plates gp, gn | 8.89 fF | 8.84 fF | 0.04 fF | none | | yes |
 | Left plates xfront_lp, xfront_ln | 27.68 fF | 27.56 fF | 0.12 fF | none | | yes |
 | Preamplifier outputs outp, outn | 7.96 fF | 7.95 fF | 0.00 fF | 8 fF | yes | yes |
 | Direct latch inputs dp, dn | 5.93 fF | 5.81 fF | 0.12 fF | none | | yes |
 | Interpolated latch inputs ip, in | 14.46 fF | 14.42 fF | 0.04 fF | none | | yes |
-| Bootstrap gates, input and calibration | 7.94, 7.91 fF | 7.94, 7.91 fF | 0.00 fF | none | | yes |
-| Bootstrap top plates, input and calibration | 13.47, 13.27 fF | 13.47, 13.27 fF | 0.00 fF | none | | yes |
-| Bootstrap bottom plates, input and calibration | 14.11, 13.86 fF | 14.11, 13.86 fF | 0.00 fF | none | | yes |
+| Bootstrap gates, input and calibration | 7.89, 7.86 fF | 7.89, 7.86 fF | 0.01 fF | none | | yes |
+| Bootstrap top plates, input and calibration | 14.81, 14.86 fF | 14.80, 14.83 fF | 0.03 fF | none | | yes |
+| Bootstrap bottom plates, input and calibration | 15.30, 15.27 fF | 15.29, 15.27 fF | 0.01 fF | none | | yes |
 | Preamplifier tail; latch tails | 9.93; 5.40, 5.40 fF | | | none | | |
 
 The following table gives each local phase's wiring against its 25 fF budget.
 
 | Phase | ph1sb | ph1cb | ph1eb | ph2r | ph2rb | lclk |
 |---|---|---|---|---|---|---|
-| Wiring | 19.17 fF | 22.84 fF | 19.45 fF | 22.33 fF | 25.77 fF | 22.79 fF |
+| Wiring | 19.17 fF | 22.84 fF | 19.45 fF | 22.33 fF | 25.77 fF | 23.07 fF |
 | Met | yes | yes | yes | yes | no | yes |
 
-Every twin lies within 0.5 fF. The integration nodes miss their budget by 2.5 fF: about 4 fF of each goes to ground, mostly on the two gate straps of the trim row (the generator alternates a finger's gate contact between the two sides), and 4.9 fF to the trim units' own nets, the sense node and the tail beside it. ph1cb, as a pair between ph1sb and ph2r, carried 27.4 fF, most of it to those neighbours; on the axis it carries 22.9 fF. lclk reaches ip and in alike (0.065 and 0.076 fF) behind a grounded track, and lclkb, which falls as the latches fire, runs at the slice's sides, clear of the latch inputs (0 fF to dp, dn and ip, 0.03 fF to in). The gain from the slice input to the latch input has not been simulated on this drawing.
+Every twin lies within 0.5 fF. The integration nodes miss their budget by 2.8 fF: about 4 fF of each goes to ground, mostly on the two gate straps of the trim row (the generator alternates a finger's gate contact between the two sides), and 4.9 fF to the trim units' own nets, the sense node and the tail beside it. ph1cb, as a pair between ph1sb and ph2r, carried 27.4 fF, most of it to those neighbours; on the axis it carries 22.9 fF. lclk reaches ip and in alike (0.065 and 0.076 fF) behind a grounded track, and lclkb, which falls as the latches fire, runs at the slice's sides, clear of the latch inputs (0 fF to dp, dn and ip, 0.03 fF to in). The gain from the slice input to the latch input has not been simulated on this drawing.
 
 ## 6. Decisions of two extracted slices
 
-The following table gives the row slice_decisions: the slice_pair bench simulates two extracted slices with the schematic ladder, bias and clock generator at zero trim, and counts the decisions of T1 (first slice, direct latch), T2 (first slice, interpolated latch) and T3 (second slice, direct latch) that miss the sign of levels 0.25 LSB either side of their thresholds, 45 decisions a corner. The six absent slices load the trunk as extracted slices do (benches/phase_load.spice). The figures come from `signoff run signoff/slice.toml` on commit a868276, without mismatch; the row's limit is 0. The bench prints the input-change margin from the slices' own switch gates.
+The following table gives the row slice_decisions: the slice_pair bench simulates two extracted slices with the schematic ladder, bias and clock generator at zero trim, and counts the decisions of T1 (first slice, direct latch), T2 (first slice, interpolated latch) and T3 (second slice, direct latch) that miss the sign of levels 0.25 LSB either side of their thresholds, 45 decisions a corner. The six absent slices load the trunk as extracted slices do (benches/phase_load.spice). The figures come from `signoff run signoff/slice.toml` on commit bf6e37f, without mismatch; the row's limit is 0. The bench prints the input-change margin from the slices' own switch gates.
 
 | Corner | Misses | Missed decisions (cycle, latch, level in V) | Input-change margin |
 |---|---|---|---|
