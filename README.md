@@ -25,35 +25,37 @@ The circuits are hand-written SPICE in analog/, one block a file. The logic is s
 
 ## 2. Results
 
-The following table gives the figures measured so far. "Extracted" figures come from the compact slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, converter400, slice, slice_sag, model, logic and flow figures come from `signoff run signoff/laiflash.toml` on commit a868276 (build/signoff/laiflash), the slice_pair, drawn-slice and fault figures from `signoff run signoff/slice.toml` on the same commit (build/signoff/slice). Decision, clock generator and frontend figures come from the unit decks named in doc/notes (phase buffers, bootstrap oxide); the preamplifier, latch-trim and ladder rows are older `make units` runs at tt on the first drawing's schematic (doc/results/units.md) and were not rerun. "Model" figures come from the real-number model over 1000 dies, with its values taken by the model bench from its own single-slice decks on the extracted slice at the same corner (doc/model.md). Logic figures come from the RTL in Icarus, and flow figures from the logic routed by the stock OpenROAD flow.
+The following table gives the figures measured so far. "Extracted" figures come from the compact slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, converter400, slice, slice_sag, model, logic and flow figures come from `signoff run signoff/laiflash.toml` on commit d676459 (build/signoff/laiflash), the slice_pair, drawn-slice and fault figures from `signoff run signoff/slice.toml` on commit bf6e37f, which has the same drawing (build/signoff/slice). The transistor sine comes from `make sine` on bf6e37f and ba86999 (doc/results/sine.md). The decision and clock generator figures come from `signoff sim signoff/laiflash.toml decision` at each corner and crossing and `clkgen` at each corner on adaac98, and the frontend figures from the unit decks named in doc/notes (phase buffers, bootstrap oxide); the preamplifier, latch-trim and ladder rows are older `make units` runs at tt on the first drawing's schematic (doc/results/units.md) and were not rerun. "Model" figures come from the real-number model over 1000 dies, with its values taken by the model bench from its own single-slice decks on the extracted slice at the same corner (doc/model.md). Logic figures come from the RTL in Icarus, and flow figures from the logic routed by the stock OpenROAD flow.
 
 | Figure | Value | Limit | Corner | Source | Bench |
 |---|---|---|---|---|---|
 | Missing codes at 250 MS/s | 0 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | converter |
 | Calibration cycles from reset release | 33 | 64 | every corner | extracted | converter |
-| Power while converting | 8.91 mW (7.14 to 10.70 over corners) | 13 mW at tt | tt | extracted | converter |
-| Largest transition error against the ideal taps, INL, DNL | 0.134 (INL 0.134, DNL 0.110) LSB at tt; 0.084 LSB at ff_cold | | tt, ff_cold | extracted | converter |
+| Power while converting | 8.96 mW (7.17 to 10.74 over corners) | 13 mW at tt | tt | extracted | converter |
+| Largest transition error against the ideal taps, INL, DNL | 0.134 (INL 0.134, DNL 0.110) LSB at tt; 0.094 LSB at ff_cold | | tt, ff_cold | extracted | converter |
 | Transitions outside the ramp's 0.1 LSB windows (unmet, listed) | at ss_hot and ss_cold, INL 0.53 LSB by coarse bracketing | | ss_hot, ss_cold | extracted | converter |
-| Input-change margin of the benches, smallest | 444 ps (converter at ss_cold), 91 ps (converter400 at tt) | above 0 | every corner | extracted | every stepping bench |
-| Missing codes at 400 MS/s (stretch), power | 0, 12.66 mW | 0 | tt | extracted | converter400 |
-| Residual offset after trim, 20 seeds (unmet: 4 seeds above) | 3.36 to 8.05 mV | 6 mV | ss_hot | extracted | slice |
-| Offset before trim, worst of 20 seeds (reported) | 27.60 mV | | ss_hot | extracted | slice |
-| Residual offset after trim, 10 seeds (own row) | 4.19 to 8.12 (unmet: 8 above) mV | 6 mV | ss_cold | extracted | slice |
-| Residual offset at 1.62 V after a trim at 1.98 V, 10 seeds (own row) | 4.65 to 8.63 (unmet: 6 above) mV | 6 mV | ss_hot | extracted | slice_sag |
-| Trim step referred to the input, range of the seeds | 1.69 to 2.42 mV | 2 mV at the smallest | ss_hot | extracted | slice |
+| Input-change margin of the benches, smallest | 445 ps (converter at ss_cold), 91 ps (converter400 at tt) | above 0 | every corner | extracted | every stepping bench |
+| Missing codes at 400 MS/s (stretch), power | 0, 12.73 mW | 0 | tt | extracted | converter400 |
+| Residual offset after trim, 20 seeds | 2.10 to 5.16 mV | 6 mV | ss_hot | extracted | slice |
+| Offset before trim, worst of 20 seeds (reported) | 25.56 mV | | ss_hot | extracted | slice |
+| Residual offset after trim, 10 seeds (own row) | 3.43 to 5.53 mV | 6 mV | ss_cold | extracted | slice |
+| Residual offset at 1.62 V after a trim at 1.98 V, 10 seeds (own row) | 2.62 to 6.81 (unmet: 2 above) mV | 6 mV | ss_hot | extracted | slice_sag |
+| Trim step referred to the input, range of the seeds | 1.81 to 2.55 mV | 2 mV at the smallest | ss_hot | extracted | slice |
 | Decisions missed by two slices at zero trim, 0.25 LSB from T1 to T3 (unmet at ff_cold) | 0, 0, 0, 4 of 45 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | slice_pair |
 | Slice DRC errors, LVS | 0, match | 0, match | | drawn | signoff/slice.toml |
 | Slice area | 6,282 um2 (39.9 x 157.4 um) | reported | | drawn | signoff/slice.toml |
-| Integration nodes, preamplifier outputs, local phases (wiring) | 10.5, 7.96, 19.2 to 25.8 fF | 8, 8, 25 fF | | drawn | layout/wiring.py |
-| Latch decision of 1 mV before ph2r falls (margin; unmet at ss_hot, listed) | 68 ps (47 to 222 ps where met) | above 0 | tt | schematic | decision |
-| Phase edges at the slice's own gates, 10 to 90% | 64 to 106 ps | 120 ps | every corner | schematic | clkgen |
+| Integration nodes, preamplifier outputs, local phases (wiring; unmet, listed) | 10.78, 7.96, 19.2 to 25.8 fF | 8, 8, 25 fF | | drawn | layout/wiring.py |
+| Latch decision of 1 mV before ph2r falls (margin) | 58 ps (58 to 153 ps over corners, 29 ps at the crossing ff_hot_162) | above 0 | tt | schematic | decision |
+| Phase edges at the slice's own gates, 10 to 90% (unmet, listed) | 129 ps (99 to 170 ps over corners) | 120 ps | tt | extracted | clkgen |
 | Tracking delay, spread over 0.6 to 1.0 V a side | 26.1 ps, 0.16 ps (38.5 ps, 0.86 ps at ss_hot) | 40 ps, 15 ps | tt | schematic | frontend |
 | Bootstrap devices, largest voltage of any terminal pair (input, calibration switches; unmet at ff_cold, listed) | 1.937, 2.018 V (2.121, 2.230 V at ff_cold) | 1.98 V | tt | schematic | make voltages |
 | Reference settling at the end of ph2 (unmet, listed) | 4.63 mV | 2.5 mV | ss_hot | schematic | frontend |
 | Preamplifier gain, time constant (first drawing's schematic) | 3.40, 54 ps | 250 ps | tt | schematic | preamp |
-| Dies of 1000 with DNL and INL within 0.5 LSB after trim | 100% (100 at ss_cold and tt; 100 at ff_cold, model bench run alone) | 99% | ss_hot | model | model |
-| SNDR that 99% of dies reach, 122.6 MHz full-scale sine | 23.79 dB (24.19 at ss_cold, 25.15 at tt, 25.04 at ff_cold, the last from the model bench run alone after its windows were widened) | 23 dB | ss_hot | model | model |
-| Memory of the last sample (threshold shift over a 0.2 V step, as a fraction) | -0.052 (-0.038 at ss_cold, -0.001 at tt) | | ss_hot | extracted | model |
+| Dies of 1000 with DNL and INL within 0.5 LSB after trim | 100% (100 at tt, ss_cold and ff_cold) | 99% | ss_hot | model | model |
+| SNDR that 99% of dies reach, 122.6 MHz full-scale sine | 24.09 dB (24.15 at ss_cold, 25.07 at tt, 25.11 at ff_cold) | 23 dB | ss_hot | model | model |
+| SNDR on the transistors, 121.09 MHz full-scale sine, 64 samples, nominal die and seeds 1 and 2 | 23.79, 23.30, 23.76 dB (25.23 dB at tt, nominal die) | 23 dB | ss_hot | extracted | make sine |
+| SNDR of the model's nominal die on the same 64 sampling instants (0.6 dB above the transistors, listed) | 24.39 dB (25.18 dB at tt) | | ss_hot | model | make sine |
+| Memory of the last sample: threshold shift per volt of step, and pull of the comparator's own last decision | -0.0145, -1.32 mV (-0.0145, -0.92 mV at ss_cold; -0.0012, -0.21 mV at tt) | | ss_hot | extracted | model |
 | Comparator noise, estimated from .noise and kT/C | 0.68 mV rms | | ss_hot | extracted | model |
 | Largest difference of the model's ramp transitions from the transistors' (unmet at ss_hot and ss_cold, listed) | 0.100 LSB (0.495 at ss_hot and ss_cold, 0.050 at ff_cold) | 0.2 LSB | tt | model and extracted | converter |
 | Ladder resistance | 3.97 kohm | 4 kohm | tt | schematic | ladder |
@@ -104,6 +106,6 @@ doc/slice_layout.md describes the drawn slice and doc/design_review.rst the revi
 
 ## 5. Status
 
-The slice is drawn again, compact, by a short script that places each device at its coordinate and draws each wire as a segment (6,282 um2 against 14,321 um2; DRC 0, LVS match, eight slices abut). Each slice buffers its own phases, and the input and calibration switches use the Abo and Gray bootstrap. On the extracted compact slice the converter converts at every corner with no missing code and calibrates in 33 cycles, and the model meets its yield row and, at tt, ss_hot and ss_cold, its SNDR row. Every stepping bench now changes its input while every input switch is open and prints its margin.
+The slice is drawn compact by a short script that places each device at its coordinate and draws each wire as a segment (6,282 um2; DRC 0, LVS match, eight slices abut). Each slice buffers its own phases, and the input and calibration switches use the Abo and Gray bootstrap. On the extracted compact slice the converter converts at every corner with no missing code and calibrates in 33 cycles, the residual offset after trim stays within 6 mV at ss_hot and ss_cold, and the latch decides a 1 mV input in time at every corner and crossing. The SNDR row is met at every corner by the model, and at ss_hot by the transistors on three dies (23.30 to 23.79 dB on 64 samples), though the model's nominal die reads 0.6 dB above the transistors' on the same sampling instants.
 
-Still unmet, each in signoff/pending with its figures: the residual offset rows (8.05 mV at ss_hot, 8.12 mV at ss_cold, 8.63 mV after the sag, with T3 +4.85 mV after trim on average), slice_decisions at ff_cold (4 misses, the direct latch's inputs coupled to ph2 and ph2b as mirror images), the converter's transitions and the model's agreement at ss_hot and ss_cold, the 1 mV decision at ss_hot, the reference settling, the bootstrap's edge overshoot at ff_cold and its cascode's drain junction, the integration nodes' wiring (10.5 fF against 8 fF) and CI's CPU time (341 CPU-minutes for the laiflash configuration alone). The period's budget and the fast ladder of architecture section 9.2 are not built yet.
+Still unmet, each in signoff/pending with its figures: the residual offset after the rail sags (6.81 mV), slice_decisions at ff_cold (4 misses, the direct latch's inputs coupled to ph2 and ph2b as mirror images), the converter's transitions and the model's agreement at ss_hot and ss_cold, the model's agreement on the sine, the reference settling, the bootstrap's edge overshoot at ff_cold and its cascode's drain junction, the integration nodes' wiring (10.78 fF against 8 fF) and CI's CPU time (410 CPU-minutes for the laiflash configuration alone). The period's budget and the fast ladder of architecture section 9.2 are not built yet, and the phase edges at the slice's gates reach 170 ps against that budget's 120 ps.
