@@ -31,10 +31,12 @@ SINE_CONFIG     := sine/sine.toml
 SINE_CORNERS    ?= ss_hot
 SINE_SEEDS      ?= 2
 SINE_RUN_CORES  ?= 3
+STARTUP_CONFIG  := startup/startup.toml
+STARTUP_CORNERS ?= ss_cold
 
 include rtl/Makefile.fragment
 
-.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results yield-results flow sine sine-results
+.PHONY: all typ corners mc units unit test check pending layout layout-abutment layout-picture core yield datasheet crossings voltages mc-results units-results yield-results flow sine sine-results startup startup-results
 
 all: logic test
 
@@ -107,6 +109,22 @@ sine-results:
 build/sine/%/.done: RUN_CORES = $(SINE_RUN_CORES)
 build/sine/%/.done:
 	$(call sim_run,sine,$(SINE_CONFIG),--samples $(SINE_SEEDS))
+
+# ---------------------------------------------------------------- start-up
+# Calibration after power-up at STARTUP_CORNERS: the supply, references and
+# ibias rise in 1 ns, and rst_n is released after the datasheet's least
+# wait; a failed run is listed as missing in the results file, which then
+# fails the target.
+startup:
+	rm -rf build/startup
+	$(MAKE) --no-print-directory -j $(JOBS) $(STARTUP_CORNERS:%=build/startup/startup.%/.done)
+	$(MAKE) --no-print-directory startup-results
+
+startup-results:
+	$(PYTHON) -m measure.cli startup --output doc/results/startup.md build/startup/*/
+
+build/startup/%/.done:
+	$(call sim_run,startup,$(STARTUP_CONFIG))
 
 # ---------------------------------------------------------------- crossings
 # Every unit deck at every crossing of the specification's ranges.

@@ -101,25 +101,38 @@ def differential_sources(timing, first_cycle, levels, initial):
     return pwl(positive), pwl(negative)
 
 
-def supply_lines(timing, vdd, release, reset="rst_n", supply=True):
-    """References, bias current, clock and reset; with supply, the vdd source."""
-    source = f"vdd supply 0 {vdd}" if supply else ""
+def supply_lines(timing, vdd, release, reset="rst_n", supply=True, ramp=None, again=None):
+    """References, bias current, clock and reset; with supply, the vdd source.
+
+    With ramp, the supply, both references and the bias current rise together
+    from 0 over ramp seconds. With again, a (fall, release) pair of times,
+    reset is asserted once more and released at the second time.
+    """
+    def level(value):
+        return f"pwl(0 0 {ramp:.6e} {value})" if ramp else f"{value}"
+
+    source = f"vdd supply 0 {level(vdd)}" if supply else ""
+    reset_points = f"0 0 {release:.6e} 0 {release + CLOCK_EDGE:.6e} {vdd}"
+    if again:
+        fall, second = again
+        reset_points += (f" {fall:.6e} {vdd} {fall + CLOCK_EDGE:.6e} 0"
+                         f" {second:.6e} 0 {second + CLOCK_EDGE:.6e} {vdd}")
     return f"""
 * supplies and references
 * The supply node is not called vdd: ngspice reads a node that shares a
 * parameter's name as that parameter on an instance line of over 100 nodes.
 {source}
-vrefp vrefp_source 0 {VREFP}
+vrefp vrefp_source 0 {level(VREFP)}
 rrefp vrefp_source vrefp {REFERENCE_OHMS}
-vrefn vrefn_source 0 {VREFN}
+vrefn vrefn_source 0 {level(VREFN)}
 rrefn vrefn_source vrefn {REFERENCE_OHMS}
-vbias_supply bias_supply 0 {vdd}
-ibias bias_supply ibias {IBIAS}
+vbias_supply bias_supply 0 {level(vdd)}
+ibias bias_supply ibias {level(IBIAS)}
 
 * clock and reset
 vclock clock_source 0 pulse(0 {vdd} {timing.delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {timing.period / 2 - CLOCK_EDGE:.6e} {timing.period:.6e})
 rclock clock_source clk {SOURCE_OHMS}
-vreset {reset} 0 pwl(0 0 {release:.6e} 0 {release + CLOCK_EDGE:.6e} {vdd})
+vreset {reset} 0 pwl({reset_points})
 """
 
 

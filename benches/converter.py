@@ -14,10 +14,20 @@ values converts the same ramp: model_error_lsb is the largest difference
 between its transitions and the transistors'. With --from-record, the
 transistors' transitions are read from an earlier run's transitions.txt
 and the converter itself is not run.
+
+With --startup-wait, the run starts from power-up instead of the operating
+point: the supply, both references and ibias rise from 0 in 1 ns, rst_n is
+released a quarter period before a clk_dig rise at least the wait later,
+and the calibration and ramp follow. Reset is then asserted again and a
+second calibration runs with the bias long settled. The bench prints both
+calibrations' trims, their largest difference and the settling of the
+bias outputs vlatch and vbn; the model's agreement is not run.
 """
 
 import argparse
+import math
 import pathlib
+import re
 import sys
 
 import numpy
@@ -63,6 +73,16 @@ MISSING_CODE_STEP = 0.5 * LSB
 # The 20 ohm reference sources and the 4 kohm ladder shrink full scale by
 # 1%, so the fine windows centre on the taps that the bench really makes.
 LADDER_SCALE = 4000 / (4000 + 2 * 20)
+
+# ---------------------------------------------------------------- start-up
+STARTUP_RAMP = 1e-9
+# The second reset holds rst_n low for this many cycles; the bias's final
+# value is its mean over the last half of them.
+SECOND_RESET_CYCLES = 8
+# The second calibration is done at edge 33 of the logic's schedule.
+SECOND_CALIBRATION_CYCLES = 40
+SETTLE_TOLERANCES = (("1pct", 0.01), ("0p1pct", 0.001))
+BIAS_NODES = ["xdut.vlatch", "xdut.vbn"]
 
 # Samples after cal_done that are judged against the rest of the ramp, so
 # that none still comes from calibration's zero-input samples.
@@ -116,18 +136,56 @@ def macro_instance():
     return f"xdut {macro_ports()} laiflash"
 
 
-def write_deck(corner, rate, vvp, levels, timing, devices=None):
-    cycles = RAMP_START_CYCLE + len(levels) + LATENCY_CYCLES + 2
-    stop = timing.rise(cycles)
-    positive, negative = differential_sources(timing, RAMP_START_CYCLE, levels, levels[0])
-    release = timing.rise(RESET_CYCLES) + timing.period / 4
+class Schedule:
+    """Reset, ramp and stop times of one run; with a wait, from power-up."""
+
+    def __init__(self, timing, count, wait=None):
+        release_cycle = RESET_CYCLES
+        if wait is not None:
+            earliest = STARTUP_RAMP + wait - timing.period / 4
+            release_cycle = max(RESET_CYCLES, math.ceil((earliest - timing.first_rise) / timing.period))
+        self.startup = wait is not None
+        self.ramp = STARTUP_RAMP if self.startup else None
+        self.release = timing.rise(release_cycle) + timing.period / 4
+        self.ramp_start = RAMP_START_CYCLE + release_cycle - RESET_CYCLES
+        end = self.ramp_start + count + LATENCY_CYCLES + 2
+        self.stop = timing.rise(end)
+        self.again = None
+        if self.startup:
+            # The first trims are read while the ramp's last code is held,
+            # before reset falls again a quarter period later.
+            second = end + SECOND_RESET_CYCLES
+            self.first_read = timing.rise(end)
+            self.again = (timing.rise(end) + timing.period / 4, timing.rise(second) + timing.period / 4)
+            self.settled = (timing.rise(second - SECOND_RESET_CYCLES // 2), timing.rise(second))
+            self.stop = timing.rise(second + SECOND_CALIBRATION_CYCLES)
+            self.second_read = self.stop - timing.period / 4
+
+
+def trim_measures(schedule):
+    """One measure a trim bit, after each calibration."""
+    lines = []
+    for read, time in (("first", schedule.first_read), ("settled", schedule.second_read)):
+        for net in sum(trim_nets(), []):
+            lines.append(f"meas tran {net}_{read} find v({net}) at={time:.6e}")
+    return lines
+
+
+def write_deck(corner, rate, vvp, levels, timing, schedule, devices=None):
+    stop = schedule.stop
+    positive, negative = differential_sources(timing, schedule.ramp_start, levels, levels[0])
+    release = schedule.release
     watch_lines = measure_lines(devices) if devices else []
     watch_saves = save_lines(devices) if devices else []
+    if schedule.startup:
+        watch_saves.append("save " + " ".join(BIAS_NODES + sum(trim_nets(), [])))
+        watch_lines += trim_measures(schedule)
+    bias_columns = "".join(f" v({node})" for node in BIAS_NODES) if schedule.startup else ""
     deck = f"""converter bench at {rate / 1e6:g} MS/s
 .include {corner.header}
 .include {corner.netlist}
 .include {ROOT / 'analog' / 'laiflash.spice'}
-{supply_lines(timing, corner.vdd, release)}
+{supply_lines(timing, corner.vdd, release, ramp=schedule.ramp, again=schedule.again)}
 {input_lines(positive, negative)}
 * macro
 {macro_instance()}
@@ -140,7 +198,7 @@ set wr_vecnames
 save supply bias_supply clk rst_n cal_done code0 code1 code2 code3 vrefp vrefn i(vdd) i(vrefp) i(vrefn) i(vbias_supply) {" ".join(SWITCH_GATES)}
 {chr(10).join(watch_saves)}
 tran 5p {stop:.6e} 0 {MAXIMUM_STEP}
-wrdata record.txt clk rst_n cal_done code0 code1 code2 code3 v(supply) i(vdd) vrefp i(vrefp) vrefn i(vrefn) v(bias_supply) i(vbias_supply) {" ".join(f"v({gate})" for gate in SWITCH_GATES)}
+wrdata record.txt clk rst_n cal_done code0 code1 code2 code3 v(supply) i(vdd) vrefp i(vrefp) vrefn i(vrefn) v(bias_supply) i(vbias_supply) {" ".join(f"v({gate})" for gate in SWITCH_GATES)}{bias_columns}
 {chr(10).join(watch_lines)}
 .endc
 .end
@@ -181,6 +239,62 @@ def read_transitions(folder):
     return numpy.array(measured)
 
 
+def cycle_means(time, value, starts, ends):
+    """Mean of value over each interval [start, end], by the trapezoid rule."""
+    area = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (value[1:] + value[:-1]) / 2)))
+    starts, ends = numpy.asarray(starts), numpy.asarray(ends)
+    return (numpy.interp(ends, time, area) - numpy.interp(starts, time, area)) / (ends - starts)
+
+
+def report_bias_settling(time, record, timing, schedule, done_time):
+    """Settling of each bias output's cycle mean after power-up, against its
+    mean over the second reset, in the cycles up to the end of calibration."""
+    print(f"startup_wait_ns = {(schedule.release - STARTUP_RAMP) * 1e9:.2f}")
+    last = int(math.ceil((done_time - timing.first_rise) / timing.period))
+    starts = numpy.array([timing.rise(k) for k in range(last)])
+    ends = starts + timing.period
+    release_cycle = int(numpy.searchsorted(ends, schedule.release)) - 1
+    for node in BIAS_NODES:
+        name = node.split(".")[-1]
+        final = cycle_means(time, record[name], [schedule.settled[0]], [schedule.settled[1]])[0]
+        error = numpy.abs(cycle_means(time, record[name], starts, ends) / final - 1)
+        print(f"{name}_final_v = {final:.5f}")
+        for label, tolerance in SETTLE_TOLERANCES:
+            outside = numpy.flatnonzero(error > tolerance)
+            settle = ends[outside[-1]] - STARTUP_RAMP if outside.size else 0.0
+            print(f"{name}_settle_{label}_ns = {settle * 1e9:.1f}")
+        print(f"{name}_error_at_release_pct = {error[release_cycle] * 100:.3f}")
+        print(f"{name}_error_calibration_pct = {numpy.max(error[release_cycle + 1:]) * 100:.3f}")
+
+
+def read_trims(log, threshold):
+    """Signed trim codes of both calibrations from the deck's measures."""
+    found = dict(re.findall(r"^(t[pn]\d+_\d_(?:first|settled))\s*=\s*(\S+)", log, re.MULTILINE))
+    trims = {}
+    for read in ("first", "settled"):
+        codes = []
+        for k in range(1, COMPARATORS + 1):
+            code = 0
+            for b in range(4):
+                for side, sign in (("p", 1), ("n", -1)):
+                    key = f"t{side}{k}_{b}_{read}"
+                    if key not in found:
+                        raise SystemExit(f"the measure {key} did not run")
+                    code += sign * (int(float(found[key]) > threshold) << b)
+            codes.append(code)
+        trims[read] = numpy.array(codes)
+    return trims
+
+
+def report_trims(trims):
+    for read in ("first", "settled"):
+        for k, code in enumerate(trims[read], start=1):
+            print(f"trim_{read}_t{k} = {code}")
+    print(f"trim_first_least = {trims['first'].min()}")
+    print(f"trim_first_greatest = {trims['first'].max()}")
+    print(f"trim_difference_units = {numpy.max(numpy.abs(trims['first'] - trims['settled']))}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rate", type=float, default=250e6)
@@ -188,6 +302,8 @@ def main():
                         help="also the largest voltages across every thin-oxide device")
     parser.add_argument("--from-record", metavar="FOLDER",
                         help="take the transistors' transitions from an earlier run")
+    parser.add_argument("--startup-wait", type=float, metavar="SECONDS",
+                        help="start from power-up and release rst_n at least this long after it")
     arguments = parser.parse_args()
 
     corner = Corner()
@@ -202,16 +318,17 @@ def main():
     if arguments.device_voltages:
         devices = flatten(read_deck(corner.netlist) + "\n" + read_deck(ROOT / "analog" / "laiflash.spice")
                           + "\n" + macro_instance())
-    deck = write_deck(corner, arguments.rate, vvp, levels, timing, devices)
+    schedule = Schedule(timing, len(levels), arguments.startup_wait)
+    deck = write_deck(corner, arguments.rate, vvp, levels, timing, schedule, devices)
     log = run_ngspice(corner.directory, deck)
 
-    record = read_record(corner.directory / "record.txt", RECORD_NAMES,
-                         single_scale=True, vector_names=True)
+    names = RECORD_NAMES + ([node.split(".")[-1] for node in BIAS_NODES] if schedule.startup else [])
+    record = read_record(corner.directory / "record.txt", names, single_scale=True, vector_names=True)
     time = record["time"]
     threshold = corner.vdd / 2
 
     # input changes against the switches' own edges
-    changes = [timing.input_change(RAMP_START_CYCLE + index) for index in range(len(levels))]
+    changes = [timing.input_change(schedule.ramp_start + index) for index in range(len(levels))]
     report_input_margin(time, [record["ph1sb_first"], record["ph1sb_last"]], changes,
                         INPUT_EDGE, threshold)
 
@@ -220,7 +337,7 @@ def main():
     done_time = time[numpy.argmax(record["cal_done"] > threshold)]
 
     # codes, one a sample, recorded from cal_done on
-    sample_cycles = RAMP_START_CYCLE + numpy.arange(len(levels))
+    sample_cycles = schedule.ramp_start + numpy.arange(len(levels))
     read_times = numpy.array([timing.before_load(cycle + LATENCY_CYCLES) for cycle in sample_cycles])
     bits = [numpy.interp(read_times, time, record[f"code{b}"]) > threshold for b in range(4)]
     codes = sum(bit.astype(int) << b for b, bit in enumerate(bits))
@@ -245,7 +362,7 @@ def main():
         time,
         [record["vdd"], record["vrefp"], record["vrefn"], record["bias_supply"]],
         [record["idd"], record["irefp"], record["irefn"], record["ibias"]],
-        timing.rise(RAMP_START_CYCLE), timing.rise(RAMP_START_CYCLE + len(levels)))
+        timing.rise(schedule.ramp_start), timing.rise(schedule.ramp_start + len(levels)))
 
     print(f"missing_codes = {report.missing}")
     print(f"cal_cycles = {cycles}")
@@ -273,6 +390,16 @@ def main():
         with open(corner.directory / "device_voltages.txt", "w") as table:
             for voltage in sorted(voltages, key=lambda v: -v.largest):
                 table.write(voltage.line() + "\n")
+
+    # start-up: bias settling and both calibrations' trims
+    if schedule.startup:
+        report_bias_settling(time, record, timing, schedule, done_time)
+        again = time >= schedule.again[0] + timing.period / 8
+        second_cycles = calibration_cycles(time[again], record["rst_n"][again], record["cal_done"][again],
+                                           record["clk"][again], threshold)
+        print(f"second_cal_cycles = {second_cycles}")
+        report_trims(read_trims(log, threshold))
+        return
 
     # The model runs at 250 MS/s alone.
     if located:
