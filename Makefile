@@ -197,12 +197,15 @@ core: layout
 
 # ---------------------------------------------------------------- datasheet
 # Every figure of the last sign-off runs into doc/datasheet.md; a run moved
-# by signoff run --out is named by DATASHEET_LAIFLASH and DATASHEET_SLICE.
+# by signoff run --out is named by DATASHEET_LAIFLASH and DATASHEET_SLICE,
+# and the start-up run of make startup by DATASHEET_STARTUP.
 DATASHEET_LAIFLASH ?= build/signoff/laiflash
 DATASHEET_SLICE    ?= build/signoff/slice
+DATASHEET_STARTUP  ?= build/startup/startup.ss_cold
 
 datasheet:
-	$(PYTHON) -m measure.datasheet --laiflash $(DATASHEET_LAIFLASH) --slice $(DATASHEET_SLICE)
+	$(PYTHON) -m measure.datasheet --laiflash $(DATASHEET_LAIFLASH) --slice $(DATASHEET_SLICE) \
+	  --startup $(DATASHEET_STARTUP)
 
 # ---------------------------------------------------------------- logic flow
 # The logic through the stock OpenROAD flow at $(FLOW_HOME), one core

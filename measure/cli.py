@@ -44,6 +44,11 @@ SINE_FIGURES = {
     "sine": ["sndr_db", "sndr_ideal_db", "codes_differing", "model_sndr_db", "model_codes_differing",
              "cal_cycles", "samples"],
 }
+STARTUP_FIGURES = {
+    "startup": ["trim_difference_units", "startup_wait_ns", "vlatch_settle_1pct_ns", "vlatch_settle_0p1pct_ns",
+                "vlatch_error_at_release_pct", "vbn_settle_0p1pct_ns", "trim_first_least", "trim_first_greatest",
+                "cal_cycles", "second_cal_cycles", "missing_codes", "inl_max_lsb"],
+}
 # The sine bench prints its model figures last, so a run that stops in
 # the model lacks only those.
 EVERY_REQUIRED = {"sine"}
@@ -70,6 +75,13 @@ SOURCES = {
             "model_codes_differing (against the transistors' codes) from the real-number model's "
             "nominal die, with its values from its own slice deck at the corner without mismatch, on "
             "the same sine at the same phase.",
+    "startup": "Every figure comes from the transistors. The supply, vrefp, vrefn and ibias rise from 0 in "
+               "1 ns with clk running, and rst_n is released startup_wait_ns after they reach their values. "
+               "trim_difference_units is the largest difference, in trim units, between the trims of that "
+               "calibration and those of a second one run after the ramp with the bias settled. A settle "
+               "time is the end of the last clock cycle, up to the first cal_done, whose mean of vlatch or "
+               "vbn lies outside 1% or 0.1% of its mean over the second reset, counted from the end of the "
+               "supply ramp.",
 }
 
 
@@ -258,7 +270,8 @@ def main(arguments=None):
             ("units", "Unit decks at the specification's corners", "make units"),
             ("voltages", "Device voltages and reset junctions", "make voltages"),
             ("yield", "Model yield over 1000 dies", "make yield"),
-            ("sine", "Transistor sine at 250 MS/s", "make sine")):
+            ("sine", "Transistor sine at 250 MS/s", "make sine"),
+            ("startup", "Calibration after power-up", "make startup")):
         command = commands.add_parser(name)
         command.add_argument("--output", required=True)
         command.add_argument("runs", nargs="+", help="signoff out folders")
@@ -273,7 +286,8 @@ def main(arguments=None):
                       "units": (CROSSING_FIGURES, False),
                       "voltages": (VOLTAGE_FIGURES, False),
                       "yield": (YIELD_FIGURES, False),
-                      "sine": (SINE_FIGURES, True)}[options.command]
+                      "sine": (SINE_FIGURES, True),
+                      "startup": (STARTUP_FIGURES, False)}[options.command]
     try:
         return write_results(options, figures, seeds)
     except ValueError as error:

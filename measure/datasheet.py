@@ -28,6 +28,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 CONFIGURATIONS = ("laiflash", "slice")
 DEFAULT_FOLDERS = {name: f"build/signoff/{name}" for name in CONFIGURATIONS}
+DEFAULT_STARTUP = "build/startup/startup.ss_cold"
 SAMPLE = re.compile(r"^(?P<corner>\S+?)(?: sample (?P<seed>\d+))?$")
 COMMIT_SEARCH_DEPTH = 400
 
@@ -51,7 +52,9 @@ MACRO_PINS = {
 # Ports of the logic: function
 LOGIC_PORTS = {
     "clk": "clock, from the macro's clk_dig",
-    "rst_n": "active-low reset, whose release starts the calibration",
+    "rst_n": ("active-low reset, whose release starts the calibration; released at least the wait of section 5 "
+              "after power-up, and with no synchronizer, a quarter period before a rising clk_dig edge (the "
+              "flow's input delay of 3.0 ns)"),
     "therm": "thermometer code, therm[k-1] from the macro's tk",
     "cal": "calibration, to the macro's cal",
     "cal_done": "high once calibration has finished, and the code is held at zero until it rises",
@@ -537,6 +540,8 @@ def main(arguments=None):
     for name in CONFIGURATIONS:
         parser.add_argument(f"--{name}", default=DEFAULT_FOLDERS[name], metavar="FOLDER",
                             help=f"report folder of signoff/{name}.toml (default {DEFAULT_FOLDERS[name]})")
+    parser.add_argument("--startup", default=DEFAULT_STARTUP, metavar="FOLDER",
+                        help=f"signoff sim folder of startup/startup.toml (default {DEFAULT_STARTUP})")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--output", default="doc/datasheet.md",
                         help="datasheet to write; an empty string writes none")
@@ -561,7 +566,7 @@ def main(arguments=None):
         from measure import datasheet_document
         try:
             datasheet_document.write(runs, rows, pending, root / options.output, root / options.plots,
-                                     root, command=_command_line(options))
+                                     root, command=_command_line(options), startup=options.startup)
         except DatasheetError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
@@ -573,6 +578,8 @@ def _command_line(options):
     for name in CONFIGURATIONS:
         if getattr(options, name) != DEFAULT_FOLDERS[name]:
             words += [f"--{name}", getattr(options, name)]
+    if options.startup != DEFAULT_STARTUP:
+        words += ["--startup", options.startup]
     if options.configurations:
         words += ["--configurations", options.configurations]
     return shlex.join(words)

@@ -7,6 +7,8 @@ import datetime
 import pathlib
 import re
 import shlex
+import tomllib
+from typing import NamedTuple
 
 import numpy
 
@@ -18,6 +20,9 @@ from measure.records import read_record
 LSB = 0.05
 TARGET_PLOT_DPI = 125
 SEED_FOLDER = re.compile(r"^(?P<corner>.+)_sample_(?P<seed>\d+)$")
+STARTUP_CONFIGURATION = pathlib.Path("startup") / "startup.toml"
+FLOW_REPORT = pathlib.Path("spec/flow/tt/flow/reports/sky130hd/laiflash_logic/base/6_finish.rpt")
+SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)", re.M)
 
 
 # ---------------------------------------------------------------- sources
@@ -83,6 +88,141 @@ def pin_groups(ports):
         else:
             groups.append((pattern, [port]))
     return groups
+
+
+# ---------------------------------------------------------------- reset release
+class StartUp(NamedTuple):
+    """One start-up run of startup/startup.toml."""
+
+    folder: pathlib.Path
+    corner: str
+    figures: dict
+    source: str
+    statuses: dict
+
+
+def startup_wait(root):
+    """The start-up bench's wait before rst_n's release in seconds, and its configuration."""
+    path = pathlib.Path(root) / STARTUP_CONFIGURATION
+    try:
+        configuration = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: unreadable configuration ({error})") from None
+    for bench in configuration.get("bench", []):
+        words = shlex.split(bench.get("command", ""))
+        if bench.get("name") == "startup" and "--startup-wait" in words[:-1]:
+            try:
+                return float(words[words.index("--startup-wait") + 1]), configuration
+            except ValueError:
+                break
+    raise DatasheetError(f"{path}: no startup bench with a --startup-wait in seconds")
+
+
+def read_startup(folder, configuration):
+    """The start-up run's figures and row verdicts; None when no run is in folder."""
+    folder = pathlib.Path(folder)
+    logs = sorted((folder / "spec" / "startup").glob("*/command.log"))
+    if not logs:
+        return None
+    if len(logs) > 1:
+        raise DatasheetError(f"{folder}: more than one start-up run")
+    try:
+        figures = read_figures(logs[0].read_text(errors="replace"))
+    except ValueError as error:
+        raise DatasheetError(f"{logs[0]}: {error}") from None
+    cells = logs[0].parent / "cells.spice"
+    extracted = cells.is_file() and "extracted by Magic" in cells.read_text(errors="replace")
+    table = folder / "spec" / "table.md"
+    lines = table.read_text(errors="replace").splitlines() if table.is_file() else []
+    statuses = {}
+    for row in configuration.get("spec", []):
+        for line in lines:
+            cells_of_line = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if cells_of_line[0] == row.get("about"):
+                statuses[row["name"]] = cells_of_line[-1].split()[0]
+    return StartUp(folder, logs[0].parent.name, figures, "extracted" if extracted else "schematic", statuses)
+
+
+def reset_slacks(path):
+    """Worst removal and recovery slack of the paths from rst_n in the flow's final report."""
+    found = {}
+    for block in pathlib.Path(path).read_text(errors="replace").split("Startpoint:")[1:]:
+        kind = re.search(r"\((removal|recovery) check", block)
+        slack = SLACK.search(block)
+        if not kind or not slack or not block.lstrip().startswith("rst_n"):
+            continue
+        corner = re.search(r"^Corner:\s*(\S+)", block, re.M)
+        value = float(slack.group(1))
+        if kind.group(1) not in found or value < found[kind.group(1)][0]:
+            found[kind.group(1)] = (value, corner.group(1) if corner else "")
+    return found
+
+
+def reset_section(macro, root, startup_folder, notes):
+    """Timing rows and the paragraph of the two conditions on rst_n's release."""
+    wait, configuration = startup_wait(root)
+    run = read_startup(pathlib.Path(root) / startup_folder, configuration)
+    rows, words = [], []
+    wait_text = f"{wait * 1e9:g} ns"
+    settled_text = ""
+    settled_log = pathlib.Path(root) / macro.folder / "spec" / "converter" / (run.corner if run else "") / "command.log"
+    if run and settled_log.is_file():
+        settled = read_figures(settled_log.read_text(errors="replace"))
+        if "inl_max_lsb" in settled:
+            settled_text = (f" (the converter run from its operating point gives {number_text(settled['inl_max_lsb'])}"
+                            f" LSB there, {macro.folder}/spec/converter/{run.corner} at {macro.commit})")
+    if run:
+        figure = run.figures.get
+        status = (f"{run.statuses.get('startup_trims', 'not judged')}, {run.source}, {run.corner}: trims "
+                  f"{number_text(figure('trim_difference_units', float('nan')))} units from a settled "
+                  "calibration")
+        made = f"row startup_trims, {startup_folder} (`make startup`, started {_run_time(run.folder)})"
+        words += [f"In the start-up run at {run.corner}, the slowest bias ({startup_folder}, `make startup`, "
+                  f"{run.source}; doc/results/startup.md names its source commit), the supply, both references "
+                  "and ibias rose from 0 in 1 ns with clk running. The cycle mean of vlatch came within 1% of "
+                  f"its final value {number_text(figure('vlatch_settle_1pct_ns', float('nan')))} ns after "
+                  f"they reached their values and within 0.1% after "
+                  f"{number_text(figure('vlatch_settle_0p1pct_ns', float('nan')))} ns, and vbn within 0.1% "
+                  f"after {number_text(figure('vbn_settle_0p1pct_ns', float('nan')))} ns. With rst_n released "
+                  f"{number_text(figure('startup_wait_ns', float('nan')))} ns after, calibration ended in "
+                  f"{number_text(figure('cal_cycles', float('nan')))} cycles with trims of "
+                  f"{number_text(figure('trim_first_least', float('nan')))} to "
+                  f"{number_text(figure('trim_first_greatest', float('nan')))}, at most "
+                  f"{number_text(figure('trim_difference_units', float('nan')))} units from those of a second "
+                  "calibration in the same run with the bias settled, and the ramp that followed had "
+                  f"{number_text(figure('missing_codes', float('nan')))} missing codes and INL "
+                  f"{number_text(figure('inl_max_lsb', float('nan')))} LSB{settled_text}."]
+    else:
+        status = "not measured: no start-up run"
+        made = f"startup/startup.toml, no run in {startup_folder}"
+        words += [f"No start-up run is in {startup_folder}, so the wait is the start-up bench's setting "
+                  "and not a measured figure."]
+        notes.append(f"start-up figures left out: no start-up run in {startup_folder}")
+    rows.append(("Reset release after power-up, least wait", f"{wait_text}, clk running", status, made))
+
+    slacks = {}
+    report = pathlib.Path(root) / macro.folder / FLOW_REPORT
+    if report.is_file():
+        slacks = reset_slacks(report)
+    if "removal" in slacks and "recovery" in slacks:
+        rows.append(("Reset release against clk_dig", "a quarter period before a rising edge",
+                     f"design; removal slack {slacks['removal'][0]:g} ns ({slacks['removal'][1]}), recovery "
+                     f"slack {slacks['recovery'][0]:g} ns ({slacks['recovery'][1]}), flow",
+                     f"flow bench, {macro.folder}/spec/flow/tt at {macro.commit}"))
+    else:
+        rows.append(("Reset release against clk_dig", "a quarter period before a rising edge",
+                     "design; removal and recovery slack not in the flow's report", f"{report}"))
+        notes.append(f"reset slacks left out: no removal and recovery paths from rst_n in {report}")
+
+    first = [f"Two conditions hold for the release of rst_n. First, rst_n stays low for at least {wait_text} "
+             "after vdd, vrefp, vrefn and ibias reach their values, with clk running. The trim searches take "
+             "the offsets that the comparators show while they run, so the bias must have settled first. A "
+             "release sooner than the wait calibrates wrongly: the trims then hold the offsets of a bias that "
+             "is still moving, until the next reset."] + words
+    second = ["Second, the release is synchronous. The logic has no reset synchronizer, and its removal and "
+              "recovery timing was closed with rst_n released a quarter period before a rising edge of clk_dig "
+              "(the flow's input delay of 3.0 ns at 250 MHz)."]
+    return rows, " ".join(first) + "\n\n" + " ".join(second)
 
 
 # ---------------------------------------------------------------- plots
@@ -251,8 +391,9 @@ def _bench_rate(configuration, bench_name, default=250e6):
     return None
 
 
-def write(runs, rows, pending, output, plots, root, command):
-    """Write the datasheet and its plots; print a note for each plot left out."""
+def write(runs, rows, pending, output, plots, root, command, startup="build/startup/startup.ss_cold"):
+    """Write the datasheet and its plots; print a note for each plot or run left out."""
+    notes = []
     output = pathlib.Path(output)
     plots = pathlib.Path(plots)
     plots.mkdir(parents=True, exist_ok=True)
@@ -355,11 +496,14 @@ def write(runs, rows, pending, output, plots, root, command):
                         "design", "rtl/calibration.sv, DoneCycle"))
     timing_rows.append(("Latency, sample to code register", f"{LATENCY_CYCLES} cycles", "design",
                         "converter bench, read point of every code"))
+    reset_rows, reset_paragraph = reset_section(macro, root, startup, notes)
+    timing_rows += reset_rows
     lines += ["## 5. Timing", "",
               "The latches decide at the falling edge of the internal ph2. The logic samples the thermometer "
               "code on clk_dig and registers the binary code one clk_dig edge later. The following table gives "
               "the timing figures.", ""]
     lines += _table(("Quantity", "Value", "Status and source", "From"), timing_rows)
+    lines += [reset_paragraph, ""]
 
     # 6. Electrical characteristics
     spec_rows = [row for row in rows if row.configuration and ":" not in row.name]
@@ -426,7 +570,6 @@ def write(runs, rows, pending, output, plots, root, command):
         lines += _table(("Corner", "Seeds", "Mean (mV)", "Least (mV)", "Greatest (mV)"), step_rows)
 
     # Plots
-    notes = []
     tt = root / macro.folder / "spec" / "converter" / "tt"
     if (tt / "record.txt").is_file() and (tt / "transitions.txt").is_file() and rate:
         try:

@@ -137,3 +137,15 @@ def test_sine_run_stopped_in_the_model_fails(tmp_path):
     text = output.read_text()
     assert "1 runs lack a figure" in text
     assert "| ss_hot | 1 | 23.15 | 25.1 | 3 | missing | missing | 33 | 64 |" in text
+
+
+def test_startup_table_needs_the_trim_difference(tmp_path):
+    make_run(tmp_path, "startup", "ss_cold",
+             "trim_difference_units = 0\nstartup_wait_ns = 400.50\nvlatch_settle_1pct_ns = 150.0\n")
+    output = tmp_path / "startup.md"
+    assert main(["startup", "--output", str(output), str(tmp_path)]) == 0
+    text = output.read_text()
+    assert "| ss_cold | 0 | 400.5 | 150 |" in text and "`make startup`" in text
+    other = tmp_path / "stopped"
+    make_run(other, "startup", "ss_cold", "startup_wait_ns = 400.50\n")
+    assert main(["startup", "--output", str(output), str(other)]) == 1

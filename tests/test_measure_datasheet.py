@@ -12,6 +12,7 @@ from measure.datasheet import (DatasheetError, collect, figure_source, main, rea
                                read_pending, read_report, read_run, read_values, worst, Figure)
 
 CASE = pathlib.Path(__file__).parent / "cases" / "datasheet"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 ARGUMENTS = ["--root", str(CASE), "--laiflash", "runs/laiflash", "--slice", "runs/slice", "--output", ""]
 
 
@@ -218,3 +219,38 @@ def test_pin_groups_and_ports_of_the_project():
              module_ports(ROOT / "rtl" / "laiflash_logic.sv", "laiflash_logic")}
     assert logic["therm"] == ("input", "[14:0]")
     assert logic["code"] == ("output", "[3:0]")
+
+
+# ---------------------------------------------------------------- reset release
+class MacroRun:
+    folder = CASE / "runs" / "laiflash"
+    commit = "abc1234"
+
+
+def test_reset_section_gives_the_wait_and_both_conditions():
+    from measure.datasheet_document import reset_section
+    notes = []
+    rows, paragraph = reset_section(MacroRun, ROOT, CASE / "runs" / "startup", notes)
+    wait, reset_edge = rows
+    assert wait[1] == "400 ns, clk running"
+    assert wait[2] == "met, schematic, ss_cold: trims 0 units from a settled calibration"
+    assert "1.9 ns (slow)" in reset_edge[2] and "recovery slack 0.7 ns (slow)" in reset_edge[2]
+    assert "at least 400 ns" in paragraph and "calibrates wrongly" in paragraph
+    assert "within 1% of its final value 150 ns" in paragraph and "trims of -9 to 2" in paragraph
+    assert "a quarter period before a rising edge of clk_dig" in paragraph
+    assert notes == []
+
+
+def test_reset_section_without_a_startup_run_says_so(tmp_path):
+    from measure.datasheet_document import reset_section
+    notes = []
+    rows, paragraph = reset_section(MacroRun, ROOT, tmp_path, notes)
+    assert rows[0][2] == "not measured: no start-up run"
+    assert "not a measured figure" in paragraph
+    assert any("no start-up run" in note for note in notes)
+
+
+def test_reset_slacks_take_the_worst_path_from_rst_n():
+    from measure.datasheet_document import FLOW_REPORT, reset_slacks
+    slacks = reset_slacks(CASE / "runs" / "laiflash" / FLOW_REPORT)
+    assert slacks == {"removal": (1.90, "slow"), "recovery": (0.70, "slow")}

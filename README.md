@@ -40,7 +40,7 @@ The following table gives the figures measured so far. "Extracted" figures come 
 | Offset before trim, worst of 20 seeds (reported) | 25.56 mV | | ss_hot | extracted | slice |
 | Residual offset after trim, 10 seeds (own row) | 3.43 to 5.53 mV | 6 mV | ss_cold | extracted | slice |
 | Residual offset at 1.62 V after a trim at 1.98 V, 10 seeds (own row) | 2.62 to 6.81 (unmet: 2 above) mV | 6 mV | ss_hot | extracted | slice_sag |
-| Trim step referred to the input, range of the seeds | 1.81 to 2.55 mV | 2 mV at the smallest | ss_hot | extracted | slice |
+| Trim step referred to the input, range of the seeds with a trim of 3 units or more | 1.92 to 2.53 mV, 19 of 20 seeds (1.81 to 2.55 mV at ss_cold, 10 seeds) | 2 mV at the smallest | ss_hot | extracted | slice |
 | Decisions missed by two slices at zero trim, 0.25 LSB from T1 to T3 (unmet at ff_cold) | 0, 0, 0, 4 of 45 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | slice_pair |
 | Slice DRC errors, LVS | 0, match | 0, match | | drawn | signoff/slice.toml |
 | Slice area | 6,282 um2 (39.9 x 157.4 um) | reported | | drawn | signoff/slice.toml |
