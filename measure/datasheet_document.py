@@ -565,8 +565,11 @@ def write(runs, rows, pending, output, plots, root, command, startup="build/star
             values = [value for name, value in step_values if name == corner]
             step_rows.append((corner, len(values), number_text(float(numpy.mean(values))),
                               number_text(min(values)), number_text(max(values))))
+        from benches.slice import MINIMUM_TRIM_FOR_STEP
         lines += ["The slice bench prints the trim step referred to the input, against the 2 mV target of "
-                  "the offset budget. The following table gives it over the seeds (extracted).", ""]
+                  "the offset budget, for a seed where one of the bench's comparators trims by "
+                  f"{MINIMUM_TRIM_FOR_STEP} units or more. The following table gives it over those seeds "
+                  "(extracted).", ""]
         lines += _table(("Corner", "Seeds", "Mean (mV)", "Least (mV)", "Greatest (mV)"), step_rows)
 
     # Plots
