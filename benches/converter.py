@@ -247,8 +247,14 @@ def cycle_means(time, value, starts, ends):
 
 
 def report_bias_settling(time, record, timing, schedule, done_time):
-    """Settling of each bias output's cycle mean after power-up, against its
-    mean over the second reset, in the cycles up to the end of calibration."""
+    """Settling of each bias output's cycle mean while rst_n is held low after
+    power-up, against its mean over the second reset.
+
+    Only the cycles before the release count: in calibration the latches sit
+    at zero input and load vlatch differently, so its cycle mean moves off
+    the reset value by a few percent in both calibrations alike, which is an
+    operating point and not settling. That shift is printed apart.
+    """
     print(f"startup_wait_ns = {(schedule.release - STARTUP_RAMP) * 1e9:.2f}")
     last = int(math.ceil((done_time - timing.first_rise) / timing.period))
     starts = numpy.array([timing.rise(k) for k in range(last)])
@@ -260,11 +266,11 @@ def report_bias_settling(time, record, timing, schedule, done_time):
         error = numpy.abs(cycle_means(time, record[name], starts, ends) / final - 1)
         print(f"{name}_final_v = {final:.5f}")
         for label, tolerance in SETTLE_TOLERANCES:
-            outside = numpy.flatnonzero(error > tolerance)
+            outside = numpy.flatnonzero(error[:release_cycle + 1] > tolerance)
             settle = ends[outside[-1]] - STARTUP_RAMP if outside.size else 0.0
             print(f"{name}_settle_{label}_ns = {settle * 1e9:.1f}")
         print(f"{name}_error_at_release_pct = {error[release_cycle] * 100:.3f}")
-        print(f"{name}_error_calibration_pct = {numpy.max(error[release_cycle + 1:]) * 100:.3f}")
+        print(f"{name}_shift_calibration_pct = {numpy.max(error[release_cycle + 1:]) * 100:.3f}")
 
 
 def read_trims(log, threshold):
