@@ -46,7 +46,7 @@ SINE_FIGURES = {
 }
 STARTUP_FIGURES = {
     "startup": ["trim_difference_units", "startup_wait_ns", "vlatch_settle_1pct_ns", "vlatch_settle_0p1pct_ns",
-                "vlatch_error_at_release_pct", "vbn_settle_0p1pct_ns", "trim_first_least", "trim_first_greatest",
+                "vlatch_error_at_release_pct", "vlatch_shift_calibration_pct", "vbn_settle_0p1pct_ns", "trim_first_least", "trim_first_greatest",
                 "cal_cycles", "second_cal_cycles", "missing_codes", "inl_max_lsb"],
 }
 # The sine bench prints its model figures last, so a run that stops in
@@ -79,9 +79,10 @@ SOURCES = {
                "1 ns with clk running, and rst_n is released startup_wait_ns after they reach their values. "
                "trim_difference_units is the largest difference, in trim units, between the trims of that "
                "calibration and those of a second one run after the ramp with the bias settled. A settle "
-               "time is the end of the last clock cycle, up to the first cal_done, whose mean of vlatch or "
-               "vbn lies outside 1% or 0.1% of its mean over the second reset, counted from the end of the "
-               "supply ramp.",
+               "time is the end of the last clock cycle before the release whose mean of vlatch or vbn lies "
+               "outside 1% or 0.1% of its mean over the second reset, counted from the end of the supply "
+               "ramp. vlatch_shift_calibration_pct is the largest difference of vlatch's cycle mean from that "
+               "value during the calibration, where the latches at zero input load it differently.",
 }
 
 

@@ -236,7 +236,8 @@ def test_reset_section_gives_the_wait_and_both_conditions():
     assert wait[2] == "met, schematic, ss_cold: trims 0 units from a settled calibration"
     assert "1.9 ns (slow)" in reset_edge[2] and "recovery slack 0.7 ns (slow)" in reset_edge[2]
     assert "at least 400 ns" in paragraph and "calibrates wrongly" in paragraph
-    assert "within 1% of its final value 150 ns" in paragraph and "trims of -9 to 2" in paragraph
+    assert "within 1% of its value in a second reset after the ramp 150 ns" in paragraph and "trims of -9 to 2" in paragraph
+    assert "up to 3.2% off from it" in paragraph
     assert "a quarter period before a rising edge of clk_dig" in paragraph
     assert notes == []
 
