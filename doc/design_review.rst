@@ -353,3 +353,8 @@ part that is not built yet; each such part is listed in signoff/pending.
      - medium
      - Model memory fitted to 0.8 V steps; integration-node precharge 1.26 um (doc/notes, memory of the last decision).
      - make sine; model bench in CI.
+   * - 63
+     - Datasheet from the first drawing; no rst_n release condition: released 10 ns after a 1 ns power-up, trims end near -14.
+     - medium
+     - Datasheet regenerated; section 5 gives the least wait and synchronous release.
+     - make startup at ss_cold; make datasheet.

@@ -164,14 +164,15 @@ def reset_section(macro, root, startup_folder, notes):
     run = read_startup(pathlib.Path(root) / startup_folder, configuration)
     rows, words = [], []
     wait_text = f"{wait * 1e9:g} ns"
-    settled_text = ""
-    settled_log = pathlib.Path(root) / macro.folder / "spec" / "converter" / (run.corner if run else "") / "command.log"
-    if run and settled_log.is_file():
-        settled = read_figures(settled_log.read_text(errors="replace"))
-        if "inl_max_lsb" in settled:
-            settled_text = (f" (the converter run from its operating point gives {number_text(settled['inl_max_lsb'])}"
-                            f" LSB there, {macro.folder}/spec/converter/{run.corner} at {macro.commit})")
     if run:
+        settled_text = ""
+        settled_log = pathlib.Path(root) / macro.folder / "spec" / "converter" / run.corner / "command.log"
+        if settled_log.is_file():
+            settled = read_figures(settled_log.read_text(errors="replace"))
+            if "inl_max_lsb" in settled:
+                settled_text = (f" (the converter run from its operating point gives "
+                                f"{number_text(settled['inl_max_lsb'])} LSB there, "
+                                f"{macro.folder}/spec/converter/{run.corner} at {macro.commit})")
         figure = run.figures.get
         status = (f"{run.statuses.get('startup_trims', 'not judged')}, {run.source}, {run.corner}: trims "
                   f"{number_text(figure('trim_difference_units', float('nan')))} units from a settled "
