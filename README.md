@@ -25,12 +25,13 @@ The circuits are hand-written SPICE in analog/, one block a file. The logic is s
 
 ## 2. Results
 
-The following table gives the figures measured so far. "Extracted" figures come from the compact slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, converter400, slice, slice_sag, model, logic and flow figures come from `signoff run signoff/laiflash.toml` on commit d676459 (build/signoff/laiflash), the slice_pair, drawn-slice and fault figures from `signoff run signoff/slice.toml` on commit bf6e37f, which has the same drawing (build/signoff/slice). The transistor sine comes from `make sine` on bf6e37f and ba86999 (doc/results/sine.md). The decision and clock generator figures come from `signoff sim signoff/laiflash.toml decision` at each corner and crossing and `clkgen` at each corner on adaac98, and the frontend figures from the unit decks named in doc/notes (phase buffers, bootstrap oxide); the preamplifier, latch-trim and ladder rows are older `make units` runs at tt on the first drawing's schematic (doc/results/units.md) and were not rerun. "Model" figures come from the real-number model over 1000 dies, with its values taken by the model bench from its own single-slice decks on the extracted slice at the same corner (doc/model.md). Logic figures come from the RTL in Icarus, and flow figures from the logic routed by the stock OpenROAD flow.
+The following table gives the figures measured so far. "Extracted" figures come from the compact slice drawn by layout/slice.tcl and extracted by signoff, with the ladder, bias and clock generator as schematics; "schematic" figures come from the transistor schematics with junction areas. The converter, converter400, slice, slice_sag, model, logic and flow figures come from `signoff run signoff/laiflash.toml` on commit d676459 (build/signoff/laiflash), the slice_pair, drawn-slice and fault figures from `signoff run signoff/slice.toml` on commit bf6e37f, which has the same drawing (build/signoff/slice). The transistor sine comes from `make sine` on bf6e37f and ba86999 (doc/results/sine.md), and the start-up figures from `make startup` on b1b6171 (doc/results/startup.md). The decision and clock generator figures come from `signoff sim signoff/laiflash.toml decision` at each corner and crossing and `clkgen` at each corner on adaac98, and the frontend figures from the unit decks named in doc/notes (phase buffers, bootstrap oxide); the preamplifier, latch-trim and ladder rows are older `make units` runs at tt on the first drawing's schematic (doc/results/units.md) and were not rerun. "Model" figures come from the real-number model over 1000 dies, with its values taken by the model bench from its own single-slice decks on the extracted slice at the same corner (doc/model.md). Logic figures come from the RTL in Icarus, and flow figures from the logic routed by the stock OpenROAD flow.
 
 | Figure | Value | Limit | Corner | Source | Bench |
 |---|---|---|---|---|---|
 | Missing codes at 250 MS/s | 0 | 0 | tt, ss_hot, ss_cold, ff_cold | extracted | converter |
 | Calibration cycles from reset release | 33 | 64 | every corner | extracted | converter |
+| Calibration after power-up (1 ns supply ramp, rst_n released 400 ns later): trims against a settled calibration, missing codes | 0 units, 0 (vlatch within 0.1% after 180 ns) | 0, 0 | ss_cold | extracted | make startup |
 | Power while converting | 8.96 mW (7.17 to 10.74 over corners) | 13 mW at tt | tt | extracted | converter |
 | Largest transition error against the ideal taps, INL, DNL | 0.134 (INL 0.134, DNL 0.110) LSB at tt; 0.094 LSB at ff_cold | | tt, ff_cold | extracted | converter |
 | Transitions outside the ramp's 0.1 LSB windows (unmet, listed) | at ss_hot and ss_cold, INL 0.53 LSB by coarse bracketing | | ss_hot, ss_cold | extracted | converter |
@@ -100,6 +101,7 @@ The following table lists the other targets.
 | make logic-bench | the logic bench and the reset test in Icarus, as the logic row runs them, into build/logic/bench |
 | make yield | the model bench (slice decks and 1000 dies) at ss_hot and ss_cold; writes doc/results/yield.md |
 | make sine | the whole converter on a full-scale 121.09 MHz sine at ss_hot (`SINE_CORNERS`), the nominal die and `SINE_SEEDS` (2) fixed seeds, three ngspice processes at a time, with the model's nominal die on the same sine; 24 CPU-minutes a run at ss_hot; writes doc/results/sine.md |
+| make startup | the whole converter from power-up at `STARTUP_CORNERS` (ss_cold): the supply, references and ibias rise in 1 ns, rst_n is released 400 ns later, then calibration, the ramp and a second calibration with the bias settled; about 75 CPU-minutes; writes doc/results/startup.md |
 | make flow | the logic through the stock OpenROAD flow (flow/flow.py, flow/config.mk) into build/flow, about 3 CPU-minutes on one core |
 
 doc/slice_layout.md describes the drawn slice and doc/design_review.rst the review findings with the runs that cover them.

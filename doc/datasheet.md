@@ -33,7 +33,7 @@ The logic (`laiflash_logic`) runs on clk_dig. The following table lists its port
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | clock, from the macro's clk_dig |
-| rst_n | input | active-low reset, whose release starts the calibration |
+| rst_n | input | active-low reset, whose release starts the calibration; released at least the wait of section 5 after power-up, and with no synchronizer, a quarter period before a rising clk_dig edge (the flow's input delay of 3.0 ns) |
 | therm[14:0] | input | thermometer code, therm[k-1] from the macro's tk |
 | cal | output | calibration, to the macro's cal |
 | cal_done | output | high once calibration has finished, and the code is held at zero until it rises |
@@ -97,6 +97,12 @@ The latches decide at the falling edge of the internal ph2. The logic samples th
 | Calibration, reset release to cal_done | 33 cycles (at most 64) | met, extracted, tt, ss_hot, ss_cold, ff_cold | row calibration_cycles, build/signoff/laiflash at ba86999 |
 | Calibration by the logic's schedule | 33 edges | design | rtl/calibration.sv, DoneCycle |
 | Latency, sample to code register | 2 cycles | design | converter bench, read point of every code |
+| Reset release after power-up, least wait | 400 ns, clk running | met, extracted, ss_cold: trims 0 units from a settled calibration | row startup_trims, build/startup/startup.ss_cold (`make startup`, started 2026-12-24 22:01 UTC) |
+| Reset release against clk_dig | a quarter period before a rising edge | design; removal slack 1.9 ns (slow), recovery slack 0.7 ns (slow), flow | flow bench, build/signoff/laiflash/spec/flow/tt at ba86999 |
+
+Two conditions hold for the release of rst_n. First, rst_n stays low for at least 400 ns after vdd, vrefp, vrefn and ibias reach their values, with clk running. The trim searches take the offsets that the comparators show while they run, so the bias must have settled first. A release sooner than the wait calibrates wrongly: the trims then hold the offsets of a bias that is still moving, until the next reset. In the start-up run at ss_cold, the slowest bias (build/startup/startup.ss_cold, `make startup`, extracted; doc/results/startup.md names its source commit), the supply, both references and ibias rose from 0 in 1 ns with clk running. With rst_n low, the cycle mean of vlatch came within 1% of its value in a second reset after the ramp 155.5 ns after the supply and the rest reached their values, and within 0.1% after 179.5 ns, and vbn within 0.1% after 123.5 ns; at the release vlatch stood 0.009% from that value. In calibration the latches sit at zero input and load vlatch differently, so its cycle mean then stands up to 3.212% off from it. With rst_n released 400.53 ns after, calibration ended in 33 cycles with trims of -8 to 1, at most 0 units from those of a second calibration in the same run with the bias settled, and the ramp that followed had 0 missing codes and INL 0.5295 LSB (the converter run from its operating point gives 0.5295 LSB there, build/signoff/laiflash/spec/converter/ss_cold at ba86999).
+
+Second, the release is synchronous. The logic has no reset synchronizer, and its removal and recovery timing was closed with rst_n released a quarter period before a rising edge of clk_dig (the flow's input delay of 3.0 ns at 250 MHz).
 
 ## 6. Electrical characteristics
 
@@ -141,7 +147,7 @@ The power row counts the analog macro's supply, references and bias, with the lo
 | Analog macro, converting | 8.9553 | extracted |
 | Logic, stock flow estimate | 4.0355 | flow |
 
-The slice bench prints the trim step referred to the input, against the 2 mV target of the offset budget. The following table gives it over the seeds (extracted).
+The slice bench prints the trim step referred to the input, against the 2 mV target of the offset budget, for a seed where one of the bench's comparators trims by 3 units or more. The following table gives it over those seeds (extracted).
 
 | Corner | Seeds | Mean (mV) | Least (mV) | Greatest (mV) |
 |---|---|---|---|---|
@@ -185,7 +191,7 @@ Every item that is unmet, not built or deviating is listed below with its reason
 - logic_bench_model: the logic bench runs against a behavioural comparator array in the bench, not yet against the real-number model (model/laiflash_model.sv), whose bubbles would need a point to force them between the comparators and the logic
 - converter_transitions_extracted: unmet at ss_hot and ss_cold on the compact extracted slice: transitions stand outside the ramp's 0.1 LSB windows and are bracketed by coarse levels (largest error 0.53 LSB, 23.5 mV from T14's tap); tt (0.134 LSB) and ff_cold (0.094 LSB) lie within (signoff run signoff/laiflash.toml on d676459); the probed causes are in doc/notes (converter transitions at the slow corners)
 - offset_systematic_end: unmet: about 2 mV at T1 and the bench's T3 at every corner without mismatch (schematic) against the 0.5 mV target; four recorded attempts made it worse
-- trim_step_corners: unmet: the input-referred trim step is 2.53 mV at tt, 1.84 mV at ss_hot, 1.72 mV at ss_cold (the smallest) and 3.83 mV at ff_cold in the model's slice deck on the compact extracted slice; the slice bench gives 1.81 to 2.55 mV at ss_hot (signoff run signoff/laiflash.toml on d676459)
+- trim_step_corners: unmet: the input-referred trim step is 2.53 mV at tt, 1.84 mV at ss_hot, 1.72 mV at ss_cold (the smallest) and 3.83 mV at ff_cold in the model's slice deck on the compact extracted slice; the slice bench gives 1.92 to 2.53 mV at ss_hot (the 19 of 20 seeds with a trim of 3 units or more) and 1.81 to 2.55 mV at ss_cold (signoff run signoff/laiflash.toml on d676459)
 - trim_range_t1: not recomputed on the compact slice: the range at the smallest step is 25.8 mV (15 steps of 1.72 mV at ss_cold, model's slice deck), and the slice bench's worst offset before trim at ss_hot is 25.56 mV (signoff run signoff/laiflash.toml on d676459); the range target (mean plus 3.5 sigma of every comparator) needs the slice bench's offsets at ss_cold comparator by comparator
 - search_residual_centring: not built: the sign-magnitude search still leaves up to one step on the offset's side; a fixed half unit cannot centre it
 - bootstrap_oxide: unmet at ff_cold, and at tt through ph1cb: the Abo and Gray bootstrap keeps the input switches within 1.98 V at tt (1.937 V), ss_hot and ss_cold in the frontend deck (schematic, make voltages, every terminal pair and well junction); edge overshoot left at ff_cold: the input switches' xmct, xmon and xmhold at 2.121 V, the deck's true phase rising after ph1sb falls and lifting the bottom plate (2.008 V with the slice's phase order, the gate kicked below ground through the discharge path's overlap), and the calibration switches' xmcb and xmoff at 2.230 V (2.018 V at tt), ph1cb itself lifted above vdd by the deck's phase couplings; the top-plate nwell stands 2.55 V above the substrate, judged as a junction (doc/notes, bootstrap oxide); the converter run was not repeated; the cascode xmcas stays on the substrate, its drain junction 2.45 V above it at ff_cold, since the compact drawing has no deep nwell for a pwell of its own yet
