@@ -13,7 +13,7 @@ from typing import NamedTuple
 import numpy
 
 from measure.cli import read_figures, read_transitions
-from measure.datasheet import LOGIC_PORTS, MACRO_PINS, DatasheetError, number_text
+from measure.datasheet import DEFAULT_STARTUP, LOGIC_PORTS, MACRO_PINS, DatasheetError, number_text
 from measure.linearity import linearity
 from measure.records import read_record
 
@@ -108,13 +108,11 @@ def startup_wait(root):
         configuration = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"{path}: unreadable configuration ({error})") from None
-    for bench in configuration.get("bench", []):
-        words = shlex.split(bench.get("command", ""))
-        if bench.get("name") == "startup" and "--startup-wait" in words[:-1]:
-            try:
-                return float(words[words.index("--startup-wait") + 1]), configuration
-            except ValueError:
-                break
+    _, word = _bench_option(configuration, "startup", "--startup-wait")
+    try:
+        return float(word), configuration
+    except (TypeError, ValueError):
+        pass
     raise DatasheetError(f"{path}: no startup bench with a --startup-wait in seconds")
 
 
@@ -173,30 +171,32 @@ def reset_section(macro, root, startup_folder, notes):
                 settled_text = (f" (the converter run from its operating point gives "
                                 f"{number_text(settled['inl_max_lsb'])} LSB there, "
                                 f"{macro.folder}/spec/converter/{run.corner} at {macro.commit})")
-        figure = run.figures.get
+        def figure(name):
+            return number_text(run.figures.get(name, float("nan")))
+
         status = (f"{run.statuses.get('startup_trims', 'not judged')}, {run.source}, {run.corner}: trims "
-                  f"{number_text(figure('trim_difference_units', float('nan')))} units from a settled "
+                  f"{figure('trim_difference_units')} units from a settled "
                   "calibration")
         made = f"row startup_trims, {startup_folder} (`make startup`, started {_run_time(run.folder)})"
         words += [f"In the start-up run at {run.corner}, the slowest bias ({startup_folder}, `make startup`, "
                   f"{run.source}; doc/results/startup.md names its source commit), the supply, both references "
                   "and ibias rose from 0 in 1 ns with clk running. With rst_n low, the cycle mean of vlatch "
                   "came within 1% of its value in a second reset after the ramp "
-                  f"{number_text(figure('vlatch_settle_1pct_ns', float('nan')))} ns after the supply and the "
-                  f"rest reached their values, and within 0.1% after {number_text(figure('vlatch_settle_0p1pct_ns', float('nan')))}"
-                  f" ns, and vbn within 0.1% after {number_text(figure('vbn_settle_0p1pct_ns', float('nan')))} "
-                  f"ns; at the release vlatch stood {number_text(figure('vlatch_error_at_release_pct', float('nan')))}"
+                  f"{figure('vlatch_settle_1pct_ns')} ns after the supply and the "
+                  f"rest reached their values, and within 0.1% after {figure('vlatch_settle_0p1pct_ns')}"
+                  f" ns, and vbn within 0.1% after {figure('vbn_settle_0p1pct_ns')} "
+                  f"ns; at the release vlatch stood {figure('vlatch_error_at_release_pct')}"
                   "% from that value. In calibration the latches sit at zero input and load vlatch differently, "
                   "so its cycle mean then stands up to "
-                  f"{number_text(figure('vlatch_shift_calibration_pct', float('nan')))}% off from it. With rst_n released "
-                  f"{number_text(figure('startup_wait_ns', float('nan')))} ns after, calibration ended in "
-                  f"{number_text(figure('cal_cycles', float('nan')))} cycles with trims of "
-                  f"{number_text(figure('trim_first_least', float('nan')))} to "
-                  f"{number_text(figure('trim_first_greatest', float('nan')))}, at most "
-                  f"{number_text(figure('trim_difference_units', float('nan')))} units from those of a second "
+                  f"{figure('vlatch_shift_calibration_pct')}% off from it. With rst_n released "
+                  f"{figure('startup_wait_ns')} ns after, calibration ended in "
+                  f"{figure('cal_cycles')} cycles with trims of "
+                  f"{figure('trim_first_least')} to "
+                  f"{figure('trim_first_greatest')}, at most "
+                  f"{figure('trim_difference_units')} units from those of a second "
                   "calibration in the same run with the bias settled, and the ramp that followed had "
-                  f"{number_text(figure('missing_codes', float('nan')))} missing codes and INL "
-                  f"{number_text(figure('inl_max_lsb', float('nan')))} LSB{settled_text}."]
+                  f"{figure('missing_codes')} missing codes and INL "
+                  f"{figure('inl_max_lsb')} LSB{settled_text}."]
     else:
         status = "not measured: no start-up run"
         made = f"startup/startup.toml, no run in {startup_folder}"
@@ -386,17 +386,23 @@ def _run_time(folder):
     return stamp.strftime("%Y-%m-%d %H:%M UTC")
 
 
-def _bench_rate(configuration, bench_name, default=250e6):
+def _bench_option(configuration, bench_name, option):
+    """(found, word): whether the command bench is there, and the word after option in its command."""
     for bench in configuration.get("bench", []):
         if bench.get("name") == bench_name and "command" in bench:
             words = shlex.split(bench["command"])
-            if "--rate" in words:
-                return float(words[words.index("--rate") + 1])
-            return default
-    return None
+            return True, words[words.index(option) + 1] if option in words[:-1] else None
+    return False, None
 
 
-def write(runs, rows, pending, output, plots, root, command, startup="build/startup/startup.ss_cold"):
+def _bench_rate(configuration, bench_name, default=250e6):
+    found, word = _bench_option(configuration, bench_name, "--rate")
+    if not found:
+        return None
+    return float(word) if word is not None else default
+
+
+def write(runs, rows, pending, output, plots, root, command, startup=DEFAULT_STARTUP):
     """Write the datasheet and its plots; print a note for each plot or run left out."""
     notes = []
     output = pathlib.Path(output)
